@@ -1,0 +1,39 @@
+# Extracted cell netlists
+
+PYTHON ?= python3
+PDK ?= sky130A
+
+NETLIST_DIR := build/netlists
+NETLIST_CELLS := dfrtp_4 o311ai_2 mux4_1 fa_2 dlygate4sd3_1 clkinv_8
+NETLIST_FILES := $(NETLIST_CELLS:%=$(NETLIST_DIR)/sky130_fd_sc_hd__%.spice)
+
+EXTRACT_DIR := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+OGLIT_ROOT := $(abspath $(EXTRACT_DIR)/..)
+
+KIT_HD = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+KIT_GDS = $(KIT_HD)/gds/sky130_fd_sc_hd.gds
+KIT_CDL = $(KIT_HD)/cdl/sky130_fd_sc_hd.cdl
+MAGIC_RC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: netlists
+netlists: $(NETLIST_DIR)/cells.spice
+
+# merge the cells
+$(NETLIST_DIR)/cells.spice: $(NETLIST_FILES)
+	cat $^ > $@.tmp
+	mv $@.tmp $@
+
+# extract one cell per Magic run, each in its own scratch folder
+$(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(EXTRACT_DIR)/extract.tcl $(OGLIT_ROOT)/oglit/netlists.py
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(KIT_GDS)" || { echo "error: $(KIT_GDS) not found (check PDK_ROOT and PDK)" >&2; exit 1; }
+	@test -f "$(KIT_CDL)" || { echo "error: $(KIT_CDL) not found" >&2; exit 1; }
+	@test -f "$(MAGIC_RC)" || { echo "error: $(MAGIC_RC) not found" >&2; exit 1; }
+	rm -rf $(NETLIST_DIR)/work/$*
+	mkdir -p $(NETLIST_DIR)/work/$*
+	cd $(NETLIST_DIR)/work/$* && CELL=$* GDS=$(KIT_GDS) CDL=$(KIT_CDL) NETLIST=extracted.spice \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $(EXTRACT_DIR)/extract.tcl) \
+	  </dev/null >magic.log 2>&1 \
+	  || { grep -v '^Reading' magic.log | tail -n 5 >&2; echo "error: Magic failed on $*, log in $(NETLIST_DIR)/work/$*/magic.log" >&2; exit 1; }
+	PYTHONPATH=$(OGLIT_ROOT)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON) -m oglit.netlists \
+	  --cdl $(KIT_CDL) --cell $* $(NETLIST_DIR)/work/$*/extracted.spice $@

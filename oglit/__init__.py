@@ -1,0 +1,3 @@
+"""OGLIT: supply-scaled characterisation and timing of sky130_fd_sc_hd cells."""
+
+__version__ = "0.1.0"

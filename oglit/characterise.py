@@ -1,0 +1,556 @@
+"""Combinational characterisation: windows, side-state screening, tables, pin capacitance."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from oglit import grid, liberty, logic, measure
+from oglit.pool import Deck, DeckError, Job, render, run_jobs
+
+SETTLE = 0.1
+WINDOW_MARGIN = 3
+STEPS = 2000
+COVER_TOLERANCE = 0.01
+
+
+class CharacteriseError(Exception):
+    """A cell or corner that cannot be characterised."""
+
+
+@dataclass
+class Setup:
+    """Everything a deck of one corner needs."""
+
+    corner: object
+    models: Path
+    netlists: Path
+    build: Path
+    kit: object
+    header: dict
+    views: dict = field(default_factory=dict)
+
+    @property
+    def process(self):
+        return self.corner.process
+
+    @property
+    def temperature(self):
+        return self.corner.temperature
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def netlist(self, cell):
+        path = Path(self.netlists) / f"{cell}.spice"
+        if not path.is_file():
+            raise CharacteriseError(f"netlist {path} is missing: run make netlists")
+        return path.resolve()
+
+    def view(self, cell):
+        if cell not in self.views:
+            self.views[cell] = self.kit.cell_view(cell)
+        return self.views[cell]
+
+    def ports(self, cell):
+        return list(self.view(cell).cdl_ports)
+
+    @property
+    def thresholds(self):
+        header = self.header
+        return {
+            "delay": header["input_threshold_pct_rise"] / 100,
+            "in_rise": header["input_threshold_pct_rise"] / 100,
+            "in_fall": header["input_threshold_pct_fall"] / 100,
+            "out_rise": header["output_threshold_pct_rise"] / 100,
+            "out_fall": header["output_threshold_pct_fall"] / 100,
+            "lower_rise": header["slew_lower_threshold_pct_rise"] / 100,
+            "upper_rise": header["slew_upper_threshold_pct_rise"] / 100,
+            "lower_fall": header["slew_lower_threshold_pct_fall"] / 100,
+            "upper_fall": header["slew_upper_threshold_pct_fall"] / 100,
+            "derate": header["slew_derate_from_library"],
+        }
+
+
+def ramp_time(slew, thresholds, edge):
+    """Full 0-100% ramp whose measured slew between the library's thresholds is slew."""
+    span = thresholds[f"upper_{edge}"] - thresholds[f"lower_{edge}"]
+    return slew * thresholds["derate"] / span
+
+
+def output_edges(sense):
+    """Output edge for the input's rising and then falling edge."""
+    if sense == logic.POSITIVE:
+        return "rise", "fall"
+    if sense == logic.NEGATIVE:
+        return "fall", "rise"
+    raise CharacteriseError(f"an arc deck needs a unate sense, not {sense}")
+
+
+def side_sources(sides, vdd):
+    return "\n".join(f"V{name.lower()} {name.lower()} 0 {vdd if value else 0}"
+                     for name, value in sides.items())
+
+
+def instance_ports(ports):
+    power = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
+    return " ".join(power.get(port, port.lower()) for port in ports)
+
+
+def arc_deck(params):
+    """Arc deck: an input rise and then fall, each followed by the output's response."""
+    vdd = params["vdd"]
+    th = params["thresholds"]
+    window = params["window"]
+    half = window / 2
+    t1 = 0.02 * window
+    t2 = t1 + half
+    rise_ramp = ramp_time(params["slew"], th, "rise")
+    fall_ramp = ramp_time(params["slew"], th, "fall")
+    pin = params["pin"].lower()
+    out = params["output"].lower()
+    first, second = output_edges(params["sense"])
+    levels = {edge: (th[f"lower_{edge}"] * vdd, th[f"upper_{edge}"] * vdd) for edge in ("rise", "fall")}
+
+    def far(edge):
+        return (1 - SETTLE) * vdd if edge == "rise" else SETTLE * vdd
+
+    def mid(edge):
+        return th[f"out_{edge}"] * vdd
+
+    lines = [
+        measure.delay("d1", pin, "rise", th["in_rise"] * vdd, out, first, mid(first)),
+        measure.transition("s1", out, first, *levels[first]),
+        measure.delay("d2", pin, "fall", th["in_fall"] * vdd, out, second, mid(second), start=t2),
+        measure.transition("s2", out, second, *levels[second], start=t2),
+        measure.value_at("e1", out, t2),
+        measure.value_at("e2", out, window),
+        measure.crossing("f1", out, mid(first), "cross", 0, t2),
+        measure.crossing("l1", out, mid(first), "cross", 0, t2, "LAST"),
+        measure.crossing("f2", out, mid(second), "cross", t2, window),
+        measure.crossing("l2", out, mid(second), "cross", t2, window, "LAST"),
+        measure.crossing("z1", out, far(first), first, 0, t2),
+        measure.crossing("z2", out, far(second), second, t2, window),
+    ]
+    text = render("arc.sp", title=params["title"], models=params["models"], netlist=params["netlist"],
+                  temperature=params["temperature"], vdd=f"{vdd:.6g}", pin=pin, low="0",
+                  high=f"{vdd:.6g}", t1=f"{t1:.6g}", t1r=f"{t1 + rise_ramp:.6g}", t2=f"{t2:.6g}",
+                  t2r=f"{t2 + fall_ramp:.6g}", sides=side_sources(params["sides"], vdd),
+                  ports=instance_ports(params["ports"]), cell=params["cell"], output=out,
+                  load=f"{params['load']:.6g}", step=f"{window / STEPS:.6g}", stop=f"{window:.6g}",
+                  measures="\n".join(lines))
+    names = ["d1", "s1", "d2", "s2", "e1", "e2", "f1", "l1", "f2", "l2", "z1", "z2"]
+    return Deck(params["title"], text, names, window, check_arc)
+
+
+def check_arc(params, values):
+    """The output must settle on its rail before each next edge and cross mid-rail once."""
+    vdd = params["vdd"]
+    first, second = output_edges(params["sense"])
+
+    def settled(value, edge):
+        return value >= (1 - SETTLE) * vdd if edge == "rise" else value <= SETTLE * vdd
+
+    if not settled(values["e1"], first) or not settled(values["e2"], second):
+        raise measure.MeasureError("output did not settle within 10% of its rail inside the window")
+    tolerance = params["window"] / STEPS
+    for edge in ("1", "2"):
+        if abs(values[f"l{edge}"] - values[f"f{edge}"]) > tolerance:
+            raise NonMonotonic(f"output crosses mid-rail more than once on edge {edge} "
+                               f"({values[f'f{edge}']:.4g} s and {values[f'l{edge}']:.4g} s)")
+
+
+class NonMonotonic(DeckError):
+    """An output that glitches through mid-rail."""
+
+
+def arc_params(setup, cell, output, arc, sides, slew_ns, load_ff, window):
+    when = arc.cube.when() or "always"
+    state = " ".join(f"{name}={value}" for name, value in sides.items()) or "-"
+    return {
+        "title": f"{cell} {arc.pin}->{output} when {when} sides {state} at {setup.corner.name} "
+                 f"slew {slew_ns:.5g} ns load {load_ff:.5g} fF",
+        "cell": cell, "models": str(setup.models), "netlist": str(setup.netlist(cell)),
+        "temperature": f"{setup.temperature:g}", "vdd": setup.vdd, "thresholds": setup.thresholds,
+        "ports": setup.ports(cell), "pin": arc.pin, "output": output, "sides": dict(sides),
+        "sense": arc.sense, "slew": slew_ns * 1e-9, "load": load_ff * 1e-15, "window": window,
+    }
+
+
+def response_time(params, values):
+    """Longest time from an input edge's start to its output passing 90% of the swing."""
+    t1 = 0.02 * params["window"]
+    t2 = t1 + params["window"] / 2
+    return max(values["z1"] - t1, values["z2"] - t2)
+
+
+def capacitance_deck(params):
+    """Charge into a pin over its rising and falling swing."""
+    vdd = params["vdd"]
+    window = params["window"]
+    half = window / 2
+    t1 = 0.02 * window
+    t2 = t1 + half
+    ramp = ramp_time(params["slew"], params["thresholds"], "rise")
+    lines = [
+        measure.charge("qrise", "vdrive", 0, t2),
+        measure.charge("qfall", "vdrive", t2, window),
+    ]
+    text = render("capacitance.sp", title=params["title"], models=params["models"],
+                  netlist=params["netlist"], temperature=params["temperature"], vdd=f"{vdd:.6g}",
+                  pin=params["pin"].lower(), t1=f"{t1:.6g}", t1r=f"{t1 + ramp:.6g}", t2=f"{t2:.6g}",
+                  t2r=f"{t2 + ramp:.6g}", sides=side_sources(params["sides"], vdd),
+                  ports=instance_ports(params["ports"]), cell=params["cell"],
+                  output=params["output"].lower(), load=f"{params['load']:.6g}",
+                  step=f"{window / STEPS:.6g}", stop=f"{window:.6g}", measures="\n".join(lines))
+    return Deck(params["title"], text, ["qrise", "qfall"], window)
+
+
+def pin_capacitance(values, vdd):
+    """Rise and fall capacitance in farads from the charges of a capacitance deck.
+
+    The source's current is positive when it flows out of the circuit, so the rising
+    swing's charge comes back negative.
+    """
+    rise = -values["qrise"] / vdd
+    fall = values["qfall"] / vdd
+    if rise <= 0 or fall <= 0:
+        raise CharacteriseError(f"pin charge has the wrong sign: rise {rise:.4g} F, fall {fall:.4g} F")
+    return rise, fall
+
+
+# Arc plans
+
+@dataclass
+class Plan:
+    """One sensitising cube of one output, with every side-input assignment it allows."""
+
+    cell: str
+    output: str
+    arc: object
+    assignments: list
+    sizing: dict = field(default_factory=dict)
+    chosen: dict = field(default_factory=dict)
+    tables: dict = field(default_factory=dict)
+
+    @property
+    def label(self):
+        return f"{self.cell} {self.arc.pin}->{self.output} when {self.arc.cube.when() or 'always'}"
+
+
+def plans_for(setup, cell):
+    view = setup.view(cell)
+    inputs = view.inputs
+    plans = []
+    for output in view.outputs:
+        function = view.pin(output).function
+        if not function:
+            raise CharacteriseError(f"cell {cell} output {output} has no function")
+        expr = logic.parse(function, f"{cell}/{output}")
+        for pin in expr.inputs():
+            side = [name for name in inputs if name != pin]
+            for arc in logic.sensitising_cubes(expr, pin, inputs):
+                plans.append(Plan(cell, output, arc, arc.cube.assignments(side)))
+    return plans
+
+
+def state_key(sides):
+    return " ".join(f"{name}={value}" for name, value in sorted(sides.items()))
+
+
+def run_grid(setup, jobs):
+    """Run keyed jobs; returns results and the failures by key."""
+    keys = list(jobs)
+    results = run_jobs([jobs[key] for key in keys], setup.build)
+    done, failed = {}, {}
+    for key, result in zip(keys, results):
+        if isinstance(result, Exception):
+            failed[key] = result
+        else:
+            done[key] = result
+    return done, failed
+
+
+# Loads from the drive at 1.80 V
+
+DRIVE_LOADS_FF = (50.0, 200.0)
+DRIVE_SLEW_NS = grid.THESIS_SLEWS_NS[-1]
+DRIVE_WINDOW = 16e-9
+
+
+def largest_loads(setup_nominal, cells, misses):
+    """Largest load of each output, where its slowest arc's slew reaches the top thesis slew."""
+    jobs = {}
+    plans = [plan for cell in cells for plan in plans_for(setup_nominal, cell)]
+    for plan in plans:
+        sides = plan.assignments[0]
+        for load in DRIVE_LOADS_FF:
+            params = arc_params(setup_nominal, plan.cell, plan.output, plan.arc, sides, DRIVE_SLEW_NS,
+                                load, DRIVE_WINDOW)
+            jobs[(plan.label, load)] = Job(arc_deck, params, plan.label)
+    done, failed = run_grid(setup_nominal, jobs)
+    loads = {}
+    for plan in plans:
+        key = (plan.cell, plan.output)
+        if any((plan.label, load) in failed for load in DRIVE_LOADS_FF):
+            error = next(failed[(plan.label, load)] for load in DRIVE_LOADS_FF if (plan.label, load) in failed)
+            misses.append({"cell": plan.cell, "reason": f"drive at 1.80 V failed: {error}"})
+            loads[key] = None
+            continue
+        if loads.get(key, 0) is None:
+            continue
+        for slew in ("s1", "s2"):
+            values = [done[(plan.label, load)][slew] * 1e9 for load in DRIVE_LOADS_FF]
+            largest = grid.largest_load_for_slew(list(DRIVE_LOADS_FF), values, grid.THESIS_SLEWS_NS[-1])
+            loads[key] = largest if key not in loads else min(loads[key], largest)
+    return loads
+
+
+# Windows, screening and tables
+
+def sizing_window(slew_ns, load_ff):
+    """First guess of a window for the slowest point, before any doubling."""
+    return 12 * slew_ns * 1e-9 + 2 * load_ff * 1e-15 / 1e-4
+
+
+def size_arcs(setup, plans, slews, loads, misses):
+    """Run every assignment at the largest slew and load; keep its window and output slews.
+
+    Each window is the slowest edge's response times a margin, for both edges.
+    """
+    jobs = {}
+    for plan in plans:
+        load = loads[(plan.cell, plan.output)][-1]
+        for sides in plan.assignments:
+            window = sizing_window(slews[-1], load)
+            params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slews[-1], load, window)
+            jobs[(plan.label, state_key(sides))] = Job(arc_deck, params, plan.label)
+    done, failed = run_grid(setup, jobs)
+    for plan in plans:
+        plan.sizing = {}
+        for sides in plan.assignments:
+            key = (plan.label, state_key(sides))
+            if key in failed:
+                misses.append(arc_miss(plan, f"sizing run failed: {failed[key]}"))
+                plan.sizing = None
+                break
+            params = jobs[key].params
+            values = done[key]
+            params = dict(params, window=values["_window"])
+            plan.sizing[state_key(sides)] = {
+                "window": WINDOW_MARGIN * 2 * response_time(params, values),
+                "slew": max(values["s1"], values["s2"]) * 1e9,
+                "values": values,
+            }
+    return [plan for plan in plans if plan.sizing is not None]
+
+
+def arc_miss(plan, reason):
+    return {"cell": plan.cell, "arc": liberty.arc_label(plan.arc.pin, plan.output, plan.arc.cube.when()),
+            "reason": reason}
+
+
+def corner_points(slews, loads):
+    return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+
+
+def screen(setup, plans, slews, loads, misses):
+    """Pick, per output edge, the side states that are slowest at any corner of the grid."""
+    jobs = {}
+    for plan in plans:
+        if len(plan.assignments) == 1:
+            continue
+        cell_loads = loads[(plan.cell, plan.output)]
+        for sides in plan.assignments:
+            window = plan.sizing[state_key(sides)]["window"]
+            for slew, load in corner_points(slews, cell_loads)[:3]:
+                params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load, window)
+                jobs[(plan.label, state_key(sides), slew, load)] = Job(arc_deck, params, plan.label)
+    done, failed = run_grid(setup, jobs)
+    kept = []
+    for plan in plans:
+        if len(plan.assignments) == 1:
+            plan.chosen = {state_key(plan.assignments[0]): plan.assignments[0]}
+            kept.append(plan)
+            continue
+        cell_loads = loads[(plan.cell, plan.output)]
+        points = corner_points(slews, cell_loads)
+        broken = [key for key in failed if key[0] == plan.label]
+        if broken:
+            misses.append(arc_miss(plan, f"screening failed: {failed[broken[0]]}"))
+            continue
+        chosen = {}
+        for point_index, (slew, load) in enumerate(points):
+            for delay in ("d1", "d2"):
+                def value(sides):
+                    key = state_key(sides)
+                    if point_index == 3:
+                        return plan.sizing[key]["values"][delay]
+                    return done[(plan.label, key, slew, load)][delay]
+                slowest = slowest_state(plan.assignments, value)
+                chosen[state_key(slowest)] = slowest
+        plan.chosen = chosen
+        kept.append(plan)
+    return kept
+
+
+def slowest_state(assignments, delay_of):
+    """The assignment with the largest delay; ties go to the first listed."""
+    best = None
+    for sides in assignments:
+        delay = delay_of(sides)
+        if best is None or delay > best[0]:
+            best = (delay, sides)
+    return best[1]
+
+
+def characterise_tables(setup, plans, slews, loads, misses):
+    """Full grid of every chosen side state; each table point is the slowest of them."""
+    jobs = {}
+    for plan in plans:
+        cell_loads = loads[(plan.cell, plan.output)]
+        for key, sides in plan.chosen.items():
+            window = plan.sizing[key]["window"]
+            for slew in slews:
+                for load in cell_loads:
+                    params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load, window)
+                    jobs[(plan.label, key, slew, load)] = Job(arc_deck, params, plan.label)
+    done, failed = run_grid(setup, jobs)
+    kept = []
+    for plan in plans:
+        broken = [key for key in failed if key[0] == plan.label]
+        if broken:
+            misses.append(arc_miss(plan, f"table run failed: {failed[broken[0]]}"))
+            continue
+        first, second = output_edges(plan.arc.sense)
+        cell_loads = loads[(plan.cell, plan.output)]
+        tables = {name: [[0.0] * len(cell_loads) for _ in slews] for name in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(cell_loads):
+                for delay, transition, edge in (("d1", "s1", first), ("d2", "s2", second)):
+                    results = [done[(plan.label, key, slew, load)] for key in plan.chosen]
+                    worst = max(results, key=lambda values: values[delay])
+                    tables[f"cell_{edge}"][i][j] = worst[delay] * 1e9
+                    tables[f"{edge}_transition"][i][j] = worst[transition] * 1e9
+        plan.tables = tables
+        kept.append(plan)
+    return kept
+
+
+def default_tables(plans):
+    """The default arc of a pin: at each point, the slowest of its cubes, per output edge."""
+    tables = {}
+    for name, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        delays = [plan.tables[name] for plan in plans]
+        slews_out = [plan.tables[transition] for plan in plans]
+        rows, cols = len(delays[0]), len(delays[0][0])
+        tables[name] = [[0.0] * cols for _ in range(rows)]
+        tables[transition] = [[0.0] * cols for _ in range(rows)]
+        for i in range(rows):
+            for j in range(cols):
+                k = max(range(len(plans)), key=lambda index: delays[index][i][j])
+                tables[name][i][j] = delays[k][i][j]
+                tables[transition][i][j] = slews_out[k][i][j]
+    return tables
+
+
+def capacitances(setup, plans, slews, loads, misses):
+    """Rise and fall capacitance of each input pin, the largest over its arcs' states, in pF."""
+    jobs = {}
+    for plan in plans:
+        key = next(iter(plan.chosen))
+        params = arc_params(setup, plan.cell, plan.output, plan.arc, plan.chosen[key], slews[0],
+                            loads[(plan.cell, plan.output)][0], plan.sizing[key]["window"])
+        params["title"] = params["title"].replace("->", " capacitance ->")
+        jobs[plan.label] = Job(capacitance_deck, params, plan.label)
+    done, failed = run_grid(setup, jobs)
+    pins = {}
+    for plan in plans:
+        key = (plan.cell, plan.arc.pin)
+        if plan.label in failed:
+            misses.append({"cell": plan.cell, "reason": f"pin capacitance of {plan.arc.pin} failed: "
+                                                        f"{failed[plan.label]}"})
+            pins[key] = None
+            continue
+        if key in pins and pins[key] is None:
+            continue
+        rise, fall = pin_capacitance(done[plan.label], setup.vdd)
+        old = pins.get(key, (0.0, 0.0))
+        pins[key] = (max(old[0], rise * 1e12), max(old[1], fall * 1e12))
+    return pins
+
+
+# One corner
+
+def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
+    """Characterise cells at one corner; returns the library's cells, its misses and the axes."""
+    misses = []
+    largest = largest_loads(nominal, cells, misses)
+    loads = {key: grid.load_axis(value) for key, value in largest.items() if value is not None}
+    usable = [cell for cell in cells
+              if all(loads.get((cell, output)) for output in setup.view(cell).outputs)]
+    plans = [plan for cell in usable for plan in plans_for(setup, cell)]
+
+    # Extend the slew axis until it covers every output slew at the largest load
+    base = grid.slew_axis(fo4_here, fo4_nominal)
+    slews = list(base)
+    for _ in range(grid.AXIS_EXTENSIONS + 1):
+        sizing_misses = []
+        sized = size_arcs(setup, plans, slews, loads, sizing_misses)
+        worst = max((entry["slew"] for plan in sized for entry in plan.sizing.values()), default=0.0)
+        if worst <= slews[-1] * (1 + COVER_TOLERANCE):
+            break
+        slews, _ = grid.extend_axis(slews, worst)
+    else:
+        raise CharacteriseError(f"{setup.corner.name}: slew axis did not converge at {slews[-1]:.4g} ns")
+    misses.extend(sizing_misses)
+    added = slews[len(base):]
+
+    screened = screen(setup, sized, slews, loads, misses)
+    finished = characterise_tables(setup, screened, slews, loads, misses)
+    caps = capacitances(setup, finished, slews, loads, misses)
+    cells_out = assemble(setup, usable, finished, caps, slews, loads, misses)
+    return {"cells": cells_out, "misses": misses, "slews": slews, "base_slews": base,
+            "added_slews": added, "loads": {f"{cell}/{output}": axis for (cell, output), axis in loads.items()}}
+
+
+def assemble(setup, cells, plans, caps, slews, loads, misses):
+    """Cells in the form the Liberty writer takes; times in ns, capacitances in pF."""
+    failed_cells = {miss["cell"] for miss in misses if "arc" not in miss}
+    result = []
+    for cell in cells:
+        view = setup.view(cell)
+        pins = []
+        for pin in view.pins:
+            if pin.direction == "input":
+                cap = caps.get((cell, pin.name))
+                if cap is None:
+                    continue
+                pins.append({"name": pin.name, "direction": "input", "capacitance": max(cap),
+                             "rise_capacitance": cap[0], "fall_capacitance": cap[1]})
+                continue
+            cell_loads = loads[(cell, pin.name)]
+            timing = []
+            expr = logic.parse(pin.function, f"{cell}/{pin.name}")
+            for related in expr.inputs():
+                group = [plan for plan in plans if plan.cell == cell and plan.output == pin.name
+                         and plan.arc.pin == related]
+                expected = logic.sensitising_cubes(expr, related, view.inputs)
+                base = {"related_pin": related, "index_1": list(slews),
+                        "index_2": [load / 1000 for load in cell_loads]}
+                if len(group) == len(expected) and group:
+                    timing.append(dict(base, timing_sense=logic.pin_sense(expr, related), when=None,
+                                       sdf_cond=None, **default_tables(group)))
+                else:
+                    misses.append({"cell": cell, "arc": liberty.arc_label(related, pin.name),
+                                   "reason": "a sensitising cube of this pin is missing"})
+                if len(expected) > 1:
+                    for plan in group:
+                        timing.append(dict(base, timing_sense=plan.arc.sense, when=plan.arc.cube.when(),
+                                           sdf_cond=plan.arc.cube.sdf_cond(), **plan.tables))
+            pins.append({"name": pin.name, "direction": "output", "function": pin.function,
+                         "max_capacitance": cell_loads[-1] / 1000, "max_transition": slews[-1],
+                         "timing": timing})
+        result.append({"name": cell, "area": view.area, "pg_pins": [list(pg) for pg in view.pg_pins],
+                       "pins": pins, "complete": cell not in failed_cells})
+    return result

@@ -1,0 +1,28 @@
+* OGLIT pin capacitance ${title}
+.include "${models}"
+.include "${netlist}"
+.temp ${temperature}
+.option klu method=gear
+
+* supplies
+Vvpwr vpwr 0 ${vdd}
+Vvpb vpb 0 ${vdd}
+Vvgnd vgnd 0 0
+Vvnb vnb 0 0
+
+* pin swing and side inputs
+Vdrive ${pin} 0 PWL(0 0 ${t1} 0 ${t1r} ${vdd} ${t2} ${vdd} ${t2r} 0)
+${sides}
+
+Xdut ${ports} ${cell}
+Cload ${output} 0 ${load}
+
+.tran ${step} ${stop} 0 ${step}
+${measures}
+
+.control
+set num_threads=1
+run
+quit
+.endc
+.end

@@ -1,0 +1,7 @@
+* clkinv_8 with Magic's own port order
+.subckt sky130_fd_sc_hd__clkinv_8 VNB VPB VGND VPWR A
++ Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+C0 A Y 0.1f
+.ends

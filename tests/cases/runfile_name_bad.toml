@@ -1,0 +1,6 @@
+name = "two words"
+process = "tt"
+temperature = 25
+supplies = [1.80]
+samples = 1
+seed = 1

@@ -1,0 +1,6 @@
+name = "samples_negative"
+process = "tt"
+temperature = 25
+supplies = [1.80]
+samples = -1
+seed = 1

@@ -1,0 +1,6 @@
+name = "samples_zero"
+process = "tt"
+temperature = 25
+supplies = [1.80]
+samples = 0
+seed = 0

@@ -1,0 +1,6 @@
+name = "supply_bool"
+process = "tt"
+temperature = 25
+supplies = [true]
+samples = 1
+seed = 1
