@@ -123,7 +123,7 @@ def arc_deck(params):
         measure.delay("d2", pin, "fall", th["in_fall"] * vdd, out, second, mid(second), start=t2),
         measure.transition("s2", out, second, *levels[second], start=t2),
         measure.value_at("e1", out, t2),
-        measure.value_at("e2", out, window),
+        measure.value_at("e2", out, 0.999 * window),
         measure.crossing("f1", out, mid(first), "cross", 0, t2),
         measure.crossing("l1", out, mid(first), "cross", 0, t2, "LAST"),
         measure.crossing("f2", out, mid(second), "cross", t2, window),
@@ -136,8 +136,8 @@ def arc_deck(params):
                   high=f"{vdd:.6g}", t1=f"{t1:.6g}", t1r=f"{t1 + rise_ramp:.6g}", t2=f"{t2:.6g}",
                   t2r=f"{t2 + fall_ramp:.6g}", sides=side_sources(params["sides"], vdd),
                   ports=instance_ports(params["ports"]), cell=params["cell"], output=out,
-                  load=f"{params['load']:.6g}", step=f"{window / STEPS:.6g}", stop=f"{window:.6g}",
-                  measures="\n".join(lines))
+                  load=f"{params['load']:.6g}", step=f"{window / params.get('steps', STEPS):.6g}",
+                  stop=f"{window:.6g}", measures="\n".join(lines))
     names = ["d1", "s1", "d2", "s2", "e1", "e2", "f1", "l1", "f2", "l2", "z1", "z2"]
     return Deck(params["title"], text, names, window, check_arc)
 

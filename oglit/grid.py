@@ -43,7 +43,7 @@ def fo4_deck(params):
         measure.delay("tfall", "drv", "fall", mid, "out", "rise", mid),
         measure.delay("trise", "drv", "rise", mid, "out", "fall", mid, start=t2),
         measure.value_at("vend1", "out", t2),
-        measure.value_at("vend2", "out", window),
+        measure.value_at("vend2", "out", 0.999 * window),
     ]
     text = render("fo4.sp", title=params["title"], models=params["models"], netlist=params["netlist"],
                   temperature=params["temperature"], vdd=f"{vdd:.6g}", t1=f"{t1:.6g}",

@@ -17,8 +17,11 @@ from oglit import measure
 DOUBLINGS = 3
 
 _INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+
+# ngspice skips a malformed element card with only a warning, so a garbled deck would still give figures
 _FATAL = re.compile(r"^(?:Error on line|Error: unknown subckt|Error: .*not found|.*could not find|"
-                    r"Fatal error|.*Unknown model|Error: circuit not parsed)", re.IGNORECASE | re.MULTILINE)
+                    r"Fatal error|.*Unknown model|Error: circuit not parsed|"
+                    r"Warning: .* is not a valid .* line, ignored)", re.IGNORECASE | re.MULTILINE)
 
 
 class DeckError(Exception):

@@ -1,0 +1,238 @@
+"""Characterisation tests."""
+
+import dataclasses
+import math
+import shutil
+import string
+from pathlib import Path
+
+import pytest
+
+from oglit import characterise, grid, logic, pool
+from oglit.characterise import CharacteriseError, Plan
+
+CASES = Path(__file__).resolve().parent / "cases"
+INVERTER = "sky130_fd_sc_hd__clkinv_8"
+O311AI = "sky130_fd_sc_hd__o311ai_2"
+SERIES_OHMS = 10e3
+
+
+def inverter_arc(setup):
+    view = setup.view(INVERTER)
+    return logic.sensitising_cubes(logic.parse(view.pin("Y").function), "A", view.inputs)[0]
+
+
+def capacitance_of(setup, slew_ns, load_ff):
+    params = characterise.arc_params(setup, INVERTER, "Y", inverter_arc(setup), {}, slew_ns, load_ff, 2e-9)
+    params["title"] += " capacitance"
+    values = pool.run_job(pool.Job(characterise.capacitance_deck, params), setup.build)
+    return characterise.pin_capacitance(values, setup.vdd)
+
+
+# Slowest side state
+
+STATES = [{"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ([1.0, 2.0, 3.0], 2),
+    ([3.0, 2.0, 1.0], 0),
+    ([1.0, 3.0, 2.0], 1),
+], ids=["last", "first", "middle"])
+def test_slowest_state_takes_the_largest_delay(delays, expected):
+    delay = {characterise.state_key(state): value for state, value in zip(STATES, delays)}
+    chosen = characterise.slowest_state(STATES, lambda sides: delay[characterise.state_key(sides)])
+    print(f"delays {delays}: chose {chosen}")
+    assert chosen == STATES[expected]
+
+
+def test_slowest_state_tie_goes_to_the_first_listed():
+    for order in (STATES, STATES[::-1]):
+        chosen = characterise.slowest_state(order, lambda sides: 2.0)
+        print(f"tie: chose {chosen}")
+        assert chosen is order[0]
+
+
+# Cube counts and default tables
+
+def test_cube_counts(corner_setup):
+    setup = corner_setup("tt_025C_1v80")
+    counts = {cell: len(characterise.plans_for(setup, cell)) for cell in (O311AI, INVERTER)}
+    print(f"plans: {counts}")
+    assert counts == {O311AI: 9, INVERTER: 1}
+    plans = characterise.plans_for(setup, O311AI)
+    per_pin = {pin: sum(plan.arc.pin == pin for plan in plans) for pin in ("A1", "A2", "A3", "B1", "C1")}
+    assert per_pin == {"A1": 1, "A2": 1, "A3": 1, "B1": 3, "C1": 3}
+    assert all(len(plan.assignments) == (1 if plan.arc.pin.startswith("A") else 4) for plan in plans)
+
+
+def made_up_plan(name, rise, fall, rise_slew, fall_slew):
+    tables = {"cell_rise": rise, "cell_fall": fall, "rise_transition": rise_slew, "fall_transition": fall_slew}
+    return Plan("made_up", "Y", name, [], tables=tables)
+
+
+# The first plan is slower on rise at (0, 1) and (1, 0), the second at (0, 0) and (1, 1).
+# Fall swaps that pattern, and each transition table runs against its delay table, so a
+# table that took the largest transition instead of the slowest cube's would differ.
+FIRST = made_up_plan("first", [[1.0, 5.0], [2.0, 2.0]], [[4.0, 1.0], [1.0, 7.0]],
+                     [[90.0, 40.0], [20.0, 90.0]], [[10.0, 90.0], [90.0, 10.0]])
+SECOND = made_up_plan("second", [[3.0, 4.0], [1.0, 6.0]], [[2.0, 3.0], [5.0, 6.0]],
+                      [[30.0, 50.0], [80.0, 60.0]], [[50.0, 20.0], [30.0, 80.0]])
+EXPECTED = {
+    "cell_rise": [[3.0, 5.0], [2.0, 6.0]],
+    "rise_transition": [[30.0, 40.0], [20.0, 60.0]],
+    "cell_fall": [[4.0, 3.0], [5.0, 7.0]],
+    "fall_transition": [[10.0, 20.0], [30.0, 10.0]],
+}
+
+
+@pytest.mark.parametrize("order", [[FIRST, SECOND], [SECOND, FIRST]], ids=["first-second", "second-first"])
+def test_default_tables_take_the_slowest_cube_at_each_point(order):
+    tables = characterise.default_tables(order)
+    print(f"default tables: {tables}")
+    assert tables == EXPECTED
+
+
+# Pin capacitance
+
+def test_pin_capacitance_signs():
+    vdd = 1.8
+    rise, fall = characterise.pin_capacitance({"qrise": -10e-15 * vdd, "qfall": 12e-15 * vdd}, vdd)
+    print(f"rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF")
+    assert (rise, fall) == (pytest.approx(10e-15), pytest.approx(12e-15))
+    for values in ({"qrise": 10e-15 * vdd, "qfall": 12e-15 * vdd}, {"qrise": -10e-15 * vdd, "qfall": -12e-15 * vdd},
+                   {"qrise": 10e-15 * vdd, "qfall": -12e-15 * vdd}, {"qrise": 0.0, "qfall": 12e-15 * vdd}):
+        with pytest.raises(CharacteriseError, match="wrong sign"):
+            characterise.pin_capacitance(values, vdd)
+        print(f"refused {values}")
+
+
+def test_pin_capacitance_needs_both_charges():
+    with pytest.raises(KeyError):
+        characterise.pin_capacitance({"qrise": -1e-14}, 1.8)
+    print("refused")
+
+
+def test_capacitance_deck_reads_a_known_capacitor(corner_setup, tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    shutil.copy(CASES / "grid_cap10f.spice", netlists / f"{INVERTER}.spice")
+    setup = dataclasses.replace(corner_setup("tt_025C_1v80", tmp_path / "build"), netlists=netlists)
+    rise, fall = capacitance_of(setup, 0.138, 10.0)
+    print(f"10 fF capacitor reads rise {rise * 1e15:.4f} fF, fall {fall * 1e15:.4f} fF")
+    assert rise == pytest.approx(10e-15, rel=0.01)
+    assert fall == pytest.approx(10e-15, rel=0.01)
+
+
+def series_charging(setup, load_ff):
+    """Half-swing times of the inverter's input, charged and then discharged through a resistor."""
+    vdd = setup.vdd
+    half = 3e-9
+    t1 = 0.1e-9
+    t2 = t1 + half
+    template = string.Template((CASES / "grid_pin_rc.sp").read_text())
+    text = template.substitute(
+        title=f"{INVERTER} A through {SERIES_OHMS:g} ohm at {setup.corner.name}", models=setup.models,
+        netlist=setup.netlist(INVERTER), temperature=f"{setup.temperature:g}", vdd=f"{vdd:g}",
+        t1=f"{t1:g}", t1r=f"{t1 + 1e-12:g}", t2=f"{t2:g}", t2r=f"{t2 + 1e-12:g}",
+        resistance=f"{SERIES_OHMS:g}", ports=characterise.instance_ports(setup.ports(INVERTER)),
+        cell=INVERTER, load=f"{load_ff * 1e-15:g}", step="1e-12", stop=f"{2 * half + t1:g}",
+        mid=f"{vdd / 2:g}")
+    return pool.run_deck(pool.Deck("series charging", text, ["trise", "tfall"]), setup.build)
+
+
+def test_capacitance_deck_matches_series_charging(corner_setup):
+    setup = corner_setup("tt_025C_1v80")
+    rise, fall = capacitance_of(setup, 0.138, 10.0)
+    times = series_charging(setup, 10.0)
+    rc_rise = times["trise"] / (SERIES_OHMS * math.log(2))
+    rc_fall = times["tfall"] / (SERIES_OHMS * math.log(2))
+    print(f"capacitance deck: rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF")
+    print(f"series charging: rise {rc_rise * 1e15:.3f} fF ({times['trise'] * 1e12:.1f} ps), "
+          f"fall {rc_fall * 1e15:.3f} fF ({times['tfall'] * 1e12:.1f} ps)")
+    assert grid.relative_error(rise, rc_rise) < 0.25
+    assert grid.relative_error(fall, rc_fall) < 0.25
+
+    # Where the two swings differ, each must sit nearer its own edge than the other
+    if grid.relative_error(rc_rise, rc_fall) > 0.1:
+        assert abs(rise - rc_rise) < abs(fall - rc_rise)
+        assert abs(fall - rc_fall) < abs(rise - rc_fall)
+
+
+# Largest load
+
+def test_largest_load_reaches_the_top_slew(corner_setup):
+    setup = corner_setup("tt_025C_1v80")
+    misses = []
+    largest = characterise.largest_loads(setup, [INVERTER], misses)[(INVERTER, "Y")]
+    assert not misses
+    params = characterise.arc_params(setup, INVERTER, "Y", inverter_arc(setup), {}, characterise.DRIVE_SLEW_NS,
+                                     largest, characterise.DRIVE_WINDOW)
+    values = pool.run_job(pool.Job(characterise.arc_deck, params), setup.build)
+    slowest = max(values["s1"], values["s2"]) * 1e9
+    print(f"largest load {largest:.2f} fF: output slews fall {values['s1'] * 1e9:.4f} ns, "
+          f"rise {values['s2'] * 1e9:.4f} ns; slowest {slowest:.4f} ns against {grid.THESIS_SLEWS_NS[-1]} ns")
+    assert slowest == pytest.approx(grid.THESIS_SLEWS_NS[-1], rel=0.05)
+
+
+# Added slew points
+
+@pytest.fixture(scope="module")
+def sized_at_0v90(corner_setup, monkeypatch_module):
+    """Run characterise_corner at tt 0.90 V through its sizing loop, with the table stages left out."""
+    setup = corner_setup("tt_025C_0v90")
+    nominal = corner_setup("tt_025C_1v80")
+    fo4_nominal = grid.fo4(nominal, grid.NOMINAL_VDD)
+    fo4_here = grid.fo4(setup, setup.vdd)
+    print(f"FO4 {fo4_here * 1e12:.2f} ps at 0.90 V, {fo4_nominal * 1e12:.2f} ps at 1.80 V")
+    kept = []
+
+    def screen(setup, plans, slews, loads, misses):
+        kept.extend(plans)
+        return []
+
+    monkeypatch_module.setattr(characterise, "screen", screen)
+    monkeypatch_module.setattr(characterise, "characterise_tables", lambda setup, plans, *rest: [])
+    monkeypatch_module.setattr(characterise, "capacitances", lambda *args: {})
+    monkeypatch_module.setattr(characterise, "assemble", lambda *args: [])
+    result = characterise.characterise_corner(setup, nominal, [INVERTER, O311AI], fo4_here * 1e9,
+                                              fo4_nominal * 1e9)
+    monkeypatch_module.undo()
+    return result, kept
+
+
+@pytest.fixture(scope="module")
+def monkeypatch_module():
+    patch = pytest.MonkeyPatch()
+    yield patch
+    patch.undo()
+
+
+def test_added_slews_cover_every_output_slew(sized_at_0v90):
+    result, plans = sized_at_0v90
+    slews = result["slews"]
+    print(f"slew axis {[round(slew, 5) for slew in slews]} ns, added {result['added_slews']}")
+    assert not result["misses"]
+    assert {plan.cell for plan in plans} == {INVERTER, O311AI} and len(plans) == 10
+    for plan in plans:
+        for state, entry in plan.sizing.items():
+            print(f"{plan.label} {state}: output slew {entry['slew']:.4f} ns")
+            assert entry["slew"] <= slews[-1] * (1 + characterise.COVER_TOLERANCE)
+
+
+def test_added_slews_follow_the_top_ratio(sized_at_0v90):
+    result, plans = sized_at_0v90
+    base, slews, added = result["base_slews"], result["slews"], result["added_slews"]
+    ratio = base[-1] / base[-2]
+    assert slews[:len(base)] == base and slews[len(base):] == added
+    for lower, upper in zip(slews[len(base) - 1:], added):
+        print(f"{lower:.5f} ns -> {upper:.5f} ns, ratio {upper / lower:.5f} against {ratio:.5f}")
+        assert upper == pytest.approx(lower * ratio, rel=1e-12)
+
+    # The point below the top must not have covered the slowest output on its own
+    worst = max(entry["slew"] for plan in plans for entry in plan.sizing.values())
+    print(f"slowest output slew {worst:.4f} ns, {len(added)} points added")
+    if added:
+        assert worst > slews[-2]
+    else:
+        assert worst <= base[-1] * (1 + characterise.COVER_TOLERANCE)

@@ -1,0 +1,44 @@
+# OGLIT
+
+OGLIT (Operating-voltage Gate-Level Inspection of Timing) tells you how far OpenSTA can be trusted on sky130_fd_sc_hd paths as the supply drops from the kit's nominal 1.80 V toward and below the device threshold. It extracts kit cells from their layout with Magic, characterises them in ngspice at each supply, and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from OGLIT's own ngspice runs on this machine's sky130A kit.
+
+This release characterises sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__o311ai_2 and is signed off on them. The flop, the path timing, Monte Carlo and the sigma tables are not built yet; each stands as a row in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine of the `chip` kind, two commands do everything. Each creates its own virtual environment in `.venv` and installs what it needs from PyPI.
+
+    make run     # the main job on runs/default.toml: tt, 25 C, 1.80 V down to 0.70 V
+    make test    # everything CI runs
+
+`make run` writes one Liberty file per supply in `build/lib/oglit_CORNER.lib` and a short report in `build/report/report.md` that names the run file, the git commit and the ngspice version. Another run file is chosen with `make run RUN=runs/ci.toml`.
+
+`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8 and o311ai_2 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`), runs `signoff run signoff/oglit.toml` on it, and checks that every unmet figure of the run stands in `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic | C-only extraction of the kit GDS (`make netlists`) |
+| ngspice | every simulation, one thread a run |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty and mapping a small design |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Python 3.11 with numpy, joblib and liberty-parser | the package itself |
+
+`PDK_ROOT` must point at the folder that holds `sky130A`. The specification names liberty-parser for reading Liberty back; it is served on PyPI and is used as it is.
+
+## Sign-off
+
+`signoff run signoff/oglit.toml` judges the CI sample: OpenSTA and Yosys read each library, ngspice re-simulates each delay and slew table on and off the grid (5% or 2 ps), and at the corners the kit ships, the median error against the kit's tables must be at most 10%. `signoff/library.toml` judges the whole default run with `make library`, outside CI. Only a last line of `SIGNOFF PASS` is signed off. A cell, arc or corner that misses is left out of the published library and stands in `signoff/pending` by name with its measured error.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `oglit/` | the package; `decks/` SPICE deck templates, `tcl/` OpenSTA scripts |
+| `extract/` | Makefile fragment and Magic Tcl for the netlists |
+| `runs/` | run files |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `lib/` | committed Liberty samples of the CI sample (`make samples`) |
+| `tests/` | pytest tests; `cases/` own inputs, `faults/` deliberate-bug patches, `designs/` Yosys inputs |
+| `docs/` | user guide and design review table |
