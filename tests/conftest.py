@@ -64,6 +64,8 @@ def corner_setup(kit, netlists, trimmed_models, session_build):
         process, temperature, vdd = parse_corner_name(name)
         if process not in trimmed_models:
             raise ValueError(f"corner {name}: the test session trims models only for {', '.join(trimmed_models)}")
+
+        # Mark the corner as the run file reader does
         low, high = TEMPERATURE_RANGE
         corner = Corner(process, temperature, vdd, extrapolated=not low <= temperature <= high)
         header = kit.header(kit.nearest_shipped(process, temperature, vdd))
