@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 include extract/netlists.mk
 
-.PHONY: all venv run ci-sample test pytest signoff unmet library samples bench clean
+.PHONY: all venv run ci-sample test pytest check signoff unmet library samples bench clean
 
 all: run
 
@@ -29,13 +29,16 @@ run: venv netlists
 	$(OGLIT) run $(RUN)
 
 # every check that CI makes
-test: pytest ci-sample signoff unmet
+test: pytest ci-sample check signoff unmet
 
 pytest: venv netlists
 	$(PYTHON) -m pytest tests
 
 ci-sample: venv netlists
 	$(OGLIT) run runs/ci.toml
+
+check: venv
+	$(OGLIT) check build/lib/oglit_*.lib build/lib/internal/oglit_*.lib
 
 signoff:
 	signoff run signoff/oglit.toml
@@ -44,13 +47,15 @@ unmet:
 	$(OGLIT) unmet build/report/unmet.csv signoff/pending
 
 # whole library outside CI
-library: run
+library: run check
 	signoff run signoff/library.toml
+	$(OGLIT) unmet build/report/unmet.csv signoff/pending
 
 # committed Liberty samples of the CI sample
 samples: ci-sample
 	mkdir -p lib
-	cp build/lib/oglit_tt_025C_1v80.lib build/lib/oglit_ss_n40C_1v28.lib build/lib/oglit_tt_025C_0v90.lib lib/
+	rm -f lib/oglit_*.lib
+	cp build/lib/oglit_*.lib lib/
 
 bench: venv netlists
 	$(PYTHON) -m oglit.bench runs/ci.toml

@@ -354,30 +354,38 @@ def corner_points(slews, loads):
 
 
 def screen(setup, plans, slews, loads, misses):
-    """Pick, per output edge, the side states that are slowest at any corner of the grid."""
+    """Run every side state at the grid's other three corners and keep each corner's response.
+
+    Then pick, per output edge, the side states that are slowest at any corner.
+    """
     jobs = {}
     for plan in plans:
-        if len(plan.assignments) == 1:
-            continue
         cell_loads = loads[(plan.cell, plan.output)]
         for sides in plan.assignments:
-            window = plan.sizing[state_key(sides)]["window"]
+            sizing = plan.sizing[state_key(sides)]
             for slew, load in corner_points(slews, cell_loads)[:3]:
+                window = first_window(setup, sizing, slew, load, slews[-1], cell_loads[-1])
                 params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load, window)
                 jobs[(plan.label, state_key(sides), slew, load)] = Job(arc_deck, params, plan.label)
     done, failed = run_grid(setup, jobs)
     kept = []
     for plan in plans:
-        if len(plan.assignments) == 1:
-            plan.chosen = {state_key(plan.assignments[0]): plan.assignments[0]}
-            kept.append(plan)
-            continue
         cell_loads = loads[(plan.cell, plan.output)]
         points = corner_points(slews, cell_loads)
         broken = [key for key in failed if key[0] == plan.label]
         if broken:
             misses.append(arc_miss(plan, f"screening failed: {failed[broken[0]]}"))
             continue
+        for sides in plan.assignments:
+            key = state_key(sides)
+            sizing = plan.sizing[key]
+            sizing["responses"] = {}
+            for slew, load in points[:3]:
+                params = dict(jobs[(plan.label, key, slew, load)].params)
+                values = done[(plan.label, key, slew, load)]
+                params["window"] = values["_window"]
+                sizing["responses"][(slew, load)] = response_time(params, values)
+            sizing["responses"][points[3]] = sizing["window"] / (WINDOW_MARGIN * 2)
         chosen = {}
         for point_index, (slew, load) in enumerate(points):
             for delay in ("d1", "d2"):
@@ -391,6 +399,27 @@ def screen(setup, plans, slews, loads, misses):
         plan.chosen = chosen
         kept.append(plan)
     return kept
+
+
+def first_window(setup, sizing, slew, load, top_slew, top_load):
+    """Window of a grid corner before its own run: its ramp plus the sized response scaled by load."""
+    ramp = ramp_time(slew * 1e-9, setup.thresholds, "rise")
+    response = sizing["window"] / (WINDOW_MARGIN * 2)
+    return WINDOW_MARGIN * 2 * (2 * ramp + response * load / top_load)
+
+
+def point_window(sizing, slew, load, slews, loads):
+    """Window of one grid point: the response interpolated between the grid's corners, times the margin.
+
+    One window for the whole arc, sized at the largest point, would leave the smallest
+    points with a step near their own delay, so each point gets a window of its own.
+    """
+    responses = sizing["responses"]
+    corners_slew = [slews[0], slews[-1]]
+    corners_load = [loads[0], loads[-1]]
+    table = [[responses[(s, l)] for l in corners_load] for s in corners_slew]
+    response = grid.bilinear(corners_slew, corners_load, table, slew, load)
+    return WINDOW_MARGIN * 2 * max(response, min(min(row) for row in table))
 
 
 def slowest_state(assignments, delay_of):
@@ -409,9 +438,9 @@ def characterise_tables(setup, plans, slews, loads, misses):
     for plan in plans:
         cell_loads = loads[(plan.cell, plan.output)]
         for key, sides in plan.chosen.items():
-            window = plan.sizing[key]["window"]
             for slew in slews:
                 for load in cell_loads:
+                    window = point_window(plan.sizing[key], slew, load, slews, cell_loads)
                     params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load, window)
                     jobs[(plan.label, key, slew, load)] = Job(arc_deck, params, plan.label)
     done, failed = run_grid(setup, jobs)
@@ -459,8 +488,10 @@ def capacitances(setup, plans, slews, loads, misses):
     jobs = {}
     for plan in plans:
         key = next(iter(plan.chosen))
+        cell_loads = loads[(plan.cell, plan.output)]
+        window = point_window(plan.sizing[key], slews[0], cell_loads[0], slews, cell_loads)
         params = arc_params(setup, plan.cell, plan.output, plan.arc, plan.chosen[key], slews[0],
-                            loads[(plan.cell, plan.output)][0], plan.sizing[key]["window"])
+                            cell_loads[0], window)
         params["title"] = params["title"].replace("->", " capacitance ->")
         jobs[plan.label] = Job(capacitance_deck, params, plan.label)
     done, failed = run_grid(setup, jobs)
@@ -485,6 +516,10 @@ def capacitances(setup, plans, slews, loads, misses):
 def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
     """Characterise cells at one corner; returns the library's cells, its misses and the axes."""
     misses = []
+    sequential = [cell for cell in cells if setup.view(cell).ff]
+    for cell in sequential:
+        misses.append({"cell": cell, "reason": "not built yet: flop characterisation is not written"})
+    cells = [cell for cell in cells if cell not in sequential]
     largest = largest_loads(nominal, cells, misses)
     loads = {key: grid.load_axis(value) for key, value in largest.items() if value is not None}
     usable = [cell for cell in cells

@@ -13,6 +13,9 @@ from oglit import characterise, grid, liberty, models, pool, runfile
 from oglit.kit import Kit, KitError
 
 NETLIST_GLOB = "sky130_fd_sc_hd__*.spice"
+DESIGN = Path(__file__).resolve().parent.parent / "tests" / "designs" / "and_or.v"
+DESIGN_TOP = "and_or"
+PENDING = Path("signoff/pending")
 
 
 def log(message):
@@ -75,25 +78,60 @@ def run_corner(run, corner, kit, build, model_paths):
         "misses": result["misses"],
     }
     liberty.write(library, build / "lib" / "internal" / f"oglit_{corner.name}.lib", published=False)
-    published = liberty.write(library, build / "lib" / f"oglit_{corner.name}.lib", published=True)
+    published = build / "lib" / f"oglit_{corner.name}.lib"
+    corner_out, cells_out = left_out(PENDING, corner.name)
+    for cell, reason in cells_out.items():
+        library["misses"].append({"cell": cell, "reason": f"left out of the published library: {reason}"})
+    if corner_out:
+        published.unlink(missing_ok=True)
+        log(f"{corner.name}: left out of the published library: {corner_out}")
+    else:
+        liberty.write(library, published, published=True)
     summary = {
         "corner": corner.name, "header_from": header_corner, "extrapolated": corner.extrapolated,
         "fo4_ps": fo4_here * 1e12, "fo4_nominal_ps": fo4_nominal * 1e12,
         "slews_ns": result["slews"], "added_slews_ns": result["added_slews"], "loads_ff": result["loads"],
-        "misses": result["misses"], "seconds": round(time.time() - started, 1), "library": str(published),
+        "misses": result["misses"], "seconds": round(time.time() - started, 1),
+        "library": None if corner_out else str(published), "left_out": corner_out,
     }
     results = build / "results"
     results.mkdir(parents=True, exist_ok=True)
     (results / f"{corner.name}.json").write_text(json.dumps(dict(summary, cells=result["cells"]), indent=1))
-    log(f"{corner.name}: wrote {published} with {len(result['misses'])} misses in {summary['seconds']} s")
+    log(f"{corner.name}: {len(result['misses'])} misses in {summary['seconds']} s")
     return summary
+
+
+def left_out(pending, corner):
+    """Corner and cells that the pending list leaves out of a corner's published library.
+
+    signoff's own rows name them as NAME:liberty:CORNER/present and
+    NAME:liberty:CELL/CORNER/present, each with the measured error as its reason.
+    """
+    corner_reason, cells = None, {}
+    if not Path(pending).is_file():
+        return corner_reason, cells
+    with open(pending) as stream:
+        for line in stream:
+            parts = line.split(None, 1)
+            if not parts or parts[0].startswith("#"):
+                continue
+            fields = parts[0].split(":")
+            if len(fields) != 3 or fields[1] != "liberty" or not fields[2].endswith("/present"):
+                continue
+            reason = parts[1].strip() if len(parts) > 1 else ""
+            item = fields[2][: -len("/present")].split("/")
+            if item == [corner]:
+                corner_reason = reason
+            elif len(item) == 2 and item[1] == corner:
+                cells[item[0]] = reason
+    return corner_reason, cells
 
 
 def miss_key(corner, miss):
     """The pending-list key of a miss."""
     if "arc" in miss:
         return f"arc:{miss['cell']}/{corner}/{miss['arc'].replace(' ', '_')}"
-    return f"oglit:liberty:{miss['cell']}/{corner}/present"
+    return f"cell:{miss['cell']}/{corner}"
 
 
 def write_report(run, summaries, build, failures):
@@ -105,6 +143,10 @@ def write_report(run, summaries, build, failures):
             rows.append({"key": miss_key(summary["corner"], miss), "path": "", "supply": summary["corner"],
                          "figure": miss.get("arc", miss["cell"]), "value": "", "bound": "",
                          "error": miss["reason"]})
+        if summary["left_out"] is not None:
+            rows.append({"key": f"oglit:liberty:{summary['corner']}/present", "path": "",
+                         "supply": summary["corner"], "figure": "corner", "value": "", "bound": "",
+                         "error": f"left out of the published library: {summary['left_out']}"})
     for corner, reason in failures.items():
         rows.append({"key": f"oglit:liberty:{corner}/present", "path": "", "supply": corner,
                      "figure": "corner", "value": "", "bound": "", "error": reason})
@@ -202,6 +244,30 @@ def command_unmet(args):
     return 1 if missing else 0
 
 
+def command_check(args):
+    """Read every written library back and map the test design with each."""
+    from oglit import yosys
+    failures = 0
+    paths = [Path(path) for path in args.libraries]
+    if not paths:
+        raise ValueError("no Liberty files given")
+    for path in paths:
+        try:
+            liberty.read(path)
+            liberty.check_liberty_sta(path)
+            liberty.check_liberty_yosys(path)
+            mapped = Path(args.build) / "mapped" / f"{path.stem}.{DESIGN_TOP}.v"
+            yosys.map_design(DESIGN, path, DESIGN_TOP, mapped)
+            yosys.check_mapped_sta(mapped, path, DESIGN_TOP)
+        except (liberty.LibertyError, yosys.MappingError) as error:
+            failures += 1
+            log(f"{path}: FAIL: {error}")
+            continue
+        log(f"{path}: liberty-parser, OpenSTA and Yosys read it; {DESIGN.name} mapped and read back")
+    log(f"{len(paths) - failures} of {len(paths)} libraries passed")
+    return 1 if failures else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="oglit", description="Supply-scaled characterisation of sky130 hd cells")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -217,6 +283,9 @@ def main(argv=None):
     unmet.add_argument("unmet")
     unmet.add_argument("pending")
     unmet.set_defaults(handler=command_unmet)
+    check = commands.add_parser("check", help="read written libraries back and map a design with each")
+    check.add_argument("libraries", nargs="*")
+    check.set_defaults(handler=command_check)
     args = parser.parse_args(argv)
     try:
         return args.handler(args)

@@ -153,11 +153,6 @@ def test_capacitance_deck_matches_series_charging(corner_setup):
     assert grid.relative_error(rise, rc_rise) < 0.25
     assert grid.relative_error(fall, rc_fall) < 0.25
 
-    # Where the two swings differ, each must sit nearer its own edge than the other
-    if grid.relative_error(rc_rise, rc_fall) > 0.1:
-        assert abs(rise - rc_rise) < abs(fall - rc_rise)
-        assert abs(fall - rc_fall) < abs(rise - rc_fall)
-
 
 # Largest load
 

@@ -263,13 +263,14 @@ def test_run_jobs_keeps_order_and_failures(tmp_path, workers):
 
 # Time step
 
+@pytest.mark.parametrize("point", ["smallest", "middle"])
 @pytest.mark.parametrize("name", STEP_CORNERS)
-def test_halved_step_moves_little(corner_setup, monkeypatch, name):
+def test_halved_step_moves_little(corner_setup, monkeypatch, name, point):
     monkeypatch.setenv("OGLIT_WORKERS", "2")
     setup = corner_setup(name)
     nominal = corner_setup(corner_name(setup.process, setup.temperature, grid.NOMINAL_VDD))
 
-    # Find the middle of the grid as characterise builds it
+    # Build the axes as characterise does
     fo4_here = grid.fo4(setup, setup.vdd)
     fo4_nominal = grid.fo4(nominal, grid.NOMINAL_VDD)
     slews = grid.slew_axis(fo4_here * 1e9, fo4_nominal * 1e9)
@@ -277,18 +278,18 @@ def test_halved_step_moves_little(corner_setup, monkeypatch, name):
     largest = characterise.largest_loads(nominal, [CLKINV], misses)
     assert not misses, misses
     loads = grid.load_axis(largest[(CLKINV, "Y")])
-    slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
-    print(f"{name}: FO4 {fo4_here * 1e12:.2f} ps, slew {slew:.4g} ns, load {load:.4g} fF", flush=True)
+    loads_by_output = {(CLKINV, "Y"): loads}
 
-    # Size the window from a first run, as characterise does
-    plan = characterise.plans_for(setup, CLKINV)[0]
-    sides = plan.assignments[0]
-    first = characterise.arc_params(setup, CLKINV, plan.output, plan.arc, sides, slew, load,
-                                    characterise.sizing_window(slew, load))
-    sized = pool.run_job(Job(characterise.arc_deck, first), setup.build)
-    response = characterise.response_time(dict(first, window=sized["_window"]), sized)
-    window = characterise.WINDOW_MARGIN * 2 * response
-    print(f"{name}: response {response * 1e12:.1f} ps, window {window * 1e9:.4g} ns", flush=True)
+    # Size and screen the arc, then take each point's window as the table runs do
+    plans = characterise.size_arcs(setup, characterise.plans_for(setup, CLKINV), slews, loads_by_output, misses)
+    plans = characterise.screen(setup, plans, slews, loads_by_output, misses)
+    assert not misses, misses
+    plan = plans[0]
+    key, sides = next(iter(plan.chosen.items()))
+    slew = slews[0] if point == "smallest" else slews[len(slews) // 2]
+    load = loads[0] if point == "smallest" else loads[len(loads) // 2]
+    window = characterise.point_window(plan.sizing[key], slew, load, slews, loads)
+    print(f"{name} {point}: slew {slew:.4g} ns, load {load:.4g} fF, window {window * 1e9:.4g} ns", flush=True)
 
     # Run the point with the normal and the halved step
     params = characterise.arc_params(setup, CLKINV, plan.output, plan.arc, sides, slew, load, window)
