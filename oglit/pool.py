@@ -75,11 +75,13 @@ def included_files(text):
 def cache_key(text):
     """SHA-256 of the deck, every file it includes and the ngspice version."""
     digest = hashlib.sha256()
-    digest.update(text.encode())
+    # Hash included files by content and name only, so that a copy of the project hits the cache
+    digest.update(_INCLUDE.sub(lambda hit: hit.group(0).replace(hit.group(1), Path(hit.group(1)).name),
+                               text).encode())
     for path in included_files(text):
         if not path.is_file():
             raise DeckError(f"deck includes {path}, which does not exist")
-        digest.update(str(path).encode())
+        digest.update(path.name.encode())
         digest.update(path.read_bytes())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
