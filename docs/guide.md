@@ -1,0 +1,36 @@
+# User guide
+
+OGLIT characterises each cell of a run file at every corner of that run and writes two Liberty files per corner. The internal library (`build/lib/internal/oglit_CORNER.lib`) holds every figure that was characterised and names each miss in a comment. The published library (`build/lib/oglit_CORNER.lib`) leaves out every cell, arc and corner that misses, and is the one that signoff judges.
+
+## Running
+
+You start a run with `make run`, or with `make run RUN=runs/ci.toml` for another run file. A run file names a process, a temperature, the supplies and the cells (`runs/default.toml`), or lists `[[corner]]` tables (`runs/ci.toml`, `runs/kit.toml`). A temperature outside -40 to 125 C is run, and its libraries carry an `extrapolated` comment. An unknown key, a supply that is not a positive number, or a process that the kit does not have is refused with the file, line and key.
+
+Each deck runs in a run folder of its own with one ngspice thread. Results are cached in `build/cache/` under the SHA-256 of the deck text, the content of every file it includes and `ngspice --version`, so a second run only simulates what changed. The number of workers defaults to the number of cores and is set with `JOBS=N`.
+
+## Method
+
+| step | what is simulated |
+|---|---|
+| FO4 | clkinv_8 driving four copies of itself, driven by a clkinv_8 with the same fanout; stepped down from 1.80 V in 0.1 V steps so that each window follows from the last delay |
+| slew axis | the seven slews of the thesis grid (Appendix D), scaled by FO4 at the corner over FO4 at 1.80 V at the same process and temperature |
+| loads | five loads of the thesis shape, scaled per output so that the slowest arc's output slew reaches 1.02 ns at 1.80 V and the top input slew |
+| sizing | every side state of every cube at the largest slew and load; points are added above the slew axis at its top ratio until it covers every output slew there (within 1%) |
+| screening | every side state at the grid's other three corners; the slowest state of each corner and output edge is characterised on the full grid |
+| tables | one transient per point with a rising and a falling input edge; each point takes the slowest of its cube's characterised states |
+| default arc | at each point and output edge, the slowest of the pin's cubes |
+| pin capacitance | charge into the pin over its rising and falling swing, at the smallest slew and load, the largest over the pin's cubes |
+
+Delay is taken at 50% of the swing and slew between 20% and 80% with a derate of 1.0. These thresholds and the units are read from the kit's Liberty header of the nearest shipped corner at run time.
+
+Each point's window is three times its own response, for each of the two edges, and the step is the window over 2,000. The response is interpolated between the responses measured at the grid's four corners. Note that one window per arc, sized at the largest point, left the smallest points at 0.90 V with a step near their own delay and slews up to 8% off ngspice; per-point windows keep the step-halving change under 0.2% at the smallest and the middle point of every CI corner. A point whose output has not settled is run again with its window doubled, at most three times, and then fails.
+
+A deck that fails names itself and its log. No figure is written for it: the arc, cell or corner is missing from the internal library, left out of the published one, and listed in `build/report/unmet.csv` with a key that must stand in `signoff/pending`.
+
+## Leaving out what misses
+
+signoff's own rows in `signoff/pending` of the form `NAME:liberty:CORNER/present` and `NAME:liberty:CELL/CORNER/present` leave that corner or cell out of the published library. Each row gives the measured error as its reason. The internal library keeps the figures, so you can still read them.
+
+## Checks
+
+`make test` runs pytest, the CI sample, `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, and `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA), `signoff run signoff/oglit.toml` and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending`.
