@@ -275,33 +275,64 @@ def run_grid(setup, jobs):
 DRIVE_LOADS_FF = (50.0, 200.0)
 DRIVE_SLEW_NS = grid.THESIS_SLEWS_NS[-1]
 DRIVE_WINDOW = 16e-9
+DRIVE_ROUNDS = 4
+DRIVE_TOLERANCE = 0.01
 
 
 def largest_loads(setup_nominal, cells, misses):
-    """Largest load of each output, where its slowest arc's slew reaches the top thesis slew."""
-    jobs = {}
+    """Largest load of each output, where its slowest arc's slew reaches the top thesis slew.
+
+    Each arc starts from a straight line through two loads and moves by secant steps,
+    at most DRIVE_ROUNDS of them, until its slower edge's slew is within 1% of the target.
+    """
+    target = grid.THESIS_SLEWS_NS[-1]
     plans = [plan for cell in cells for plan in plans_for(setup_nominal, cell)]
-    for plan in plans:
-        sides = plan.assignments[0]
-        for load in DRIVE_LOADS_FF:
-            params = arc_params(setup_nominal, plan.cell, plan.output, plan.arc, sides, DRIVE_SLEW_NS,
-                                load, DRIVE_WINDOW)
-            jobs[(plan.label, load)] = Job(arc_deck, params, plan.label)
-    done, failed = run_grid(setup_nominal, jobs)
+    points = {plan.label: [] for plan in plans}
+    pending = {plan.label: list(DRIVE_LOADS_FF) for plan in plans}
+    broken = {}
+    for _ in range(DRIVE_ROUNDS + 1):
+        jobs = {}
+        for plan in plans:
+            for load in pending.get(plan.label, []):
+                params = arc_params(setup_nominal, plan.cell, plan.output, plan.arc, plan.assignments[0],
+                                    DRIVE_SLEW_NS, load, DRIVE_WINDOW)
+                jobs[(plan.label, load)] = Job(arc_deck, params, plan.label)
+        if not jobs:
+            break
+        done, failed = run_grid(setup_nominal, jobs)
+        for (label, load), error in failed.items():
+            broken.setdefault(label, error)
+        pending = {}
+        for plan in plans:
+            if plan.label in broken:
+                continue
+            for (label, load), values in done.items():
+                if label == plan.label:
+                    points[label].append((load, max(values["s1"], values["s2"]) * 1e9))
+            if not points[plan.label]:
+                continue
+            ordered = points[plan.label][-2:]
+            if abs(ordered[-1][1] - target) <= DRIVE_TOLERANCE * target and len(points[plan.label]) > 2:
+                continue
+            estimate = grid.largest_load_for_slew([ordered[0][0], ordered[1][0]],
+                                                  [ordered[0][1], ordered[1][1]], target)
+            pending[plan.label] = [estimate]
     loads = {}
     for plan in plans:
         key = (plan.cell, plan.output)
-        if any((plan.label, load) in failed for load in DRIVE_LOADS_FF):
-            error = next(failed[(plan.label, load)] for load in DRIVE_LOADS_FF if (plan.label, load) in failed)
-            misses.append({"cell": plan.cell, "reason": f"drive at 1.80 V failed: {error}"})
+        if plan.label in broken:
+            misses.append({"cell": plan.cell, "reason": f"drive at 1.80 V failed: {broken[plan.label]}"})
             loads[key] = None
             continue
         if loads.get(key, 0) is None:
             continue
-        for slew in ("s1", "s2"):
-            values = [done[(plan.label, load)][slew] * 1e9 for load in DRIVE_LOADS_FF]
-            largest = grid.largest_load_for_slew(list(DRIVE_LOADS_FF), values, grid.THESIS_SLEWS_NS[-1])
-            loads[key] = largest if key not in loads else min(loads[key], largest)
+        load, slew = points[plan.label][-1]
+        if abs(slew - target) > DRIVE_TOLERANCE * target:
+            misses.append({"cell": plan.cell, "reason": f"largest load of {plan.output} did not converge: "
+                                                        f"slew {slew:.4g} ns at {load:.4g} fF"})
+            loads[key] = None
+            continue
+        loads[key] = load if key not in loads else min(loads[key], load)
     return loads
 
 

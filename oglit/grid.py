@@ -113,6 +113,8 @@ def load_axis(largest_ff):
 def extend_axis(axis, largest_slew, limit=AXIS_EXTENSIONS):
     """Points added above the top, at the axis's top ratio, until largest_slew is covered."""
     axis = list(axis)
+    if len(axis) < 2:
+        raise GridError(f"an axis of {len(axis)} point(s) has no top ratio to extend by")
     ratio = axis[-1] / axis[-2]
     added = []
     while axis[-1] < largest_slew:
