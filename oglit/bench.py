@@ -1,6 +1,7 @@
 """Deck counts and costs of a run."""
 
 import argparse
+import contextlib
 import dataclasses
 import json
 import os
@@ -12,6 +13,7 @@ import sys
 import tempfile
 import time
 from pathlib import Path
+from unittest import mock
 
 from oglit import characterise, cli, grid, pool, runfile
 from oglit.kit import Kit, KitError
@@ -29,125 +31,146 @@ def log(message):
 
 # Planned decks
 
-@dataclasses.dataclass
-class Tally:
-    """Decks one corner plans, before window doublings and added slew points."""
+PHASES = {"largest_loads": "drive", "size_arcs": "sizing", "screen": "screening",
+          "characterise_tables": "tables", "capacitances": "capacitance"}
+COLUMNS = ("FO4", "drive", "sizing", "screening", "tables", "capacitance")
 
-    fo4: int = 0
-    drive: int = 0
-    sizing: int = 0
-    screening: int = 0
-    table_least: int = 0
-    table_most: int = 0
-    capacitance: int = 0
-    estimated: list = dataclasses.field(default_factory=list)
-
-    def add(self, other):
-        for name in ("fo4", "drive", "sizing", "screening", "table_least", "table_most", "capacitance"):
-            setattr(self, name, getattr(self, name) + getattr(other, name))
-        self.estimated += other.estimated
-
-    @property
-    def least(self):
-        return self.fo4 + self.drive + self.sizing + self.screening + self.table_least + self.capacitance
-
-    @property
-    def most(self):
-        return self.fo4 + self.drive + self.sizing + self.screening + self.table_most + self.capacitance
+# made-up drive: output slew in ns is 0.2 + 0.001 per fF, whatever the input slew
+MADE_UP_SLEW_NS = 0.2
+MADE_UP_SLEW_PER_FF = 0.001
+MADE_UP_LARGEST_FF = (grid.THESIS_SLEWS_NS[-1] - MADE_UP_SLEW_NS) / MADE_UP_SLEW_PER_FF
 
 
-def fo4_ladder(vdd):
-    """Supplies at which grid.fo4 runs a deck on its way down from 1.80 V to vdd."""
-    supplies = [grid.NOMINAL_VDD]
-    level = grid.NOMINAL_VDD
-    while level - grid.FO4_STEP_V > vdd + 1e-9:
-        level = round(level - grid.FO4_STEP_V, 6)
-        supplies.append(level)
-    if abs(supplies[-1] - vdd) > 1e-9:
-        supplies.append(vdd)
-    return supplies
+class DryRun:
+    """characterise_corner run with every deck answered by a made-up response instead of ngspice.
+
+    The made-up arcs give one FO4 delay at every supply, a drive that is linear in load
+    and output slews inside the thesis axis, so no slew point is added and each secant
+    stops after one step. With spread, the slowest side state of each cube moves round its
+    states from one grid corner and edge to the next, so the screening keeps as many as it
+    can. Without it every state ties and the screening keeps one.
+    """
+
+    def __init__(self, spread):
+        self.spread = spread
+        self.seen = set()
+        self.phase = None
+        self.counts = {}
+        self.states = {}
+
+    def record(self, jobs):
+        for job in jobs:
+            text = job.builder(job.params).text
+            if text not in self.seen:
+                self.seen.add(text)
+                self.counts[self.phase] = self.counts.get(self.phase, 0) + 1
+
+    def run_jobs(self, jobs, build, workers=None):
+        self.phase = "FO4"
+        self.record(jobs)
+        return [{"trise": 1e-10, "tfall": 1e-10} for _ in jobs]
+
+    def run_grid(self, setup, jobs):
+        self.record(jobs.values())
+        return {key: self.response(job, setup.vdd) for key, job in jobs.items()}, {}
+
+    def response(self, job, vdd):
+        params = job.params
+        if job.builder is characterise.capacitance_deck:
+            return {"qrise": -1e-14 * vdd, "qfall": 1e-14 * vdd}
+        window = params["window"]
+        start = 0.02 * window
+        slew = (MADE_UP_SLEW_NS + MADE_UP_SLEW_PER_FF * params["load"] * 1e15) * 1e-9
+        values = {"s1": slew, "s2": slew, "z1": start + 1e-10, "z2": start + window / 2 + 1e-10,
+                  "_window": window, "_doublings": 0}
+        for edge, name in enumerate(("d1", "d2")):
+            values[name] = 1e-10 * (2 if self.slowest(job, edge) else 1)
+        return values
+
+    def slowest(self, job, edge):
+        """Whether the job's side state is its cube's slowest at this grid corner and edge."""
+        if not self.spread:
+            return False
+        states = self.states[job.label]
+        state = states.index(characterise.state_key(job.params["sides"]))
+        corner = 2 * (job.params["slew"] * 1e9 > grid.THESIS_SLEWS_NS[-1] / 2)
+        corner += job.params["load"] * 1e15 > MADE_UP_LARGEST_FF / 2
+        return state == (2 * corner + edge) % len(states)
+
+    def entering(self, phase, function):
+        def wrapped(*args, **kwargs):
+            self.phase = phase
+            return function(*args, **kwargs)
+        return wrapped
+
+    def corner(self, setup, cells):
+        """Decks of one corner that no earlier corner of this dry run has planned."""
+        self.counts = {}
+        for cell in cells:
+            if cell not in flops(setup, cells):
+                for plan in characterise.plans_for(setup, cell):
+                    self.states[plan.label] = [characterise.state_key(sides) for sides in plan.assignments]
+
+        # Answer every deck here and note the step that asked for it
+        with contextlib.ExitStack() as stack:
+            stack.enter_context(mock.patch.object(grid, "run_jobs", self.run_jobs))
+            stack.enter_context(mock.patch.object(characterise, "run_grid", self.run_grid))
+            for name, phase in PHASES.items():
+                wrapped = self.entering(phase, getattr(characterise, name))
+                stack.enter_context(mock.patch.object(characterise, name, wrapped))
+            nominal = dataclasses.replace(setup, corner=cli.nominal_corner(setup.corner))
+            fo4_nominal = grid.fo4(nominal, grid.NOMINAL_VDD)
+            fo4_here = grid.fo4(setup, setup.vdd)
+            result = characterise.characterise_corner(setup, nominal, cells, fo4_here * 1e9, fo4_nominal * 1e9)
+
+        problems = [miss for miss in result["misses"] if miss["cell"] not in flops(setup, cells)]
+        if problems or result["added_slews"]:
+            raise BenchError(f"dry run of {setup.corner.name} did not run clean: "
+                             f"{problems or result['added_slews']}")
+        return {column: self.counts.get(column, 0) for column in COLUMNS}
 
 
-def grid_points():
-    slews, loads = grid.THESIS_SLEWS_NS, grid.THESIS_LOADS_FF
-    corners = characterise.corner_points(slews, loads)
-    return len(slews) * len(loads), len(corners)
+def flops(setup, cells):
+    return [cell for cell in cells if setup.view(cell).ff]
 
 
-def flop_pins(view):
-    """Pins that start a delay arc of a flop: its clock and its clear or preset."""
-    names = [view.ff["clocked_on"]] + [view.ff[key] for key in ("clear", "preset") if key in view.ff]
-    return [name.strip().lstrip("!") for name in names]
+def flop_estimate(setup, cell):
+    """Decks of a flop counted as single-state arcs from its clock and its clear or preset.
 
-
-def cell_tally(setup, cell):
-    """Decks of one cell at one corner, from its sensitising cubes and the thesis grid."""
-    points, corners = grid_points()
-    drive_loads = len(characterise.DRIVE_LOADS_FF)
+    The flop flow is not written, so there is nothing to dry-run. Constraint searches
+    (setup, hold, recovery, removal) are left out because their step count is not known.
+    """
     view = setup.view(cell)
-    tally = Tally()
-
-    # Count a flop's clock and clear arcs as single-state arcs
-    # The flop flow is not written, so its plans cannot be asked for. Constraint searches
-    # (setup, hold, recovery, removal) are left out because their step count is not known.
-    if view.ff is not None:
-        arcs = len(flop_pins(view))
-        tally.drive = drive_loads * arcs
-        tally.sizing = arcs
-        tally.table_least = tally.table_most = arcs * points
-        tally.capacitance = len(view.inputs)
-        tally.estimated.append(cell)
-        return tally
-
-    # Count the combinational flow from its plans
-    # The screening runs three grid corners; the fourth is the sizing run's own.
-    plans = characterise.plans_for(setup, cell)
-    tally.drive = drive_loads * len(plans)
-    tally.sizing = sum(len(plan.assignments) for plan in plans)
-    tally.screening = sum((corners - 1) * len(plan.assignments) for plan in plans if len(plan.assignments) > 1)
-    tally.table_least = points * len(plans)
-    tally.table_most = points * sum(min(len(plan.assignments), 2 * corners) for plan in plans)
-    tally.capacitance = len(plans)
-    return tally
+    pins = [view.ff["clocked_on"]] + [view.ff[key] for key in ("clear", "preset") if key in view.ff]
+    arcs = len(pins)
+    points = len(grid.THESIS_SLEWS_NS) * len(grid.THESIS_LOADS_FF)
+    screened = len(characterise.corner_points(grid.THESIS_SLEWS_NS, grid.THESIS_LOADS_FF)) - 1
+    return {"FO4": 0, "drive": (len(characterise.DRIVE_LOADS_FF) + 1) * arcs, "sizing": arcs,
+            "screening": screened * arcs, "tables": points * arcs, "capacitance": len(view.inputs)}
 
 
 def corner_setup(kit, corner, build):
     header = kit.header(kit.nearest_shipped(corner.process, corner.temperature, corner.vdd))
     models = (Path(build) / "models" / f"{corner.process}.spice").resolve()
-    setup = characterise.Setup(corner, models, Path(build) / "netlists", Path(build), kit, header)
-    nominal = characterise.Setup(cli.nominal_corner(corner), models, Path(build) / "netlists", Path(build),
-                                 kit, header)
-    return setup, nominal
+    return characterise.Setup(corner, models, Path(build) / "netlists", Path(build), kit, header)
 
 
-def planned(kit, corners, cells, shared):
-    """Tally per corner; with shared, decks that an earlier corner already ran are left out."""
-    fo4_seen, drive_seen = set(), set()
-    rows = []
+def planned(kit, corners, cells, build, shared):
+    """Least and most decks of each corner; with shared, decks of an earlier corner are left out."""
+    runs = {"least": DryRun(spread=False), "most": DryRun(spread=True)}
+    rows, estimated = [], set()
     for corner in corners:
-        setup, _ = corner_setup(kit, corner, "build")
-        thresholds = tuple(sorted(setup.thresholds.items()))
-        tally = Tally()
-
-        # Count the FO4 ladder once per process, temperature and supply
-        for supply in fo4_ladder(corner.vdd):
-            key = (corner.process, corner.temperature, supply, thresholds)
-            if key not in fo4_seen:
-                tally.fo4 += 1
-            if shared:
-                fo4_seen.add(key)
-
-        # Count the drive decks at 1.80 V once per process and temperature
-        for cell in cells:
-            counted = cell_tally(setup, cell)
-            key = (corner.process, corner.temperature, cell, thresholds)
-            if key in drive_seen:
-                counted.drive = 0
-            if shared:
-                drive_seen.add(key)
-            tally.add(counted)
-        rows.append((corner, tally))
-    return rows
+        setup = corner_setup(kit, corner, build)
+        if not shared:
+            runs = {"least": DryRun(spread=False), "most": DryRun(spread=True)}
+        counts = {bound: run.corner(setup, cells) for bound, run in runs.items()}
+        for cell in flops(setup, cells):
+            estimated.add(cell)
+            for column, value in flop_estimate(setup, cell).items():
+                for bound in counts:
+                    counts[bound][column] += value
+        rows.append((corner, counts))
+    return rows, sorted(estimated)
 
 
 # Fresh run
@@ -177,7 +200,7 @@ def measure_run(run, folder, workers):
     """Run every corner into folder, one after the other, and take its ngspice CPU time.
 
     The threading backend is used so that every ngspice child is reaped by this process
-    and lands in its RUSAGE_CHILDREN; loky workers outlive the run and would hide theirs.
+    and lands in its RUSAGE_CHILDREN. Loky workers outlive the run and would hide theirs.
     """
     os.environ["OGLIT_WORKERS"] = str(workers)
     os.environ["OGLIT_BACKEND"] = "threading"
@@ -224,23 +247,24 @@ def bare_transient(text, folder):
 
 
 def table_point(kit, run, measured, folder):
-    """A middle table point of each cell's first plan at the run's first corner, as the flow runs it."""
-    corner = measured[0]["corner"]
-    setup, _ = corner_setup(kit, corner, folder)
-    slews = measured[0]["slews"]
+    """A middle table point of each cell's first plan at the run's first corner, with the run's window."""
+    first = measured[0]
+    setup = corner_setup(kit, first["corner"], folder)
+    slews = first["slews"]
     jobs = []
     for cell in run.cells:
         plan = characterise.plans_for(setup, cell)[0]
-        loads = {(cell, plan.output): measured[0]["loads"][f"{cell}/{plan.output}"]}
+        axis = first["loads"][f"{cell}/{plan.output}"]
+        loads = {(cell, plan.output): axis}
 
-        # Size the plan as the run did; its decks come from the run's cache
+        # Size and screen the plan as the run did; its decks come from the run's cache
         misses = []
-        if not characterise.size_arcs(setup, [plan], slews, loads, misses):
-            raise BenchError(f"sizing {plan.label} failed: {misses}")
-        key, sides = next(iter(plan.sizing)), plan.assignments[0]
-        window = plan.sizing[key]["window"]
-        axis = loads[(cell, plan.output)]
+        sized = characterise.size_arcs(setup, [plan], slews, loads, misses)
+        if not sized or not characterise.screen(setup, sized, slews, loads, misses):
+            raise BenchError(f"sizing or screening {plan.label} failed: {misses}")
+        key, sides = next(iter(plan.chosen.items()))
         slew, load = slews[len(slews) // 2], axis[len(axis) // 2]
+        window = characterise.point_window(plan.sizing[key], slew, load, slews, axis)
         params = characterise.arc_params(setup, cell, plan.output, plan.arc, sides, slew, load, window)
         jobs.append(pool.Job(characterise.arc_deck, params, plan.label))
     return jobs
@@ -278,44 +302,47 @@ def table(head, rows):
     return lines
 
 
-def report(run, sample, full, measured, points, workers, repeats):
+def plan_rows(rows):
+    result = []
+    for corner, counts in rows:
+        cells = []
+        for column in COLUMNS + ("total",):
+            least, most = (sum(counts[bound].values()) if column == "total" else counts[bound][column]
+                           for bound in ("least", "most"))
+            cells.append(str(least) if least == most else f"{least} to {most}")
+        result.append([corner.name] + cells)
+    return result
+
+
+def report(run, sample, full, estimated, measured, points, workers, repeats):
     head = ["corner", "FO4", "drive", "sizing", "screening", "table points", "capacitance", "total"]
-
-    def plan_rows(rows):
-        result = []
-        for corner, tally in rows:
-            tables = (str(tally.table_least) if tally.table_least == tally.table_most
-                      else f"{tally.table_least} to {tally.table_most}")
-            total = str(tally.least) if tally.least == tally.most else f"{tally.least} to {tally.most}"
-            result.append([corner.name, tally.fo4, tally.drive, tally.sizing, tally.screening, tables,
-                           tally.capacitance, total])
-        return result
-
-    sample_least = sum(tally.least for _, tally in sample)
-    sample_most = sum(tally.most for _, tally in sample)
-    estimated = sorted({cell for _, tally in full for cell in tally.estimated})
     cells = ", ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in run.cells)
+    least, most = (sum(sum(counts[bound].values()) for _, counts in sample) for bound in ("least", "most"))
     lines = [f"# Bench of run {run.name}", "",
              f"Run file `{run.path}` ({cells}), {pool.ngspice_version()}, {workers} workers.", "",
              "## Planned decks", "",
-             "The counts come from the same plan functions as the run, on the thesis grid of "
-             f"{len(grid.THESIS_SLEWS_NS)} slews by {len(grid.THESIS_LOADS_FF)} loads. "
-             "They leave out window doublings and the sizing pass that each added slew point repeats. "
-             "The table points range from one side state per cube to every state the screening can keep.", "",
+             "The counts come from a dry run of the characterisation itself, in which every deck is "
+             "answered by a made-up response instead of ngspice, so they follow the code's own plans. "
+             "The made-up responses add no slew point, double no window and end each largest-load search "
+             "after one secant step, and a real run can need more of each. For the least count every side "
+             "state ties, so the screening keeps one per cube. For the most count a different state is "
+             "slowest at each grid corner and edge.", "",
              "CI sample, with the decks that an earlier corner already ran left out:", ""]
     lines += table(head, plan_rows(sample))
-    lines += ["", f"The CI sample plans {sample_least} to {sample_most} decks.", "",
+    lines += ["", f"The CI sample plans {least} to {most} decks.", "",
               "Every corner alone with all six cells:", ""]
     lines += table(head, plan_rows(full))
     if estimated:
         names = ", ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in estimated)
         lines += ["", f"The flop flow is not written yet, so {names} is counted from its clock and clear "
-                      "arcs as single-state arcs on the same grid, with one capacitance deck per input. "
+                      "arcs as single-state arcs on the thesis grid, with one capacitance deck per input. "
                       "Its setup, hold, recovery and removal searches are not counted."]
 
     lines += ["", "## Fresh run of the CI sample", "",
               "Core-seconds are the user and system CPU time of the ngspice children, "
-              "taken from RUSAGE_CHILDREN around each corner.", ""]
+              "taken from RUSAGE_CHILDREN around each corner. The decks run are the cache entries that "
+              "the corner wrote, including decks whose window was doubled after they ran. A run without a "
+              "result lacked a measurement and was repeated with a longer window.", ""]
     rows = []
     for entry in measured:
         added = ", ".join(f"{slew:.4g}" for slew in entry["added"]) or "none"
@@ -354,11 +381,12 @@ def main(argv=None):
         build = Path(args.build)
 
         # Count the planned decks
-        sample = planned(kit, run.corners, run.cells, shared=True)
+        sample, _ = planned(kit, run.corners, run.cells, build, shared=True)
         every_cell = [f"sky130_fd_sc_hd__{cell}" for cell in runfile.CELLS]
-        full = planned(kit, run.corners, every_cell, shared=False)
-        for corner, tally in sample:
-            log(f"{corner.name}: CI sample plans {tally.least} to {tally.most} decks")
+        full, estimated = planned(kit, run.corners, every_cell, build, shared=False)
+        for corner, counts in sample:
+            log(f"{corner.name}: the run plans {sum(counts['least'].values())} to "
+                f"{sum(counts['most'].values())} decks")
 
         # Run the sample fresh and time a table point
         folder = fresh_build(build / "netlists")
@@ -376,7 +404,7 @@ def main(argv=None):
         print(f"oglit.bench: error: {error}", file=sys.stderr)
         return 2
 
-    lines = report(run, sample, full, measured, points, workers, args.repeats)
+    lines = report(run, sample, full, estimated, measured, points, workers, args.repeats)
     path = build / "report" / "bench.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -66,23 +66,23 @@ def test_cube_counts(corner_setup):
     assert all(len(plan.assignments) == (1 if plan.arc.pin.startswith("A") else 4) for plan in plans)
 
 
-@pytest.mark.parametrize("cell, expected", [
-    (O311AI, {"drive": 18, "sizing": 27, "screening": 72, "table_least": 315, "table_most": 945, "capacitance": 9}),
-    (INVERTER, {"drive": 2, "sizing": 1, "screening": 0, "table_least": 35, "table_most": 35, "capacitance": 1}),
-])
-def test_planned_decks_by_hand(corner_setup, cell, expected):
-    # o311ai_2 has three single-state A cubes and six B1 or C1 cubes of four states each
-    tally = bench.cell_tally(corner_setup("tt_025C_1v80"), cell)
-    print(f"{cell}: {tally}")
-    assert {name: getattr(tally, name) for name in expected} == expected
-    assert not tally.estimated
+@pytest.mark.parametrize("spread, tables", [(False, 315), (True, 945)], ids=["ties", "spread"])
+def test_dry_run_counts_o311ai_by_hand(corner_setup, spread, tables):
+    # Three single-state A cubes and six B1 or C1 cubes of four states: 27 states in 9 cubes.
+    # Each cube takes 2 drive loads and one secant step, each state one sizing run and three
+    # screened corners, and each kept state 35 table points; spread keeps all four states.
+    counts = bench.DryRun(spread).corner(corner_setup("tt_025C_1v80"), [O311AI])
+    print(f"o311ai_2: {counts}")
+    assert counts == {"FO4": 1, "drive": 27, "sizing": 27, "screening": 81, "tables": tables, "capacitance": 9}
 
 
-@pytest.mark.parametrize("vdd, count", [(1.80, 1), (1.28, 7), (0.90, 10), (1.70, 2), (1.71, 2)])
-def test_fo4_ladder_by_hand(vdd, count):
-    ladder = bench.fo4_ladder(vdd)
-    print(f"{vdd} V: {ladder}")
-    assert len(ladder) == count and ladder[0] == grid.NOMINAL_VDD and ladder[-1] == vdd
+def test_dry_run_counts_shared_decks_once(corner_setup):
+    dry = bench.DryRun(spread=False)
+    first = dry.corner(corner_setup("tt_025C_1v80"), [INVERTER])
+    second = dry.corner(corner_setup("tt_025C_0v90"), [INVERTER])
+    print(f"1.80 V: {first}; then 0.90 V: {second}")
+    assert first == {"FO4": 1, "drive": 3, "sizing": 1, "screening": 3, "tables": 35, "capacitance": 1}
+    assert second == {"FO4": 9, "drive": 0, "sizing": 1, "screening": 3, "tables": 35, "capacitance": 1}
 
 
 def made_up_plan(name, rise, fall, rise_slew, fall_slew):

@@ -158,6 +158,31 @@ def test_largest_load_for_slew_refuses_a_bad_fit(loads, slews):
     print("refused")
 
 
+# FO4 supply ladder
+
+@pytest.mark.parametrize("corner, supplies", [
+    ("tt_025C_1v80", [1.8]),
+    ("ss_n40C_1v28", [1.8, 1.7, 1.6, 1.5, 1.4, 1.3, 1.28]),
+    ("tt_025C_0v90", [1.8, 1.7, 1.6, 1.5, 1.4, 1.3, 1.2, 1.1, 1.0, 0.9]),
+])
+def test_fo4_steps_down_by_hand(corner_setup, monkeypatch, corner, supplies):
+    setup = corner_setup(corner)
+    ran = []
+
+    def run_jobs(jobs, build, workers=None):
+        ran.extend((job.params["vdd"], job.params["window"]) for job in jobs)
+        return [{"trise": 1e-10, "tfall": 3e-10} for _ in jobs]
+
+    monkeypatch.setattr(grid, "run_jobs", run_jobs)
+    delay = grid.fo4(setup, setup.vdd)
+    print(f"{corner}: FO4 decks at {ran}")
+    assert [vdd for vdd, _ in ran] == pytest.approx(supplies)
+    assert delay == pytest.approx(2e-10)
+
+    # Each window after the first is sixty mean delays
+    assert [window for _, window in ran] == pytest.approx([2e-9] + [1.2e-8] * (len(supplies) - 1))
+
+
 # FO4 against the inverter's own arc
 
 def fo4_edges(setup):
