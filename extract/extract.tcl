@@ -2,7 +2,7 @@
 
 # Any error leaves Magic with a nonzero status, so make stops on it.
 if {[catch {
-    foreach name {CELL GDS CDL NETLIST} {
+    foreach name {CELL GDS CDL NETLIST TOLERANCE} {
         if {![info exists ::env($name)]} {
             error "environment variable $name is not set"
         }
@@ -20,15 +20,22 @@ if {[catch {
     readspice $::env(CDL)
     load $cell
 
-    # extract devices and capacitance only
-    extract no resistance
+    # extract devices, capacitance and lumped resistance
+    extract do resistance
     extract all
 
-    # write a flat netlist with every coupling capacitor
+    # expand every net into its resistor network
+    ext2sim labels on
+    ext2sim
+    extresist tolerance $::env(TOLERANCE)
+    extresist all
+
+    # write a flat netlist with the networks and every coupling capacitor
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
+    ext2spice extresist on
     ext2spice -o $::env(NETLIST)
 } message]} {
     puts stderr "extract.tcl: $message"

@@ -4,6 +4,7 @@ PYTHON ?= python3
 PDK ?= sky130A
 
 NETLIST_DIR := build/netlists
+EXTRESIST_TOLERANCE ?= 1
 NETLIST_CELLS := dfrtp_4 o311ai_2 mux4_1 fa_2 dlygate4sd3_1 clkinv_8
 NETLIST_FILES := $(NETLIST_CELLS:%=$(NETLIST_DIR)/sky130_fd_sc_hd__%.spice)
 
@@ -31,7 +32,7 @@ $(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(EXTRACT_DIR)/extract.tcl $(OGLIT_ROO
 	@test -f "$(MAGIC_RC)" || { echo "error: $(MAGIC_RC) not found" >&2; exit 1; }
 	rm -rf $(NETLIST_DIR)/work/$*
 	mkdir -p $(NETLIST_DIR)/work/$*
-	cd $(NETLIST_DIR)/work/$* && CELL=$* GDS=$(KIT_GDS) CDL=$(KIT_CDL) NETLIST=extracted.spice \
+	cd $(NETLIST_DIR)/work/$* && CELL=$* GDS=$(KIT_GDS) CDL=$(KIT_CDL) NETLIST=extracted.spice TOLERANCE=$(EXTRESIST_TOLERANCE) \
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $(EXTRACT_DIR)/extract.tcl) \
 	  </dev/null >magic.log 2>&1 \
 	  || { grep -v '^Reading' magic.log | tail -n 5 >&2; echo "error: Magic failed on $*, log in $(NETLIST_DIR)/work/$*/magic.log" >&2; exit 1; }
