@@ -65,12 +65,12 @@ class DryRun:
                 self.seen.add(text)
                 self.counts[self.phase] = self.counts.get(self.phase, 0) + 1
 
-    def run_jobs(self, jobs, build, workers=None):
+    def run_jobs(self, jobs, build, workers=None, stage=None):
         self.phase = "FO4"
         self.record(jobs)
         return [{"trise": 1e-10, "tfall": 1e-10} for _ in jobs]
 
-    def run_grid(self, setup, jobs):
+    def run_grid(self, setup, jobs, stage):
         self.record(jobs.values())
         return {key: self.response(job, setup.vdd) for key, job in jobs.items()}, {}
 

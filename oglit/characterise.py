@@ -257,10 +257,10 @@ def state_key(sides):
     return " ".join(f"{name}={value}" for name, value in sorted(sides.items()))
 
 
-def run_grid(setup, jobs):
+def run_grid(setup, jobs, stage):
     """Run keyed jobs; returns results and the failures by key."""
     keys = list(jobs)
-    results = run_jobs([jobs[key] for key in keys], setup.build)
+    results = run_jobs([jobs[key] for key in keys], setup.build, stage=f"{setup.corner.name} {stage}")
     done, failed = {}, {}
     for key, result in zip(keys, results):
         if isinstance(result, Exception):
@@ -299,7 +299,7 @@ def largest_loads(setup_nominal, cells, misses):
                 jobs[(plan.label, load)] = Job(arc_deck, params, plan.label)
         if not jobs:
             break
-        done, failed = run_grid(setup_nominal, jobs)
+        done, failed = run_grid(setup_nominal, jobs, "drive at 1.80 V")
         for (label, load), error in failed.items():
             broken.setdefault(label, error)
         pending = {}
@@ -355,7 +355,7 @@ def size_arcs(setup, plans, slews, loads, misses):
             window = sizing_window(slews[-1], load)
             params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slews[-1], load, window)
             jobs[(plan.label, state_key(sides))] = Job(arc_deck, params, plan.label)
-    done, failed = run_grid(setup, jobs)
+    done, failed = run_grid(setup, jobs, "sizing")
     for plan in plans:
         plan.sizing = {}
         for sides in plan.assignments:
@@ -398,7 +398,7 @@ def screen(setup, plans, slews, loads, misses):
                 window = first_window(setup, sizing, slew, load, slews[-1], cell_loads[-1])
                 params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load, window)
                 jobs[(plan.label, state_key(sides), slew, load)] = Job(arc_deck, params, plan.label)
-    done, failed = run_grid(setup, jobs)
+    done, failed = run_grid(setup, jobs, "screening")
     kept = []
     for plan in plans:
         cell_loads = loads[(plan.cell, plan.output)]
@@ -474,7 +474,7 @@ def characterise_tables(setup, plans, slews, loads, misses):
                     window = point_window(plan.sizing[key], slew, load, slews, cell_loads)
                     params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load, window)
                     jobs[(plan.label, key, slew, load)] = Job(arc_deck, params, plan.label)
-    done, failed = run_grid(setup, jobs)
+    done, failed = run_grid(setup, jobs, "tables")
     kept = []
     for plan in plans:
         broken = [key for key in failed if key[0] == plan.label]
@@ -525,7 +525,7 @@ def capacitances(setup, plans, slews, loads, misses):
                             cell_loads[0], window)
         params["title"] = params["title"].replace("->", " capacitance ->")
         jobs[plan.label] = Job(capacitance_deck, params, plan.label)
-    done, failed = run_grid(setup, jobs)
+    done, failed = run_grid(setup, jobs, "pin capacitance")
     pins = {}
     for plan in plans:
         key = (plan.cell, plan.arc.pin)
@@ -576,6 +576,12 @@ def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
     finished = characterise_tables(setup, screened, slews, loads, misses)
     caps = capacitances(setup, finished, slews, loads, misses)
     cells_out = assemble(setup, usable, finished, caps, slews, loads, misses)
+
+    # Mark whole-cell misses of cells that never reached the library
+    written = {cell["name"] for cell in cells_out}
+    for miss in misses:
+        if miss["cell"] not in written and "arc" not in miss:
+            miss["absent"] = True
     return {"cells": cells_out, "misses": misses, "slews": slews, "base_slews": base,
             "added_slews": added, "loads": {f"{cell}/{output}": axis for (cell, output), axis in loads.items()}}
 

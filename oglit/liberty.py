@@ -177,7 +177,13 @@ def check_library(library):
         where = f"library misses[{position}]"
         cell = require(miss, "cell", where)
         require(miss, "reason", where)
-        if cell not in names:
+        absent = miss.get("absent", False)
+        if not isinstance(absent, bool):
+            raise LibertyError(f"{where}: absent is {absent!r}, not true or false")
+        if absent and (cell in names or "arc" in miss):
+            raise LibertyError(f"{where}: cell {cell} is marked absent but "
+                               + ("names an arc" if "arc" in miss else "is in the library"))
+        if not absent and cell not in names:
             raise LibertyError(f"{where}: cell {cell} is not in the library")
 
 
@@ -212,6 +218,8 @@ def split_misses(library):
     missed_cells, missed_arcs = {}, {}
     for position, miss in enumerate(library["misses"]):
         where = f"library misses[{position}]"
+        if miss.get("absent"):
+            continue
         if "arc" not in miss:
             missed_cells.setdefault(miss["cell"], []).append(miss["reason"])
             continue
@@ -252,12 +260,17 @@ def header_lines(library, published, slews, shapes):
         )
     kind = "published" if published else "internal"
     lines.append(f" * {kind} library")
-    if library["misses"]:
+    absent = [miss for miss in library["misses"] if miss.get("absent")]
+    failed = [miss for miss in library["misses"] if not miss.get("absent")]
+    if failed:
         if published:
             lines.append(" * left out because a figure failed:")
         else:
             lines.append(" * failed figures, kept in this library:")
-        lines += [f" *   {comment(miss_text(miss))}" for miss in library["misses"]]
+        lines += [f" *   {comment(miss_text(miss))}" for miss in failed]
+    if absent:
+        lines.append(" * cells of the run that were not characterised, so are in no library of this corner:")
+        lines += [f" *   {comment(miss_text(miss))}" for miss in absent]
     lines.append(" */")
 
     load_value, load_unit = header["capacitive_load_unit"]

@@ -8,6 +8,7 @@ import re
 import shutil
 import string
 import subprocess
+import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -96,6 +97,7 @@ def run_deck(deck, build):
     if result_path.is_file():
         values = json.loads(result_path.read_text())
         values["_deck"] = str(cache / f"{key}.sp")
+        values["_cached"] = True
         return values
 
     runs = build / "runs" / f"worker{os.getpid()}"
@@ -171,14 +173,64 @@ def _guarded(job, build):
         return error
 
 
-def run_jobs(jobs, build, workers=None):
-    """Run jobs in the pool; a failed job comes back as its DeckError, never a value."""
+PROGRESS_STEPS = 10
+
+
+class Progress:
+    """Decks done of decks planned, printed at every tenth of a stage."""
+
+    def __init__(self, stage, planned, steps=PROGRESS_STEPS, out=None):
+        self.stage = stage
+        self.planned = planned
+        self.steps = steps
+        self.out = out or sys.stdout
+        self.done = 0
+        self.failed = 0
+        self.cached = 0
+        self.printed = 0
+        self.say(f"{planned} deck{'s' if planned != 1 else ''} planned")
+
+    def say(self, text):
+        if self.stage:
+            print(f"[oglit] {self.stage}: {text}", file=self.out, flush=True)
+
+    def add(self, result):
+        self.done += 1
+        if isinstance(result, Exception):
+            self.failed += 1
+        elif result.get("_cached"):
+            self.cached += 1
+        # Print only the last count of a stage smaller than the step count
+        mark = self.done * self.steps // self.planned
+        if self.planned < self.steps and self.done < self.planned:
+            mark = 0
+        if mark > self.printed:
+            self.printed = mark
+            self.say(f"{self.done} of {self.planned} decks done ({self.cached} from the cache, "
+                     f"{self.failed} failed)")
+
+
+def run_jobs(jobs, build, workers=None, stage=None):
+    """Run jobs in the pool; a failed job comes back as its DeckError, never a value.
+
+    With a stage name, the count of decks done is printed as they finish.
+    """
     jobs = list(jobs)
     if not jobs:
         return []
+    progress = Progress(stage, len(jobs))
     workers = workers or int(os.environ.get("OGLIT_WORKERS", 0)) or os.cpu_count() or 1
     if workers == 1 or len(jobs) == 1:
-        return [_guarded(job, build) for job in jobs]
+        results = []
+        for job in jobs:
+            results.append(_guarded(job, build))
+            progress.add(results[-1])
+        return results
     from joblib import Parallel, delayed
     backend = os.environ.get("OGLIT_BACKEND", "loky")
-    return Parallel(n_jobs=workers, backend=backend)(delayed(_guarded)(job, str(build)) for job in jobs)
+    parallel = Parallel(n_jobs=workers, backend=backend, return_as="generator")
+    results = []
+    for result in parallel(delayed(_guarded)(job, str(build)) for job in jobs):
+        results.append(result)
+        progress.add(result)
+    return results

@@ -201,6 +201,10 @@ def test_miss_matching_ignores_spaces_in_when(library, tmp_path):
         ({"cell": cases.OAI, "arc": "B1 to Y", "reason": "x"}, "is not of the form"),
         ({"cell": "sky130_fd_sc_hd__nothing", "reason": "x"}, "is not in the library"),
         ({"cell": cases.OAI, "arc": "A1->Y"}, "missing key 'reason'"),
+        ({"cell": cases.OAI, "reason": "x", "absent": True}, "is marked absent but is in the library"),
+        ({"cell": "sky130_fd_sc_hd__nothing", "arc": "A->Y", "reason": "x", "absent": True},
+         "is marked absent but names an arc"),
+        ({"cell": "sky130_fd_sc_hd__nothing", "reason": "x", "absent": "yes"}, "not true or false"),
     ],
 )
 def test_bad_miss_fails(library, tmp_path, miss, message):
@@ -209,6 +213,21 @@ def test_bad_miss_fails(library, tmp_path, miss, message):
         liberty.write(library, tmp_path / "bad.lib", published=True)
     print(f"refused: {message}")
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("published", [False, True])
+def test_absent_cell_is_listed_in_the_header(library, tmp_path, published):
+    flop = "sky130_fd_sc_hd__dfrtp_4"
+    library["misses"] = [{"cell": flop, "reason": "not built yet: flop characterisation", "absent": True}]
+    path = tmp_path / "absent.lib"
+    liberty.write(library, path, published=published)
+    text = path.read_text()
+    header = text.split("*/", 1)[0]
+    print(header)
+    assert "were not characterised" in header
+    assert f"{flop}: not built yet" in header
+    assert f'cell ("{flop}")' not in text
+    assert f'cell ("{cases.OAI}")' in text
 
 
 # Mark extrapolated corners

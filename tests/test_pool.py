@@ -1,5 +1,6 @@
 """Job pool and deck cache checks."""
 
+import io
 import math
 import os
 import shutil
@@ -95,6 +96,7 @@ def test_second_run_is_a_cache_hit(tmp_path, monkeypatch):
     second = pool.run_deck(deck, tmp_path)
     print(f"second run: {len(made)} run folder in all, result {second['tcross']:.6g} s", flush=True)
     assert len(made) == 1
+    assert "_cached" not in first and second.pop("_cached") is True
     assert second == first
     assert len(cache_results(tmp_path)) == 1
 
@@ -306,3 +308,28 @@ def test_halved_step_moves_little(corner_setup, monkeypatch, name, point):
               f"change {changes[figure] * 100:.4f}%", flush=True)
     moved = {figure: change for figure, change in changes.items() if change >= STEP_TOLERANCE}
     assert not moved, f"{name}: halving the step moved {moved} by 0.2% or more"
+
+
+# Progress lines
+
+@pytest.mark.parametrize("planned, lines", [(3, 1), (9, 1), (10, 10), (11, 10), (25, 10), (1, 1)])
+def test_progress_prints_each_tenth_once(planned, lines):
+    out = io.StringIO()
+    progress = pool.Progress("tt_025C_1v80 tables", planned, out=out)
+    for number in range(planned):
+        progress.add(DeckError("boom") if number == 0 else {"d1": 1.0, "_cached": number % 2 == 1})
+    printed = out.getvalue().splitlines()
+    print("\n".join(printed))
+    assert printed[0] == f"[oglit] tt_025C_1v80 tables: {planned} deck{'s' if planned > 1 else ''} planned"
+    assert len(printed) == lines + 1
+    cached = sum(1 for number in range(1, planned) if number % 2 == 1)
+    assert printed[-1] == (f"[oglit] tt_025C_1v80 tables: {planned} of {planned} decks done "
+                           f"({cached} from the cache, 1 failed)")
+
+
+def test_progress_without_a_stage_prints_nothing():
+    out = io.StringIO()
+    progress = pool.Progress(None, 4, out=out)
+    for _ in range(4):
+        progress.add({"d1": 1.0})
+    assert out.getvalue() == ""
