@@ -160,9 +160,11 @@ def series_charging(setup, load_ff):
     return pool.run_deck(pool.Deck("series charging", text, ["trise", "tfall"]), setup.build)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the series-charging estimate of clkinv_8's fall "
-                   "capacitance lies 36% below the charge over the swing (16.3 fF against 22.1 fF), "
-                   "past the 25% bound; the two definitions differ by the Miller charge of the output")
+@pytest.mark.xfail(strict=True, reason="listed miss: on the RC netlist the series-charging estimate of "
+                   "clkinv_8's fall capacitance lies 24% below the charge over the swing (18.4 fF against "
+                   "24.2 fF, an error of 31.8% of the estimate), past the 25% bound; the two definitions "
+                   "differ by the Miller charge of the output; see capacitance:series-charging in "
+                   "signoff/pending")
 def test_capacitance_deck_matches_series_charging(corner_setup):
     setup = corner_setup("tt_025C_1v80")
     rise, fall = capacitance_of(setup, 0.138, 10.0)
