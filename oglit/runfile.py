@@ -14,8 +14,9 @@ from oglit.kit import LIBRARY, Kit, KitError, corner_name, parse_corner_name
 
 CELLS = ("dfrtp_4", "o311ai_2", "mux4_1", "fa_2", "dlygate4sd3_1", "clkinv_8")
 TEMPERATURE_RANGE = (-40.0, 125.0)
-TOP_KEYS = ("name", "process", "temperature", "supplies", "corner", "cells", "samples", "seed")
+TOP_KEYS = ("name", "process", "temperature", "supplies", "corner", "cells", "samples", "seed", "signoff")
 CORNER_KEYS = ("process", "temperature", "vdd")
+SIGNOFF_KEYS = ("published", "internal")
 
 
 class RunFileError(Exception):
@@ -42,6 +43,8 @@ class RunFile:
     samples: int
     seed: int
     corners: list[Corner]
+    published: str | None = None
+    internal: str | None = None
 
 
 # Key lines
@@ -77,13 +80,13 @@ class _Checker:
         self.path = path
         self.text = text
 
-    def fail(self, key: str, problem: str, table: str | None = None, index: int = 0):
+    def fail(self, key: str, problem: str, table: str | None = None, index: int | None = 0):
         if table is None:
             line = _find_line(self.text, key)
             label = key
         else:
-            line = _find_line(self.text, key, table, index) or _find_line(self.text, "", table, index)
-            label = f"{table}[{index + 1}].{key}"
+            line = _find_line(self.text, key, table, index or 0) or _find_line(self.text, "", table, index or 0)
+            label = f"{table}.{key}" if index is None else f"{table}[{index + 1}].{key}"
         where = f"line {line}" if line is not None else "line not found"
         raise RunFileError(f"{self.path}: {where}: key '{label}': {problem}")
 
@@ -102,6 +105,11 @@ class _Checker:
     def count(self, value, key: str) -> int:
         if isinstance(value, bool) or not isinstance(value, int) or value < 0:
             self.fail(key, f"{value!r} is not a non-negative integer")
+        return value
+
+    def configuration(self, value, key: str) -> str:
+        if not isinstance(value, str) or not value.endswith(".toml") or value.startswith("/"):
+            self.fail(key, f"{value!r} is not the relative path of a signoff configuration (.toml)", "signoff", None)
         return value
 
     def process(self, value, processes: list[str], key: str, table: str | None = None, index: int = 0) -> str:
@@ -212,6 +220,23 @@ def load(path: str | Path, kit: Kit | None = None) -> RunFile:
                 check.fail("supplies", f"corner {corner_label} is given twice")
             check.fail("vdd", f"corner {corner_label} is given twice", "corner", index)
 
+    # Read the signoff pair
+    published = internal = None
+    if "signoff" in data:
+        table = data["signoff"]
+        if not isinstance(table, dict):
+            check.fail("signoff", "expected a [signoff] table with published and internal")
+        for key in table:
+            if key not in SIGNOFF_KEYS:
+                check.fail(key, f"unknown key (known keys: {', '.join(SIGNOFF_KEYS)})", "signoff", None)
+        for key in SIGNOFF_KEYS:
+            if key not in table:
+                check.fail(key, "key is missing", "signoff", None)
+        published = check.configuration(table["published"], "published")
+        internal = check.configuration(table["internal"], "internal")
+        if published == internal:
+            check.fail("internal", "the internal twin must be another file than the published configuration", "signoff", None)
+
     return RunFile(
         name=name,
         path=path,
@@ -219,6 +244,8 @@ def load(path: str | Path, kit: Kit | None = None) -> RunFile:
         samples=samples,
         seed=seed,
         corners=corners,
+        published=published,
+        internal=internal,
     )
 
 

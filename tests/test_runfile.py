@@ -40,6 +40,14 @@ def test_ci_run(kit):
     assert run.cells == [f"{LIBRARY}__clkinv_8", f"{LIBRARY}__o311ai_2"]
     assert [corner.name for corner in run.corners] == ["tt_025C_1v80", "ss_n40C_1v28", "tt_025C_0v90"]
     assert (run.samples, run.seed) == (50, 1)
+    assert (run.published, run.internal) == ("signoff/oglit.toml", "signoff/internal.toml")
+
+
+def test_committed_pairs_exist(kit):
+    for name in ("ci", "default"):
+        run = load(ROOT / "runs" / f"{name}.toml", kit)
+        print(name, run.published, run.internal)
+        assert (ROOT / run.published).is_file() and (ROOT / run.internal).is_file()
 
 
 def test_kit_run_lists_every_shipped_corner(kit):
@@ -47,6 +55,7 @@ def test_kit_run_lists_every_shipped_corner(kit):
     print(len(run.corners), "kit corners")
     assert sorted(corner.name for corner in run.corners) == kit.shipped_corners()
     assert not any(corner.extrapolated for corner in run.corners)
+    assert (run.published, run.internal) == (None, None)
 
 
 def test_load_opens_kit_itself():
@@ -70,6 +79,17 @@ def test_temperature_limits(kit, name, temperature, extrapolated):
 def test_smallest_supply(kit):
     corner = load(case("supply_small"), kit).corners[0]
     assert corner.vdd == 0.01 and corner.name == "tt_025C_0v01"
+
+
+def test_signoff_pair(kit):
+    run = load(case("signoff"), kit)
+    print(run.published, run.internal)
+    assert (run.published, run.internal) == ("signoff/pair.toml", "signoff/pair-internal.toml")
+
+
+def test_no_signoff_pair(kit):
+    run = load(case("temp_n40"), kit)
+    assert (run.published, run.internal) == (None, None)
 
 
 def test_zero_samples_and_seed(kit):
@@ -113,6 +133,12 @@ REFUSALS = [
     ("corner_missing_vdd", 10, "corner[2].vdd", "missing"),
     ("corner_bad_process", 6, "corner[1].process", "'nokit' is not one the kit"),
     ("corner_top_process", 2, "process", "in each corner"),
+    ("signoff_missing", 8, "signoff.internal", "missing"),
+    ("signoff_unknown_key", 11, "signoff.gate", "unknown key"),
+    ("signoff_not_table", 7, "signoff", "expected a [signoff] table"),
+    ("signoff_not_toml", 10, "signoff.internal", "'signoff/pair-internal' is not the relative path"),
+    ("signoff_same", 10, "signoff.internal", "another file"),
+    ("signoff_corners", 7, "signoff.published", "7 is not the relative path"),
 ]
 
 
@@ -143,6 +169,15 @@ def test_garbled_toml(kit):
     print(message)
     assert message.startswith(f"{case('garbled')}: not valid TOML")
     assert re.search(r"line \d+", message)
+
+
+def test_garbled_signoff_table(kit):
+    with pytest.raises(RunFileError) as error:
+        load(case("signoff_garbled"), kit)
+    message = str(error.value)
+    print(message)
+    assert message.startswith(f"{case('signoff_garbled')}: not valid TOML")
+    assert "line 9" in message
 
 
 def test_missing_file(kit, tmp_path):

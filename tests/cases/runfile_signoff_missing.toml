@@ -1,0 +1,9 @@
+name = "signoff_missing"
+process = "tt"
+temperature = 25
+supplies = [1.80]
+samples = 1
+seed = 1
+
+[signoff]
+published = "signoff/pair.toml"
