@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from oglit import characterise, grid, liberty, models, pool, runfile
+from oglit import characterise, configs, grid, liberty, models, pool, runfile
 from oglit.kit import Kit, KitError
 
 NETLIST_GLOB = "sky130_fd_sc_hd__*.spice"
@@ -198,6 +198,25 @@ def command_run(args):
     return 0
 
 
+def command_twin(args):
+    run = runfile.load(args.runfile, Kit.open())
+    if run.internal:
+        print(run.internal)
+    return 0
+
+
+def command_twins(args):
+    kit = Kit.open()
+    run = runfile.load(args.runfile, kit)
+
+    # Flops are not characterised yet, so they are not in the libraries
+    cells = [cell for cell in run.cells if not kit.cell_view(cell).ff]
+    for path in configs.write_pair(run, args.name, cells):
+        log(f"wrote {path}")
+    log(f"{run.path} names the pair in its [signoff] table")
+    return 0
+
+
 def command_models(args):
     build = Path(args.build)
     run = runfile.load(args.runfile, Kit.open())
@@ -283,6 +302,13 @@ def main(argv=None):
     unmet.add_argument("unmet")
     unmet.add_argument("pending")
     unmet.set_defaults(handler=command_unmet)
+    twin = commands.add_parser("twin", help="print the internal twin that a run file names")
+    twin.add_argument("runfile")
+    twin.set_defaults(handler=command_twin)
+    twins = commands.add_parser("twins", help="write signoff/NAME.toml and its internal twin for a run file")
+    twins.add_argument("runfile")
+    twins.add_argument("name")
+    twins.set_defaults(handler=command_twins)
     check = commands.add_parser("check", help="read written libraries back and map a design with each")
     check.add_argument("libraries", nargs="*")
     check.set_defaults(handler=command_check)
@@ -290,7 +316,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (KitError, runfile.RunFileError, models.ModelError, characterise.CharacteriseError,
-            liberty.LibertyError, ValueError, FileNotFoundError) as error:
+            liberty.LibertyError, configs.ConfigError, ValueError, FileNotFoundError) as error:
         print(f"oglit: error: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,106 @@
+"""signoff configuration pairs and the published corners"""
+
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from oglit import cli, configs, runfile
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+CI_CORNERS = ["tt_025C_1v80", "ss_n40C_1v28", "tt_025C_0v90"]
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project folder with the locked limits and a run file that names no pair."""
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "runs").mkdir()
+    shutil.copy(ROOT / configs.LIMITS, tmp_path / configs.LIMITS)
+    text = (ROOT / "runs" / "ci.toml").read_text()
+    (tmp_path / "runs" / "new.toml").write_text(text[:text.index("[signoff]")].replace('"ci"', '"new"'))
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+# Writing a pair
+
+def test_twins_writes_the_pair(project):
+    print("oglit twins runs/new.toml new")
+    assert cli.main(["twins", "runs/new.toml", "new"]) == 0
+    run = runfile.load("runs/new.toml")
+    assert (run.published, run.internal) == ("signoff/new.toml", "signoff/new-internal.toml")
+
+    published, internal = configs.read(run.published), configs.read(run.internal)
+    print(published.name, published.libs())
+    print(internal.name, internal.libs())
+    assert (published.name, internal.name) == ("oglit-new", "oglit-new-internal")
+    assert published.libs() == {corner: f"build/lib/oglit_{corner}.lib" for corner in CI_CORNERS}
+    assert internal.libs() == {corner: f"build/lib/internal/oglit_{corner}.lib" for corner in CI_CORNERS}
+    assert published.include == internal.include == [configs.LIMITS]
+    assert internal.limits["reference_extracted_pct"] == 10
+    assert internal.corner("ss_n40C_1v28") | {"lib": None} == {
+        "name": "ss_n40C_1v28", "process": "ss", "vdd": 1.28, "temp": -40, "lib": None}
+    assert internal.library == published.library == {
+        "cells": ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o311ai_2"], "netlist": configs.NETLIST}
+
+
+def test_twins_leave_out_flops(project):
+    text = (project / "runs" / "new.toml").read_text()
+    (project / "runs" / "new.toml").write_text(text.replace('"clkinv_8"', '"dfrtp_4", "clkinv_8"'))
+    assert cli.main(["twins", "runs/new.toml", "new"]) == 0
+    cells = configs.read("signoff/new-internal.toml").library["cells"]
+    print(cells)
+    assert cells == ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o311ai_2"]
+
+
+def test_twins_refuse_a_run_file_with_a_pair(project, capsys):
+    assert cli.main(["twins", "runs/new.toml", "new"]) == 0
+    assert cli.main(["twins", "runs/new.toml", "other"]) == 2
+    message = capsys.readouterr().err
+    print(message)
+    assert "runs/new.toml: already names signoff/new.toml and signoff/new-internal.toml" in message
+    assert not (project / "signoff" / "other.toml").exists()
+
+
+def test_twins_refuse_an_existing_file(project, capsys):
+    (project / "signoff" / "new-internal.toml").write_text("# kept\n")
+    assert cli.main(["twins", "runs/new.toml", "new"]) == 2
+    message = capsys.readouterr().err
+    print(message)
+    assert "signoff/new-internal.toml exists already" in message
+    assert (project / "signoff" / "new-internal.toml").read_text() == "# kept\n"
+    assert not (project / "signoff" / "new.toml").exists()
+    assert "[signoff]" not in (project / "runs" / "new.toml").read_text()
+
+
+def test_twin_prints_the_internal_configuration(project, capsys):
+    assert cli.main(["twin", "runs/new.toml"]) == 0
+    assert capsys.readouterr().out == ""
+    cli.main(["twins", "runs/new.toml", "new"])
+    capsys.readouterr()
+    assert cli.main(["twin", "runs/new.toml"]) == 0
+    assert capsys.readouterr().out == "signoff/new-internal.toml\n"
+
+
+def test_committed_twins_follow_their_pairs():
+    for published_path, internal_path in (("signoff/oglit.toml", "signoff/internal.toml"),
+                                          ("signoff/library.toml", "signoff/library-internal.toml")):
+        published, internal = configs.read(ROOT / published_path), configs.read(ROOT / internal_path)
+        print(internal.name, sorted(internal.libs()))
+        assert [table["name"] for table in internal.corners] == [table["name"] for table in published.corners]
+        assert internal.libs() == {table["name"]: f"build/lib/internal/oglit_{table['name']}.lib"
+                                   for table in internal.corners}
+        assert internal.library == published.library
+        assert internal.include == published.include == [configs.LIMITS]
+
+
+def test_garbled_configuration(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text('name = "x"\n[[corner]\n')
+    with pytest.raises(configs.ConfigError, match=f"{path}: not valid TOML.*line 2"):
+        configs.read(path)
+    with pytest.raises(configs.ConfigError, match=f"{tmp_path / 'absent.toml'}: cannot read"):
+        configs.read(tmp_path / "absent.toml")
