@@ -5,6 +5,7 @@ VENV := .venv
 PYTHON := $(abspath $(VENV))/bin/python
 OGLIT := $(PYTHON) -m oglit.cli
 RUN ?= runs/default.toml
+CI := runs/ci.toml
 JOBS ?= $(shell nproc)
 
 export OGLIT_WORKERS ?= $(JOBS)
@@ -15,6 +16,10 @@ include extract/netlists.mk
 .PHONY: all venv run ci-sample test pytest check signoff unmet library samples bench clean
 
 all: run
+
+# The twin's verdict is a measurement, so its exit status is handed to the publish step instead of stopping make.
+twin = $(shell $(OGLIT) twin $(1))
+publish = $(if $(call twin,$(1)),signoff run $(call twin,$(1)); $(OGLIT) publish $(1) --twin-exit $$?)
 
 # virtual environment with the package and its test tools
 venv: $(VENV)/.done
@@ -27,6 +32,7 @@ $(VENV)/.done: pyproject.toml
 # main job on the default run file
 run: venv netlists
 	$(OGLIT) run $(RUN)
+	$(call publish,$(RUN))
 
 # every check that CI makes
 test: pytest ci-sample check signoff unmet
@@ -35,7 +41,8 @@ pytest: venv netlists
 	$(PYTHON) -m pytest tests
 
 ci-sample: venv netlists
-	$(OGLIT) run runs/ci.toml
+	$(OGLIT) run $(CI)
+	$(call publish,$(CI))
 
 check: venv
 	$(OGLIT) check build/lib/oglit_*.lib build/lib/internal/oglit_*.lib
@@ -58,7 +65,7 @@ samples: ci-sample
 	cp build/lib/oglit_*.lib lib/
 
 bench: venv netlists
-	$(PYTHON) -m oglit.bench runs/ci.toml
+	$(PYTHON) -m oglit.bench $(CI)
 
 clean:
 	rm -rf build

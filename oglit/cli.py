@@ -9,13 +9,12 @@ import sys
 import time
 from pathlib import Path
 
-from oglit import characterise, configs, grid, liberty, models, pool, runfile
+from oglit import characterise, configs, grid, liberty, models, pool, publish, runfile
 from oglit.kit import Kit, KitError
 
 NETLIST_GLOB = "sky130_fd_sc_hd__*.spice"
 DESIGN = Path(__file__).resolve().parent.parent / "tests" / "designs" / "and_or.v"
 DESIGN_TOP = "and_or"
-PENDING = Path("signoff/pending")
 
 
 def log(message):
@@ -55,7 +54,7 @@ def nominal_corner(corner):
 
 
 def run_corner(run, corner, kit, build, model_paths):
-    """Characterise one corner and write its internal and published libraries."""
+    """Characterise one corner and write its internal library."""
     header_corner = kit.nearest_shipped(corner.process, corner.temperature, corner.vdd)
     header = kit.header(header_corner)
     nominal_path = Path(model_paths[corner.process][0]).resolve()
@@ -77,54 +76,19 @@ def run_corner(run, corner, kit, build, model_paths):
         "cells": [{key: value for key, value in cell.items() if key != "complete"} for cell in result["cells"]],
         "misses": result["misses"],
     }
-    liberty.write(library, build / "lib" / "internal" / f"oglit_{corner.name}.lib", published=False)
-    published = build / "lib" / f"oglit_{corner.name}.lib"
-    corner_out, cells_out = left_out(PENDING, corner.name)
-    for cell, reason in cells_out.items():
-        library["misses"].append({"cell": cell, "reason": f"left out of the published library: {reason}"})
-    if corner_out:
-        published.unlink(missing_ok=True)
-        log(f"{corner.name}: left out of the published library: {corner_out}")
-    else:
-        liberty.write(library, published, published=True)
+    internal = liberty.write(library, build / "lib" / "internal" / f"oglit_{corner.name}.lib", published=False)
     summary = {
         "corner": corner.name, "header_from": header_corner, "extrapolated": corner.extrapolated,
         "fo4_ps": fo4_here * 1e12, "fo4_nominal_ps": fo4_nominal * 1e12,
         "slews_ns": result["slews"], "added_slews_ns": result["added_slews"], "loads_ff": result["loads"],
         "misses": result["misses"], "seconds": round(time.time() - started, 1),
-        "library": None if corner_out else str(published), "left_out": corner_out,
+        "internal": str(internal), "sha256": publish.sha256(internal),
     }
     results = build / "results"
     results.mkdir(parents=True, exist_ok=True)
-    (results / f"{corner.name}.json").write_text(json.dumps(dict(summary, cells=result["cells"]), indent=1))
-    log(f"{corner.name}: {len(result['misses'])} misses in {summary['seconds']} s")
+    (results / f"{corner.name}.json").write_text(json.dumps(dict(summary, library=library), indent=1))
+    log(f"{corner.name}: {len(result['misses'])} misses in {summary['seconds']} s; internal library {internal}")
     return summary
-
-
-def left_out(pending, corner):
-    """Corner and cells that the pending list leaves out of a corner's published library.
-
-    signoff's own rows name them as NAME:liberty:CORNER/present and
-    NAME:liberty:CELL/CORNER/present, each with the measured error as its reason.
-    """
-    corner_reason, cells = None, {}
-    if not Path(pending).is_file():
-        return corner_reason, cells
-    with open(pending) as stream:
-        for line in stream:
-            parts = line.split(None, 1)
-            if not parts or parts[0].startswith("#"):
-                continue
-            fields = parts[0].split(":")
-            if len(fields) != 3 or fields[1] != "liberty" or not fields[2].endswith("/present"):
-                continue
-            reason = parts[1].strip() if len(parts) > 1 else ""
-            item = fields[2][: -len("/present")].split("/")
-            if item == [corner]:
-                corner_reason = reason
-            elif len(item) == 2 and item[1] == corner:
-                cells[item[0]] = reason
-    return corner_reason, cells
 
 
 def miss_key(corner, miss):
@@ -134,29 +98,65 @@ def miss_key(corner, miss):
     return f"cell:{miss['cell']}/{corner}"
 
 
-def write_report(run, summaries, build, failures):
-    report = build / "report"
-    report.mkdir(parents=True, exist_ok=True)
+def value_text(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def unmet_rows(summaries, failures, publication):
     rows = []
     for summary in summaries:
         for miss in summary["misses"]:
             rows.append({"key": miss_key(summary["corner"], miss), "path": "", "supply": summary["corner"],
-                         "figure": miss.get("arc", miss["cell"]), "value": "", "bound": "",
-                         "error": miss["reason"]})
-        if summary["left_out"] is not None:
-            rows.append({"key": f"oglit:liberty:{summary['corner']}/present", "path": "",
-                         "supply": summary["corner"], "figure": "corner", "value": "", "bound": "",
-                         "error": f"left out of the published library: {summary['left_out']}"})
+                         "figure": miss.get("arc", miss["cell"]), "value": "", "bound": "", "error": miss["reason"]})
     for corner, reason in failures.items():
-        rows.append({"key": f"oglit:liberty:{corner}/present", "path": "", "supply": corner,
-                     "figure": "corner", "value": "", "bound": "", "error": reason})
+        rows.append({"key": f"corner:{corner}", "path": "", "supply": corner, "figure": "corner", "value": "",
+                     "bound": "", "error": reason})
+    if publication:
+        name = publication["name"]
+        for corner, miss in publication["corners_out"].items():
+            rows.append({"key": f"{name}:liberty:{corner}/present", "path": "", "supply": corner,
+                         "figure": miss["figure"], "value": value_text(miss["value"]), "bound": miss["bound"],
+                         "error": f"left out of the published library: {miss['text']}"})
+        for corner, cells in publication["cells_out"].items():
+            for cell, miss in cells.items():
+                rows.append({"key": f"{name}:liberty:{cell}/{corner}/present", "path": "", "supply": corner,
+                             "figure": miss["figure"], "value": value_text(miss["value"]), "bound": miss["bound"],
+                             "error": f"left out of the published library: {miss['text']}"})
+    return rows
+
+
+def publication_lines(record, publication):
+    if not record["internal"]:
+        return [f"Nothing was published: {record['runfile']} names no signoff twin, so only the internal "
+                "libraries were written."]
+    if publication is None:
+        return [f"Nothing is published yet: `oglit publish {record['runfile']}` writes the published libraries "
+                f"after `signoff run {record['internal']}`."]
+    lines = [f"Published from `{publication['report']}` (signoff run {publication['twin']}):", "",
+             "| corner | published | left out |", "|---|---|---|"]
+    for corner in record["corners"]:
+        if corner in publication["published"]:
+            cells = ", ".join(sorted(publication["cells_out"].get(corner, {}))) or "nothing"
+            lines.append(f"| {corner} | {publication['published'][corner]} | {cells} |")
+        elif corner in publication["corners_out"]:
+            miss = publication["corners_out"][corner]
+            lines.append(f"| {corner} | no | the corner: {miss['figure']} {value_text(miss['value'])} |")
+    return lines
+
+
+def write_report(build, record, summaries, publication=None):
+    """Write unmet.csv and report.md from the run record and the publication, if any."""
+    report = build / "report"
+    report.mkdir(parents=True, exist_ok=True)
+    failures = record["failures"]
+    rows = unmet_rows(summaries, failures, publication)
     with open(report / "unmet.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, ["key", "path", "supply", "figure", "value", "bound", "error"])
         writer.writeheader()
         writer.writerows(rows)
 
-    lines = [f"# OGLIT run {run.name}", "",
-             f"Run file `{run.path}`, OGLIT commit {git_commit()}, {pool.ngspice_version()}.", "",
+    lines = [f"# OGLIT run {record['name']}", "",
+             f"Run file `{record['runfile']}`, OGLIT commit {record['commit']}, {record['ngspice']}.", "",
              "| corner | FO4 (ps) | slew axis (ns) | added above | misses | time (s) |",
              "|---|---|---|---|---|---|"]
     for summary in summaries:
@@ -171,9 +171,37 @@ def write_report(run, summaries, build, failures):
     for summary in summaries:
         for output, axis in summary["loads_ff"].items():
             lines.append(f"- {summary['corner']} {output}: {', '.join(f'{load:.4g}' for load in axis)}")
+    lines += [""] + publication_lines(record, publication)
     lines += ["", f"Unmet figures: {len(rows)} (see unmet.csv)."]
     (report / "report.md").write_text("\n".join(lines) + "\n")
     return rows
+
+
+def read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no {what}; run oglit run first") from None
+    except ValueError as error:
+        raise ValueError(f"{path}: {what} is not JSON ({error})") from None
+
+
+def read_run(build, run):
+    """The run record and the results of every corner that the run wrote."""
+    record = read_json(build / "report" / "run.json", "run record")
+    if Path(record.get("runfile", "")).resolve() != Path(run.path).resolve():
+        raise ValueError(f"{build / 'report' / 'run.json'}: the last run was of {record.get('runfile')}, "
+                         f"not {run.path}")
+    written = {}
+    for corner in run.corners:
+        path = build / "results" / f"{corner.name}.json"
+        if path.is_file():
+            written[corner.name] = read_json(path, "corner results")
+            for key in ("library", "internal", "sha256"):
+                if key not in written[corner.name]:
+                    raise ValueError(f"{path}: no {key}; run oglit run again")
+    summaries = [written[corner] for corner in record["corners"] if corner in written]
+    return record, summaries, written
 
 
 def command_run(args):
@@ -184,6 +212,15 @@ def command_run(args):
     if args.corner and len(corners) != len(args.corner):
         unknown = sorted(set(args.corner) - {corner.name for corner in corners})
         raise runfile.RunFileError(f"{args.runfile}: no corner {', '.join(unknown)}")
+
+    # Drop what an earlier run published, since every run decides afresh
+    stale = sorted((build / "lib").glob("oglit_*.lib"))
+    for path in stale:
+        path.unlink()
+    (build / "report" / "publish.json").unlink(missing_ok=True)
+    if stale:
+        log(f"removed {len(stale)} published libraries of an earlier run")
+
     model_paths = write_models(run, build)
     summaries, failures = [], {}
     for corner in corners:
@@ -192,9 +229,40 @@ def command_run(args):
             summaries.append(run_corner(run, corner, kit, build, model_paths))
         except (grid.GridError, characterise.CharacteriseError, pool.DeckError) as error:
             failures[corner.name] = str(error)
+            (build / "lib" / "internal" / f"oglit_{corner.name}.lib").unlink(missing_ok=True)
+            (build / "results" / f"{corner.name}.json").unlink(missing_ok=True)
             log(f"{corner.name}: failed: {error}")
-    rows = write_report(run, summaries, build, failures)
+    record = {"runfile": str(run.path), "name": run.name, "commit": git_commit(), "ngspice": pool.ngspice_version(),
+              "corners": [corner.name for corner in corners], "failures": failures,
+              "published": run.published, "internal": run.internal}
+    (build / "report").mkdir(parents=True, exist_ok=True)
+    (build / "report" / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+    rows = write_report(build, record, summaries)
+    if run.internal:
+        log(f"internal libraries written; signoff run {run.internal}, then oglit publish {run.path} publishes them")
+    else:
+        log(f"nothing was published: {run.path} names no signoff twin, so only internal libraries were written")
     log(f"report in {build / 'report' / 'report.md'}; {len(rows)} unmet figures")
+    return 0
+
+
+def command_publish(args):
+    build = Path(args.build)
+    run = runfile.load(args.runfile, Kit.open())
+    record, summaries, written = read_run(build, run)
+    if not run.internal:
+        for path in (build / "lib").glob("oglit_*.lib"):
+            path.unlink()
+        write_report(build, record, summaries)
+        log(f"nothing was published: {run.path} names no signoff twin")
+        return 0
+    if args.twin_exit is None:
+        raise ValueError(f"{run.path} names the twin {run.internal}: give its exit status with --twin-exit")
+    publication = publish.publish(run, build, args.twin_exit, written).record()
+    (build / "report" / "publish.json").write_text(json.dumps(publication, indent=1) + "\n")
+    rows = write_report(build, record, summaries, publication)
+    log(f"published {len(publication['published'])} of {len(written)} corners; "
+        f"report in {build / 'report' / 'report.md'}; {len(rows)} unmet figures")
     return 0
 
 
@@ -260,6 +328,7 @@ def command_unmet(args):
     for line in missing:
         print(f"not on the pending list: {line}")
     print(f"{len(missing)} unmet figures missing from {args.pending}")
+
     return 1 if missing else 0
 
 
@@ -302,6 +371,10 @@ def main(argv=None):
     unmet.add_argument("unmet")
     unmet.add_argument("pending")
     unmet.set_defaults(handler=command_unmet)
+    publishing = commands.add_parser("publish", help="write the published libraries from the twin's report")
+    publishing.add_argument("runfile")
+    publishing.add_argument("--twin-exit", type=int, help="exit status of signoff run on the internal twin")
+    publishing.set_defaults(handler=command_publish)
     twin = commands.add_parser("twin", help="print the internal twin that a run file names")
     twin.add_argument("runfile")
     twin.set_defaults(handler=command_twin)
@@ -316,7 +389,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (KitError, runfile.RunFileError, models.ModelError, characterise.CharacteriseError,
-            liberty.LibertyError, configs.ConfigError, ValueError, FileNotFoundError) as error:
+            liberty.LibertyError, configs.ConfigError, publish.PublishError, ValueError, FileNotFoundError) as error:
         print(f"oglit: error: {error}", file=sys.stderr)
         return 2
 

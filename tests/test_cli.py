@@ -63,18 +63,3 @@ def test_miss_keys():
     cell = {"cell": "sky130_fd_sc_hd__o311ai_2", "reason": "x"}
     assert cli.miss_key("tt_025C_0v90", arc) == "arc:sky130_fd_sc_hd__o311ai_2/tt_025C_0v90/B1->Y_when_A1&C1"
     assert cli.miss_key("tt_025C_0v90", cell) == "cell:sky130_fd_sc_hd__o311ai_2/tt_025C_0v90"
-
-
-def test_left_out_reads_signoff_rows(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text(
-        "# rows\n"
-        "oglit:liberty:ss_n40C_1v28/present  kit median 17.2%\n"
-        "oglit-library:liberty:sky130_fd_sc_hd__fa_2/tt_025C_0v70/present  arc error 9%\n"
-        "oglit:liberty:tt_025C_1v80/other  not a presence row\n"
-        "cell:sky130_fd_sc_hd__dfrtp_4/*  not built yet\n")
-    print("corner row, cell row, and two rows that leave nothing out")
-    assert cli.left_out(pending, "ss_n40C_1v28") == ("kit median 17.2%", {})
-    assert cli.left_out(pending, "tt_025C_0v70") == (None, {"sky130_fd_sc_hd__fa_2": "arc error 9%"})
-    assert cli.left_out(pending, "tt_025C_1v80") == (None, {})
-    assert cli.left_out(tmp_path / "absent", "tt_025C_1v80") == (None, {})
