@@ -51,12 +51,12 @@ signoff:
 	signoff run signoff/oglit.toml
 
 unmet:
-	$(OGLIT) unmet build/report/unmet.csv signoff/pending
+	$(OGLIT) unmet build/report/unmet.csv signoff/pending --published signoff/oglit.toml
 
 # whole library outside CI
 library: run check
 	signoff run signoff/library.toml
-	$(OGLIT) unmet build/report/unmet.csv signoff/pending
+	$(OGLIT) unmet build/report/unmet.csv signoff/pending --published signoff/library.toml
 
 # committed Liberty samples of the CI sample
 samples: ci-sample

@@ -329,7 +329,17 @@ def command_unmet(args):
         print(f"not on the pending list: {line}")
     print(f"{len(missing)} unmet figures missing from {args.pending}")
 
-    return 1 if missing else 0
+    # Compare the published corners with the configuration and its samples
+    edits = []
+    if args.published:
+        config = configs.read(args.published)
+        corners = publish.published_corners(args.build)
+        edits = publish.corner_edits(config, corners, args.build)
+        for edit in edits:
+            print(f"published corners differ: {edit}")
+        print(f"{len(corners)} corners published ({', '.join(corners) or 'none'}); "
+              f"{len(edits)} edits to {args.published} and its samples")
+    return 1 if missing or edits else 0
 
 
 def command_check(args):
@@ -370,6 +380,7 @@ def main(argv=None):
     unmet = commands.add_parser("unmet", help="check that every unmet figure is on the pending list")
     unmet.add_argument("unmet")
     unmet.add_argument("pending")
+    unmet.add_argument("--published", metavar="CONFIG", help="also compare the published corners with this configuration")
     unmet.set_defaults(handler=command_unmet)
     publishing = commands.add_parser("publish", help="write the published libraries from the twin's report")
     publishing.add_argument("runfile")

@@ -1,9 +1,11 @@
 """Publish step"""
 
 import copy
+import fnmatch
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import asdict, dataclass, field
@@ -327,3 +329,51 @@ def publish(run, build, twin_exit, written, rerun=None):
             log(f"{corner}: {cell} left out, {miss.text}")
         log(f"{corner}: published {target} with {len(kept)} cells")
     return publication
+
+
+# Published corners against the configuration and the samples
+
+def published_corners(build):
+    return sorted(path.name[len("oglit_"):-len(".lib")] for path in (Path(build) / "lib").glob("oglit_*.lib"))
+
+
+def sample_pattern(config):
+    """The committed pattern of the [[rebuilt]] entry of the published libraries, or None."""
+    for entry in config.rebuilt:
+        built, committed = entry.get("built", ""), entry.get("committed", "")
+        if fnmatch.fnmatchcase("build/lib/oglit_corner.lib", built):
+            if committed.count("*") != 1:
+                raise PublishError(f"{config.path}: [[rebuilt]] committed {committed!r} needs exactly one *")
+            return committed
+    return None
+
+
+def sample_corners(pattern):
+    head, tail = pattern.split("*")
+    shape = re.compile(re.escape(head) + r"(.+)" + re.escape(tail))
+    return sorted(shape.fullmatch(path.as_posix())[1] for path in Path(".").glob(pattern))
+
+
+def corner_edits(config, published, build):
+    """The edits that bring the configuration and its samples to the published corners."""
+    lines = set(config.lib_corners())
+    pattern = sample_pattern(config)
+    samples = set(sample_corners(pattern)) if pattern else None
+    edits = []
+    for corner in sorted(set(published) | lines | (samples or set())):
+        built = Path(build) / "lib" / f"oglit_{corner}.lib"
+        sample = pattern.replace("*", corner) if pattern else None
+        row = f"{config.name}:liberty:{corner}/present"
+        if corner in published and corner not in lines:
+            copy_step = f" and copy {built} to {sample}" if samples is not None and corner not in samples else ""
+            edits.append(f"corner {corner} was published: add a lib line for corner {corner} to {config.path}"
+                         f"{copy_step}, then remove its pending row {row}")
+        elif corner in published and samples is not None and corner not in samples:
+            edits.append(f"corner {corner} was published: copy {built} to {sample}")
+        elif corner not in published and corner in lines:
+            remove = f" and remove {sample}" if samples is not None and corner in samples else ""
+            edits.append(f"corner {corner} was not published: drop the lib line of corner {corner} "
+                         f"from {config.path}{remove}")
+        elif corner not in published and samples is not None and corner in samples:
+            edits.append(f"corner {corner} was not published: remove {sample}")
+    return edits

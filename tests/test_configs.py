@@ -104,3 +104,82 @@ def test_garbled_configuration(tmp_path):
         configs.read(path)
     with pytest.raises(configs.ConfigError, match=f"{tmp_path / 'absent.toml'}: cannot read"):
         configs.read(tmp_path / "absent.toml")
+
+
+# Published corners against the configuration and the samples
+
+@pytest.fixture
+def published(project):
+    """signoff/new.toml with lib lines for tt_025C_1v80 and tt_025C_0v90 and their samples under lib/."""
+    cli.main(["twins", "runs/new.toml", "new"])
+    path = project / "signoff" / "new.toml"
+    text = path.read_text().replace('lib = ["build/lib/oglit_ss_n40C_1v28.lib"]\n', "")
+    path.write_text(text + '\n[[rebuilt]]\ncommitted = "lib/oglit_*.lib"\nbuilt = "build/lib/oglit_*.lib"\n')
+    (project / "lib").mkdir()
+    (project / "build" / "lib").mkdir(parents=True)
+    for corner in ("tt_025C_1v80", "tt_025C_0v90"):
+        (project / "lib" / f"oglit_{corner}.lib").write_text("sample\n")
+        (project / "build" / "lib" / f"oglit_{corner}.lib").write_text("built\n")
+    (project / "build" / "report").mkdir()
+    (project / "build" / "report" / "unmet.csv").write_text("key,error\n")
+    (project / "signoff" / "pending").write_text("")
+    return project
+
+
+def unmet(capsys):
+    code = cli.main(["unmet", "build/report/unmet.csv", "signoff/pending", "--published", "signoff/new.toml"])
+    out = capsys.readouterr().out
+    print(out)
+    return code, out
+
+
+def test_published_corners_agree(published, capsys):
+    code, out = unmet(capsys)
+    assert code == 0
+    assert "0 edits to signoff/new.toml" in out
+
+
+def test_one_corner_more_is_published(published, capsys):
+    (published / "build" / "lib" / "oglit_ss_n40C_1v28.lib").write_text("built\n")
+    code, out = unmet(capsys)
+    assert code == 1
+    assert ("corner ss_n40C_1v28 was published: add a lib line for corner ss_n40C_1v28 to signoff/new.toml "
+            "and copy build/lib/oglit_ss_n40C_1v28.lib to lib/oglit_ss_n40C_1v28.lib, "
+            "then remove its pending row oglit-new:liberty:ss_n40C_1v28/present") in out
+    assert out.count("published corners differ") == 1
+
+
+def test_one_corner_less_is_published(published, capsys):
+    (published / "build" / "lib" / "oglit_tt_025C_0v90.lib").unlink()
+    code, out = unmet(capsys)
+    assert code == 1
+    assert ("corner tt_025C_0v90 was not published: drop the lib line of corner tt_025C_0v90 from "
+            "signoff/new.toml and remove lib/oglit_tt_025C_0v90.lib") in out
+    assert out.count("published corners differ") == 1
+
+
+def test_sample_missing_or_left_over(published, capsys):
+    (published / "lib" / "oglit_tt_025C_0v90.lib").unlink()
+    (published / "lib" / "oglit_ss_n40C_1v28.lib").write_text("sample\n")
+    code, out = unmet(capsys)
+    assert code == 1
+    assert "corner tt_025C_0v90 was published: copy build/lib/oglit_tt_025C_0v90.lib to lib/oglit_tt_025C_0v90.lib" in out
+    assert "corner ss_n40C_1v28 was not published: remove lib/oglit_ss_n40C_1v28.lib" in out
+
+
+def test_configuration_without_samples(published, capsys):
+    path = published / "signoff" / "new.toml"
+    path.write_text(path.read_text().split("[[rebuilt]]")[0])
+    shutil.rmtree(published / "lib")
+    (published / "build" / "lib" / "oglit_ss_n40C_1v28.lib").write_text("built\n")
+    code, out = unmet(capsys)
+    assert code == 1
+    assert ("corner ss_n40C_1v28 was published: add a lib line for corner ss_n40C_1v28 to signoff/new.toml, "
+            "then remove its pending row") in out
+
+
+def test_unmet_rows_still_checked_with_corners_equal(published, capsys):
+    (published / "build" / "report" / "unmet.csv").write_text("key,error\noglit-new:liberty:x/present,boom\n")
+    code, out = unmet(capsys)
+    assert code == 1
+    assert "not on the pending list" in out
