@@ -381,6 +381,65 @@ def test_publish_command_of_another_run(project, capsys):
     assert "build/report/run.json: the last run was of runs/ci.toml, not runs/other.toml" in message
 
 
+# The run that feeds the step
+
+@pytest.fixture
+def stand_in_run(project, monkeypatch, header):
+    """oglit run with ngspice stood in for: each corner gets the writer tests' library."""
+
+    def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
+        process, temperature, vdd = CORNERS[setup.corner.name]
+        library = library_cases.make_library(header, temperature, vdd)
+        return {"cells": [dict(cell, complete=True) for cell in library["cells"]], "misses": [],
+                "slews": [0.01, 0.1], "added_slews": [], "loads": {f"{INVERTER}/Y": [0.001, 0.1]}}
+
+    monkeypatch.setattr(cli, "write_models", lambda run, build: {"tt": ["tt.spice"], "ss": ["ss.spice"]})
+    monkeypatch.setattr(cli.grid, "fo4", lambda setup, vdd: 2e-11)
+    monkeypatch.setattr(cli.characterise, "characterise_corner", characterise_corner)
+    monkeypatch.setattr(cli.pool, "ngspice_version", lambda: "ngspice-test")
+    shutil.rmtree(project.build)
+    (project.build / "lib").mkdir(parents=True)
+    (project.build / "lib" / "oglit_tt_025C_0v80.lib").write_text("left by an earlier run\n")
+    return project
+
+
+def test_run_then_publish(stand_in_run, capsys):
+    project = stand_in_run
+    assert cli.main(["run", "runs/ci.toml"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "removed 1 published libraries of an earlier run" in out
+    assert "signoff run signoff/internal.toml, then oglit publish runs/ci.toml publishes them" in out
+    assert list((project.build / "lib").glob("oglit_*.lib")) == []
+    assert "Nothing is published yet" in (project.build / "report" / "report.md").read_text()
+
+    written = {corner: json.loads((project.build / "results" / f"{corner}.json").read_text()) for corner in CORNERS}
+    for corner, record in written.items():
+        assert record["internal"] == f"build/lib/internal/oglit_{corner}.lib"
+        assert record["sha256"] == publish.sha256(record["internal"])
+        assert "complete" not in record["library"]["cells"][0]
+    project.written = written
+    project.twin("publish_twin")
+    assert cli.main(["publish", "runs/ci.toml", "--twin-exit", "1"]) == 0
+    assert sorted(path.name for path in (project.build / "lib").glob("oglit_*.lib")) == [
+        "oglit_tt_025C_0v90.lib", "oglit_tt_025C_1v80.lib"]
+    assert set(project.unmet()) == {"oglit:liberty:ss_n40C_1v28/present"}
+
+
+def test_run_without_twin_says_nothing_was_published(stand_in_run, capsys):
+    project = stand_in_run
+    text = (project.folder / "runs" / "ci.toml").read_text()
+    (project.folder / "runs" / "ci.toml").write_text(text[:text.index("[signoff]")])
+    assert cli.main(["run", "runs/ci.toml"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "nothing was published: runs/ci.toml names no signoff twin, so only internal libraries were written" in out
+    assert list((project.build / "lib").glob("oglit_*.lib")) == []
+    assert len(list((project.build / "lib" / "internal").glob("oglit_*.lib"))) == 3
+    report = (project.build / "report" / "report.md").read_text()
+    assert "Nothing was published: runs/ci.toml names no signoff twin" in report
+
+
 # A run file with no twin
 
 def test_run_without_twin_publishes_nothing(project, capsys):
