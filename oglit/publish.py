@@ -199,6 +199,53 @@ def failed_corner(items, corner, figures, limits):
                 worst["text"])
 
 
+def signed_medians(path):
+    """Median signed error of each cell's tables against the kit, {cell: {table: percent}}.
+
+    Reads signoff's models/reference.CORNER.csv, one row per table entry with own_ps and kit_ps.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise PublishError(f"{path}: no reference table; the signed medians can't be given") from None
+    columns = lines[0].split(",") if lines else []
+    if not {"cell", "table", "own_ps", "kit_ps"} <= set(columns):
+        raise PublishError(f"{path}:1: header lacks cell, table, own_ps or kit_ps")
+    errors = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) != len(columns):
+            raise PublishError(f"{path}:{number}: {len(fields)} fields, the header has {len(columns)}")
+        row = dict(zip(columns, fields))
+        try:
+            own, kit = float(row["own_ps"]), float(row["kit_ps"])
+        except ValueError:
+            raise PublishError(f"{path}:{number}: own_ps {row['own_ps']!r} or kit_ps {row['kit_ps']!r} "
+                               "is not a number") from None
+        if kit <= 0:
+            raise PublishError(f"{path}:{number}: kit_ps {kit} is not positive")
+        errors.setdefault(row["cell"], {}).setdefault(row["table"], []).append(100 * (own / kit - 1))
+    if not errors:
+        raise PublishError(f"{path}: no table entries")
+    return {cell: {table: median(values) for table, values in tables.items()}
+            for cell, tables in errors.items()}
+
+
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
+
+
+def medians_text(medians):
+    cells = []
+    for cell, tables in sorted(medians.items()):
+        figures = ", ".join(f"{table} {value:+.1f}%" for table, value in sorted(tables.items()))
+        cells.append(f"{cell.split('__')[-1]} {figures}")
+    return "signed median against the kit by table: " + "; ".join(cells)
+
+
 # Reference check of a candidate library
 
 def reference_config(twin, corner, candidate, cells):
@@ -277,6 +324,9 @@ def publish(run, build, twin_exit, written, rerun=None):
     for corner in corners:
         miss = failed_corner(references.get(corner, []), corner, report["figures"], twin.limits)
         if miss:
+            if miss.value is not None:
+                table = path.parent / "models" / f"reference.{corner}.csv"
+                miss.text += "; " + medians_text(signed_medians(table))
             publication.corners_out[corner] = miss
 
     # Clear what an earlier step published
@@ -316,6 +366,9 @@ def publish(run, build, twin_exit, written, rerun=None):
             items = reference_items(again, again_path, [corner]).get(corner, [])
             miss = failed_corner(items, corner, again["figures"], twin.limits)
             if miss:
+                if miss.value is not None:
+                    table = again_path.parent / "models" / f"reference.{corner}.csv"
+                    miss.text += "; " + medians_text(signed_medians(table))
                 miss.text = f"after leaving out {', '.join(sorted(left_out))}: {miss.text}"
                 publication.corners_out[corner] = miss
                 log(f"{corner}: left out, {miss.figure} {miss.text}")

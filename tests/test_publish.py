@@ -67,6 +67,7 @@ class Project:
             edit(report)
         TWIN_REPORT.parent.mkdir(parents=True, exist_ok=True)
         TWIN_REPORT.write_text(json.dumps(report, indent=1))
+        install_reference(TWIN_REPORT.parent, CORNERS)
 
     def rerun_with(self, case):
         """A stand-in for signoff's reference check on a candidate library."""
@@ -75,6 +76,7 @@ class Project:
             self.reruns.append((corner, cells))
             report = json.loads((CASES / f"{case}.json").read_text())
             report["inputs"] = {publish.relative(candidate): publish.sha256(candidate)}
+            install_reference(folder / "signoff", [corner])
             return report, folder / "signoff" / "report.json"
 
         return rerun
@@ -89,6 +91,17 @@ class Project:
     def unmet(self):
         with open(self.build / "report" / "unmet.csv", newline="") as stream:
             return {row["key"]: row for row in csv.DictReader(stream)}
+
+
+REFERENCE_TEXT = ("signed median against the kit by table: clkinv_8 cell_fall +2.5%, cell_rise -10.0%; "
+                  "o311ai_2 cell_rise +5.0%")
+
+
+def install_reference(folder, corners):
+    """signoff's table of own against kit entries, the same made-up rows at every corner."""
+    (folder / "models").mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        shutil.copy(CASES / "publish_reference.csv", folder / "models" / f"reference.{corner}.csv")
 
 
 @pytest.fixture
@@ -114,6 +127,7 @@ def test_failed_median_leaves_corner_out(project):
     assert miss.figure == "kit_median_error_ss_n40C_1v28_extracted_pct"
     assert miss.value == pytest.approx(13.04, abs=0.01)
     assert miss.bound == "10%"
+    assert miss.text.endswith(REFERENCE_TEXT)
     assert not (project.build / "lib" / "oglit_ss_n40C_1v28.lib").exists()
     assert project.cells_in("tt_025C_1v80") == [INVERTER, OAI]
     assert project.reruns == []
@@ -168,6 +182,7 @@ def test_left_out_cell_fails_the_median(project):
     assert miss.figure == "kit_median_error_tt_025C_1v80_extracted_pct"
     assert miss.value == 13.46
     assert miss.text.startswith(f"after leaving out {OAI}: 13.46 % (at most 10)")
+    assert miss.text.endswith(REFERENCE_TEXT)
     assert "tt_025C_1v80" not in publication.cells_out
     assert not (project.build / "lib" / "oglit_tt_025C_1v80.lib").exists()
 
@@ -466,3 +481,41 @@ def test_run_report_before_publishing(project):
     print(report)
     assert "Nothing is published yet: `oglit publish runs/ci.toml` writes the published libraries after " \
            "`signoff run signoff/internal.toml`." in report
+
+
+# Signed medians against the kit
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_signed_medians_by_hand(tmp_path, order):
+    lines = (CASES / "publish_reference.csv").read_text().splitlines()
+    if order == "reversed":
+        lines = lines[:1] + lines[:0:-1]
+    path = tmp_path / "reference.ss_n40C_1v28.csv"
+    path.write_text("\n".join(lines) + "\n")
+    medians = publish.signed_medians(path)
+    print(medians)
+    assert medians[INVERTER]["cell_rise"] == pytest.approx(-10.0)
+    assert medians[INVERTER]["cell_fall"] == pytest.approx(2.5)
+    assert medians[OAI] == {"cell_rise": pytest.approx(5.0)}
+    assert publish.medians_text(medians) == REFERENCE_TEXT
+
+
+def test_failed_median_without_reference_table(project):
+    project.twin("publish_twin")
+    (TWIN_REPORT.parent / "models" / "reference.ss_n40C_1v28.csv").unlink()
+    with pytest.raises(PublishError, match=r"reference\.ss_n40C_1v28\.csv: no reference table"):
+        project.publish()
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("cell,table,own_ps\n", r":1: header lacks"),
+    ("cell,table,own_ps,kit_ps\nx,cell_rise,1.0\n", r":2: 3 fields, the header has 4"),
+    ("cell,table,own_ps,kit_ps\nx,cell_rise,fast,1.0\n", r":2: own_ps 'fast' or kit_ps '1.0' is not a number"),
+    ("cell,table,own_ps,kit_ps\nx,cell_rise,1.0,0\n", r":2: kit_ps 0.0 is not positive"),
+    ("cell,table,own_ps,kit_ps\n", r": no table entries"),
+], ids=["header", "short row", "word", "zero kit", "empty"])
+def test_garbled_reference_table(tmp_path, text, problem):
+    path = tmp_path / "reference.tt_025C_1v80.csv"
+    path.write_text(text)
+    with pytest.raises(PublishError, match=r"reference\.tt_025C_1v80\.csv" + problem):
+        publish.signed_medians(path)
