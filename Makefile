@@ -34,8 +34,18 @@ run: venv netlists
 	$(OGLIT) run $(RUN)
 	$(call publish,$(RUN))
 
-# every check that CI makes
-test: pytest ci-sample check signoff unmet
+# every check that CI makes, each stage timed
+TEST_STAGES := pytest ci-sample check signoff unmet
+STAGE_TIMES := build/report/stage-times.txt
+
+test:
+	@mkdir -p $(dir $(STAGE_TIMES)) && : > $(STAGE_TIMES)
+	@for stage in $(TEST_STAGES); do \
+	  started=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage; status=$$?; \
+	  echo "stage $$stage: $$(( $$(date +%s) - started )) s, exit $$status" | tee -a $(STAGE_TIMES); \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
 
 pytest: venv netlists
 	$(PYTHON) -m pytest tests
