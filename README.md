@@ -2,7 +2,7 @@
 
 OGLIT (Operating-voltage Gate-Level Inspection of Timing) tells you how far OpenSTA can be trusted on sky130_fd_sc_hd paths as the supply drops from the kit's nominal 1.80 V toward and below the device threshold. It extracts kit cells from their layout with Magic, characterises them in ngspice at each supply, and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from OGLIT's own ngspice runs on this machine's sky130A kit.
 
-This release characterises sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__o311ai_2 and is signed off on them. The flop, the path timing, Monte Carlo and the sigma tables are not built yet; each stands as a row in `signoff/pending`.
+This release characterises every combinational cell of the six from RC-extracted netlists, and signoff judges sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__o311ai_2 in CI. Its verdict is SIGNOFF OPEN, not a sign-off, while `signoff/pending` holds rows: the flop, the path timing, Monte Carlo and the sigma tables are not built yet, and the ss_n40C_1v28 corner misses the kit median. Each stands as a row there.
 
 ## Getting started
 
@@ -11,15 +11,15 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
     make run     # the main job on runs/default.toml: tt, 25 C, 1.80 V down to 0.70 V
     make test    # everything CI runs
 
-`make run` writes one Liberty file per supply in `build/lib/oglit_CORNER.lib` and a short report in `build/report/report.md` that names the run file, the git commit and the ngspice version. Another run file is chosen with `make run RUN=runs/ci.toml`.
+`make run` characterises every cell at every supply and writes an internal library per supply in `build/lib/internal/oglit_CORNER.lib`. It then runs signoff on the internal libraries (`signoff/library-internal.toml`) as a measurement and publishes, in `build/lib/oglit_CORNER.lib`, what passed. The report in `build/report/report.md` names the run file, the git commit and the ngspice version, and `build/report/unmet.csv` lists every miss with its measured figure. Another run file is chosen with `make run RUN=runs/ci.toml`.
 
-`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8 and o311ai_2 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`), runs `signoff run signoff/oglit.toml` on it, and checks that every unmet figure of the run stands in `signoff/pending`.
+`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8 and o311ai_2 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`), publishes it through `signoff/internal.toml`, runs `signoff run signoff/oglit.toml` on the published libraries, and checks that every unmet figure of the run stands in `signoff/pending`.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Magic | C-only extraction of the kit GDS (`make netlists`) |
+| Magic | RC extraction of the kit GDS (`make netlists`) |
 | ngspice | every simulation, one thread a run |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty and mapping a small design |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
@@ -29,7 +29,7 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
 
 ## Sign-off
 
-`signoff run signoff/oglit.toml` judges the CI sample: OpenSTA and Yosys read each library, ngspice re-simulates each delay and slew table on and off the grid (5% or 2 ps), and at the corners the kit ships, the median error against the kit's tables must be at most 10%. `signoff/library.toml` judges the whole default run with `make library`, outside CI. Only a last line of `SIGNOFF PASS` is signed off. A cell, arc or corner that misses is left out of the published library and stands in `signoff/pending` by name with its measured error.
+`signoff run signoff/oglit.toml` judges the CI sample: OpenSTA and Yosys read each library, ngspice re-simulates each delay and slew table on and off the grid (5% or 2 ps), and at the corners the kit ships, the median error against the kit's tables must be at most 10%. `signoff/library.toml` judges the whole default run with `make library`, outside CI. Only a last line of `SIGNOFF PASS` is signed off. Each configuration that judges published libraries has an internal twin (`signoff/internal.toml`, `signoff/library-internal.toml`) whose verdict on the internal libraries decides what is published. A cell or corner that misses is left out of the published library and stands in `signoff/pending` by name with its measured error.
 
 ## Layout
 
@@ -41,4 +41,4 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `lib/` | committed Liberty samples of the CI sample (`make samples`) |
 | `tests/` | pytest tests; `cases/` own inputs, `faults/` deliberate-bug patches, `designs/` Yosys inputs |
-| `docs/` | user guide and design review table |
+| `doc/` | user guide, extraction study and design review table (`design_review.rst`) |

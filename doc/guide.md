@@ -27,10 +27,30 @@ Each point's window is three times its own response, for each of the two edges, 
 
 A deck that fails names itself and its log. No figure is written for it: the arc, cell or corner is missing from the internal library, left out of the published one, and listed in `build/report/unmet.csv` with a key that must stand in `signoff/pending`.
 
-## Leaving out what misses
+## Publishing
 
-signoff's own rows in `signoff/pending` of the form `NAME:liberty:CORNER/present` and `NAME:liberty:CELL/CORNER/present` leave that corner or cell out of the published library. Each row gives the measured error as its reason. The internal library keeps the figures, so you can still read them.
+`oglit run` writes only the internal libraries. What goes into the published ones is decided afresh on every run from a signoff verdict on the internal libraries, never from `signoff/pending`. A run file names its pair of signoff configurations in a `[signoff]` table:
+
+    [signoff]
+    published = "signoff/oglit.toml"
+    internal = "signoff/internal.toml"
+
+The internal configuration (the twin) judges the same corners and cells as the published one, on `build/lib/internal/`. `make run` and `make ci-sample` run the twin first, as a measurement: its verdict is FAIL whenever anything misses, so make hands its exit status to `oglit publish RUNFILE --twin-exit N` instead of stopping. The publish step then works in three passes.
+
+1. It reads the twin's `build/signoff/NAME/report.json` and stops with an error naming the file when the twin exited 2, when the report is missing or garbled, when its recorded inputs are not the internal libraries just written (by SHA-256), or when `arcs` or `reference` did not run.
+2. Each cell with a failed `arcs` item at a corner is left out of that corner, and each corner whose kit median failed is left out whole. For a failed median, the signed median error of each cell's tables against the kit is read from signoff's `models/reference.CORNER.csv` and written beside the figure.
+3. Where a cell was left out at a corner with kit reference, the candidate library is written under `build/publish/CORNER/` and judged again with `signoff run ... --only reference`. The corner is left out if its median now fails, because leaving a cell out changes the median of what is left.
+
+Each miss goes into `build/report/unmet.csv` under signoff's own key (`NAME:liberty:CELL/CORNER/present` for a cell, `NAME:liberty:CORNER/present` for a corner) with its measured figure. The decisions are in `build/report/publish.json` and the table of `build/report/report.md`.
+
+A run file without a `[signoff]` table writes internal libraries only, and its log and report say that nothing was published (`runs/kit.toml` is such a run). `oglit twins RUNFILE NAME` writes `signoff/NAME.toml` and its twin `signoff/NAME-internal.toml` from a run file's corners and cells, and adds the table to the run file.
+
+The configuration and the committed samples under `lib/` are fixed files, so `oglit unmet --published CONFIG` compares the published corners with the configuration's `lib` lines and its `[[rebuilt]]` samples, and fails naming the edit to make. A corner that passes again therefore fails CI once, until you add its `lib` line and sample and remove its pending row.
+
+A cell that the flow cannot characterise yet (dfrtp_4 today) is named in the header of both libraries and in `unmet.csv` as `cell:CELL/CORNER`, while the rest of the corner is written.
 
 ## Checks
 
-`make test` runs pytest, the CI sample, `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, and `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA), `signoff run signoff/oglit.toml` and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending`.
+`make test` runs these stages in order and prints the time of each: pytest, the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, and `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
+
+While a corner runs, each stage (drive, sizing, screening, tables, pin capacitance) prints how many decks it planned and, at every tenth, how many are done, how many came from the cache and how many failed.
