@@ -1,30 +1,170 @@
-# Design review table
+Design review table
+==================
 
-Each finding of the design review of the architecture has a test or a run in the project, or stands in `signoff/pending` until the part it concerns is built. Test names are pytest node names under `tests/`.
+Each finding of the design review of the architecture has a test or a run in the project, or stands in
+``signoff/pending`` until the part it concerns is built. Tests are pytest node names under ``tests/``.
+Severity is *high* where a wrong figure could be published or a gate could not fail, *medium* where a run
+fails or leaves its budget, and *low* where only a report is affected.
 
-| id | finding | answered by |
-|---|---|---|
-| R1 | The trimmed models lacked special_nfet_01v8 | The device list is read from the extracted netlists. `test_models.py` runs dfrtp_4 clock-to-Q with the trimmed and the full library at tt and ss, nominal and at one mismatch seed, and expects identical delays. |
-| R2 | The CI sample could not finish in 60 minutes on 2 cores | The CI sample is fixed in `runs/ci.toml` and judged by `signoff/oglit.toml`; the whole library by `signoff/library.toml` with `make library`. `make bench` counts the CI sample's decks and core-seconds, and `.ci/run` prints its wall time. |
-| R3 | Side states multiply the work | One arc per smallest sensitising cube, don't-care inputs screened at the grid's four corners. `test_logic.py` expects 12 cubes for mux4_1 and 9 for o311ai_2; `test_characterise.py` checks the default arc takes the slowest cube at each point. signoff `arcs` judges each `when` delay as the slowest state it allows. |
-| R4 | A fixed step and a grid-sized window fail at low supply | Each arc's window is three times its response at the corner's largest slew and load; the step is the window over 2,000; at most three doublings. `test_pool.py` halves the step at one point of each CI corner (under 0.2%) and starts a window too short that finishes after one doubling. |
-| R5 | The slew axis stops short of real output slews | Points are added above the top of the axis at its top ratio. `test_characterise.py` checks at `tt_025C_0v90` that every output slew at the largest load lies inside the axis. The path half of the finding (every path stage inside its table) waits for the paths, `paths:sta` in the pending list. |
-| R6 | LVF replicas break memory and time | Not built yet: `arc:lvf` in the pending list. |
-| R7 | A dropped cell or arc silences a whole corner | The internal library keeps every characterised figure and marks each miss; the published library leaves them out (`test_liberty.py`). The path half waits for the STA step: `paths:not-timed` in the pending list. |
-| R8 | The slack comparison cannot fail | Not built yet: `paths:spice` in the pending list. |
-| R9 | Monte Carlo tails and extreme quantiles | Not built yet: `montecarlo:samples` in the pending list. |
-| R10 | The shared-draw statistics test fails on a correct design | Not built yet: `fault:fresh_mismatch_draw` in the pending list. |
-| R11 | Root-sum-square ignores slew coupling | Not built yet: `montecarlo:estimate` in the pending list. |
-| R12 | The per-stage estimate is judged on its own fitting data | Not built yet: `estimate:per-stage` in the pending list. |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
 
-## Second review
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - The trimmed models lack special_nfet_01v8, so every dfrtp_4 deck stops on an unknown subcircuit.
+     - medium
+     - The device list is read from the extracted netlists, and the legacy model and its mismatch file go
+       into both trimmed files.
+     - ``test_models.py::test_trimmed_matches_full_library`` runs dfrtp_4 clock-to-Q on the RC netlist with the
+       trimmed and the full library at tt and ss, nominal and at one seed;
+       ``test_models.py::test_device_names_come_from_netlists``.
+   * - R2
+     - The CI sample cannot finish in 60 minutes on 2 cores.
+     - medium
+     - A fixed CI sample in ``runs/ci.toml`` judged by ``signoff/oglit.toml``; the whole library by
+       ``signoff/library.toml`` with ``make library``.
+     - ``make bench`` counts the CI sample's decks and core-seconds; ``.ci/run`` prints the time of each
+       stage and its wall time.
+   * - R3
+     - Side states multiply the work (mux4_1 would have 64 arcs).
+     - medium
+     - One arc per smallest sensitising cube, don't-care inputs screened at the grid's four corners.
+     - ``test_logic.py`` expects 12 cubes for mux4_1 and 9 for o311ai_2;
+       ``test_characterise.py::test_default_tables_take_the_slowest_cube_at_each_point``; signoff ``arcs``
+       judges each ``when`` delay as the slowest state it allows.
+   * - R4
+     - A fixed step and a grid-sized window fail at low supply.
+     - medium
+     - Window from a nominal run at the largest slew and load times 3, step the window over 2,000, at most
+       three doublings; each point gets its own window.
+     - ``test_pool.py`` halves the step at one point of each CI corner (under 0.2%) and starts a window
+       too short that finishes after one doubling.
+   * - R5
+     - The slew axis stops short of real output slews.
+     - high
+     - Points are added above the top of the axis at its top ratio.
+     - ``test_characterise.py::test_added_slews_cover_every_output_slew`` at ``tt_025C_0v90``. The path
+       half waits for the paths (``paths:sta``).
+   * - R6
+     - LVF replicas break memory and time.
+     - medium
+     - One instance and one seed per deck. Not built yet.
+     - ``arc:lvf`` in the pending list.
+   * - R7
+     - A dropped cell or arc silences a whole corner.
+     - high
+     - The internal library keeps every figure and marks each miss; a cell that cannot be characterised
+       is named in the header while the rest of the corner is written.
+     - ``test_liberty.py::test_published_drops_missed_cell_and_arc``,
+       ``test_liberty.py::test_absent_cell_is_listed_in_the_header``,
+       ``test_run.py::test_flop_is_listed_and_the_inverter_written``. The path half waits for the STA
+       step (``paths:not-timed``).
+   * - R8
+     - The slack comparison cannot fail.
+     - high
+     - Not built yet.
+     - ``paths:spice`` in the pending list.
+   * - R9
+     - Monte Carlo tails overrun the window and extreme quantiles are only extremes.
+     - high
+     - Not built yet.
+     - ``montecarlo:samples`` in the pending list.
+   * - R10
+     - The shared-draw statistics test fails on a correct design.
+     - medium
+     - Not built yet.
+     - ``fault:fresh_mismatch_draw`` in the pending list.
+   * - R11
+     - Root-sum-square ignores slew coupling.
+     - high
+     - Not built yet.
+     - ``montecarlo:estimate`` in the pending list.
+   * - R12
+     - The per-stage estimate is judged on its own fitting data.
+     - high
+     - Not built yet.
+     - ``estimate:per-stage`` in the pending list.
+   * - R13
+     - The internal signoff run stops CI before the publish step.
+     - high
+     - The twin is a measurement: make hands its exit status to ``oglit publish``, which stops on exit 2,
+       a missing or garbled report, inputs that are not the libraries just written, or ``arcs`` or
+       ``reference`` not run.
+     - ``test_publish.py``: ``test_failed_median_leaves_corner_out`` (exit 1 goes on),
+       ``test_twin_exited_2``, ``test_no_report``, ``test_garbled_report``, ``test_stale_report``,
+       ``test_report_of_other_libraries``, ``test_deciding_check_not_run``.
+   * - R14
+     - A fresh verdict cannot reach the fixed configuration and samples.
+     - high
+     - ``oglit unmet --published`` compares the published corners with the configuration's ``lib`` lines
+       and its samples, and fails naming the edit.
+     - ``test_configs.py::test_one_corner_more_is_published``,
+       ``test_configs.py::test_one_corner_less_is_published``.
+   * - R15
+     - Leaving a cell out changes the published corner's median.
+     - high
+     - The reference check runs again on the candidate library where a cell was left out.
+     - ``test_publish.py::test_left_out_cell_fails_the_median``; a real rerun on the RC CI sample with one
+       o311ai_2 arc marked failed published ``tt_025C_1v80`` with clkinv_8 alone (median 1.56%).
+   * - R16
+     - Outside CI the publish step has no report to decide from.
+     - high
+     - Every configuration that judges published libraries has an internal twin, and ``oglit twins``
+       writes the pair; a run with no twin publishes nothing and says so.
+     - ``test_publish.py::test_run_without_twin_says_nothing_was_published``,
+       ``test_publish.py::test_run_without_twin_publishes_nothing``; ``make run`` on
+       ``runs/default.toml`` publishes through ``signoff/library-internal.toml``.
+   * - R17
+     - The budgets still stand on C-only timings.
+     - medium
+     - The CI sample is sized from ``make bench`` on the RC netlists; the extraction study records
+       transient time.
+     - ``make bench`` on the RC netlists; ``.ci/run`` under ``taskset -c 0,1``; ``doc/extraction.md``.
 
-A second reading of the plan found five cases. Each is answered below.
+Second review
+-------------
 
-| case | finding | status |
-|---|---|---|
-| 1 | The timed-path gate could not fail, because a corner that misses is removed from what it judges | Not built yet. The rule for the path step: timed paths are judged on the internal library before anything is left out, any miss at a CI corner fails CI, and a timed-path miss is never accepted as a pending row. `paths:timed` in the pending list. |
-| 2 | No check would catch a flop constraint wrong by a factor of 2 | Not built yet. The rule for the flop step: for each constraint kind and edge, one table point is compared with a direct time sweep of the flop, with a bound relative to the constraint itself. `arc:constraints` in the pending list. |
-| 3 | With at most 200 samples a perfect sigma estimate is usually undecided | Not built yet. The rule for the Monte Carlo step: the sample count is fixed per corner so that the bootstrap interval's half-width of sigma is about 5%, and the LVF sample count is raised to match. `montecarlo:samples` in the pending list. |
-| 4 | Sigma characterisation alone takes the CI sample past 60 minutes | Not built yet. The rule for the LVF step: in CI, sigma is characterised only at 0.90 V and only for the arcs of the path case; the full tables run in `make library`. `arc:lvf` in the pending list. |
-| 5 | Failed arcs, untimed paths and sigma misses never reach the release-blocking list | Fixed. Every row of `build/report/unmet.csv` carries a pending-list key, and `make test` fails (`oglit unmet`) when one has no matching row in `signoff/pending`. |
+A second reading of the plan found five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - 1
+     - The timed-path gate could not fail, because a corner that misses is removed from what it judges.
+     - high
+     - Not built yet. Timed paths are judged on the internal library before anything is left out, and a
+       timed-path miss is never a pending row.
+     - ``paths:timed`` in the pending list.
+   * - 2
+     - No check would catch a flop constraint wrong by a factor of 2.
+     - high
+     - Not built yet. One table point of each constraint kind and edge is compared with a direct time
+       sweep of the flop, with a bound relative to the constraint.
+     - ``arc:constraints`` in the pending list.
+   * - 3
+     - With at most 200 samples a perfect sigma estimate is usually undecided.
+     - medium
+     - Not built yet. The sample count is fixed per corner so that the bootstrap interval's half-width
+       of sigma is about 5%.
+     - ``montecarlo:samples`` in the pending list.
+   * - 4
+     - Sigma characterisation alone takes the CI sample past 60 minutes.
+     - medium
+     - Not built yet. In CI, sigma is characterised only at 0.90 V and only for the arcs of the path case.
+     - ``arc:lvf`` in the pending list.
+   * - 5
+     - Failed arcs, untimed paths and sigma misses never reach the release-blocking list.
+     - high
+     - Every row of ``build/report/unmet.csv`` carries a pending-list key.
+     - ``test_cli.py::test_unmet_row_missing_from_pending_list_fails``; ``make test`` runs ``oglit unmet``.
