@@ -1,5 +1,5 @@
 Design review table
-==================
+===================
 
 Each finding of the design review of the architecture has a test or a run in the project, or stands in
 ``signoff/pending`` until the part it concerns is built. Tests are pytest node names under ``tests/``.
