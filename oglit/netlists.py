@@ -1,8 +1,13 @@
-"""Extracted netlist ports."""
+"""Extracted netlist ports and resistor shorting."""
 
 import argparse
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -49,8 +54,156 @@ def subckt_ports(path, cell):
     return found
 
 
-def order_ports(raw, cdl, cell, out):
-    """Write raw to out with the .subckt port order of the CDL; return the order."""
+def spice_number(text):
+    """Value of a SPICE number with an optional scale suffix (1.5k, 0.2f), or None."""
+    found = NUMBER.fullmatch(text)
+    if found is None:
+        return None
+    scale = SCALE[found.group(2).lower()] if found.group(2) else 1.0
+    return float(found.group(1)) * scale
+
+
+@dataclass
+class Shorting:
+    """Element counts before and after shorting."""
+
+    resistors: int = 0
+    capacitors: int = 0
+    shorted: int = 0
+    kept_resistors: int = 0
+    kept_capacitors: int = 0
+    nodes: int = 0
+    kept_nodes: int = 0
+
+
+def element_nodes(fields, path, number):
+    """Positions of the node fields of an element card."""
+    kind = fields[0][0].upper()
+    if kind in "RC":
+        if len(fields) < 4:
+            raise NetlistError(f"{path}:{number}: {fields[0]} needs two nodes and a value")
+        return [1, 2]
+    if kind == "D":
+        return [1, 2]
+    if kind == "M":
+        return [1, 2, 3, 4]
+    if kind == "X":
+        positional = [index for index, word in enumerate(fields) if "=" not in word]
+        if len(positional) < 3:
+            raise NetlistError(f"{path}:{number}: {fields[0]} has no nodes or no subcircuit name")
+        return positional[1:-1]
+    raise NetlistError(f"{path}:{number}: element {fields[0]} is not handled by the shorting")
+
+
+def short_cards(cards, path, cell, below):
+    """Merge the two nodes of every resistor below `below` ohms; return the new cards and the counts.
+
+    Resistors and capacitors whose two ends land on one node are dropped. A merged node
+    takes the port name when it holds a port, otherwise the name seen first.
+    """
+    if below < 0:
+        raise NetlistError(f"{path}: shorting threshold {below} ohms is negative")
+    number, ports = subckt_ports(path, cell)
+    ports = set(ports)
+
+    # find the body of the subcircuit
+    start = next(index for index, (line, _) in enumerate(cards) if line == number)
+    end = next((index for index in range(start + 1, len(cards))
+                if cards[index][1].split()[:1] and cards[index][1].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise NetlistError(f"{path}: .subckt {cell} at line {number} has no .ends")
+
+    # split each element card into its code and its trailing comment
+    body = []
+    for line, text in cards[start + 1:end]:
+        code, dollar, comment = text.partition(" $")
+        fields = code.split()
+        if not fields or fields[0].startswith("*"):
+            body.append((line, None, text))
+            continue
+        if fields[0].startswith("."):
+            raise NetlistError(f"{path}:{line}: {fields[0]} inside .subckt {cell} is not handled by the shorting")
+        body.append((line, (fields, element_nodes(fields, path, line)), dollar + comment))
+
+    # rank each node: ports first, then by first appearance
+    order = {}
+    for _, element, _ in body:
+        if element is not None:
+            fields, nodes = element
+            for index in nodes:
+                order.setdefault(fields[index], len(order))
+    counts = Shorting(nodes=len(order))
+    parent = {node: node for node in order}
+
+    def rank(node):
+        return (node not in ports, order[node])
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    # merge the ends of every resistor below the threshold
+    for line, element, _ in body:
+        if element is None or element[0][0][0].upper() != "R":
+            continue
+        fields = element[0]
+        value = spice_number(fields[3])
+        if value is None or value < 0:
+            raise NetlistError(f"{path}:{line}: resistor {fields[0]} has no value in ohms ({fields[3]!r})")
+        counts.resistors += 1
+        if value >= below:
+            continue
+        counts.shorted += 1
+        first, second = root(fields[1]), root(fields[2])
+        if first == second:
+            continue
+        if first in ports and second in ports:
+            raise NetlistError(f"{path}:{line}: resistor {fields[0]} of {fields[3]} ohms "
+                               f"joins ports {first} and {second}")
+        keep, lose = sorted((first, second), key=rank)
+        parent[lose] = keep
+
+    # rename the nodes and drop the elements that closed on themselves
+    out = list(cards[:start + 1])
+    kept_nodes = set()
+    for line, element, comment in body:
+        if element is None:
+            out.append((line, comment))
+            continue
+        fields, nodes = element
+        fields = list(fields)
+        for index in nodes:
+            fields[index] = root(fields[index])
+        kind = fields[0][0].upper()
+        if kind == "C":
+            counts.capacitors += 1
+        if kind in "RC" and fields[1] == fields[2]:
+            continue
+        if kind == "R":
+            counts.kept_resistors += 1
+        if kind == "C":
+            counts.kept_capacitors += 1
+        kept_nodes.update(fields[index] for index in nodes)
+        out.append((line, " ".join(fields) + comment))
+    counts.kept_nodes = len(kept_nodes)
+    out.extend(cards[end:])
+    return out, counts
+
+
+def short_netlist(raw, cell, below, out):
+    """Write raw to out with every resistor below `below` ohms shorted; return the counts."""
+    cards, counts = short_cards(list(logical_lines(raw)), raw, cell, below)
+    Path(out).write_text("\n".join(text for _, text in cards) + "\n")
+    return counts
+
+
+def order_ports(raw, cdl, cell, out, short_below=0):
+    """Write raw to out with the .subckt port order of the CDL; return the order and any shorting counts.
+
+    With short_below above zero, every resistor below that many ohms is shorted first.
+    """
     _, wanted = subckt_ports(cdl, cell)
     number, extracted = subckt_ports(raw, cell)
 
@@ -64,33 +217,40 @@ def order_ports(raw, cdl, cell, out):
         )
 
     # check the subcircuit is closed
-    lines = Path(raw).read_text().splitlines()
-    if not any(line.lower().startswith(".ends") for line in lines[number:]):
+    cards = list(logical_lines(raw))
+    index = next(index for index, (line, _) in enumerate(cards) if line == number)
+    if not any(text.lower().startswith(".ends") for _, text in cards[index:]):
         raise NetlistError(f"{raw}: .subckt {cell} at line {number} has no .ends")
 
-    # rewrite the .subckt card, dropping its continuation lines
-    end = number
-    while end < len(lines) and lines[end].startswith("+"):
-        end += 1
+    # short the small resistors, then rewrite the .subckt card
+    counts = None
+    if short_below > 0:
+        cards, counts = short_cards(cards, raw, cell, short_below)
     card = f".subckt {cell} " + " ".join(wanted)
-    text = "\n".join(lines[: number - 1] + [card] + lines[end:]) + "\n"
+    text = "\n".join(card if line == number else text for line, text in cards) + "\n"
     Path(out).write_text(text)
-    return wanted
+    return wanted, counts
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Put an extracted netlist's ports in CDL order.")
     parser.add_argument("--cdl", required=True)
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--short-below", type=float, default=0.0, metavar="OHMS",
+                        help="short every resistor below this many ohms (default 0, no shorting)")
     parser.add_argument("raw")
     parser.add_argument("out")
     args = parser.parse_args(argv)
     try:
-        ports = order_ports(args.raw, args.cdl, args.cell, args.out)
+        ports, counts = order_ports(args.raw, args.cdl, args.cell, args.out, args.short_below)
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"{args.out}: {args.cell} {' '.join(ports)}")
+    if counts is not None:
+        print(f"{args.out}: shorted {counts.shorted} of {counts.resistors} resistors below {args.short_below:g} ohms,"
+              f" kept {counts.kept_resistors} resistors, {counts.kept_capacitors} of {counts.capacitors} capacitors"
+              f" and {counts.kept_nodes} of {counts.nodes} nodes")
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from oglit.models import device_names, kit_root
-from oglit.netlists import NetlistError, order_ports, subckt_ports
+from oglit.netlists import NetlistError, main, order_ports, short_netlist, subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -113,3 +113,95 @@ def test_make_fails_when_magic_fails(tmp_path):
     assert result.returncode != 0
     assert "Magic failed on sky130_fd_sc_hd__nokit_1" in result.stderr
     assert not (tmp_path / "sky130_fd_sc_hd__nokit_1.spice").exists()
+
+
+# Resistor shorting
+
+def shorted(case, below, tmp_path):
+    out = tmp_path / "shorted.spice"
+    counts = short_netlist(CASES / case, "rc_case", below, out)
+    body = [line for line in out.read_text().splitlines() if line and not line.startswith(("*", "."))]
+    print(case, f"below {below} ohms:", counts)
+    print("\n".join(body))
+    return body, counts
+
+
+def test_resistor_just_below_threshold_is_shorted(tmp_path):
+    body, counts = shorted("short_threshold.spice", 10, tmp_path)
+    assert counts.shorted == 1
+    assert "R1 A A.t0 10.01" in body
+    assert not any(line.startswith("R0 ") for line in body)
+
+
+def test_resistor_just_above_threshold_is_kept(tmp_path):
+    body, counts = shorted("short_threshold.spice", 9.98, tmp_path)
+    assert counts.shorted == 0
+    assert "R0 A A.n1 9.99" in body
+    assert "R1 A.n1 A.t0 10.01" in body
+
+
+def test_chain_collapses_onto_the_port(tmp_path):
+    body, counts = shorted("short_chain.spice", 10, tmp_path)
+    assert body == [
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "C1 Y VGND 0.3f",
+        "C2 Y A 0.1f $ **FLOATING",
+        "X1 a_27_47#.t1 Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "X2 a_27_47#.t1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+    ]
+    assert (counts.resistors, counts.shorted, counts.kept_resistors) == (6, 5, 0)
+    assert (counts.capacitors, counts.kept_capacitors) == (3, 2)
+    assert (counts.nodes, counts.kept_nodes) == (10, 5)
+
+
+def test_capacitor_across_merged_nodes_is_dropped(tmp_path):
+    body, _ = shorted("short_chain.spice", 3, tmp_path)
+    assert not any(line.startswith("C0 ") for line in body)
+    assert "C1 Y.t0 VGND 0.3f" in body
+    assert "R2 Y.t0 Y 3" in body
+
+
+def test_ports_are_kept(tmp_path):
+    out = tmp_path / "shorted.spice"
+    short_netlist(CASES / "short_chain.spice", "rc_case", 1000, out)
+    _, ports = subckt_ports(out, "rc_case")
+    nodes = {word for line in out.read_text().splitlines() if line[:1] in "XRC" for word in line.split()[1:5]}
+    print("ports:", " ".join(ports), "nodes:", " ".join(sorted(nodes)))
+    assert ports == ["A", "Y", "VGND", "VNB"]
+    assert {"A", "Y", "VGND", "VNB"} <= nodes
+
+
+def test_shorted_ports_are_refused(tmp_path):
+    with pytest.raises(NetlistError, match=r"short_ports_joined\.spice:3: resistor R0 .* joins ports A and Y"):
+        shorted("short_ports_joined.spice", 10, tmp_path)
+
+
+@pytest.mark.parametrize("case, line", [("short_no_value.spice", 4), ("short_bad_value.spice", 4),
+                                        ("short_inductor.spice", 4), ("netlist_garbled.spice", 1)])
+def test_garbled_netlist_is_refused_by_the_shorting(tmp_path, case, line):
+    with pytest.raises(NetlistError, match=rf"{case.replace('.', r'[.]')}:{line}: "):
+        shorted(case, 10, tmp_path)
+
+
+def test_missing_netlist_is_refused_by_the_shorting(tmp_path):
+    with pytest.raises(NetlistError, match="absent.spice: cannot read"):
+        short_netlist(tmp_path / "absent.spice", "rc_case", 10, tmp_path / "out.spice")
+
+
+def test_negative_threshold_is_refused(tmp_path):
+    with pytest.raises(NetlistError, match="negative"):
+        shorted("short_chain.spice", -1, tmp_path)
+
+
+def test_short_below_option_orders_and_shorts(tmp_path, capsys):
+    out = tmp_path / "clkinv_8.spice"
+    status = main(["--cdl", str(cdl()), "--cell", CLKINV, "--short-below", "10",
+                   str(CASES / "clkinv_8_rc.spice"), str(out)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 0
+    assert "shorted 1 of 2 resistors below 10 ohms" in printed
+    lines = out.read_text().splitlines()
+    assert f".subckt {CLKINV} A VGND VNB VPB VPWR Y" in lines
+    assert "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
+    assert "R1 Y.t1 Y 20" in lines

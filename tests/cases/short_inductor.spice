@@ -1,0 +1,5 @@
+* an element that the shorting does not know
+.subckt rc_case A Y VGND VNB
+X0 Y.t0 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+L0 Y.t0 Y 1n
+.ends
