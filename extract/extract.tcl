@@ -20,22 +20,36 @@ if {[catch {
     readspice $::env(CDL)
     load $cell
 
+    # RESISTANCE=no gives the C-only netlist of the extraction study
+    set resistance [expr {[info exists ::env(RESISTANCE)] ? $::env(RESISTANCE) : "yes"}]
+    if {$resistance ni {yes no}} {
+        error "RESISTANCE must be yes or no, not $resistance"
+    }
+
     # extract devices, capacitance and lumped resistance
-    extract do resistance
+    if {$resistance eq "yes"} {
+        extract do resistance
+    } else {
+        extract no resistance
+    }
     extract all
 
     # expand every net into its resistor network
-    ext2sim labels on
-    ext2sim
-    extresist tolerance $::env(TOLERANCE)
-    extresist all
+    if {$resistance eq "yes"} {
+        ext2sim labels on
+        ext2sim
+        extresist tolerance $::env(TOLERANCE)
+        extresist all
+    }
 
     # write a flat netlist with the networks and every coupling capacitor
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
-    ext2spice extresist on
+    if {$resistance eq "yes"} {
+        ext2spice extresist on
+    }
     ext2spice -o $::env(NETLIST)
 } message]} {
     puts stderr "extract.tcl: $message"

@@ -4,7 +4,10 @@ PYTHON ?= python3
 PDK ?= sky130A
 
 NETLIST_DIR := build/netlists
+# Kept at Magic's own value: the extraction study found that it changes no network here.
 EXTRESIST_TOLERANCE ?= 1
+SHORT_BELOW ?= 0
+EXTRACT_RESISTANCE ?= yes
 NETLIST_CELLS := dfrtp_4 o311ai_2 mux4_1 fa_2 dlygate4sd3_1 clkinv_8
 NETLIST_FILES := $(NETLIST_CELLS:%=$(NETLIST_DIR)/sky130_fd_sc_hd__%.spice)
 
@@ -24,17 +27,28 @@ $(NETLIST_DIR)/cells.spice: $(NETLIST_FILES)
 	cat $^ > $@.tmp
 	mv $@.tmp $@
 
+# Rewrite the settings file only when a setting changes, so that a new threshold
+# rebuilds every netlist while an unchanged one leaves them alone.
+NETLIST_SETTINGS := resistance=$(EXTRACT_RESISTANCE) tolerance=$(EXTRESIST_TOLERANCE) short_below=$(SHORT_BELOW)
+$(NETLIST_DIR)/settings: FORCE
+	@mkdir -p $(@D)
+	@echo '$(NETLIST_SETTINGS)' | cmp -s - $@ || echo '$(NETLIST_SETTINGS)' > $@
+
+.PHONY: FORCE
+FORCE:
+
 # extract one cell per Magic run, each in its own scratch folder
-$(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(EXTRACT_DIR)/extract.tcl $(OGLIT_ROOT)/oglit/netlists.py
+$(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(EXTRACT_DIR)/extract.tcl $(OGLIT_ROOT)/oglit/netlists.py $(NETLIST_DIR)/settings
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(KIT_GDS)" || { echo "error: $(KIT_GDS) not found (check PDK_ROOT and PDK)" >&2; exit 1; }
 	@test -f "$(KIT_CDL)" || { echo "error: $(KIT_CDL) not found" >&2; exit 1; }
 	@test -f "$(MAGIC_RC)" || { echo "error: $(MAGIC_RC) not found" >&2; exit 1; }
 	rm -rf $(NETLIST_DIR)/work/$*
 	mkdir -p $(NETLIST_DIR)/work/$*
-	cd $(NETLIST_DIR)/work/$* && CELL=$* GDS=$(KIT_GDS) CDL=$(KIT_CDL) NETLIST=extracted.spice TOLERANCE=$(EXTRESIST_TOLERANCE) \
+	cd $(NETLIST_DIR)/work/$* && CELL=$* GDS=$(KIT_GDS) CDL=$(KIT_CDL) NETLIST=extracted.spice TOLERANCE=$(EXTRESIST_TOLERANCE) RESISTANCE=$(EXTRACT_RESISTANCE) \
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $(EXTRACT_DIR)/extract.tcl) \
 	  </dev/null >magic.log 2>&1 \
 	  || { grep -v '^Reading' magic.log | tail -n 5 >&2; echo "error: Magic failed on $*, log in $(NETLIST_DIR)/work/$*/magic.log" >&2; exit 1; }
 	PYTHONPATH=$(OGLIT_ROOT)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON) -m oglit.netlists \
-	  --cdl $(KIT_CDL) --cell $* $(NETLIST_DIR)/work/$*/extracted.spice $@
+	  --cdl $(KIT_CDL) --cell $* --short-below $(SHORT_BELOW) $(NETLIST_DIR)/work/$*/extracted.spice $@
+
