@@ -14,6 +14,8 @@ include extract/netlists.mk
 
 .PHONY: all venv run ci-sample test pytest check signoff unmet library samples bench clean
 
+rc-study: venv
+
 all: run
 
 # virtual environment with the package and its test tools

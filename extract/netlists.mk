@@ -52,3 +52,14 @@ $(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(EXTRACT_DIR)/extract.tcl $(OGLIT_ROO
 	PYTHONPATH=$(OGLIT_ROOT)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON) -m oglit.netlists \
 	  --cdl $(KIT_CDL) --cell $* --short-below $(SHORT_BELOW) $(NETLIST_DIR)/work/$*/extracted.spice $@
 
+# extraction study on unreduced and C-only netlists of its own
+STUDY_DIR := build/study
+STUDY_CELLS := clkinv_8 o311ai_2 dfrtp_4
+STUDY_MAKE = $(MAKE) -f $(EXTRACT_DIR)/netlists.mk PYTHON=$(PYTHON) NETLIST_CELLS="$(STUDY_CELLS)" SHORT_BELOW=0
+
+.PHONY: rc-study
+rc-study:
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/rc EXTRACT_RESISTANCE=yes netlists
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/c EXTRACT_RESISTANCE=no netlists
+	PYTHONPATH=$(OGLIT_ROOT)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON) $(EXTRACT_DIR)/rc_study.py \
+	  --rc $(STUDY_DIR)/netlists/rc --c $(STUDY_DIR)/netlists/c --build $(STUDY_DIR)
