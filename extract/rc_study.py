@@ -24,7 +24,8 @@ SUPPLIES = (1.80, 0.90)
 THRESHOLDS = (2.0, 10.0, 50.0)
 LIMIT = 0.01
 REPEATS = 5
-FINE_STEPS = 8000
+COMPARE_STEPS = 8000
+CHECK_STEPS = 32000
 FLOP_WINDOW = 8e-9
 
 # kit index points: (input slew in ns, load in fF) at 1.80 V
@@ -274,7 +275,7 @@ def time_deck(text, folder):
 
 
 def run_times(setups, results, build, workers):
-    """Median over REPEATS of ngspice's transient analysis time, for every deck of results."""
+    """Median over REPEATS of ngspice's transient analysis time, for every deck of results on the product's step."""
     decks = {}
     for key, values in results.items():
         network, vdd, cell, slew, load = key
@@ -425,9 +426,10 @@ def report(facts, networks, counts, measured, fine, times, kit, fo4, choice, pat
     # resolution of the measurement
     noise = max(abs(error(fine[key][edge][quantity], measured[key][edge][quantity]))
                 for key in fine for edge in EDGES for quantity in QUANTITIES)
-    lines += ["", f"Rerun with a time step {FINE_STEPS // characterise.STEPS} times finer, the unreduced "
-              f"network's delays and slews move by at most {100 * noise:.3f}%.", "",
-              f"Chosen: {choice}."]
+    lines += ["", f"Delays and slews come from decks whose largest time step is the window over {COMPARE_STEPS}, "
+              f"and the run times from the same decks on the product's window over {characterise.STEPS}. "
+              f"With the window over {CHECK_STEPS}, the unreduced network's delays and slews move by at most "
+              f"{100 * noise:.3f}%.", "", f"Chosen: {choice}."]
     Path(path).write_text("\n".join(lines) + "\n")
     return lines
 
@@ -506,11 +508,12 @@ def main(argv=None):
     setups = {name: {vdd: (setup_for(vdd, folder, model, kit, build), scale[vdd]) for vdd in SUPPLIES}
               for name, folder in folders.items()}
 
-    # measure every network, then the unreduced one again on a finer step
+    # Compare on a step finer than the product's, because the product's step moves
+    # the smallest flop slews by a few tenths of a percent, near the 1% limit.
     log("running the decks")
-    results = run_points(setups, folders, build)
+    results = run_points(setups, folders, build, COMPARE_STEPS)
     log("running the unreduced decks on a finer step")
-    fine_results = run_points(setups, folders, build, FINE_STEPS, ["unreduced"])
+    fine_results = run_points(setups, folders, build, CHECK_STEPS, ["unreduced"])
     measured, fine = {}, {}
     for key, values in results.items():
         measured[key] = edge_values(setups[key[0]][key[1]][0], key[2], values)
