@@ -6,7 +6,7 @@ PDK ?= sky130A
 NETLIST_DIR := build/netlists
 # Kept at Magic's own value: the extraction study found that it changes no network here.
 EXTRESIST_TOLERANCE ?= 1
-SHORT_BELOW ?= 0
+SHORT_BELOW ?= 10
 EXTRACT_RESISTANCE ?= yes
 NETLIST_CELLS := dfrtp_4 o311ai_2 mux4_1 fa_2 dlygate4sd3_1 clkinv_8
 NETLIST_FILES := $(NETLIST_CELLS:%=$(NETLIST_DIR)/sky130_fd_sc_hd__%.spice)
