@@ -41,4 +41,4 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `lib/` | committed Liberty samples of the CI sample (`make samples`) |
 | `tests/` | pytest tests; `cases/` own inputs, `faults/` deliberate-bug patches, `designs/` Yosys inputs |
-| `docs/` | user guide and design review table |
+| `docs/` | user guide, extraction study and design review table |
