@@ -15,6 +15,8 @@ include extract/netlists.mk
 
 .PHONY: all venv run ci-sample test pytest check signoff unmet library samples bench clean
 
+rc-study: venv
+
 all: run
 
 # The twin's verdict is a measurement, so its exit status is handed to the publish step instead of stopping make.
