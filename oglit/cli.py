@@ -258,7 +258,7 @@ def command_publish(args):
         return 0
     if args.twin_exit is None:
         raise ValueError(f"{run.path} names the twin {run.internal}: give its exit status with --twin-exit")
-    publication = publish.publish(run, build, args.twin_exit, written).record()
+    publication = publish.publish(run, build, args.twin_exit, written, failed=record["failures"]).record()
     (build / "report" / "publish.json").write_text(json.dumps(publication, indent=1) + "\n")
     rows = write_report(build, record, summaries, publication)
     log(f"published {len(publication['published'])} of {len(written)} corners; "

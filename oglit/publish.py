@@ -136,14 +136,16 @@ def arc_bound(limits):
     return f"{limits['arc_error_pct']}% or {limits['arc_error_ps']} ps"
 
 
-def failed_cells(report, path, corners, cells, limits):
-    """{corner: {cell: Miss}} of every cell with a failed arcs item."""
+def failed_cells(report, path, corners, cells, limits, skipped=()):
+    """{corner: {cell: Miss}} of every cell with a failed arcs item; items of skipped corners are passed over."""
     result = report["checks"]["arcs"]
     if result["status"] == "n/a":
         raise PublishError(f"{path}: arcs judged nothing")
     counts, failed = {}, {}
     for item in result["items"]:
         parts = item["name"].split("/", 2)
+        if len(parts) == 3 and parts[1] in skipped:
+            continue
         owned = len(parts) == 3 and parts[0] in cells and parts[1] in corners
         if owned:
             counts[parts[0], parts[1]] = counts.get((parts[0], parts[1]), 0) + 1
@@ -163,11 +165,13 @@ def failed_cells(report, path, corners, cells, limits):
     return misses
 
 
-def reference_items(report, path, corners):
-    """{corner: its items} of the reference check."""
+def reference_items(report, path, corners, skipped=()):
+    """{corner: its items} of the reference check; items of skipped corners are passed over."""
     found = {}
     for item in report["checks"]["reference"]["items"]:
         corner = item["name"].split("/")[0]
+        if corner in skipped:
+            continue
         if corner in corners:
             found.setdefault(corner, []).append(item)
         elif item["status"] in FAILED:
@@ -277,10 +281,12 @@ def signoff_reference(twin, corner, candidate, cells, folder):
 
 # Publish
 
-def check_twin_libs(twin, written):
-    """The twin reads exactly the internal libraries that the run wrote."""
+def check_twin_libs(twin, written, failed=()):
+    """The twin reads exactly the internal libraries that the run wrote, and those of failed corners."""
     libs = twin.libs()
     for corner, lib in libs.items():
+        if corner in failed and corner not in written:
+            continue
         if corner not in written:
             raise PublishError(f"{twin.path}: corner {corner} reads {lib}, which this run did not write")
         if relative(lib) != relative(written[corner]["internal"]):
@@ -295,7 +301,7 @@ def kept_cells(library, left_out):
     return [cell["name"] for cell in library["cells"] if cell["name"] not in whole and cell["name"] not in left_out]
 
 
-def publish(run, build, twin_exit, written, rerun=None):
+def publish(run, build, twin_exit, written, rerun=None, failed=()):
     """Write the published libraries of a run from its twin's report.
 
     written holds, for each corner the run wrote, its library, internal path and sha256. rerun
@@ -306,7 +312,10 @@ def publish(run, build, twin_exit, written, rerun=None):
     twin = configs.read(run.internal)
     published_config = configs.read(run.published)
     path = REPORTS / twin.name / "report.json"
-    check_twin_libs(twin, written)
+    check_twin_libs(twin, written, failed)
+
+    # A corner that failed characterisation has no library, so the twin's items of it say nothing
+    skipped = {corner for corner in failed if corner not in written}
 
     # Trust the twin's report
     if twin_exit not in (0, 1):
@@ -318,8 +327,8 @@ def publish(run, build, twin_exit, written, rerun=None):
 
     # Read what missed
     corners = [corner.name for corner in run.corners if corner.name in written]
-    cells_out = failed_cells(report, path, corners, run.cells, twin.limits)
-    references = reference_items(report, path, corners)
+    cells_out = failed_cells(report, path, corners, run.cells, twin.limits, skipped)
+    references = reference_items(report, path, corners, skipped)
     publication = Publication(published_config.name, str(run.internal), str(path))
     for corner in corners:
         miss = failed_corner(references.get(corner, []), corner, report["figures"], twin.limits)

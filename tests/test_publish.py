@@ -355,6 +355,24 @@ def test_corner_not_written(project):
         project.publish()
 
 
+def test_corner_that_failed_characterisation(project):
+    del project.written["tt_025C_0v90"]
+
+    # The twin found no library there, so its items of that corner failed
+    def unreadable(report):
+        item = fail_item(report, "arcs", f"{INVERTER}/tt_025C_0v90/delay/A-Y/fall")
+        item["text"] = "no library to read"
+
+    project.twin("publish_twin", unreadable)
+    failed = {"tt_025C_0v90": "FO4 at 0.90 V failed"}
+    publication = publish.publish(project.run, project.build, 1, project.written,
+                                  project.rerun_with("publish_rerun_pass"), failed=failed)
+    print(publication)
+    assert sorted(publication.published) == ["tt_025C_1v80"]
+    assert "tt_025C_0v90" not in publication.cells_out
+    assert not (project.build / "lib" / "oglit_tt_025C_0v90.lib").exists()
+
+
 # The command
 
 def test_publish_command(project, monkeypatch, capsys):
