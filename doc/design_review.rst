@@ -109,8 +109,9 @@ fails or leaves its budget, and *low* where only a report is affected.
      - Leaving a cell out changes the published corner's median.
      - high
      - The reference check runs again on the candidate library where a cell was left out.
-     - ``test_publish.py::test_left_out_cell_fails_the_median``; a real rerun on the RC CI sample with one
-       o311ai_2 arc marked failed published ``tt_025C_1v80`` with clkinv_8 alone (median 1.56%).
+     - ``test_publish.py::test_left_out_cell_fails_the_median``; a real rerun on the CI sample of the
+       unreduced RC netlists (written at commit 064e6ef) with one o311ai_2 arc marked failed published
+       ``tt_025C_1v80`` with clkinv_8 alone (median 1.56%).
    * - R16
      - Outside CI the publish step has no report to decide from.
      - high
@@ -118,7 +119,8 @@ fails or leaves its budget, and *low* where only a report is affected.
        writes the pair; a run with no twin publishes nothing and says so.
      - ``test_publish.py::test_run_without_twin_says_nothing_was_published``,
        ``test_publish.py::test_run_without_twin_publishes_nothing``; ``make run`` on
-       ``runs/default.toml`` publishes through ``signoff/library-internal.toml``.
+       ``runs/default.toml`` publishes through ``signoff/library-internal.toml`` (a fresh clone at commit
+       f091976 published eight of the nine supplies and left out ``tt_025C_1v80`` for its kit median).
    * - R17
      - The budgets still stand on C-only timings.
      - medium
