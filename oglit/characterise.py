@@ -279,59 +279,77 @@ DRIVE_ROUNDS = 4
 DRIVE_TOLERANCE = 0.01
 
 
-def largest_loads(setup_nominal, cells, misses):
-    """Largest load of each output, where its slowest arc's slew reaches the top thesis slew.
+def drive_search(setup_nominal, makers):
+    """Load at which each job's slower output slew reaches the top thesis slew.
 
-    Each arc starts from a straight line through two loads and moves by secant steps,
-    at most DRIVE_ROUNDS of them, until its slower edge's slew is within 1% of the target.
+    makers maps a label to a function of the load that returns its Job. Each label starts
+    from a straight line through two loads and moves by secant steps, at most DRIVE_ROUNDS
+    of them, until the slew is within 1% of the target. Returns {label: (load, slew)}
+    and {label: reason} for the labels that failed or did not converge.
     """
     target = grid.THESIS_SLEWS_NS[-1]
-    plans = [plan for cell in cells for plan in plans_for(setup_nominal, cell)]
-    points = {plan.label: [] for plan in plans}
-    pending = {plan.label: list(DRIVE_LOADS_FF) for plan in plans}
+    points = {label: [] for label in makers}
+    pending = {label: list(DRIVE_LOADS_FF) for label in makers}
     broken = {}
     for _ in range(DRIVE_ROUNDS + 1):
-        jobs = {}
-        for plan in plans:
-            for load in pending.get(plan.label, []):
-                params = arc_params(setup_nominal, plan.cell, plan.output, plan.arc, plan.assignments[0],
-                                    DRIVE_SLEW_NS, load, DRIVE_WINDOW)
-                jobs[(plan.label, load)] = Job(arc_deck, params, plan.label)
+        jobs = {(label, load): makers[label](load) for label, loads in pending.items() for load in loads}
         if not jobs:
             break
         done, failed = run_grid(setup_nominal, jobs, "drive at 1.80 V")
         for (label, load), error in failed.items():
-            broken.setdefault(label, error)
+            broken.setdefault(label, f"drive at 1.80 V failed: {error}")
         pending = {}
-        for plan in plans:
-            if plan.label in broken:
+        for label in makers:
+            if label in broken:
                 continue
-            for (label, load), values in done.items():
-                if label == plan.label:
-                    points[label].append((load, max(values["s1"], values["s2"]) * 1e9))
-            if not points[plan.label]:
+            for (done_label, load), values in done.items():
+                if done_label == label:
+                    points[label].append((load, max(values["s1"], values.get("s2", 0.0)) * 1e9))
+            if not points[label]:
                 continue
-            ordered = points[plan.label][-2:]
-            if abs(ordered[-1][1] - target) <= DRIVE_TOLERANCE * target and len(points[plan.label]) > 2:
+            ordered = points[label][-2:]
+            if abs(ordered[-1][1] - target) <= DRIVE_TOLERANCE * target and len(points[label]) > 2:
                 continue
             estimate = grid.largest_load_for_slew([ordered[0][0], ordered[1][0]],
                                                   [ordered[0][1], ordered[1][1]], target)
-            pending[plan.label] = [estimate]
+            pending[label] = [estimate]
+    found = {}
+    for label in makers:
+        if label in broken:
+            continue
+        load, slew = points[label][-1]
+        if abs(slew - target) > DRIVE_TOLERANCE * target:
+            broken[label] = f"did not converge: slew {slew:.4g} ns at {load:.4g} fF"
+            continue
+        found[label] = (load, slew)
+    return found, broken
+
+
+def largest_loads(setup_nominal, cells, misses):
+    """Largest load of each output, where its slowest arc's slew reaches the top thesis slew."""
+    plans = [plan for cell in cells for plan in plans_for(setup_nominal, cell)]
+
+    def maker(plan):
+        def job(load):
+            params = arc_params(setup_nominal, plan.cell, plan.output, plan.arc, plan.assignments[0],
+                                DRIVE_SLEW_NS, load, DRIVE_WINDOW)
+            return Job(arc_deck, params, plan.label)
+        return job
+
+    found, broken = drive_search(setup_nominal, {plan.label: maker(plan) for plan in plans})
     loads = {}
     for plan in plans:
         key = (plan.cell, plan.output)
         if plan.label in broken:
-            misses.append({"cell": plan.cell, "reason": f"drive at 1.80 V failed: {broken[plan.label]}"})
+            reason = broken[plan.label]
+            if reason.startswith("did not converge"):
+                reason = f"largest load of {plan.output} {reason}"
+            misses.append({"cell": plan.cell, "reason": reason})
             loads[key] = None
             continue
         if loads.get(key, 0) is None:
             continue
-        load, slew = points[plan.label][-1]
-        if abs(slew - target) > DRIVE_TOLERANCE * target:
-            misses.append({"cell": plan.cell, "reason": f"largest load of {plan.output} did not converge: "
-                                                        f"slew {slew:.4g} ns at {load:.4g} fF"})
-            loads[key] = None
-            continue
+        load = found[plan.label][0]
         loads[key] = load if key not in loads else min(loads[key], load)
     return loads
 
@@ -546,12 +564,13 @@ def capacitances(setup, plans, slews, loads, misses):
 
 def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
     """Characterise cells at one corner; returns the library's cells, its misses and the axes."""
+    from oglit import flop as sequential
     misses = []
-    sequential = [cell for cell in cells if setup.view(cell).ff]
-    for cell in sequential:
-        misses.append({"cell": cell, "reason": "not built yet: flop characterisation is not written"})
-    cells = [cell for cell in cells if cell not in sequential]
+    order = list(cells)
+    flops = sequential.flops_of(setup, [cell for cell in cells if setup.view(cell).ff], misses)
+    cells = [cell for cell in cells if not setup.view(cell).ff]
     largest = largest_loads(nominal, cells, misses)
+    flops = sequential.largest_loads(nominal, flops, misses)
     loads = {key: grid.load_axis(value) for key, value in largest.items() if value is not None}
     usable = [cell for cell in cells
               if all(loads.get((cell, output)) for output in setup.view(cell).outputs)]
@@ -563,7 +582,9 @@ def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
     for _ in range(grid.AXIS_EXTENSIONS + 1):
         sizing_misses = []
         sized = size_arcs(setup, plans, slews, loads, sizing_misses)
-        worst = max((entry["slew"] for plan in sized for entry in plan.sizing.values()), default=0.0)
+        sized_flops = sequential.size(setup, flops, slews, sizing_misses)
+        worst = max([entry["slew"] for plan in sized for entry in plan.sizing.values()]
+                    + [sequential.output_slew(flop) for flop in sized_flops], default=0.0)
         if worst <= slews[-1] * (1 + COVER_TOLERANCE):
             break
         slews, _ = grid.extend_axis(slews, worst)
@@ -573,17 +594,24 @@ def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
     added = slews[len(base):]
 
     screened = screen(setup, sized, slews, loads, misses)
+    flops = sequential.screen(setup, sized_flops, slews, misses)
+    flops = sequential.characterise_flops(setup, flops, slews, misses)
     finished = characterise_tables(setup, screened, slews, loads, misses)
     caps = capacitances(setup, finished, slews, loads, misses)
     cells_out = assemble(setup, usable, finished, caps, slews, loads, misses)
+    cells_out += [sequential.assemble(setup, flop, slews, flop.groups) for flop in flops]
+    cells_out.sort(key=lambda cell: order.index(cell["name"]) if cell["name"] in order else len(order))
 
     # Mark whole-cell misses of cells that never reached the library
     written = {cell["name"] for cell in cells_out}
     for miss in misses:
         if miss["cell"] not in written and "arc" not in miss:
             miss["absent"] = True
+    axes = {f"{cell}/{output}": axis for (cell, output), axis in loads.items()}
+    axes.update({f"{flop.cell}/{flop.pins.output}": flop.loads for flop in flops})
     return {"cells": cells_out, "misses": misses, "slews": slews, "base_slews": base,
-            "added_slews": added, "loads": {f"{cell}/{output}": axis for (cell, output), axis in loads.items()}}
+            "added_slews": added, "loads": axes,
+            "constraints": [dict(record, cell=flop.cell) for flop in flops for record in flop.records]}
 
 
 def assemble(setup, cells, plans, caps, slews, loads, misses):

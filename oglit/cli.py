@@ -81,7 +81,7 @@ def run_corner(run, corner, kit, build, model_paths):
         "corner": corner.name, "header_from": header_corner, "extrapolated": corner.extrapolated,
         "fo4_ps": fo4_here * 1e12, "fo4_nominal_ps": fo4_nominal * 1e12,
         "slews_ns": result["slews"], "added_slews_ns": result["added_slews"], "loads_ff": result["loads"],
-        "misses": result["misses"], "seconds": round(time.time() - started, 1),
+        "misses": result["misses"], "constraints": result["constraints"], "seconds": round(time.time() - started, 1),
         "internal": str(internal), "sha256": publish.sha256(internal),
     }
     results = build / "results"

@@ -45,9 +45,14 @@ def charge(name, source, start, stop):
     return f".measure tran {name} INTEG i({source}) FROM={start:.6g} TO={stop:.6g}"
 
 
-def parse(text, names, log_path="the ngspice log"):
-    """Read the named results from ngspice output; a failed or missing one is an error."""
-    wanted = {name.lower() for name in names}
+def parse(text, names, log_path="the ngspice log", optional=()):
+    """Read the named results from ngspice output; a failed or missing one is an error.
+
+    A name in optional may fail, as a crossing that a trial is allowed to miss does, and
+    then comes back as None. A garbled value is an error all the same.
+    """
+    optional = {name.lower() for name in optional}
+    wanted = {name.lower() for name in names} | optional
     values = {}
     failed = set()
     for line in text.splitlines():
@@ -72,6 +77,8 @@ def parse(text, names, log_path="the ngspice log"):
         if not math.isfinite(number):
             raise MeasureError(f"{log_path}: measurement {name} is {raw}")
         values[name] = number
+    for name in optional & failed:
+        values.setdefault(name, None)
     missing = sorted(wanted - set(values))
     if missing:
         kind = "failed" if set(missing) & failed else "missing"

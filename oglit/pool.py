@@ -38,6 +38,7 @@ class Deck:
     names: list
     window: float = 0.0
     check: object = None
+    optional: tuple = ()
 
 
 @dataclass
@@ -118,7 +119,7 @@ def run_deck(deck, build):
     if fatal:
         raise DeckError(f"{where}: {fatal.group(0).strip()}")
     try:
-        values = measure.parse(text, deck.names, str(log_path))
+        values = measure.parse(text, deck.names, str(log_path), deck.optional)
     except measure.MeasureError as error:
         raise MeasureMissing(f"{where}: {error}", deck_path, log_path) from None
 
