@@ -559,7 +559,19 @@ class Kit:
         if len(ff_groups) > 1:
             raise KitError(f"{path}: line {group.line}: cell {name} has more than one ff group")
         if ff_groups:
-            ff = {"variables": tuple(str(arg) for arg in ff_groups[0].args)}
-            ff.update(ff_groups[0].attributes)
+            ff = self._ff_view(path, name, ff_groups[0])
 
         return CellView(name, area, pins, pg_pins, cdl_ports, ff)
+
+    @staticmethod
+    def _ff_view(path: Path, cell: str, group: LibertyGroup) -> dict:
+        where = f"{path}: line {group.line}: cell {cell} ff group"
+        if len(group.args) != 2 or not all(isinstance(arg, str) and arg for arg in group.args):
+            raise KitError(f"{where} needs two variable names, found {len(group.args)}")
+        for key in ("clocked_on", "next_state"):
+            if key not in group.attributes:
+                raise KitError(f"{where} has no {key}")
+        for key, value in group.attributes.items():
+            if not isinstance(value, str):
+                raise KitError(f"{where}: {key} is not a string: {value!r}")
+        return {"variables": tuple(group.args), **group.attributes}

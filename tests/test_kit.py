@@ -310,3 +310,41 @@ def test_cdl_port_mismatch(tmp_path, monkeypatch):
 def test_variant_is_not_a_corner(kit):
     with pytest.raises(KitError, match="not a corner name"):
         kit.liberty_path("ff_n40C_1v95_ccsnoise")
+
+
+# Flop state groups
+
+FF_CASE = Path(__file__).parent / "cases" / "kit_dfrtp_4.lib"
+FF_LINE = next(number for number, text in enumerate(FF_CASE.read_text().splitlines(), 1) if "ff (" in text)
+
+
+def ff_kit(tmp_path, monkeypatch, edit):
+    name = f"lib/{LIBRARY}__{REFERENCE_CORNER}.lib"
+    monkeypatch.setenv("PDK_ROOT", str(copy_kit(tmp_path, replace={name: lambda _: edit(FF_CASE.read_text())})))
+    kit = Kit.open("sky130A")
+    return kit, kit.library_dir / name
+
+
+def test_ff_case_reads(tmp_path, monkeypatch):
+    kit, _ = ff_kit(tmp_path, monkeypatch, lambda text: text)
+    view = kit.cell_view("dfrtp_4")
+    print("ff:", view.ff)
+    assert view.ff == {"variables": ("IQ", "IQ_N"), "clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"}
+
+
+@pytest.mark.parametrize(
+    "old, new, problem",
+    [
+        ('      clocked_on : "CLK";\n', "", " has no clocked_on"),
+        ('      next_state : "D";\n', "", " has no next_state"),
+        ('ff ("IQ","IQ_N")', 'ff ("IQ")', " needs two variable names, found 1"),
+        ('ff ("IQ","IQ_N")', 'ff ("IQ","IQ_N","IQ_X")', " needs two variable names, found 3"),
+        ('next_state : "D";', "next_state : 1;", ": next_state is not a string: 1.0"),
+    ],
+)
+def test_ff_group_refused(tmp_path, monkeypatch, old, new, problem):
+    kit, path = ff_kit(tmp_path, monkeypatch, lambda text: text.replace(old, new, 1))
+    with pytest.raises(KitError) as caught:
+        kit.cell_view("dfrtp_4")
+    print("refused:", caught.value)
+    assert str(caught.value) == f"{path}: line {FF_LINE}: cell {LIBRARY}__dfrtp_4 ff group{problem}"
