@@ -10,7 +10,25 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from oglit import logic
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ARC_TABLES = {
+    "combinational": TABLES,
+    "rising_edge": TABLES,
+    "clear": ("cell_fall", "fall_transition"),
+}
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
+PULSE_TYPE = "min_pulse_width"
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_KEYS = {"related_pin", "timing_type", "index_1", "index_2"} | set(CONSTRAINT_TABLES)
+PULSE_KEYS = CONSTRAINT_KEYS - {"index_2"}
+FF_KEYS = ("clocked_on", "next_state", "clear", "preset")
+TEMPLATE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "pulse": ("related_pin_transition",),
+}
 HEADER_STRINGS = (
     "time_unit",
     "voltage_unit",
@@ -65,12 +83,18 @@ def require(mapping, key, where):
     return mapping[key]
 
 
-def check_value(value, where, allow_zero=True):
+def check_keys(mapping, allowed, where):
+    unknown = sorted(set(mapping) - set(allowed))
+    if unknown:
+        raise LibertyError(f"{where}: unexpected key '{unknown[0]}'")
+
+
+def check_value(value, where, allow_zero=True, signed=False):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise LibertyError(f"{where}: {value!r} is not a number")
     if math.isnan(value) or math.isinf(value):
         raise LibertyError(f"{where}: value is {value}")
-    if value < 0 or (value == 0 and not allow_zero):
+    if not signed and (value < 0 or (value == 0 and not allow_zero)):
         raise LibertyError(f"{where}: value {value} is out of range")
     return float(value)
 
@@ -88,7 +112,7 @@ def check_index(values, where, allow_zero):
     return checked
 
 
-def check_table(arc, name, rows, columns, where):
+def check_table(arc, name, rows, columns, where, signed=False):
     if name not in arc or arc[name] is None:
         raise LibertyError(f"{where}, table {name}: table is missing")
     table = arc[name]
@@ -105,37 +129,141 @@ def check_table(arc, name, rows, columns, where):
                 f"index_2 has {columns} (ragged table)"
             )
         for column, value in enumerate(row):
-            check_value(value, f"{where}, table {name}, row {row_number} column {column}")
+            check_value(value, f"{where}, table {name}, row {row_number} column {column}", signed=signed)
 
 
-def check_arc(arc, cell_name, pin_name):
+def check_row(group, name, count, where):
+    table = group[name]
+    if not isinstance(table, (list, tuple)) or len(table) != count:
+        found = len(table) if isinstance(table, (list, tuple)) else type(table).__name__
+        raise LibertyError(f"{where}, table {name}: {found} values, index_1 has {count}")
+    for position, value in enumerate(table):
+        check_value(value, f"{where}, table {name}, value {position}", allow_zero=False)
+
+
+def expression_pins(text, where):
+    if not isinstance(text, str) or not text.strip():
+        raise LibertyError(f"{where}: {text!r} is not a function")
+    try:
+        return logic.parse(text, where).inputs()
+    except logic.LogicError as error:
+        raise LibertyError(str(error)) from error
+
+
+def check_ff(cell, inputs):
+    where = f"cell {cell['name']}, ff group"
+    ff = cell["ff"]
+    for key in ("variables", "clocked_on", "next_state"):
+        require(ff, key, where)
+    check_keys(ff, ("variables",) + FF_KEYS, where)
+    variables = ff["variables"]
+    if (
+        not isinstance(variables, (list, tuple))
+        or len(variables) != 2
+        or not all(isinstance(name, str) and re.fullmatch(r"[A-Za-z_]\w*", name) for name in variables)
+        or variables[0] == variables[1]
+    ):
+        raise LibertyError(f"{where}: variables {variables!r} are not two distinct names")
+    for key in FF_KEYS:
+        if key not in ff:
+            continue
+        unknown = [name for name in expression_pins(ff[key], f"{where}, {key}") if name not in inputs]
+        if unknown:
+            raise LibertyError(f"{where}: {key} names {unknown[0]}, which is not an input pin")
+
+
+def check_arc(arc, cell, pin_name, inputs):
+    cell_name = cell["name"]
     where = f"cell {cell_name}, pin {pin_name}"
     related = require(arc, "related_pin", where)
+    kind = arc.get("timing_type", "combinational")
     where = f"{where}, arc {arc_label(related, pin_name, arc.get('when'))}"
+    if kind != "combinational":
+        where += f" ({kind})"
+    if kind in CONSTRAINT_TYPES or kind == PULSE_TYPE:
+        raise LibertyError(f"{where}: a {kind} group is a constraint and belongs on an input pin")
+    if not isinstance(kind, str) or kind not in ARC_TABLES:
+        raise LibertyError(f"{where}: timing_type '{kind}' is not one of {', '.join(ARC_TABLES)}")
     sense = require(arc, "timing_sense", where)
     if sense not in ("positive_unate", "negative_unate", "non_unate"):
         raise LibertyError(f"{where}: timing_sense '{sense}' is not a unateness")
+
+    # Tie clocked arcs to the ff group
+    if kind != "combinational":
+        if related not in inputs:
+            raise LibertyError(f"{where}: related pin {related} is not an input pin of the cell")
+        if "ff" not in cell:
+            raise LibertyError(f"{where}: the cell has no ff group")
+        source = "clocked_on" if kind == "rising_edge" else "clear"
+        if source not in cell["ff"] or related not in expression_pins(cell["ff"][source], where):
+            raise LibertyError(f"{where}: related pin {related} is not in the ff group's {source}")
+    if kind == "rising_edge" and sense != "non_unate":
+        raise LibertyError(f"{where}: timing_sense '{sense}' on a rising_edge arc, expected non_unate")
+    if kind == "clear" and sense == "non_unate":
+        raise LibertyError(f"{where}: a clear arc must be positive_unate or negative_unate")
+    extra = [name for name in TABLES if name not in ARC_TABLES[kind] and arc.get(name) is not None]
+    if extra:
+        raise LibertyError(f"{where}, table {extra[0]}: a clear arc only falls, so it takes no rise table")
+
     rows = check_index(require(arc, "index_1", where), f"{where}, index_1", allow_zero=False)
     columns = check_index(require(arc, "index_2", where), f"{where}, index_2", allow_zero=True)
-    for name in TABLES:
+    for name in ARC_TABLES[kind]:
         check_table(arc, name, len(rows), len(columns), where)
     if bool(arc.get("when")) != bool(arc.get("sdf_cond")):
         raise LibertyError(f"{where}: 'when' and 'sdf_cond' must be given together")
 
 
-def check_pin(pin, cell_name):
+def check_constraint(group, cell, pin_name, position, inputs):
+    where = f"cell {cell['name']}, pin {pin_name}, timing group {position}"
+    kind = require(group, "timing_type", where)
+    related = require(group, "related_pin", where)
+    where = f"{where} ({kind} on {related})"
+    if not isinstance(kind, str) or (kind != PULSE_TYPE and kind not in CONSTRAINT_TYPES):
+        raise LibertyError(
+            f"{where}: timing_type '{kind}' is not one of {', '.join(CONSTRAINT_TYPES + (PULSE_TYPE,))}"
+        )
+    check_keys(group, PULSE_KEYS if kind == PULSE_TYPE else CONSTRAINT_KEYS, where)
+    if kind == PULSE_TYPE and related != pin_name:
+        raise LibertyError(f"{where}: a min_pulse_width group must be related to its own pin {pin_name}")
+    if kind != PULSE_TYPE and (related == pin_name or related not in inputs):
+        raise LibertyError(f"{where}: related pin {related} is not another input pin of the cell")
+    tables = [name for name in CONSTRAINT_TABLES if group.get(name) is not None]
+    if not tables:
+        raise LibertyError(f"{where}: no table, give rise_constraint, fall_constraint or both")
+
+    rows = check_index(require(group, "index_1", where), f"{where}, index_1", allow_zero=False)
+    if kind == PULSE_TYPE:
+        for name in tables:
+            check_row(group, name, len(rows), where)
+        return
+    columns = check_index(require(group, "index_2", where), f"{where}, index_2", allow_zero=False)
+    for name in tables:
+        check_table(group, name, len(rows), len(columns), where, signed=True)
+
+
+def check_pin(pin, cell, inputs):
+    cell_name = cell["name"]
     name = require(pin, "name", f"cell {cell_name}")
     where = f"cell {cell_name}, pin {name}"
     direction = require(pin, "direction", where)
     if direction == "input":
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             check_value(require(pin, key, where), f"{where}, {key}")
+        if not isinstance(pin.get("clock", False), bool):
+            raise LibertyError(f"{where}: clock is {pin['clock']!r}, not true or false")
+        groups = pin.get("timing", [])
+        if not isinstance(groups, (list, tuple)):
+            raise LibertyError(f"{where}: timing is {type(groups).__name__}, not a list")
+        for position, group in enumerate(groups):
+            check_constraint(group, cell, name, position, inputs)
     elif direction == "output":
         require(pin, "function", where)
         for key in ("max_capacitance", "max_transition"):
             check_value(require(pin, key, where), f"{where}, {key}", allow_zero=False)
+        if "clock" in pin:
+            raise LibertyError(f"{where}: clock is an attribute of input pins")
         for arc in require(pin, "timing", where):
-            check_arc(arc, cell_name, name)
+            check_arc(arc, cell, name, inputs)
     else:
         raise LibertyError(f"{where}: direction '{direction}' is not input or output")
 
@@ -170,8 +298,14 @@ def check_library(library):
         for pg_pin in require(cell, "pg_pins", f"cell {name}"):
             if not (isinstance(pg_pin, (list, tuple)) and len(pg_pin) == 2 and all(isinstance(v, str) and v for v in pg_pin)):
                 raise LibertyError(f"cell {name}, pg_pins: {pg_pin!r} is not a (name, pg_type) pair")
-        for pin in require(cell, "pins", f"cell {name}"):
-            check_pin(pin, name)
+        pins = require(cell, "pins", f"cell {name}")
+        if not isinstance(pins, (list, tuple)):
+            raise LibertyError(f"cell {name}, pins: {type(pins).__name__} is not a list")
+        inputs = {pin.get("name") for pin in pins if isinstance(pin, dict) and pin.get("direction") == "input"}
+        if "ff" in cell:
+            check_ff(cell, inputs)
+        for pin in pins:
+            check_pin(pin, cell, inputs)
 
     for position, miss in enumerate(require(library, "misses", "library")):
         where = f"library misses[{position}]"
@@ -213,6 +347,7 @@ def split_misses(library):
     related_pin B1 and exactly that when, compared with spaces removed. A plain
     "A->Y" names the group of that pin pair that has no when. A failed arc has no
     tables, so its group may be absent; an arc naming a pin the cell lacks is refused.
+    On an input pin, "CLK->D" names every constraint group of pin D related to CLK.
     """
     cells = {cell["name"]: cell for cell in library["cells"]}
     missed_cells, missed_arcs = {}, {}
@@ -243,8 +378,25 @@ def index_text(values):
     return ", ".join(number(v) for v in values)
 
 
-def template_name(rows, columns):
-    return f"delay_{rows}x{columns}"
+def group_shape(group):
+    """The template a timing group's tables use, as (kind, axis lengths)."""
+    kind = group.get("timing_type", "combinational")
+    if kind == PULSE_TYPE:
+        return ("pulse", len(group["index_1"]))
+    if kind in CONSTRAINT_TYPES:
+        return ("constraint", len(group["index_1"]), len(group["index_2"]))
+    return ("delay", len(group["index_1"]), len(group["index_2"]))
+
+
+def template_name(shape):
+    return f"{shape[0]}_" + "x".join(str(length) for length in shape[1:])
+
+
+def group_slews(group):
+    """Every input slew on the group's axes; loads are left out."""
+    if group_shape(group)[0] == "constraint":
+        return list(group["index_1"]) + list(group["index_2"])
+    return list(group["index_1"])
 
 
 def header_lines(library, published, slews, shapes):
@@ -297,41 +449,60 @@ def header_lines(library, published, slews, shapes):
         f'  default_operating_conditions : "{corner["name"]}";',
         f"  default_max_transition : {number(max(slews))};",
     ]
-    for rows, columns in sorted(shapes):
-        lines += [
-            f'  lu_table_template ("{template_name(rows, columns)}") {{',
-            '    variable_1 : "input_net_transition";',
-            '    variable_2 : "total_output_net_capacitance";',
-            f'    index_1 ("{index_text(range(1, rows + 1))}");',
-            f'    index_2 ("{index_text(range(1, columns + 1))}");',
-            "  }",
-        ]
+    for shape in sorted(shapes):
+        lines.append(f'  lu_table_template ("{template_name(shape)}") {{')
+        variables = TEMPLATE_VARIABLES[shape[0]]
+        for axis, variable in enumerate(variables, 1):
+            lines.append(f'    variable_{axis} : "{variable}";')
+        for axis, length in enumerate(shape[1:], 1):
+            lines.append(f'    index_{axis} ("{index_text(range(1, length + 1))}");')
+        lines.append("  }")
+    return lines
+
+
+def table_lines(name, shape, group, values):
+    lines = [f'        {name} ("{template_name(shape)}") {{', f'          index_1 ("{index_text(group["index_1"])}");']
+    if shape[0] == "pulse":
+        rows_text = [f'"{index_text(values)}"']
+    else:
+        lines.append(f'          index_2 ("{index_text(group["index_2"])}");')
+        rows_text = [f'"{index_text(row)}"' for row in values]
+    lines.append("          values (" + ", \\\n                  ".join(rows_text) + ");")
+    lines.append("        }")
     return lines
 
 
 def arc_lines(arc):
-    rows, columns = len(arc["index_1"]), len(arc["index_2"])
+    kind = arc.get("timing_type", "combinational")
     lines = [
         "      timing () {",
         f'        related_pin : "{arc["related_pin"]}";',
         f'        timing_sense : "{arc["timing_sense"]}";',
-        '        timing_type : "combinational";',
+        f'        timing_type : "{kind}";',
     ]
     if arc.get("when"):
         lines.append(f'        when : "{arc["when"]}";')
         lines.append(f'        sdf_cond : "{arc["sdf_cond"]}";')
-    for name in TABLES:
-        lines.append(f'        {name} ("{template_name(rows, columns)}") {{')
-        lines.append(f'          index_1 ("{index_text(arc["index_1"])}");')
-        lines.append(f'          index_2 ("{index_text(arc["index_2"])}");')
-        rows_text = [f'"{index_text(row)}"' for row in arc[name]]
-        lines.append("          values (" + ", \\\n                  ".join(rows_text) + ");")
-        lines.append("        }")
+    for name in ARC_TABLES[kind]:
+        lines += table_lines(name, group_shape(arc), arc, arc[name])
     lines.append("      }")
     return lines
 
 
-def pin_lines(pin, arcs):
+def constraint_lines(group):
+    lines = [
+        "      timing () {",
+        f'        related_pin : "{group["related_pin"]}";',
+        f'        timing_type : "{group["timing_type"]}";',
+    ]
+    for name in CONSTRAINT_TABLES:
+        if group.get(name) is not None:
+            lines += table_lines(name, group_shape(group), group, group[name])
+    lines.append("      }")
+    return lines
+
+
+def pin_lines(pin, groups):
     lines = [
         f'    pin ("{pin["name"]}") {{',
         f'      direction : "{pin["direction"]}";',
@@ -339,14 +510,26 @@ def pin_lines(pin, arcs):
         '      related_ground_pin : "VGND";',
     ]
     if pin["direction"] == "input":
+        if pin.get("clock"):
+            lines.append("      clock : true;")
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             lines.append(f"      {key} : {number(pin[key])};")
+        for group in groups:
+            lines += constraint_lines(group)
     else:
         lines.append(f'      function : "{pin["function"]}";')
         lines.append(f"      max_capacitance : {number(pin['max_capacitance'])};")
         lines.append(f"      max_transition : {number(pin['max_transition'])};")
-        for arc in arcs:
+        for arc in groups:
             lines += arc_lines(arc)
+    lines.append("    }")
+    return lines
+
+
+def ff_lines(ff):
+    variables = ",".join(f'"{name}"' for name in ff["variables"])
+    lines = [f"    ff ({variables}) {{"]
+    lines += [f'      {key} : "{ff[key]}";' for key in FF_KEYS if key in ff]
     lines.append("    }")
     return lines
 
@@ -358,6 +541,8 @@ def cell_lines(cell, arcs_by_pin, misses):
         lines += [f"   * failed: {comment(miss_text(miss))}" for miss in misses]
         lines.append("   */")
     lines += [f'  cell ("{cell["name"]}") {{', f"    area : {number(cell['area'])};"]
+    if "ff" in cell:
+        lines += ff_lines(cell["ff"])
     for name, pg_type in cell["pg_pins"]:
         lines += [
             f'    pg_pin ("{name}") {{',
@@ -392,8 +577,8 @@ def library_text(library, published):
     arcs = [arc for _, by_pin in chosen for pin_arcs in by_pin.values() for arc in pin_arcs]
     if not arcs:
         raise LibertyError("library: no timing arc is left to write")
-    slews = [value for arc in arcs for value in arc["index_1"]]
-    shapes = {(len(arc["index_1"]), len(arc["index_2"])) for arc in arcs}
+    slews = [value for arc in arcs for value in group_slews(arc)]
+    shapes = {group_shape(arc) for arc in arcs}
 
     lines = header_lines(library, published, slews, shapes)
     for cell, arcs_by_pin in chosen:

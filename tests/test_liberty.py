@@ -436,3 +436,311 @@ def test_sta_delay_is_bilinear_in_last_interval(library, tmp_path):
         assert blocks[edge][0] == pytest.approx(expected[edge][0], rel=1e-5)
         assert blocks[edge][1] == pytest.approx(expected[edge][1], rel=1e-5)
     assert not math.isclose(transposed, expected["^"][0], rel_tol=1e-3)
+
+
+# Write a flop
+
+TCL_FLOP = """\
+read_liberty {library}
+read_verilog {netlist}
+link_design one_flop
+create_clock -name clk -period 10 -waveform {{0 {high}}} [get_ports clk]
+set_clock_transition {clock_slew} [get_clocks clk]
+set_input_transition {data_slew} [get_ports d]
+set_input_delay 1 -clock clk [get_ports d]
+report_checks -path_delay max -rise_to [get_pins r1/D] -digits 8
+report_checks -path_delay max -fall_to [get_pins r1/D] -digits 8
+report_checks -path_delay min -rise_to [get_pins r1/D] -digits 8
+report_checks -path_delay min -fall_to [get_pins r1/D] -digits 8
+report_check_types -min_pulse_width -verbose -digits 8
+"""
+
+
+@pytest.fixture
+def flop_library(header):
+    library = cases.make_library(header)
+    library["cells"].append(cases.make_flop())
+    return library
+
+
+def flop_cell(library):
+    return next(cell for cell in library["cells"] if cell["name"] == cases.FLOP)
+
+
+def flop_pin(library, name):
+    return next(pin for pin in flop_cell(library)["pins"] if pin["name"] == name)
+
+
+def linear(xs, values, x):
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    return (1 - u) * values[i] + u * values[i + 1]
+
+
+def test_flop_round_trip(flop_library, tmp_path):
+    _, _, parsed = written(flop_library, tmp_path, published=False)
+    flop = flop_cell(flop_library)
+    group = cell_groups(parsed)[cases.FLOP]
+
+    print("compare the ff group and the clock flag")
+    ff = group.get_groups("ff")
+    assert len(ff) == 1
+    assert [text_value(arg) for arg in ff[0].args] == ["IQ", "IQ_N"]
+    for key in ("clocked_on", "next_state", "clear"):
+        assert text_value(ff[0][key]) == flop["ff"][key]
+    assert ff[0]["preset"] is None
+    pins = {pin.args[0].value: pin for pin in group.get_groups("pin")}
+    assert text_value(pins["CLK"]["clock"]) == "true"
+    assert all(pins[name]["clock"] is None for name in ("D", "RESET_B", "Q"))
+
+    print("compare every timing group, index and value")
+    shapes = {"setup_rising": "constraint_3x3", "hold_rising": "constraint_3x3", "recovery_rising": "constraint_3x3",
+              "removal_rising": "constraint_3x3", "min_pulse_width": "pulse_3", "rising_edge": "delay_3x4",
+              "clear": "delay_3x4"}
+    for pin in flop["pins"]:
+        timings = pins[pin["name"]].get_groups("timing")
+        assert len(timings) == len(pin.get("timing", []))
+        for source, timing in zip(pin.get("timing", []), timings):
+            kind = source["timing_type"]
+            print(f"  {pin['name']} {kind} on {source['related_pin']}")
+            assert text_value(timing["related_pin"]) == source["related_pin"]
+            assert text_value(timing["timing_type"]) == kind
+            assert text_value(timing["timing_sense"]) == source.get("timing_sense")
+            names = [name for name in liberty.TABLES + liberty.CONSTRAINT_TABLES if source.get(name) is not None]
+            assert sorted(table.group_name for table in timing.groups) == sorted(names)
+            for name in names:
+                table = timing.get_groups(name)[0]
+                assert text_value(table.args[0]) == shapes[kind]
+                assert table.get_array("index_1")[0] == pytest.approx(source["index_1"], rel=1e-6)
+                values = table.get_array("values")
+                if kind == "min_pulse_width":
+                    assert table["index_2"] is None
+                    assert list(values[0]) == pytest.approx(source[name], rel=1e-6)
+                    continue
+                assert table.get_array("index_2")[0] == pytest.approx(source["index_2"], rel=1e-6)
+                assert len(values) == len(source[name])
+                for row, expected in zip(values, source[name]):
+                    assert list(row) == pytest.approx(expected, rel=1e-6)
+
+    print("check the templates and the largest slew")
+    templates = {template.args[0].value: template for template in parsed.get_groups("lu_table_template")}
+    assert sorted(templates) == ["constraint_3x3", "delay_3x4", "delay_4x4", "pulse_3"]
+    assert text_value(templates["constraint_3x3"]["variable_1"]) == "related_pin_transition"
+    assert text_value(templates["constraint_3x3"]["variable_2"]) == "constrained_pin_transition"
+    assert text_value(templates["pulse_3"]["variable_1"]) == "related_pin_transition"
+    assert templates["pulse_3"]["variable_2"] is None
+    assert parsed["default_max_transition"] == pytest.approx(max(cases.DATA_SLEWS))
+
+
+@pytest.mark.parametrize("published", [False, True])
+def test_flop_library_reads_in_sta_and_yosys(flop_library, tmp_path, published):
+    path, _, _ = written(flop_library, tmp_path, published)
+    print("OpenSTA reads it")
+    assert "read oglit_tt_025C_0v90" in liberty.check_liberty_sta(path)
+    print("Yosys reads it")
+    assert "Imported 3 cell types" in liberty.check_liberty_yosys(path)
+
+
+def test_published_drops_a_missed_flop(flop_library, tmp_path):
+    flop_library["misses"] = [{"cell": cases.FLOP, "reason": "setup search did not converge"}]
+    _, internal_text, internal = written(flop_library, tmp_path, published=False)
+    _, published_text, published = written(flop_library, tmp_path, published=True)
+
+    print("internal keeps the flop with the miss above it")
+    assert cases.FLOP in cell_groups(internal)
+    cell_start = internal_text.index(f'cell ("{cases.FLOP}")')
+    assert "setup search did not converge" in internal_text[cell_start - 200:cell_start]
+    assert internal_text.count("setup search did not converge") == 2
+
+    print("published leaves out the flop and its templates")
+    assert list(cell_groups(published)) == [cases.INVERTER, cases.OAI]
+    assert "ff (" not in published_text
+    templates = sorted(template.args[0].value for template in published.get_groups("lu_table_template"))
+    assert templates == ["delay_3x4", "delay_4x4"]
+    assert published["default_max_transition"] == pytest.approx(max(cases.INVERTER_SLEWS))
+    liberty.check_liberty_sta(tmp_path / "published.lib")
+
+
+def test_arc_miss_on_a_flop_drops_its_constraint_groups(flop_library, tmp_path):
+    flop_library["misses"] = [{"cell": cases.FLOP, "arc": "CLK->D", "reason": "hold search did not converge"}]
+    _, _, published = written(flop_library, tmp_path, published=True)
+    pins = {pin.args[0].value: pin for pin in cell_groups(published)[cases.FLOP].get_groups("pin")}
+    print("published keeps the flop without the setup and hold of D")
+    assert pins["D"].get_groups("timing") == []
+    assert len(pins["RESET_B"].get_groups("timing")) == 3
+    assert len(pins["Q"].get_groups("timing")) == 2
+
+
+def test_constraint_limits_are_accepted(flop_library, tmp_path):
+    setup = flop_pin(flop_library, "D")["timing"][0]
+    setup["rise_constraint"][0][0] = 0.0
+    setup["fall_constraint"][0][0] = -0.5
+    pulse = flop_pin(flop_library, "CLK")["timing"][0]
+    pulse["rise_constraint"][0] = 1e-6
+    _, _, parsed = written(flop_library, tmp_path, published=False)
+    timings = {
+        name: pin.get_groups("timing")[0]
+        for name, pin in ((pin.args[0].value, pin) for pin in cell_groups(parsed)[cases.FLOP].get_groups("pin"))
+        if name in ("CLK", "D")
+    }
+    print("zero and negative constraints and a tiny pulse width are written")
+    assert timings["D"].get_groups("rise_constraint")[0].get_array("values")[0][0] == 0.0
+    assert timings["D"].get_groups("fall_constraint")[0].get_array("values")[0][0] == -0.5
+    assert timings["CLK"].get_groups("rise_constraint")[0].get_array("values")[0][0] == pytest.approx(1e-6)
+
+
+def sta_flop_run(library_path, folder, clock_slew, data_slew, high=5.0):
+    netlist = folder / "one_flop.v"
+    netlist.write_text(
+        "module one_flop (input clk, input rst_n, input d, output q);\n"
+        f"  {cases.FLOP} r1 (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q));\n"
+        "endmodule\n"
+    )
+    script = folder / "one_flop.tcl"
+    script.write_text(TCL_FLOP.format(library=library_path, netlist=netlist, clock_slew=clock_slew,
+                                      data_slew=data_slew, high=high))
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Warning" not in result.stdout + result.stderr and "Error" not in result.stdout + result.stderr
+    return result.stdout
+
+
+@pytest.mark.parametrize(
+    "clock_slew, data_slew, where",
+    [
+        (cases.CLOCK_SLEWS[1], cases.DATA_SLEWS[2], "grid point off the diagonal"),
+        (cases.CLOCK_SLEWS[1] + 0.37 * (cases.CLOCK_SLEWS[2] - cases.CLOCK_SLEWS[1]),
+         cases.DATA_SLEWS[1] + 0.61 * (cases.DATA_SLEWS[2] - cases.DATA_SLEWS[1]), "last interval of both axes"),
+    ],
+)
+def test_sta_setup_and_hold_match_the_tables(flop_library, tmp_path, clock_slew, data_slew, where):
+    path, _, _ = written(flop_library, tmp_path, published=False)
+    output = sta_flop_run(path, tmp_path, clock_slew, data_slew)
+
+    # Setup enters the required time with its sign turned, hold as it is
+    setups = [-float(value) for value in re.findall(r"^\s*(\S+)\s+\S+\s+library setup time$", output, re.MULTILINE)]
+    holds = [float(value) for value in re.findall(r"^\s*(\S+)\s+\S+\s+library hold time$", output, re.MULTILINE)]
+    assert len(setups) == 2 and len(holds) == 2, output
+
+    data = flop_pin(flop_library, "D")["timing"]
+    for kind, reported, group in (("setup", setups, data[0]), ("hold", holds, data[1])):
+        expected = {}
+        for edge in ("rise", "fall"):
+            table = group[f"{edge}_constraint"]
+            expected[edge] = bilinear(cases.CLOCK_SLEWS, cases.DATA_SLEWS, table, clock_slew, data_slew)
+            transposed = bilinear(cases.CLOCK_SLEWS, cases.DATA_SLEWS, [list(column) for column in zip(*table)],
+                                  clock_slew, data_slew)
+            assert abs(transposed - expected[edge]) > 1e-3
+            assert abs(expected[edge]) > 1e-3
+        assert abs(expected["rise"] - expected["fall"]) > 1e-3
+        for edge, value in zip(("rise", "fall"), reported):
+            print(f"{where}: {kind} D {edge} at clock {clock_slew:.4g} ns, data {data_slew:.4g} ns: "
+                  f"OpenSTA {value:.6f}, table {expected[edge]:.6f}")
+            assert value == pytest.approx(expected[edge], abs=2e-8)
+
+
+@pytest.mark.parametrize("high, edge", [(9.0, "low"), (1.0, "high")])
+def test_sta_pulse_width_matches_the_table(flop_library, tmp_path, high, edge):
+    path, _, _ = written(flop_library, tmp_path, published=False)
+    clock_slew = cases.PULSE_SLEWS[1] + 0.43 * (cases.PULSE_SLEWS[2] - cases.PULSE_SLEWS[1])
+    output = sta_flop_run(path, tmp_path, clock_slew, 0.1, high)
+    found = re.search(r"^\s*(\S+)\s+required pulse width \((high|low)\)$", output, re.MULTILINE)
+    assert found, output
+    pulse = flop_pin(flop_library, "CLK")["timing"][0]
+    expected = linear(cases.PULSE_SLEWS, pulse["rise_constraint" if edge == "high" else "fall_constraint"], clock_slew)
+    other = linear(cases.PULSE_SLEWS, pulse["fall_constraint" if edge == "high" else "rise_constraint"], clock_slew)
+    print(f"{edge} pulse at clock slew {clock_slew:.4g} ns: OpenSTA {found.group(1)}, table {expected:.6f}")
+    assert found.group(2) == edge
+    assert float(found.group(1)) == pytest.approx(expected, abs=2e-8)
+    assert abs(expected - other) > 1e-3
+
+
+# Refuse bad flop input
+
+def flop_group(pin, position):
+    return lambda cell: next(item for item in cell["pins"] if item["name"] == pin)["timing"][position]
+
+
+SETUP, HOLD = flop_group("D", 0), flop_group("D", 1)
+CLOCK_PULSE, RESET_PULSE = flop_group("CLK", 0), flop_group("RESET_B", 2)
+CLOCKED, CLEARED = flop_group("Q", 0), flop_group("Q", 1)
+
+
+def output_timing(cell):
+    return cell["pins"][3]["timing"]
+
+
+FLOP_DAMAGE = [
+    ("no clocked_on", lambda cell: cell["ff"].pop("clocked_on"), "ff group: missing key 'clocked_on'"),
+    ("no next_state", lambda cell: cell["ff"].pop("next_state"), "ff group: missing key 'next_state'"),
+    ("one variable", lambda cell: cell["ff"].update(variables=["IQ"]), "ff group: variables ['IQ'] are not two"),
+    ("next_state not a pin", lambda cell: cell["ff"].update(next_state="E"),
+     "ff group: next_state names E, which is not an input pin"),
+    ("clock not a flag", lambda cell: cell["pins"][0].update(clock="true"), "pin CLK: clock is 'true', not true"),
+    ("setup without table", lambda cell: [SETUP(cell).pop(name) for name in ("rise_constraint", "fall_constraint")],
+     "pin D, timing group 0 (setup_rising on CLK): no table"),
+    ("pulse without table", lambda cell: RESET_PULSE(cell).pop("fall_constraint"),
+     "pin RESET_B, timing group 2 (min_pulse_width on RESET_B): no table"),
+    ("ragged hold", lambda cell: HOLD(cell)["fall_constraint"][2].pop(),
+     "pin D, timing group 1 (hold_rising on CLK), table fall_constraint: row 2 has 2 values, index_2 has 3 (ragged table)"),
+    ("garbled setup", lambda cell: SETUP(cell)["rise_constraint"][0].__setitem__(1, "0.1x"),
+     "pin D, timing group 0 (setup_rising on CLK), table rise_constraint, row 0 column 1: '0.1x' is not a number"),
+    ("nan hold", lambda cell: HOLD(cell)["rise_constraint"][1].__setitem__(2, float("nan")),
+     "pin D, timing group 1 (hold_rising on CLK), table rise_constraint, row 1 column 2: value is nan"),
+    ("infinite setup", lambda cell: SETUP(cell)["fall_constraint"][2].__setitem__(0, float("-inf")),
+     "table fall_constraint, row 2 column 0: value is -inf"),
+    ("negative pulse", lambda cell: CLOCK_PULSE(cell)["rise_constraint"].__setitem__(1, -0.05),
+     "pin CLK, timing group 0 (min_pulse_width on CLK), table rise_constraint, value 1: value -0.05 is out of range"),
+    ("zero pulse", lambda cell: CLOCK_PULSE(cell)["fall_constraint"].__setitem__(0, 0.0),
+     "pin CLK, timing group 0 (min_pulse_width on CLK), table fall_constraint, value 0: value 0.0 is out of range"),
+    ("unknown constraint type", lambda cell: SETUP(cell).update(timing_type="setup_falling"),
+     "pin D, timing group 0 (setup_falling on CLK): timing_type 'setup_falling' is not one of"),
+    ("unknown arc type", lambda cell: CLOCKED(cell).update(timing_type="falling_edge"),
+     "pin Q, arc CLK->Q (falling_edge): timing_type 'falling_edge' is not one of combinational, rising_edge, clear"),
+    ("clear with a rise table", lambda cell: CLEARED(cell).update(cell_rise=CLEARED(cell)["cell_fall"]),
+     "pin Q, arc RESET_B->Q (clear), table cell_rise: a clear arc only falls"),
+    ("constraint on an output", lambda cell: output_timing(cell).append(SETUP(cell)),
+     "pin Q, arc CLK->Q (setup_rising): a setup_rising group is a constraint and belongs on an input pin"),
+    ("short constraint index_1", lambda cell: SETUP(cell).update(index_1=cases.CLOCK_SLEWS[:2]),
+     "pin D, timing group 0 (setup_rising on CLK), table rise_constraint: 3 rows, index_1 has 2 values"),
+    ("short constraint index_2", lambda cell: HOLD(cell).update(index_2=cases.DATA_SLEWS[:2]),
+     "pin D, timing group 1 (hold_rising on CLK), table rise_constraint: row 0 has 3 values, index_2 has 2"),
+    ("short pulse index", lambda cell: CLOCK_PULSE(cell).update(index_1=cases.PULSE_SLEWS[:2]),
+     "pin CLK, timing group 0 (min_pulse_width on CLK), table rise_constraint: 3 values, index_1 has 2"),
+    ("zero constraint slew", lambda cell: SETUP(cell)["index_2"].__setitem__(0, 0.0),
+     "pin D, timing group 0 (setup_rising on CLK), index_2[0]: value 0.0 is out of range"),
+    ("pulse with index_2", lambda cell: CLOCK_PULSE(cell).update(index_2=cases.DATA_SLEWS),
+     "pin CLK, timing group 0 (min_pulse_width on CLK): unexpected key 'index_2'"),
+    ("misspelt table", lambda cell: SETUP(cell).update(rise_constriant=SETUP(cell)["rise_constraint"]),
+     "pin D, timing group 0 (setup_rising on CLK): unexpected key 'rise_constriant'"),
+    ("pulse on another pin", lambda cell: CLOCK_PULSE(cell).update(related_pin="D"),
+     "pin CLK, timing group 0 (min_pulse_width on D): a min_pulse_width group must be related to its own pin CLK"),
+    ("setup on an unknown pin", lambda cell: SETUP(cell).update(related_pin="CK"),
+     "pin D, timing group 0 (setup_rising on CK): related pin CK is not another input pin of the cell"),
+    ("rising_edge not non_unate", lambda cell: CLOCKED(cell).update(timing_sense="positive_unate"),
+     "pin Q, arc CLK->Q (rising_edge): timing_sense 'positive_unate' on a rising_edge arc, expected non_unate"),
+    ("clear non_unate", lambda cell: CLEARED(cell).update(timing_sense="non_unate"),
+     "pin Q, arc RESET_B->Q (clear): a clear arc must be positive_unate or negative_unate"),
+    ("rising_edge without ff", lambda cell: cell.pop("ff"),
+     "pin Q, arc CLK->Q (rising_edge): the cell has no ff group"),
+    ("rising_edge from the reset", lambda cell: CLOCKED(cell).update(related_pin="RESET_B"),
+     "pin Q, arc RESET_B->Q (rising_edge): related pin RESET_B is not in the ff group's clocked_on"),
+    ("clear without ff clear", lambda cell: cell["ff"].pop("clear"),
+     "pin Q, arc RESET_B->Q (clear): related pin RESET_B is not in the ff group's clear"),
+    ("clock on an output", lambda cell: cell["pins"][3].update(clock=True), "pin Q: clock is an attribute of input pins"),
+    ("type not a word", lambda cell: SETUP(cell).update(timing_type=["setup_rising"]),
+     "pin D, timing group 0 (['setup_rising'] on CLK): timing_type"),
+]
+
+
+@pytest.mark.parametrize("damage, message", [case[1:] for case in FLOP_DAMAGE], ids=[case[0] for case in FLOP_DAMAGE])
+def test_bad_flop_fails_and_writes_nothing(flop_library, tmp_path, damage, message):
+    damage(flop_cell(flop_library))
+    target = tmp_path / "lib" / "bad.lib"
+    with pytest.raises(LibertyError) as caught:
+        liberty.write(flop_library, target, published=False)
+    text = str(caught.value)
+    print(f"refused: {text}")
+    assert text.startswith(f"cell {cases.FLOP}, ")
+    assert message in text
+    assert not target.parent.exists() or list(target.parent.iterdir()) == []

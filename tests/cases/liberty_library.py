@@ -103,3 +103,79 @@ def make_library(header, temperature=25.0, vdd=0.9, extrapolated=False):
         "misses": [],
     }
 
+
+
+# Make up a flop whose constraint tables differ at every corner and in each axis
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+FLOP_SLEWS = [0.01, 0.08, 0.4]
+FLOP_LOADS = [0.0005, 0.01, 0.06, 0.3]
+CLOCK_SLEWS = [0.01, 0.12, 0.6]
+DATA_SLEWS = [0.02, 0.15, 0.9]
+PULSE_SLEWS = [0.01, 0.2, 0.7]
+
+
+def constraint(clock_slews, data_slews, base, clock_gain, data_gain, cross):
+    return [[base + clock_gain * c + data_gain * d + cross * math.sqrt(c * d) for d in data_slews] for c in clock_slews]
+
+
+def constraint_group(related_pin, timing_type, rise, fall=None):
+    group = {
+        "related_pin": related_pin,
+        "timing_type": timing_type,
+        "index_1": list(CLOCK_SLEWS),
+        "index_2": list(DATA_SLEWS),
+        "rise_constraint": constraint(CLOCK_SLEWS, DATA_SLEWS, *rise),
+    }
+    if fall:
+        group["fall_constraint"] = constraint(CLOCK_SLEWS, DATA_SLEWS, *fall)
+    return group
+
+
+def pulse_group(pin, high, low):
+    group = {"related_pin": pin, "timing_type": "min_pulse_width", "index_1": list(PULSE_SLEWS)}
+    if high:
+        group["rise_constraint"] = [high[0] + high[1] * slew for slew in PULSE_SLEWS]
+    if low:
+        group["fall_constraint"] = [low[0] + low[1] * slew for slew in PULSE_SLEWS]
+    return group
+
+
+def make_flop():
+    clock = input_pin("CLK", 0.0018)
+    clock["clock"] = True
+    clock["timing"] = [pulse_group("CLK", (0.21, 0.35), (0.17, 0.28))]
+    data = input_pin("D", 0.0019)
+    data["timing"] = [
+        constraint_group("CLK", "setup_rising", (0.081, -0.11, 0.37, 0.09), (0.124, -0.07, 0.29, -0.05)),
+        constraint_group("CLK", "hold_rising", (-0.043, 0.16, -0.21, 0.04), (-0.061, 0.12, -0.18, 0.02)),
+    ]
+    reset = input_pin("RESET_B", 0.0035)
+    reset["timing"] = [
+        constraint_group("CLK", "recovery_rising", (0.15, -0.04, 0.22, 0.03)),
+        constraint_group("CLK", "removal_rising", (0.31, 0.08, -0.19, 0.01)),
+        pulse_group("RESET_B", None, (0.26, 0.41)),
+    ]
+    clocked = arc("CLK", None, None, FLOP_SLEWS, FLOP_LOADS, 2.4)
+    clocked.update(timing_type="rising_edge", timing_sense="non_unate")
+    cleared = arc("RESET_B", None, None, FLOP_SLEWS, FLOP_LOADS, 1.9)
+    cleared.update(timing_type="clear", timing_sense="positive_unate")
+    del cleared["cell_rise"], cleared["rise_transition"]
+    return {
+        "name": FLOP,
+        "area": 28.7776,
+        "pg_pins": copy.deepcopy(PG_PINS),
+        "ff": {"variables": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+        "pins": [
+            clock,
+            data,
+            reset,
+            {
+                "name": "Q",
+                "direction": "output",
+                "function": "IQ",
+                "max_capacitance": 0.3,
+                "max_transition": 1.5,
+                "timing": [clocked, cleared],
+            },
+        ],
+    }
