@@ -2,6 +2,7 @@
 
 import itertools
 import json
+import re
 import tempfile
 from pathlib import Path
 
@@ -25,6 +26,13 @@ GATES = {
     "AOI4": (("A", "B", "C", "D"), lambda a, b, c, d: 1 - ((a & b) | (c & d))),
     "OAI4": (("A", "B", "C", "D"), lambda a, b, c, d: 1 - ((a | b) & (c | d))),
 }
+
+
+# Yosys fine-grained storage cells, which only a library flop or latch can implement
+REGISTER_TYPE = re.compile(r"\$_(?:DFF|DFFE|DFFSR|DFFSRE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DLATCH|DLATCHSR|SR|FF)_")
+
+REGISTER_PERIOD = 10.0
+REGISTER_PATHS = 100
 
 
 class MappingError(Exception):
@@ -156,18 +164,27 @@ def map_design(verilog, liberty_path, top, out_netlist):
         ]
         log = run_yosys("\n".join(lines) + "\n", work, f"Yosys mapping {verilog}")
 
-        check_netlist(json.loads(report.read_text()), names, liberty_path, top)
+        check_netlist(json.loads(report.read_text()), names, liberty_path, top, has_flops)
         out_netlist.write_text(netlist.read_text())
     return log
 
 
-def check_netlist(design, names, liberty_path, top):
+def check_netlist(design, names, liberty_path, top, has_flops=False):
     module = design["modules"].get(top)
     if module is None:
         raise MappingError(f"mapped netlist has no module {top}")
     if not module["cells"]:
         raise MappingError(f"mapped module {top} has no cells")
     for instance, cell in module["cells"].items():
+        if REGISTER_TYPE.match(cell["type"]) and not has_flops:
+            raise MappingError(
+                f"{liberty_path} holds no flop (no cell has an ff group), so register {instance} "
+                f"({cell['type']}) of {top} cannot be mapped"
+            )
+        if REGISTER_TYPE.match(cell["type"]):
+            raise MappingError(
+                f"mapped module {top}: register {instance} ({cell['type']}) matches no flop of {liberty_path}"
+            )
         if cell["type"].startswith("$"):
             raise MappingError(f"mapped module {top}: instance {instance} is the unmapped internal cell {cell['type']}")
         if cell["type"] not in names:
@@ -194,3 +211,97 @@ def check_mapped_sta(netlist, liberty_path, top):
         return liberty.run_tool(command, f"OpenSTA reading {netlist}", environment)
     except liberty.LibertyError as error:
         raise MappingError(str(error)) from error
+
+
+# Time the register paths
+
+def flop_pins(liberty_path):
+    """Map each cell with an ff group to its clock pins and data pins."""
+    flops = {}
+    for group in liberty.read(liberty_path).get_groups("cell"):
+        name = group.args[0].value
+        for ff in group.get_groups("ff"):
+            where = f"{liberty_path}, cell {name}, ff group"
+            pins = []
+            for key in ("clocked_on", "next_state"):
+                if ff[key] is None:
+                    raise MappingError(f"{where}: no {key}")
+                try:
+                    pins.append(set(logic.parse(ff[key].value, f"{where}, {key}").inputs()))
+                except logic.LogicError as error:
+                    raise MappingError(str(error)) from error
+            flops[name] = tuple(pins)
+    return flops
+
+
+def register_paths(report, flops, where):
+    """Return the paths of an OpenSTA JSON report that run from a flop's clock pin to a flop's data pin.
+
+    The paths come worst slack first, with arrival and slack in seconds as the report gives them.
+    """
+    try:
+        checks = json.loads(report)["checks"]
+        if not isinstance(checks, list):
+            raise TypeError("checks is not a list")
+    except (ValueError, KeyError, TypeError) as error:
+        raise MappingError(f"{where}: not an OpenSTA JSON path report ({error})") from error
+
+    found = []
+    for position, check in enumerate(checks):
+        try:
+            clock_path, data_path = check.get("source_clock_path") or [], check["source_path"]
+            start, end = check["startpoint"], check["endpoint"]
+            if not clock_path or not data_path:
+                continue
+            launch, first, capture = clock_path[-1], data_path[0], data_path[-1]
+
+            # Launch at a flop's clock pin and capture at a flop's data pin
+            launched = (
+                launch["cell"] in flops
+                and launch["instance"] == first["instance"]
+                and first["pin"] == start
+                and launch["pin"].rsplit("/", 1)[-1] in flops[launch["cell"]][0]
+            )
+            captured = (
+                capture["cell"] in flops
+                and capture["pin"] == end
+                and end.rsplit("/", 1)[-1] in flops[capture["cell"]][1]
+            )
+            if launched and captured:
+                found.append({"startpoint": launch["pin"], "endpoint": end,
+                              "arrival": check["data_arrival_time"], "slack": check["slack"]})
+        except (KeyError, TypeError, AttributeError) as error:
+            raise MappingError(f"{where}: path {position} is garbled ({type(error).__name__}: {error})") from error
+    if not found:
+        ends = ", ".join(f"{check.get('startpoint')} -> {check.get('endpoint')}" for check in checks) or "none"
+        raise MappingError(f"{where}: no path runs from a flop clock pin to a flop data pin (paths: {ends})")
+    return sorted(found, key=lambda path: path["slack"])
+
+
+def report_register_paths(netlist, liberty_path, top, report, clock="clk", period=REGISTER_PERIOD):
+    """Time a mapped netlist in OpenSTA and return its register-to-register paths; the text report goes to report."""
+    netlist, liberty_path, report = Path(netlist).resolve(), Path(liberty_path).resolve(), Path(report)
+    for path in (netlist, liberty_path):
+        if not path.is_file():
+            raise MappingError(f"{path}: no such file")
+    flops = flop_pins(liberty_path)
+    if not flops:
+        raise MappingError(f"{liberty_path} holds no flop (no cell has an ff group), so no register path can be timed")
+    report.parent.mkdir(parents=True, exist_ok=True)
+
+    with tempfile.TemporaryDirectory(prefix="oglit_sta_") as folder:
+        json_report = Path(folder) / "paths.json"
+        command = [liberty.tool("sta"), "-no_init", "-no_splash", "-exit", str(liberty.TCL_DIR / "report_registers.tcl")]
+        environment = {
+            "OGLIT_LIBERTY": str(liberty_path), "OGLIT_NETLIST": str(netlist), "OGLIT_TOP": top,
+            "OGLIT_CLOCK": clock, "OGLIT_PERIOD": f"{period:g}", "OGLIT_PATHS": str(REGISTER_PATHS),
+            "OGLIT_JSON": str(json_report), "OGLIT_REPORT": str(report.resolve()),
+        }
+        try:
+            liberty.run_tool(command, f"OpenSTA timing {netlist}", environment)
+        except liberty.LibertyError as error:
+            raise MappingError(str(error)) from error
+        if not json_report.is_file():
+            raise MappingError(f"OpenSTA timing {netlist} wrote no path report")
+        text = json_report.read_text()
+    return register_paths(text, flops, f"OpenSTA paths of {netlist}")

@@ -200,3 +200,173 @@ def test_netlist_check_refuses_unmapped_and_foreign_cells():
         with pytest.raises(MappingError, match=re.escape(message)):
             yosys.check_netlist(design, {cases.INVERTER}, Path("lib.lib"), "top")
         print(f"{cell_type}: refused")
+
+
+# Map and time the register design
+
+REGISTERS = Path(__file__).parent / "designs" / "registers.v"
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def flop_library_path(header, tmp_path):
+    library = cases.make_library(header)
+    library["cells"].append(cases.make_flop())
+    path = tmp_path / "oglit_flop.lib"
+    liberty.write(library, path, published=True)
+    print(f"wrote {path.name} with {cases.FLOP}")
+    return path
+
+
+def register_logic(netlist, library_path, a_q, b_q):
+    """Evaluate the logic between the stages for given first-stage outputs; return the second-stage inputs."""
+    report = netlist.with_suffix(".json")
+    subprocess.run(
+        ["yosys", "-q", "-p", f'read_liberty -lib "{library_path}"; read_verilog "{netlist}"; write_json "{report}"'],
+        check=True,
+    )
+    module = json.loads(report.read_text())["modules"]["registers"]
+    ports = {name: port["bits"][0] for name, port in module["ports"].items()}
+    flops = {name: cell["connections"] for name, cell in module["cells"].items() if cell["type"] == cases.FLOP}
+    first = {connections["D"][0]: connections["Q"][0] for connections in flops.values()
+             if connections["D"][0] in (ports["a"], ports["b"])}
+    second = {connections["Q"][0]: connections["D"][0] for connections in flops.values()
+              if connections["Q"][0] in (ports["y"], ports["z"])}
+    assert len(first) == 2 and len(second) == 2, flops
+
+    functions = {}
+    for group in liberty.read(library_path).get_groups("cell"):
+        if group.get_groups("ff"):
+            continue
+        for pin in group.get_groups("pin"):
+            if pin["function"] is not None:
+                functions[group.args[0].value] = (pin.args[0].value, logic.parse(pin["function"].value))
+    values = {first[ports["a"]]: a_q, first[ports["b"]]: b_q}
+    pending = {name: cell for name, cell in module["cells"].items() if cell["type"] != cases.FLOP}
+    while pending:
+        progress = False
+        for instance, cell in list(pending.items()):
+            output, function = functions[cell["type"]]
+            sources = {pin: bits[0] for pin, bits in cell["connections"].items() if pin != output}
+            if all(bit in values for bit in sources.values()):
+                values[cell["connections"][output][0]] = function.evaluate({pin: values[bit] for pin, bit in sources.items()})
+                del pending[instance]
+                progress = True
+        assert progress, f"combinational loop among {sorted(pending)}"
+    return {"y": values[second[ports["y"]]], "z": values[second[ports["z"]]]}
+
+
+def test_register_design_maps_onto_the_flop(flop_library_path, tmp_path):
+    netlist = tmp_path / "registers_mapped.v"
+    print("map the register design")
+    yosys.map_design(REGISTERS, flop_library_path, "registers", netlist)
+    text = netlist.read_text()
+    assert "$_" not in text
+    flops = re.findall(rf"^\s*{cases.FLOP} \S+ \((.*?)\);", text, re.MULTILINE | re.DOTALL)
+    print(f"{len(flops)} flops")
+    assert len(flops) == 4
+    for body in flops:
+        connections = dict(re.findall(r"\.(\w+)\(([^)]*)\)", body))
+        assert connections["CLK"] == "clk" and connections["RESET_B"] == "rst_n", connections
+
+    print("compare the logic between the stages for all four states")
+    for a_q, b_q in itertools.product((0, 1), repeat=2):
+        expected = {"y": 1 - (a_q & b_q), "z": 1 - (a_q | b_q)}
+        assert register_logic(netlist, flop_library_path, a_q, b_q) == expected, (a_q, b_q)
+
+
+def test_sta_reports_register_paths(flop_library_path, tmp_path):
+    netlist = tmp_path / "registers_mapped.v"
+    yosys.map_design(REGISTERS, flop_library_path, "registers", netlist)
+    report = tmp_path / "registers.rpt"
+    paths = yosys.report_register_paths(netlist, flop_library_path, "registers", report)
+    for path in paths:
+        print(f"{path['startpoint']} -> {path['endpoint']}: arrival {path['arrival'] * 1e9:.4f} ns, "
+              f"slack {path['slack'] * 1e9:.4f} ns")
+    assert len(paths) == 2
+    assert all(path["startpoint"].endswith("/CLK") and path["endpoint"].endswith("/D") for path in paths)
+    assert len({path["endpoint"] for path in paths}) == 2
+    assert paths[0]["slack"] <= paths[1]["slack"]
+    assert all(0 < path["arrival"] < 1e-8 for path in paths)
+    text = report.read_text()
+    assert text.count("library setup time") == 2
+    assert "rising edge-triggered flip-flop clocked by clk" in text
+
+
+def test_and_or_maps_with_the_flop_library(flop_library_path, tmp_path):
+    netlist = tmp_path / "and_or_mapped.v"
+    yosys.map_design(DESIGN, flop_library_path, "and_or", netlist)
+    assert cases.FLOP not in netlist.read_text()
+    yosys.check_mapped_sta(netlist, flop_library_path, "and_or")
+
+
+def test_flop_free_library_refuses_the_register_design(library_path, tmp_path):
+    with pytest.raises(MappingError) as caught:
+        yosys.map_design(REGISTERS, library_path, "registers", tmp_path / "out.v")
+    print(f"refused: {caught.value}")
+    assert str(caught.value).startswith(f"{library_path} holds no flop (no cell has an ff group), so register ")
+    assert "($_DFF_PN0_) of registers cannot be mapped" in str(caught.value)
+    assert not (tmp_path / "out.v").exists()
+
+
+def test_single_register_stage_has_no_register_path(flop_library_path, tmp_path):
+    netlist = tmp_path / "one_register_mapped.v"
+    yosys.map_design(CASES / "one_register.v", flop_library_path, "one_register", netlist)
+    with pytest.raises(MappingError, match=re.escape("no path runs from a flop clock pin to a flop data pin (paths: none)")) as caught:
+        yosys.report_register_paths(netlist, flop_library_path, "one_register", tmp_path / "one.rpt")
+    print(f"refused: {caught.value}")
+
+
+def test_register_report_needs_a_flop_and_a_clock(library_path, flop_library_path, tmp_path):
+    netlist = tmp_path / "registers_mapped.v"
+    yosys.map_design(REGISTERS, flop_library_path, "registers", netlist)
+    with pytest.raises(MappingError, match="holds no flop .* so no register path can be timed"):
+        yosys.report_register_paths(netlist, library_path, "registers", tmp_path / "r.rpt")
+    with pytest.raises(MappingError, match="no such file"):
+        yosys.report_register_paths(tmp_path / "none.v", flop_library_path, "registers", tmp_path / "r.rpt")
+    with pytest.raises(MappingError, match="OpenSTA timing") as caught:
+        yosys.report_register_paths(netlist, flop_library_path, "registers", tmp_path / "r.rpt", clock="clock")
+    print("OpenSTA: " + next(line for line in str(caught.value).splitlines() if "Warning" in line or "Error" in line))
+
+
+def test_flop_pins(flop_library_path, tmp_path):
+    assert yosys.flop_pins(flop_library_path) == {cases.FLOP: ({"CLK"}, {"D"})}
+    print("an ff group without next_state is refused")
+    broken = tmp_path / "broken.lib"
+    broken.write_text(flop_library_path.read_text().replace('next_state : "D";', ""))
+    with pytest.raises(MappingError, match=re.escape(f"{broken}, cell {cases.FLOP}, ff group: no next_state")):
+        yosys.flop_pins(broken)
+
+
+@pytest.mark.parametrize("order", ["as reported", "reversed"])
+def test_register_paths_keep_clock_to_data_paths_worst_first(order):
+    report = json.loads((CASES / "sta_register_paths.json").read_text())
+    if order == "reversed":
+        report["checks"].reverse()
+    paths = yosys.register_paths(json.dumps(report), {cases.FLOP: ({"CLK"}, {"D"})}, "case")
+    print(f"{order}: " + ", ".join(f"{path['startpoint']} -> {path['endpoint']}" for path in paths))
+    assert [(path["startpoint"], path["endpoint"]) for path in paths] == [("r2/CLK", "r4/D"), ("r1/CLK", "r3/D")]
+    assert [path["slack"] for path in paths] == [8.5e-09, 9.0e-09]
+
+
+def test_register_paths_refuse_a_report_without_one():
+    report = json.loads((CASES / "sta_register_paths.json").read_text())
+    flops = {cases.FLOP: ({"CLK"}, {"D"})}
+    report["checks"] = [report["checks"][0], report["checks"][3]]
+    with pytest.raises(MappingError, match=re.escape("case: no path runs from a flop clock pin to a flop data pin "
+                                                     "(paths: a -> r1/D, r2/Q -> r1/RESET_B)")):
+        yosys.register_paths(json.dumps(report), flops, "case")
+    print("input-to-register and recovery paths refused")
+    with pytest.raises(MappingError, match="case: not an OpenSTA JSON path report"):
+        yosys.register_paths('{"checks": [', flops, "case")
+    del report["checks"][1]["source_path"]
+    with pytest.raises(MappingError, match="case: path 1 is garbled"):
+        yosys.register_paths(json.dumps(report), flops, "case")
+
+
+def test_netlist_check_refuses_unmapped_registers():
+    design = {"modules": {"top": {"ports": {}, "cells": {"r1": {"type": "$_DFF_PN0_", "connections": {}}}}}}
+    for has_flops, message in ((False, "lib.lib holds no flop"), (True, "register r1 ($_DFF_PN0_) matches no flop of lib.lib")):
+        with pytest.raises(MappingError, match=re.escape(message)):
+            yosys.check_netlist(design, {cases.INVERTER}, Path("lib.lib"), "top", has_flops)
+        print(f"library {'with' if has_flops else 'without'} a flop: refused")
