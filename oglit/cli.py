@@ -15,6 +15,8 @@ from oglit.kit import Kit, KitError
 NETLIST_GLOB = "sky130_fd_sc_hd__*.spice"
 DESIGN = Path(__file__).resolve().parent.parent / "tests" / "designs" / "and_or.v"
 DESIGN_TOP = "and_or"
+REGISTER_DESIGN = DESIGN.with_name("registers.v")
+REGISTER_TOP = "registers"
 
 
 def log(message):
@@ -343,26 +345,41 @@ def command_unmet(args):
 
 
 def command_check(args):
-    """Read every written library back and map the test design with each."""
+    """Read every written library back and map the test designs with each."""
     from oglit import yosys
-    failures = 0
+    failures, flop_free = 0, 0
     paths = [Path(path) for path in args.libraries]
     if not paths:
         raise ValueError("no Liberty files given")
     for path in paths:
+        mapped = Path(args.build) / "mapped"
         try:
             liberty.read(path)
             liberty.check_liberty_sta(path)
             liberty.check_liberty_yosys(path)
-            mapped = Path(args.build) / "mapped" / f"{path.stem}.{DESIGN_TOP}.v"
-            yosys.map_design(DESIGN, path, DESIGN_TOP, mapped)
-            yosys.check_mapped_sta(mapped, path, DESIGN_TOP)
+            netlist = mapped / f"{path.stem}.{DESIGN_TOP}.v"
+            yosys.map_design(DESIGN, path, DESIGN_TOP, netlist)
+            yosys.check_mapped_sta(netlist, path, DESIGN_TOP)
+            log(f"{path}: liberty-parser, OpenSTA and Yosys read it; {DESIGN.name} mapped and read back")
+
+            # Map the register design only where the library has a flop to map it onto
+            if not yosys.flop_pins(path):
+                flop_free += 1
+                log(f"{path}: {REGISTER_DESIGN.name} not mapped, because the library holds no flop")
+                continue
+            netlist = mapped / f"{path.stem}.{REGISTER_TOP}.v"
+            yosys.map_design(REGISTER_DESIGN, path, REGISTER_TOP, netlist)
+            report = netlist.with_suffix(".rpt")
+            register_paths = yosys.report_register_paths(netlist, path, REGISTER_TOP, report)
+            worst = register_paths[0]
+            log(f"{path}: {REGISTER_DESIGN.name} mapped; {len(register_paths)} register paths, worst "
+                f"{worst['startpoint']} -> {worst['endpoint']} with arrival {worst['arrival'] * 1e9:.4g} ns "
+                f"and slack {worst['slack'] * 1e9:.4g} ns (report {report})")
         except (liberty.LibertyError, yosys.MappingError) as error:
             failures += 1
             log(f"{path}: FAIL: {error}")
-            continue
-        log(f"{path}: liberty-parser, OpenSTA and Yosys read it; {DESIGN.name} mapped and read back")
-    log(f"{len(paths) - failures} of {len(paths)} libraries passed")
+    log(f"{len(paths) - failures} of {len(paths)} libraries passed; {REGISTER_DESIGN.name} was not mapped "
+        f"for {flop_free} of them, which hold no flop")
     return 1 if failures else 0
 
 

@@ -1,10 +1,16 @@
 """Unmet figures against the pending list."""
 
 import csv
+import sys
+from pathlib import Path
 
 import pytest
 
-from oglit import cli
+from oglit import cli, liberty
+from oglit.kit import Kit
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import liberty_library as cases  # noqa: E402
 
 
 def write_unmet(path, keys):
@@ -63,3 +69,40 @@ def test_miss_keys():
     cell = {"cell": "sky130_fd_sc_hd__o311ai_2", "reason": "x"}
     assert cli.miss_key("tt_025C_0v90", arc) == "arc:sky130_fd_sc_hd__o311ai_2/tt_025C_0v90/B1->Y_when_A1&C1"
     assert cli.miss_key("tt_025C_0v90", cell) == "cell:sky130_fd_sc_hd__o311ai_2/tt_025C_0v90"
+
+
+# Check written libraries
+
+def write_library(folder, name, flop):
+    library = cases.make_library(Kit.open().header("tt_025C_1v80"))
+    if flop:
+        library["cells"].append(cases.make_flop())
+    return liberty.write(library, folder / name, published=True)
+
+
+def test_check_maps_registers_only_where_a_flop_is(tmp_path, capsys):
+    with_flop = write_library(tmp_path, "oglit_with_flop.lib", flop=True)
+    without_flop = write_library(tmp_path, "oglit_without_flop.lib", flop=False)
+    print("check one library with a flop and one without")
+    assert cli.main(["--build", str(tmp_path / "build"), "check", str(with_flop), str(without_flop)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert f"{with_flop}: registers.v mapped; 2 register paths, worst " in out
+    assert f"{without_flop}: registers.v not mapped, because the library holds no flop" in out
+    assert out.rstrip().splitlines()[-1] == (
+        "[oglit] 2 of 2 libraries passed; registers.v was not mapped for 1 of them, which hold no flop"
+    )
+    assert (tmp_path / "build" / "mapped" / "oglit_with_flop.registers.rpt").is_file()
+    assert not (tmp_path / "build" / "mapped" / "oglit_without_flop.registers.v").exists()
+
+
+def test_check_counts_a_library_whose_flop_does_not_map(tmp_path, capsys):
+    path = write_library(tmp_path, "oglit_bad_flop.lib", flop=True)
+    path.write_text(path.read_text().replace('next_state : "D";', 'next_state : "RESET_B";'))
+    assert cli.main(["--build", str(tmp_path / "build"), "check", str(path)]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert f"{path}: FAIL: " in out
+    assert out.rstrip().splitlines()[-1] == (
+        "[oglit] 0 of 1 libraries passed; registers.v was not mapped for 0 of them, which hold no flop"
+    )

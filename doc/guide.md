@@ -47,10 +47,14 @@ A run file without a `[signoff]` table writes internal libraries only, and its l
 
 The configuration and the committed samples under `lib/` are fixed files, so `oglit unmet --published CONFIG` compares the published corners with the configuration's `lib` lines and its `[[rebuilt]]` samples, and fails naming the edit to make. A corner that passes again therefore fails CI once, until you add its `lib` line and sample and remove its pending row.
 
+A flop is written with its `ff` group and its clock pin marked `clock : true`. The output carries a `rising_edge` arc from the clock and a `clear` arc from the reset, which has only falling tables. The inputs carry the setup, hold, recovery and removal constraints on `constraint_RxC` templates, whose rows follow the clock slew (`related_pin_transition`) and whose columns follow the slew of the constrained pin, and `min_pulse_width` on `pulse_N` templates, where `rise_constraint` is the high pulse and `fall_constraint` the low pulse. Constraints may be negative, but pulse widths must be positive. `default_max_transition` is the largest slew on any table axis of the library.
+
 A cell that the flow cannot characterise yet (dfrtp_4 today) is named in the header of both libraries and in `unmet.csv` as `cell:CELL/CORNER`, while the rest of the corner is written.
 
 ## Checks
 
-`make test` runs these stages in order and prints the time of each: pytest, the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, and `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
+`make test` runs these stages in order and prints the time of each: pytest, the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA, and `tests/designs/registers.v` is mapped onto the library's flop and timed), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
+
+For a library with a flop, `oglit check` maps `tests/designs/registers.v` (two input registers, a NAND and a NOR, and two output registers, all with an asynchronous active-low reset) with Yosys `dfflibmap`, and OpenSTA times it with a 10 ns clock on `clk`. The check fails unless at least one reported path starts at a flop's clock pin and ends at a flop's data pin, and the text report is kept in `build/mapped/LIBRARY.registers.rpt`. A library without a flop is named in the log as one for which the register design was not mapped, and the closing line counts such libraries.
 
 While a corner runs, each stage (drive, sizing, screening, tables, pin capacitance) prints how many decks it planned and, at every tenth, how many are done, how many came from the cache and how many failed.
