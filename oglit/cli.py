@@ -279,9 +279,7 @@ def command_twins(args):
     kit = Kit.open()
     run = runfile.load(args.runfile, kit)
 
-    # Flops are not characterised yet, so they are not in the libraries
-    cells = [cell for cell in run.cells if not kit.cell_view(cell).ff]
-    for path in configs.write_pair(run, args.name, cells):
+    for path in configs.write_pair(run, args.name, run.cells):
         log(f"wrote {path}")
     log(f"{run.path} names the pair in its [signoff] table")
     return 0

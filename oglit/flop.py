@@ -17,6 +17,7 @@ BISECTION_LIMIT = 14
 UNIT_MARGIN = 3
 TABLE_STEPS = 3000
 TRIAL_STEPS = 600
+BATCH_TRIALS = 6
 
 # Trial timeline in units of u, each an edge's threshold crossing
 RELEASE = 0.25
@@ -157,7 +158,7 @@ def source_lines(events, vdd, thresholds):
 
 
 def flop_text(params, sources, measures, stop, steps):
-    return render("constraint.sp", title=params["title"], models=params["models"], netlist=params["netlist"],
+    return render("flop.sp", title=params["title"], models=params["models"], netlist=params["netlist"],
                   temperature=params["temperature"], vdd=f"{params['vdd']:.6g}", sources=sources,
                   ports=instance_ports(params["ports"]), cell=params["cell"], output=params["output"].lower(),
                   load=f"{params['load']:.6g}", step=f"{stop / steps:.6g}", stop=f"{stop:.6g}",
@@ -283,7 +284,11 @@ class Trial:
 
 
 def trial_edges(constraint, pins, value, prior, unit, related_slew, constrained_slew, quick):
-    """The trial of a constraint at one value of its time (setup, hold, recovery, removal or width)."""
+    """The trial of a constraint at one value of its time (setup, hold, recovery, removal or width).
+
+    prior is Q's level before a clock pulse and, for recovery and removal, whether the clock
+    pulsed while the clear was asserted. Setup, hold and the clear's pulse fix their own.
+    """
     u = unit
     clock_edges = [(PREP_RISE * u, quick), (PREP_FALL * u, quick)]
     data_edges = []
@@ -303,10 +308,13 @@ def trial_edges(constraint, pins, value, prior, unit, related_slew, constrained_
         data_edges = [(HOLD_SET * u, quick), (EVENT * u + value, constrained_slew)]
         clock_edges.append((EVENT * u, related_slew))
     elif kind in ("recovery", "removal"):
-        prior, level = pins.clear_level, pins.clear_level
+        # The clock pulsed while the clear was asserted, or not since power-up, because the
+        # flop's internal state and so the constraint differ between the two
+        level = pins.clear_level
         data_start = 1 - pins.clear_level
         sign = -1 if kind == "recovery" else 1
         clear = [(EVENT * u + sign * value, constrained_slew)]
+        clock_edges = clock_edges if prior else []
         clock_edges.append((EVENT * u, related_slew))
         if kind == "recovery":
             level = data_start
@@ -332,35 +340,70 @@ def trial_edges(constraint, pins, value, prior, unit, related_slew, constrained_
     return Trial(events, event, expect, level, TRIAL_END * u)
 
 
+def pwl_vector(pin_events, vdd, thresholds, pin, stop):
+    """PWL points of one pin, held to ten times the trial's end."""
+    level, edges = pin_events
+    points = pwl_points(level, edges, vdd, thresholds, pin)
+    points.append((10 * stop, points[-1][1]))
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def trial_of(pins, entry):
+    return trial_edges(entry["constraint"], pins, entry["value"], entry["prior"], entry["unit"],
+                       entry["related_slew"], entry["constrained_slew"], entry["quick"])
+
+
 def trial_deck(params):
-    """Constraint trial deck: Q's level, extremes and mid-rail crossings after the watch time."""
+    """Constraint trials in one ngspice run, each a transient from the operating point of its edges' start.
+
+    Each trial k measures Q before its edges (qwatch_k), at its end, its extremes after the watch
+    time and its first and last mid-rail crossings, which a failing trial may lack.
+    """
     pins, vdd, th = params["pins"], params["vdd"], params["thresholds"]
-    trial = trial_edges(params["constraint"], pins, params["value"], params["prior"], params["unit"],
-                        params["related_slew"], params["constrained_slew"], params["quick"])
-    watch, stop = WATCH * params["unit"], trial.stop
     out = pins.output.lower()
-    middle = (th["out_rise"] if trial.level else th["out_fall"]) * vdd
-    lines = [
-        measure.value_at("qwatch", out, watch),
-        measure.value_at("qend", out, 0.999 * stop),
-        f".measure tran qmax MAX v({out}) FROM={watch:.6g} TO={stop:.6g}",
-        f".measure tran qmin MIN v({out}) FROM={watch:.6g} TO={stop:.6g}",
-        measure.crossing("qfirst", out, middle, "cross", watch, stop),
-        measure.crossing("qlast", out, middle, "cross", watch, stop, "LAST"),
-    ]
-    text = flop_text(params, source_lines(trial.events, vdd, th), lines, stop, TRIAL_STEPS)
-    return Deck(params["title"], text, ["qwatch", "qend", "qmax", "qmin"], stop, check_watch,
-                optional=("qfirst", "qlast"))
+    names, optional, blocks, first = [], [], [], None
+    for number, entry in enumerate(params["trials"]):
+        trial = trial_of(pins, entry)
+        watch, stop = WATCH * entry["unit"], trial.stop
+        middle = (th["out_rise"] if trial.level else th["out_fall"]) * vdd
+        vectors = {pin: pwl_vector(trial.events[pin], vdd, th, pin, stop) for pin in sorted(trial.events)}
+        first = first or vectors
+        lines = [f"* {entry['label']}"]
+        lines += [f"alter @v{pin.lower()}[pwl] = [ {vector} ]" for pin, vector in vectors.items()]
+        lines.append(f"tran {stop / TRIAL_STEPS:.6g} {stop:.6g} 0 {stop / TRIAL_STEPS:.6g}")
+        cards = [
+            measure.value_at(f"qwatch_{number}", out, watch),
+            measure.value_at(f"qend_{number}", out, 0.999 * stop),
+            f".measure tran qmax_{number} MAX v({out}) FROM={watch:.6g} TO={stop:.6g}",
+            f".measure tran qmin_{number} MIN v({out}) FROM={watch:.6g} TO={stop:.6g}",
+            measure.crossing(f"qfirst_{number}", out, middle, "cross", watch, stop),
+            measure.crossing(f"qlast_{number}", out, middle, "cross", watch, stop, "LAST"),
+        ]
+        lines += [card.replace(".measure tran", "meas tran", 1) for card in cards]
+        lines.append("destroy all")
+        blocks.append("\n".join(lines))
+        names += [f"{name}_{number}" for name in ("qwatch", "qend", "qmax", "qmin")]
+        optional += [f"qfirst_{number}", f"qlast_{number}"]
+    sources = "\n".join(f"V{pin.lower()} {pin.lower()} 0 PWL({vector})" for pin, vector in first.items())
+    text = render("constraint.sp", title=params["title"], models=params["models"], netlist=params["netlist"],
+                  temperature=params["temperature"], vdd=f"{vdd:.6g}", sources=sources,
+                  ports=instance_ports(params["ports"]), cell=params["cell"], output=out,
+                  load=f"{params['load']:.6g}", trials="\n".join(blocks))
+    return Deck(params["title"], text, names, 0.0, None, optional=tuple(optional))
 
 
-def check_watch(params, values):
-    """Q must stand at its prior level before the trial's edges."""
-    vdd = params["vdd"]
-    prior = trial_edges(params["constraint"], params["pins"], params["value"], params["prior"], params["unit"],
-                        params["related_slew"], params["constrained_slew"], params["quick"])
-    before = 1 - prior.level if prior.expect == "switch" else prior.level
+def trial_values(values, number):
+    """One trial's measurements out of a batch's."""
+    return {name: values[f"{name}_{number}"] for name in ("qwatch", "qend", "qmax", "qmin", "qfirst", "qlast")}
+
+
+def check_watch(pins, vdd, entry, values):
+    """Q must stand at its level before the trial's edges, or the trial proves nothing."""
+    trial = trial_of(pins, entry)
+    before = 1 - trial.level if trial.expect == "switch" else trial.level
     if abs(values["qwatch"] - before * vdd) > SETTLE * vdd:
-        raise measure.MeasureError(f"Q is {values['qwatch']:.4g} V before the trial, not at {before * vdd:.4g} V")
+        raise BisectionError(f"{entry['label']}: Q is {values['qwatch']:.4g} V before the trial's edges, "
+                             f"not at {before * vdd:.4g} V")
 
 
 @dataclass(frozen=True)
@@ -638,55 +681,68 @@ def searches_of(setup, flops, slews):
                     ramp = ramp_time(max(related, constrained) * 1e-9, setup.thresholds, "rise")
                     unit = UNIT_MARGIN * (response + ramp)
                     low = 0.0 if constraint.kind == "pulse" else -unit
-                    priors = (0, 1) if constraint.kind == "pulse" and constraint.pin == flop.pins.clock else (0,)
+                    two = constraint.kind in ("recovery", "removal") or constraint.pin == flop.pins.clock
+                    priors = (0, 1) if two else (0,)
                     for prior in priors:
                         where = (f"{flop.cell} {constraint.label} at {setup.corner.name} slews "
-                                 f"{related:.4g}/{constrained:.4g} ns" + (f" Q from {prior}" if len(priors) > 1 else ""))
+                                 f"{related:.4g}/{constrained:.4g} ns" + (f" variant {prior}" if len(priors) > 1 else ""))
                         bisection = Bisection(low, unit, RESOLUTION * delay, BISECTION_LIMIT, where)
                         searches.append(Search(flop, constraint, related, constrained, prior, unit, bisection))
     return searches
 
 
-def trial_params(setup, search, value, quick_ns):
-    flop, constraint = search.flop, search.constraint
-    title = (f"{constraint.label} slews {search.related:.5g}/{search.constrained:.5g} ns prior {search.prior} "
-             f"value {value * 1e9:.6g} ns")
-    params = base_params(setup, flop.cell, flop.pins, title, flop.loads[0])
-    params.update(constraint=constraint, value=value, prior=search.prior, unit=search.unit,
-                  related_slew=search.related * 1e-9, constrained_slew=search.constrained * 1e-9,
-                  quick=quick_ns * 1e-9)
+def trial_entry(search, value, quick_ns):
+    return {"constraint": search.constraint, "value": value, "prior": search.prior, "unit": search.unit,
+            "related_slew": search.related * 1e-9, "constrained_slew": search.constrained * 1e-9,
+            "quick": quick_ns * 1e-9, "label": f"{search.bisection.where} value {value * 1e9:.6g} ns"}
+
+
+def batch_params(setup, flop, entries, round_number, batch):
+    params = base_params(setup, flop.cell, flop.pins, f"round {round_number} batch {batch}", flop.loads[0])
+    params["trials"] = entries
     return params
 
 
 def run_searches(setup, searches, quick_ns, misses):
-    """Bisect every constraint in rounds, one deck per open search and point each round."""
+    """Bisect every constraint in rounds, BATCH_TRIALS trials of one flop to a deck."""
     failed_cells = {}
     open_searches = list(searches)
     round_number = 0
     while open_searches:
         round_number += 1
-        jobs = {}
-        for index, search in enumerate(open_searches):
+        wanted = {}
+        for search in open_searches:
             try:
                 points = search.bisection.points()
             except BisectionError as error:
                 failed_cells.setdefault(search.flop.cell, str(error))
                 continue
-            for point in points:
-                jobs[(index, point)] = Job(trial_deck, trial_params(setup, search, point, quick_ns), search.flop.cell)
+            wanted.setdefault(search.flop.cell, []).extend((search, point) for point in points)
+        jobs, members = {}, {}
+        for cell, trials in wanted.items():
+            flop = trials[0][0].flop
+            for batch, start in enumerate(range(0, len(trials), BATCH_TRIALS)):
+                chosen = trials[start:start + BATCH_TRIALS]
+                entries = [trial_entry(search, point, quick_ns) for search, point in chosen]
+                jobs[(cell, batch)] = Job(trial_deck, batch_params(setup, flop, entries, round_number, batch), cell)
+                members[(cell, batch)] = chosen
         done, failed = run_grid(setup, jobs, f"constraints round {round_number}")
+        results = {}
+        for key, chosen in members.items():
+            for number, (search, point) in enumerate(chosen):
+                if key in failed:
+                    failed_cells.setdefault(search.flop.cell, f"{search.bisection.where}: {failed[key]}")
+                    continue
+                entry = jobs[key].params["trials"][number]
+                results.setdefault(id(search), []).append((point, trial_values(done[key], number), entry))
         still = []
-        for index, search in enumerate(open_searches):
-            keys = [key for key in jobs if key[0] == index]
-            if not keys or search.flop.cell in failed_cells:
-                continue
-            broken = [key for key in keys if key in failed]
-            if broken:
-                failed_cells.setdefault(search.flop.cell, f"{search.bisection.where}: {failed[broken[0]]}")
+        for search in open_searches:
+            if search.flop.cell in failed_cells or id(search) not in results:
                 continue
             try:
-                for key in sorted(keys, key=lambda key: -key[1]):
-                    search_record(search, key[1], done[key], jobs[key].params)
+                for point, values, entry in sorted(results[id(search)], key=lambda item: -item[0]):
+                    check_watch(search.flop.pins, setup.vdd, entry, values)
+                    search_record(search, point, values, entry, setup.vdd)
             except BisectionError as error:
                 failed_cells.setdefault(search.flop.cell, str(error))
                 continue
@@ -698,16 +754,16 @@ def run_searches(setup, searches, quick_ns, misses):
     return [search for search in searches if search.flop.cell not in failed_cells]
 
 
-def search_record(search, point, values, params):
-    trial = trial_edges(search.constraint, search.flop.pins, point, search.prior, search.unit,
-                        params["related_slew"], params["constrained_slew"], params["quick"])
+def search_record(search, point, values, entry, vdd):
+    """Judge one trial of a search; the high end's first trial is the reference."""
+    trial = trial_of(search.flop.pins, entry)
     step = trial.stop / TRIAL_STEPS
     if point == search.bisection.high and not search.bisection.checked:
-        outcome = judge(values, trial.expect, trial.level, trial.event, params["vdd"], None, step)
+        outcome = judge(values, trial.expect, trial.level, trial.event, vdd, None, step)
         if outcome.passed and outcome.delay is not None:
             search.reference = outcome.delay
     else:
-        outcome = judge(values, trial.expect, trial.level, trial.event, params["vdd"], search.reference, step)
+        outcome = judge(values, trial.expect, trial.level, trial.event, vdd, search.reference, step)
     search.bisection.record(point, outcome.passed)
 
 

@@ -10,10 +10,18 @@ FLOP = "sky130_fd_sc_hd__dfrtp_4"
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
 
 
-def test_flop_is_listed_and_the_inverter_written(netlists, tmp_path):
+def test_broken_flop_is_listed_and_the_inverter_written(netlists, tmp_path):
     build = tmp_path / "build"
-    build.mkdir()
-    (build / "netlists").symlink_to(netlists, target_is_directory=True)
+    (build / "netlists").mkdir(parents=True)
+    for path in netlists.glob("sky130_fd_sc_hd__*.spice"):
+        (build / "netlists" / path.name).write_text(path.read_text())
+
+    # Leave the flop's Q port unconnected inside the cell, so that none of its decks can run
+    flop = build / "netlists" / f"{FLOP}.spice"
+    text = flop.read_text()
+    port_line = f".subckt {FLOP} CLK D RESET_B VGND VNB VPB VPWR Q\n"
+    assert port_line in text
+    flop.write_text(text.replace(port_line, port_line.replace(" Q\n", " QFLOAT\n")))
 
     # Run both cells at one supply
     status = cli.main(["--build", str(build), "run", str(CASES / "runfile_flop_beside_inverter.toml")])
@@ -26,7 +34,7 @@ def test_flop_is_listed_and_the_inverter_written(netlists, tmp_path):
     print("cells:", cells)
     assert cells == [INVERTER]
     header = text.split("*/", 1)[0]
-    assert f"{FLOP}: not built yet" in header
+    assert f"{FLOP}: drive at 1.80 V failed" in header
 
     # Expect the flop as a row of unmet.csv
     with open(build / "report" / "unmet.csv", newline="") as stream:

@@ -1,4 +1,4 @@
-* OGLIT flop ${title}
+* OGLIT flop constraint trials ${title}
 .include "${models}"
 .include "${netlist}"
 .temp ${temperature}
@@ -10,18 +10,15 @@ Vvpb vpb 0 ${vdd}
 Vvgnd vgnd 0 0
 Vvnb vnb 0 0
 
-* clock, data and reset edges
+* clock, data and reset edges of the first trial; each trial alters them
 ${sources}
 
 Xdut ${ports} ${cell}
 Cload ${output} 0 ${load}
 
-.tran ${step} ${stop} 0 ${step}
-${measures}
-
 .control
 set num_threads=1
-run
+${trials}
 quit
 .endc
 .end

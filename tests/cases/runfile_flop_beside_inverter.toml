@@ -1,4 +1,4 @@
-# A cell the flow cannot characterise yet beside one it can
+# A flop whose netlist is broken beside an inverter
 name = "flop-beside-inverter"
 cells = ["dfrtp_4", "clkinv_8"]
 samples = 1

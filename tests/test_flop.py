@@ -1,0 +1,342 @@
+"""Flop characterisation tests"""
+
+import dataclasses
+import math
+
+import pytest
+
+from oglit import flop, measure, pool
+from oglit.characterise import CharacteriseError
+from oglit.flop import Bisection, BisectionError, Constraint, FlopPins
+from oglit.kit import CellView, PinView
+
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+PINS = FlopPins(clock="CLK", data="D", output="Q", clear="RESET_B", clear_level=0)
+VDD = 1.8
+THRESHOLDS = {"in_rise": 0.5, "in_fall": 0.5, "lower_rise": 0.2, "upper_rise": 0.8, "lower_fall": 0.2,
+              "upper_fall": 0.8, "derate": 1.0}
+
+
+# Bisection
+
+@pytest.mark.parametrize("edge", [-0.613, 0.0, 0.37, 0.999])
+def test_bisection_finds_a_known_edge_within_one_step(edge):
+    search = flop.bisect(lambda value: value >= edge, -1.0, 1.0, 0.01)
+    print(f"edge {edge}: {search.low:.5f} fails, {search.high:.5f} passes after {search.steps} steps")
+    assert search.low < edge <= search.high
+    assert search.high - search.low <= 0.01
+    assert search.steps == math.ceil(math.log2(2.0 / 0.01))
+
+
+@pytest.mark.parametrize("passes, message", [(lambda value: True, "passes at the bracket's low end"),
+                                             (lambda value: False, "fails at the bracket's high end"),
+                                             (lambda value: value < 0.2, "fails at the bracket's high end")])
+def test_bracket_that_does_not_hold_fails(passes, message):
+    with pytest.raises(BisectionError, match=message):
+        flop.bisect(passes, -1.0, 1.0, 0.01, where="made-up search")
+
+
+def test_count_limit_just_past_its_value_fails():
+    # A bracket of 2 down to 1/64 takes exactly 7 midpoints
+    search = flop.bisect(lambda value: value >= 0.3, -1.0, 1.0, 2.0 / 2 ** 7, limit=7)
+    assert search.steps == 7
+    with pytest.raises(BisectionError, match="6 bisection steps left a bracket"):
+        flop.bisect(lambda value: value >= 0.3, -1.0, 1.0, 2.0 / 2 ** 7, limit=6)
+
+
+@pytest.mark.parametrize("low, high, resolution", [(1.0, 1.0, 0.1), (1.0, -1.0, 0.1), (-1.0, 1.0, 0.0)])
+def test_empty_bracket_or_resolution_is_refused(low, high, resolution):
+    with pytest.raises(BisectionError):
+        Bisection(low, high, resolution, where="made-up search")
+
+
+# Pass criterion
+
+def values(end, first=1.0e-9, last=None, high=None, low=None):
+    return {"qend": end, "qfirst": first, "qlast": first if last is None else last,
+            "qmax": max(end, high if high is not None else end), "qmin": min(end, low if low is not None else end)}
+
+
+@pytest.mark.parametrize("level, end, passed", [(1, 0.89 * VDD, False), (1, 0.91 * VDD, True),
+                                                 (0, 0.11 * VDD, False), (0, 0.09 * VDD, True)])
+def test_q_must_settle_within_ten_percent_of_its_rail(level, end, passed):
+    outcome = flop.judge(values(end), "switch", level, 0.5e-9, VDD)
+    print(f"Q to {level}, ends at {end / VDD:.2f} of VDD: {outcome}")
+    assert outcome.passed is passed
+
+
+@pytest.mark.parametrize("pushout, passed", [(0.11, False), (0.09, True)])
+def test_pushout_must_stay_under_ten_percent(pushout, passed):
+    reference = 400e-12
+    event = 2e-9
+    outcome = flop.judge(values(VDD, first=event + (1 + pushout) * reference), "switch", 1, event, VDD, reference)
+    print(f"push-out {pushout:.0%}: {outcome}")
+    assert outcome.passed is passed
+    assert outcome.delay == pytest.approx((1 + pushout) * reference)
+
+
+def test_second_crossing_and_no_crossing_fail():
+    twice = flop.judge(values(VDD, first=1.0e-9, last=1.3e-9), "switch", 1, 0.5e-9, VDD, step=1e-12)
+    never = flop.judge(values(VDD, first=None, last=None), "switch", 1, 0.5e-9, VDD)
+    assert not twice.passed and "more than once" in twice.reason
+    assert not never.passed and "never crossed" in never.reason
+
+
+@pytest.mark.parametrize("level, high, low, passed", [(0, 0.11 * VDD, 0.0, False), (0, 0.09 * VDD, 0.0, True),
+                                                      (1, VDD, 0.89 * VDD, False), (1, VDD, 0.91 * VDD, True)])
+def test_a_standing_q_may_move_under_ten_percent(level, high, low, passed):
+    start = level * VDD
+    outcome = flop.judge(values(start, first=None, high=high, low=low), "stay", level, 0.5e-9, VDD)
+    print(f"Q stays at {level}, between {low / VDD:.2f} and {high / VDD:.2f} of VDD: {outcome}")
+    assert outcome.passed is passed
+
+
+# Edges and trials
+
+def test_edge_crosses_its_threshold_at_its_time():
+    thresholds = dict(THRESHOLDS, in_rise=0.4, in_fall=0.3)
+    (start, low), (end, high) = flop.edge_points(1e-9, 60e-12, 0, VDD, thresholds)
+    assert (low, high) == (0.0, VDD)
+    assert end - start == pytest.approx(100e-12)
+    assert start + 0.4 * (end - start) == pytest.approx(1e-9)
+
+    # A falling edge passes 30% of the supply a share 0.7 of the way down
+    (start, top), (end, bottom) = flop.edge_points(1e-9, 60e-12, 1, VDD, thresholds)
+    assert (top, bottom) == (VDD, 0.0)
+    assert start + 0.7 * (end - start) == pytest.approx(1e-9)
+
+
+def crossings(points, level):
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("width", [0.0, 20e-12, 60e-12, 150e-12])
+def test_narrow_pulse_is_clipped_and_keeps_its_width(width):
+    points = flop.pwl_points(0, [(1e-9, 60e-12), (1e-9 + width, 60e-12)], VDD, THRESHOLDS, "CLK")
+    times = [time for time, _ in points]
+    peak = max(volts for _, volts in points)
+    print(f"width {width * 1e12:.0f} ps: peak {peak:.3f} V, points {points}")
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert peak == pytest.approx(min(VDD, VDD * (0.5 + width / 200e-12)))
+    if width > 0:
+        assert crossings(points, VDD / 2) == pytest.approx([1e-9, 1e-9 + width])
+
+
+def test_edges_out_of_order_past_the_last_are_refused():
+    with pytest.raises(CharacteriseError, match="before time zero"):
+        flop.pwl_points(0, [(10e-12, 60e-12)], VDD, THRESHOLDS, "CLK")
+
+
+def trial(constraint, value, prior=0):
+    return flop.trial_edges(constraint, PINS, value, prior, 1e-9, 100e-12, 50e-12, 20e-12)
+
+
+def edge_times(events, pin):
+    return [round(time * 1e9, 6) for time, _ in events[pin][1]]
+
+
+def test_setup_trials_send_d_before_the_clock():
+    rising = trial(Constraint("setup_rising", "D", "CLK", "rise"), 0.2e-9)
+    falling = trial(Constraint("setup_rising", "D", "CLK", "fall"), 0.2e-9)
+    assert rising.events["D"][0] == 0
+    assert edge_times(rising.events, "D") == [2.8]
+    assert rising.events["D"][1][0][1] == 50e-12
+    assert falling.events["D"][0] == 1
+    assert (rising.expect, rising.level, falling.level) == ("switch", 1, 0)
+    assert edge_times(rising.events, "CLK") == [0.5, 1.0, 3.0]
+    assert rising.events["CLK"][1][-1][1] == 100e-12
+    assert rising.event == pytest.approx(3e-9)
+
+
+def test_hold_trials_store_the_old_data():
+    rising = trial(Constraint("hold_rising", "D", "CLK", "rise"), -0.1e-9)
+    falling = trial(Constraint("hold_rising", "D", "CLK", "fall"), -0.1e-9)
+
+    # D rises after the clock, so Q must fall to the 0 held before
+    assert rising.events["D"][0] == 1
+    assert edge_times(rising.events, "D") == [1.5, 2.9]
+    assert rising.events["D"][1][-1][1] == 50e-12
+    assert (rising.level, falling.level) == (0, 1)
+    assert falling.events["D"][0] == 0
+
+
+def test_recovery_and_removal_move_the_clear():
+    recovery = trial(Constraint("recovery_rising", "RESET_B", "CLK", "rise"), 0.3e-9, prior=1)
+    removal = trial(Constraint("removal_rising", "RESET_B", "CLK", "rise"), 0.3e-9, prior=0)
+    assert (recovery.events["RESET_B"][0], removal.events["RESET_B"][0]) == (0, 0)
+    assert (edge_times(recovery.events, "RESET_B"), edge_times(removal.events, "RESET_B")) == ([2.7], [3.3])
+    assert recovery.events["RESET_B"][1][0][1] == removal.events["RESET_B"][1][0][1] == 50e-12
+    assert (recovery.expect, recovery.level) == ("switch", 1)
+    assert (removal.expect, removal.level) == ("stay", 0)
+    assert recovery.events["D"] == (1, [])
+
+    # The clock pulses during the clear in one variant only
+    assert edge_times(recovery.events, "CLK") == [0.5, 1.0, 3.0]
+    assert edge_times(removal.events, "CLK") == [3.0]
+
+
+def test_pulse_trials():
+    high = trial(Constraint("min_pulse_width", "CLK", "CLK", "rise"), 0.25e-9, prior=1)
+    low = trial(Constraint("min_pulse_width", "CLK", "CLK", "fall"), 0.25e-9, prior=0)
+    clear = trial(Constraint("min_pulse_width", "RESET_B", "RESET_B", "fall"), 0.25e-9)
+    assert edge_times(high.events, "CLK") == [0.5, 1.0, 3.0, 3.25]
+    assert (high.event, high.level, high.events["D"]) == (pytest.approx(3e-9), 0, (1, [(pytest.approx(1.5e-9), 20e-12)]))
+    assert edge_times(low.events, "CLK") == [0.5, 3.0, 3.25]
+    assert (low.event, low.level) == (pytest.approx(3.25e-9), 1)
+    assert edge_times(clear.events, "RESET_B") == [0.25, 3.0, 3.25]
+    assert (clear.event, clear.level, clear.events["D"][0]) == (pytest.approx(3e-9), 0, 1)
+
+
+# Pins and constraints from the kit's views
+
+def test_pins_of_the_kit_flop(kit):
+    pins = flop.flop_pins(kit.cell_view(FLOP))
+    print(pins)
+    assert pins == PINS
+    labels = [constraint.label for constraint in flop.constraints_of(pins)]
+    assert len(labels) == 9
+    assert "removal_rising CLK->RESET_B rise_constraint" in labels
+    assert "min_pulse_width RESET_B->RESET_B fall_constraint" in labels
+
+
+def view(ff, outputs=(("Q", "IQ"),)):
+    pins = [PinView("CLK", "input", None), PinView("D", "input", None), PinView("RESET_B", "input", None)]
+    pins += [PinView(name, "output", function) for name, function in outputs]
+    return CellView("made_up_flop", 10.0, pins, [], [pin.name for pin in pins], ff)
+
+
+@pytest.mark.parametrize("ff, outputs, message", [
+    ({"variables": ("IQ", "IQ_N"), "next_state": "D"}, (("Q", "IQ"),), "clocked_on None"),
+    ({"variables": ("IQ", "IQ_N"), "clocked_on": "!CLK", "next_state": "D"}, (("Q", "IQ"),), "rising-edge"),
+    ({"variables": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D&RESET_B"}, (("Q", "IQ"),), "next_state"),
+    ({"variables": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D", "preset": "!RESET_B"},
+     (("Q", "IQ"),), "preset"),
+    ({"variables": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D", "clear": "!NOPIN"},
+     (("Q", "IQ"),), "clear"),
+    ({"variables": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D"}, (("Q", "IQ"), ("Q_N", "IQ_N")),
+     "exactly one output"),
+])
+def test_flops_the_flow_cannot_handle_are_refused(ff, outputs, message):
+    with pytest.raises(CharacteriseError, match=message):
+        flop.flop_pins(view(ff, outputs))
+
+
+def test_active_high_clear_releases_on_the_falling_edge():
+    pins = flop.flop_pins(view({"variables": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D",
+                                "clear": "RESET_B"}))
+    assert pins.clear_level == 1
+    edges = {constraint.timing_type + constraint.edge for constraint in flop.constraints_of(pins)
+             if constraint.pin == "RESET_B"}
+    assert edges == {"recovery_risingfall", "removal_risingfall", "min_pulse_widthrise"}
+
+
+@pytest.mark.parametrize("axis, expected", [([1, 2, 3], [1, 2, 3]), ([1, 2, 3, 4, 5, 6, 7], [1, 4, 7]),
+                                            ([1, 2, 3, 4, 5, 6, 7, 8], [1, 5, 8])])
+def test_sub_grid_takes_first_middle_and_last(axis, expected):
+    assert flop.sub_grid(axis) == expected
+
+
+def test_sub_grid_needs_three_points():
+    with pytest.raises(CharacteriseError, match="2 points"):
+        flop.sub_grid([1, 2])
+
+
+# Constraint groups
+
+def search(constraint, related, constrained, prior, value):
+    record = flop.Search(made_up_flop(), constraint, related, constrained, prior, 1e-9,
+                         Bisection(value - 1e-11, value, 2e-11))
+    record.bisection.checked = True
+    return record
+
+
+def made_up_flop():
+    return FLOP_RECORD
+
+
+FLOP_RECORD = flop.Flop(FLOP, PINS, loads=[5.0, 10.0, 20.0, 40.0, 80.0])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pulse_takes_the_wider_of_its_two_priors_in_either_order(order):
+    constraint = Constraint("min_pulse_width", "CLK", "CLK", "rise")
+    slews = [0.01, 0.02, 0.05, 0.1, 0.2]
+    widths = {0: 0.31e-9, 1: 0.27e-9}
+    searches = [search(constraint, slew, slew, prior, widths[prior] + slew * 1e-9)
+                for prior in order for slew in flop.sub_grid(slews)]
+    groups, records = flop.constraint_groups(FLOP_RECORD, searches, slews)
+    table = groups[("CLK", "min_pulse_width")]["rise_constraint"]
+    print(table)
+    assert table == pytest.approx([0.32, 0.36, 0.51])
+    assert {record["prior"] for record in records} == {0}
+
+
+def test_setup_table_rows_follow_the_clock_slew():
+    constraint = Constraint("setup_rising", "D", "CLK", "fall")
+    slews = [0.01, 0.03, 0.05, 0.1, 0.2]
+    grid_slews = flop.sub_grid(slews)
+    searches = [search(constraint, clock, data, 0, (100 * clock + 10 * data) * 1e-9)
+                for clock in grid_slews for data in grid_slews]
+    groups, _ = flop.constraint_groups(FLOP_RECORD, searches, slews)
+    group = groups[("D", "setup_rising")]
+    assert group["index_1"] == group["index_2"] == grid_slews
+    assert group["fall_constraint"][2][0] == pytest.approx(20.1)
+    assert group["fall_constraint"][0][2] == pytest.approx(3.0)
+    assert "rise_constraint" not in group
+
+
+# Decks
+
+def entry(constraint, value, prior=0):
+    return {"constraint": constraint, "value": value, "prior": prior, "unit": 1e-9, "related_slew": 100e-12,
+            "constrained_slew": 50e-12, "quick": 20e-12, "label": f"made-up trial at {value * 1e9:.3g} ns"}
+
+
+def batch(setup, entries):
+    params = flop.base_params(setup, FLOP, PINS, "made-up batch", 10.0)
+    params["trials"] = entries
+    return flop.trial_deck(params)
+
+
+SETUP_RISE = Constraint("setup_rising", "D", "CLK", "rise")
+
+
+def test_garbled_measure_in_a_constraint_deck_is_refused(corner_setup, tmp_path):
+    setup = corner_setup("tt_025C_1v80", build=tmp_path)
+    deck = batch(setup, [entry(SETUP_RISE, 0.3e-9)])
+    garbled = dataclasses.replace(deck, text=deck.text.replace("FIND v(q) AT=", "FIND v(q) AT=x"))
+    with pytest.raises(pool.DeckError, match=r"deck .*deck\.sp"):
+        pool.run_deck(garbled, tmp_path)
+
+
+def test_a_trial_gives_the_same_figures_alone_and_after_another(corner_setup, tmp_path):
+    setup = corner_setup("tt_025C_1v80", build=tmp_path)
+    late, early = entry(SETUP_RISE, 0.5e-9), entry(SETUP_RISE, -0.2e-9)
+    pair = pool.run_deck(batch(setup, [early, late]), tmp_path)
+    alone = pool.run_deck(batch(setup, [late]), tmp_path)
+    after, single = flop.trial_values(pair, 1), flop.trial_values(alone, 0)
+    print("after another:", after)
+    print("alone:", single)
+    for name in ("qend", "qmax", "qmin", "qfirst"):
+        assert after[name] == pytest.approx(single[name], rel=1e-6, abs=1e-6)
+
+    # D after the clock is not stored, D well before it is
+    trial = flop.trial_of(PINS, late)
+    assert flop.judge(flop.trial_values(pair, 0), "switch", 1, trial.event, setup.vdd).passed is False
+    assert flop.judge(after, "switch", 1, trial.event, setup.vdd).passed is True
+
+
+def test_trial_crossings_may_fail_but_a_garbled_value_may_not():
+    text = "qwatch = 1.0e-3\nqend = 1.79\nqmax = 1.8\nqmin = 0.0\n" \
+           ".meas tran qfirst when v(q)=0.9 cross=1 failed!\n.meas tran qlast when v(q)=0.9 cross=last failed!\n"
+    names = ["qwatch", "qend", "qmax", "qmin"]
+    found = measure.parse(text, names, "trial.log", optional=("qfirst", "qlast"))
+    assert found["qfirst"] is None and found["qlast"] is None
+    with pytest.raises(measure.MeasureError, match="trial.log: measurement qend has an unreadable value"):
+        measure.parse(text.replace("qend = 1.79", "qend = 1.7.9"), names, "trial.log", optional=("qfirst",))
+    with pytest.raises(measure.MeasureError, match="trial.log: measurement missing: qmin"):
+        measure.parse(text.replace("qmin = 0.0\n", ""), names, "trial.log", optional=("qfirst", "qlast"))
