@@ -62,7 +62,7 @@ fails or leaves its budget, and *low* where only a report is affected.
        is named in the header while the rest of the corner is written.
      - ``test_liberty.py::test_published_drops_missed_cell_and_arc``,
        ``test_liberty.py::test_absent_cell_is_listed_in_the_header``,
-       ``test_run.py::test_flop_is_listed_and_the_inverter_written``. The path half waits for the STA
+       ``test_run.py::test_broken_flop_is_listed_and_the_inverter_written``. The path half waits for the STA
        step (``paths:not-timed``).
    * - R8
      - The slack comparison cannot fail.
@@ -151,9 +151,12 @@ A second reading of the plan found five cases.
    * - 2
      - No check would catch a flop constraint wrong by a factor of 2.
      - high
-     - Not built yet. One table point of each constraint kind and edge is compared with a direct time
-       sweep of the flop, with a bound relative to the constraint.
-     - ``arc:constraints`` in the pending list.
+     - One table point of each constraint kind and edge, at tt_025C_1v80 and tt_025C_0v90, is compared
+       with a direct time sweep of the flop on a deck of its own, within a third of the constraint or one
+       bisection step, whichever is larger. Signoff also simulates each constraint at one grid point,
+       where the cell must work, and 30% short of it, where it must be disturbed.
+     - ``test_flop_sweep.py`` (the ``sweep`` stage of ``make test``, after the CI sample) and signoff
+       ``arcs`` in ``signoff/oglit.toml``.
    * - 3
      - With at most 200 samples a perfect sigma estimate is usually undecided.
      - medium

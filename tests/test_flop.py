@@ -340,3 +340,36 @@ def test_trial_crossings_may_fail_but_a_garbled_value_may_not():
         measure.parse(text.replace("qend = 1.79", "qend = 1.7.9"), names, "trial.log", optional=("qfirst",))
     with pytest.raises(measure.MeasureError, match="trial.log: measurement missing: qmin"):
         measure.parse(text.replace("qmin = 0.0\n", ""), names, "trial.log", optional=("qfirst", "qlast"))
+
+
+# Clock-to-Q lead
+
+@pytest.mark.parametrize("values", [(0.12, -0.05, 0.31), (0.31, 0.12, -0.05)])
+def test_setup_limit_takes_the_largest_setup_in_either_order(values):
+    made_up = flop.Flop(FLOP, PINS)
+    made_up.records = [{"timing_type": "setup_rising", "value_ns": value} for value in values]
+    made_up.records.append({"timing_type": "removal_rising", "value_ns": 0.9})
+    assert flop.setup_limit(made_up) == pytest.approx(0.31e-9)
+
+
+def test_clock_deck_settles_d_three_setups_before_each_edge(corner_setup, tmp_path):
+    setup = corner_setup("tt_025C_1v80", build=tmp_path)
+    made_up = flop.Flop(FLOP, PINS, loads=[5.0, 10.0, 20.0, 40.0, 80.0])
+    corners = [(0.01, 5.0), (0.01, 80.0), (0.5, 5.0), (0.5, 80.0)]
+    sizing = {"responses": {point: 0.2e-9 for point in corners}}
+    lead = flop.LEAD * 0.31e-9
+    half = flop.table_window(made_up, sizing, 0.01, 5.0, [0.01, 0.5], lead)
+    assert half == pytest.approx(2 * lead)
+
+    # D's edges cross mid-rail half a window before the clock's
+    params = flop.clock_params(setup, made_up, 0.01, 5.0, half, 0.5 * half, 0.01)
+    text = flop.clock_deck(params).text
+    clock = [line for line in text.splitlines() if line.startswith("Vclk ")][0]
+    data = [line for line in text.splitlines() if line.startswith("Vd ")][0]
+    print(clock, data, sep="\n")
+    clock_times = [float(value) for value in clock.split("PWL(")[1].rstrip(")").split()[::2]]
+    data_times = [float(value) for value in data.split("PWL(")[1].rstrip(")").split()[::2]]
+    data_middles = [0.5 * (data_times[k] + data_times[k + 1]) for k in (1, 3)]
+    clock_middles = [0.5 * (clock_times[k] + clock_times[k + 1]) for k in (1, 5)]
+    for before, edge in zip(data_middles, clock_middles):
+        assert edge - before >= lead * (1 - 1e-9)

@@ -2,7 +2,7 @@
 
 OGLIT (Operating-voltage Gate-Level Inspection of Timing) tells you how far OpenSTA can be trusted on sky130_fd_sc_hd paths as the supply drops from the kit's nominal 1.80 V toward and below the device threshold. It extracts kit cells from their layout with Magic, characterises them in ngspice at each supply, and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from OGLIT's own ngspice runs on this machine's sky130A kit.
 
-This release characterises every combinational cell of the six from RC-extracted netlists, and signoff judges sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__o311ai_2 in CI. Its verdict is SIGNOFF OPEN, not a sign-off, while `signoff/pending` holds rows: the flop, the path timing, Monte Carlo and the sigma tables are not built yet, and the ss_n40C_1v28 corner misses the kit median. Each stands as a row there.
+This release characterises the six cells from RC-extracted netlists, the flop sky130_fd_sc_hd__dfrtp_4 with its clock-to-Q, clear and constraints, and signoff judges sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__o311ai_2 and sky130_fd_sc_hd__dfrtp_4 in CI. Its verdict is SIGNOFF OPEN, not a sign-off, while `signoff/pending` holds rows: the path timing, Monte Carlo and the sigma tables are not built yet, and the ss_n40C_1v28 corner misses the kit median. Each stands as a row there.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
 
 `make run` characterises every cell at every supply and writes an internal library per supply in `build/lib/internal/oglit_CORNER.lib`. It then runs signoff on the internal libraries (`signoff/library-internal.toml`) as a measurement and publishes, in `build/lib/oglit_CORNER.lib`, what passed. The report in `build/report/report.md` names the run file, the git commit and the ngspice version, and `build/report/unmet.csv` lists every miss with its measured figure. Another run file is chosen with `make run RUN=runs/ci.toml`.
 
-`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8 and o311ai_2 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`), publishes it through `signoff/internal.toml`, runs `signoff run signoff/oglit.toml` on the published libraries, and checks that every unmet figure of the run stands in `signoff/pending`.
+`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8, o311ai_2 and dfrtp_4 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`), publishes it through `signoff/internal.toml`, runs `signoff run signoff/oglit.toml` on the published libraries, and checks that every unmet figure of the run stands in `signoff/pending`.
 
 ## Tools
 

@@ -25,6 +25,25 @@ Delay is taken at 50% of the swing and slew between 20% and 80% with a derate of
 
 Each point's window is three times its own response, for each of the two edges, and the step is the window over 2,000. The response is interpolated between the responses measured at the grid's four corners. Note that one window per arc, sized at the largest point, left the smallest points at 0.90 V with a step near their own delay and slews up to 8% off ngspice; per-point windows keep the step-halving change under 0.2% at the smallest and the middle point of every CI corner. A point whose output has not settled is run again with its window doubled, at most three times, and then fails.
 
+### Flops
+
+A flop's pins are read from the kit's `ff` group: the clock from `clocked_on`, the data pin from `next_state` and the clear from `clear` (dfrtp_4: CLK, D and RESET_B, active low). Only rising-edge flops with one data pin, an optional clear and one output that follows the stored state are handled; any other flop is refused by name and listed. Every flop deck starts with the clear asserted, so Q is known from the operating point.
+
+| figure | how it is measured | Liberty |
+|---|---|---|
+| clock-to-Q | D settled half a window before each of two clock edges that send Q up and then down; over the clock slew by the Q load | `rising_edge`, `non_unate` |
+| clear | Q clocked high, the clock held low, then the clear asserted; the data level is screened at the grid's corners like a side state | `clear`, `positive_unate`, fall tables only |
+| setup and hold | bisection on the data edge's time against the clock edge, for D rising and falling | `setup_rising`, `hold_rising` |
+| recovery and removal | bisection on the clear's release against the clock edge | `recovery_rising`, `removal_rising` |
+| pulse width | bisection on the width of a high and a low clock pulse and of a clear pulse | `min_pulse_width` |
+| pin capacitance | as for the combinational cells, with the other inputs holding the flop still | `capacitance` |
+
+The Q load axis is found as for a combinational output, from clock-to-Q at 1.80 V. The constraints are searched on a 3 by 3 sub-grid of the corner's slew axis (its first, middle and last slew), with the clock slew on the rows and the constrained pin's slew on the columns, and at the smallest Q load. A trial passes when Q ends within 10% of its rail, crosses mid-rail once, and its delay from the clock edge is less than 1.10 times that of the same trial with the constrained edge far away (the reference). A removal trial passes when Q, which must stay cleared, never moves more than 10% of the swing. The constraint is the smallest passing time, so it is conservative by at most one bisection step.
+
+Each search first tries both ends of its bracket, which spans three times the reference response plus the largest ramp on either side of the clock edge (pulses from zero width), and fails when the far end fails or the near end passes. It then halves the bracket until it is no wider than 2% of the clock-to-Q delay, and a search that needs more than 14 midpoints fails. Recovery and removal are searched twice, with and without a clock pulse while the clear is asserted, because the flop's internal state and so the constraint differ between the two (removal at tt_025C_1v80 moves from 273 ps to 330 ps at a clock slew of 138 ps), and the larger value is written. A clock pulse is searched with Q rising and falling, and the wider pulse is written. Six trials run in one ngspice process, each a transient from its own operating point, with a step of 1/600 of its window.
+
+The clock-to-Q decks give D at least three times the flop's largest setup before each clock edge. A flop whose constraint search or tables fail is kept in the internal library with what was measured and left out of the published one, and `unmet.csv` names it.
+
 A deck that fails names itself and its log. No figure is written for it: the arc, cell or corner is missing from the internal library, left out of the published one, and listed in `build/report/unmet.csv` with a key that must stand in `signoff/pending`.
 
 ## Publishing
@@ -49,7 +68,7 @@ The configuration and the committed samples under `lib/` are fixed files, so `og
 
 A flop is written with its `ff` group and its clock pin marked `clock : true`. The output carries a `rising_edge` arc from the clock and a `clear` arc from the reset, which has only falling tables. The inputs carry the setup, hold, recovery and removal constraints on `constraint_RxC` templates, whose rows follow the clock slew (`related_pin_transition`) and whose columns follow the slew of the constrained pin, and `min_pulse_width` on `pulse_N` templates, where `rise_constraint` is the high pulse and `fall_constraint` the low pulse. Constraints may be negative, but pulse widths must be positive. `default_max_transition` is the largest slew on any table axis of the library.
 
-A cell that the flow cannot characterise yet (dfrtp_4 today) is named in the header of both libraries and in `unmet.csv` as `cell:CELL/CORNER`, while the rest of the corner is written.
+A cell that the flow cannot characterise at a corner is named in the header of both libraries and in `unmet.csv` as `cell:CELL/CORNER`, while the rest of the corner is written.
 
 ## Checks
 
@@ -57,4 +76,4 @@ A cell that the flow cannot characterise yet (dfrtp_4 today) is named in the hea
 
 For a library with a flop, `oglit check` maps `tests/designs/registers.v` (two input registers, a NAND and a NOR, and two output registers, all with an asynchronous active-low reset) with Yosys `dfflibmap`, and OpenSTA times it with a 10 ns clock on `clk`. The check fails unless at least one reported path starts at a flop's clock pin and ends at a flop's data pin, and the text report is kept in `build/mapped/LIBRARY.registers.rpt`. A library without a flop is named in the log as one for which the register design was not mapped, and the closing line counts such libraries.
 
-While a corner runs, each stage (drive, sizing, screening, tables, pin capacitance) prints how many decks it planned and, at every tenth, how many are done, how many came from the cache and how many failed.
+While a corner runs, each stage (drive, sizing, screening, constraint rounds, tables, pin capacitance) prints how many decks it planned and, at every tenth, how many are done, how many came from the cache and how many failed.
