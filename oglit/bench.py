@@ -15,7 +15,7 @@ import time
 from pathlib import Path
 from unittest import mock
 
-from oglit import characterise, cli, grid, pool, runfile
+from oglit import characterise, cli, flop, grid, pool, runfile
 from oglit.kit import Kit, KitError
 
 REPEATS = 5
@@ -33,12 +33,18 @@ def log(message):
 
 PHASES = {"largest_loads": "drive", "size_arcs": "sizing", "screen": "screening",
           "characterise_tables": "tables", "capacitances": "capacitance"}
-COLUMNS = ("FO4", "drive", "sizing", "screening", "tables", "capacitance")
+FLOP_PHASES = {"largest_loads": "drive", "size": "sizing", "screen": "screening", "run_searches": "constraints",
+               "characterise_tables": "tables", "capacitances": "capacitance"}
+COLUMNS = ("FO4", "drive", "sizing", "screening", "constraints", "tables", "capacitance")
 
 # made-up drive: output slew in ns is 0.2 + 0.001 per fF, whatever the input slew
 MADE_UP_SLEW_NS = 0.2
 MADE_UP_SLEW_PER_FF = 0.001
 MADE_UP_LARGEST_FF = (grid.THESIS_SLEWS_NS[-1] - MADE_UP_SLEW_NS) / MADE_UP_SLEW_PER_FF
+
+# made-up flop: clock-to-Q and clear delay, and the pass edge of every constraint as a share of its unit
+MADE_UP_FLOP_DELAY = 0.4e-9
+MADE_UP_EDGE = 0.3
 
 
 class DryRun:
@@ -49,20 +55,26 @@ class DryRun:
     stops after one step. With spread, the slowest side state of each cube moves round its
     states from one grid corner and edge to the next, so the screening keeps as many as it
     can. Without it every state ties and the screening keeps one.
+
+    The flop's clock-to-Q and clear decks give a fixed delay and the same output slews.
+    A constraint trial passes when its value is at or above edge times the search's unit,
+    so each bisection takes the steps that its own bracket and resolution call for.
     """
 
-    def __init__(self, spread):
+    def __init__(self, spread, edge=MADE_UP_EDGE):
         self.spread = spread
-        self.seen = set()
+        self.edge = edge
+        self.seen = {}
         self.phase = None
         self.counts = {}
         self.states = {}
+        self.result = None
 
     def record(self, jobs):
         for job in jobs:
             text = job.builder(job.params).text
             if text not in self.seen:
-                self.seen.add(text)
+                self.seen[text] = self.phase
                 self.counts[self.phase] = self.counts.get(self.phase, 0) + 1
 
     def run_jobs(self, jobs, build, workers=None, stage=None):
@@ -78,13 +90,37 @@ class DryRun:
         params = job.params
         if job.builder is characterise.capacitance_deck:
             return {"qrise": -1e-14 * vdd, "qfall": 1e-14 * vdd}
+        if job.builder is flop.trial_deck:
+            return self.trials(params, vdd)
         window = params["window"]
+        slew = output_slew(params["load"])
+        if job.builder is flop.clock_deck:
+            _, first, _, second = flop.clock_times(window, params["lead"])
+            return {"d1": MADE_UP_FLOP_DELAY, "s1": slew, "d2": MADE_UP_FLOP_DELAY, "s2": slew,
+                    "z1": first + MADE_UP_FLOP_DELAY + slew, "z2": second + MADE_UP_FLOP_DELAY + slew,
+                    "_window": window, "_doublings": 0}
+        if job.builder is flop.clear_deck:
+            return {"d1": MADE_UP_FLOP_DELAY, "s1": slew, "z1": window + MADE_UP_FLOP_DELAY + slew,
+                    "_window": window, "_doublings": 0}
         start = 0.02 * window
-        slew = (MADE_UP_SLEW_NS + MADE_UP_SLEW_PER_FF * params["load"] * 1e15) * 1e-9
         values = {"s1": slew, "s2": slew, "z1": start + 1e-10, "z2": start + window / 2 + 1e-10,
                   "_window": window, "_doublings": 0}
         for edge, name in enumerate(("d1", "d2")):
             values[name] = 1e-10 * (2 if self.slowest(job, edge) else 1)
+        return values
+
+    def trials(self, params, vdd):
+        """One batch of constraint trials; Q stands at its watch level and moves only when it must."""
+        values = {"_window": 0.0, "_doublings": 0}
+        for number, entry in enumerate(params["trials"]):
+            trial = flop.trial_of(params["pins"], entry)
+            before = 1 - trial.level if trial.expect == "switch" else trial.level
+            passed = entry["value"] >= self.edge * entry["unit"]
+            after = 1 - before if passed == (trial.expect == "switch") else before
+            crossing = trial.event + MADE_UP_FLOP_DELAY if after != before else None
+            figures = {"qwatch": before * vdd, "qend": after * vdd, "qmax": max(before, after) * vdd,
+                       "qmin": min(before, after) * vdd, "qfirst": crossing, "qlast": crossing}
+            values.update({f"{name}_{number}": value for name, value in figures.items()})
         return values
 
     def slowest(self, job, edge):
@@ -103,50 +139,45 @@ class DryRun:
             return function(*args, **kwargs)
         return wrapped
 
+    @contextlib.contextmanager
+    def answering(self):
+        """Answer every deck that the characterisation and the flop flow ask for."""
+        with contextlib.ExitStack() as stack:
+            stack.enter_context(mock.patch.object(grid, "run_jobs", self.run_jobs))
+            stack.enter_context(mock.patch.object(characterise, "run_grid", self.run_grid))
+            stack.enter_context(mock.patch.object(flop, "run_grid", self.run_grid))
+            yield
+
     def corner(self, setup, cells):
         """Decks of one corner that no earlier corner of this dry run has planned."""
         self.counts = {}
         for cell in cells:
-            if cell not in flops(setup, cells):
+            if not setup.view(cell).ff:
                 for plan in characterise.plans_for(setup, cell):
                     self.states[plan.label] = [characterise.state_key(sides) for sides in plan.assignments]
 
         # Answer every deck here and note the step that asked for it
         with contextlib.ExitStack() as stack:
-            stack.enter_context(mock.patch.object(grid, "run_jobs", self.run_jobs))
-            stack.enter_context(mock.patch.object(characterise, "run_grid", self.run_grid))
-            for name, phase in PHASES.items():
-                wrapped = self.entering(phase, getattr(characterise, name))
-                stack.enter_context(mock.patch.object(characterise, name, wrapped))
+            stack.enter_context(self.answering())
+            for module, phases in ((characterise, PHASES), (flop, FLOP_PHASES)):
+                for name, phase in phases.items():
+                    wrapped = self.entering(phase, getattr(module, name))
+                    stack.enter_context(mock.patch.object(module, name, wrapped))
             nominal = dataclasses.replace(setup, corner=cli.nominal_corner(setup.corner))
             fo4_nominal = grid.fo4(nominal, grid.NOMINAL_VDD)
             fo4_here = grid.fo4(setup, setup.vdd)
             result = characterise.characterise_corner(setup, nominal, cells, fo4_here * 1e9, fo4_nominal * 1e9)
+        self.result = result
 
-        problems = [miss for miss in result["misses"] if miss["cell"] not in flops(setup, cells)]
-        if problems or result["added_slews"]:
+        if result["misses"] or result["added_slews"]:
             raise BenchError(f"dry run of {setup.corner.name} did not run clean: "
-                             f"{problems or result['added_slews']}")
+                             f"{result['misses'] or result['added_slews']}")
         return {column: self.counts.get(column, 0) for column in COLUMNS}
 
 
-def flops(setup, cells):
-    return [cell for cell in cells if setup.view(cell).ff]
-
-
-def flop_estimate(setup, cell):
-    """Decks of a flop counted as single-state arcs from its clock and its clear or preset.
-
-    The flop flow is not written, so there is nothing to dry-run. Constraint searches
-    (setup, hold, recovery, removal) are left out because their step count is not known.
-    """
-    view = setup.view(cell)
-    pins = [view.ff["clocked_on"]] + [view.ff[key] for key in ("clear", "preset") if key in view.ff]
-    arcs = len(pins)
-    points = len(grid.THESIS_SLEWS_NS) * len(grid.THESIS_LOADS_FF)
-    screened = len(characterise.corner_points(grid.THESIS_SLEWS_NS, grid.THESIS_LOADS_FF)) - 1
-    return {"FO4": 0, "drive": (len(characterise.DRIVE_LOADS_FF) + 1) * arcs, "sizing": arcs,
-            "screening": screened * arcs, "tables": points * arcs, "capacitance": len(view.inputs)}
+def output_slew(load):
+    """Made-up output slew in seconds at a load in farads."""
+    return (MADE_UP_SLEW_NS + MADE_UP_SLEW_PER_FF * load * 1e15) * 1e-9
 
 
 def corner_setup(kit, corner, build):
@@ -158,19 +189,13 @@ def corner_setup(kit, corner, build):
 def planned(kit, corners, cells, build, shared):
     """Least and most decks of each corner; with shared, decks of an earlier corner are left out."""
     runs = {"least": DryRun(spread=False), "most": DryRun(spread=True)}
-    rows, estimated = [], set()
+    rows = []
     for corner in corners:
         setup = corner_setup(kit, corner, build)
         if not shared:
             runs = {"least": DryRun(spread=False), "most": DryRun(spread=True)}
-        counts = {bound: run.corner(setup, cells) for bound, run in runs.items()}
-        for cell in flops(setup, cells):
-            estimated.add(cell)
-            for column, value in flop_estimate(setup, cell).items():
-                for bound in counts:
-                    counts[bound][column] += value
-        rows.append((corner, counts))
-    return rows, sorted(estimated)
+        rows.append((corner, {bound: run.corner(setup, cells) for bound, run in runs.items()}))
+    return rows
 
 
 # Fresh run
@@ -222,7 +247,7 @@ def measure_run(run, folder, workers):
             "corner": corner, "wall": wall, "cpu": cpu,
             "decks": cache_entries(folder) - entries, "failed": failed_runs(folder) - failures,
             "misses": len(result["misses"]), "slews": result["slews_ns"], "added": result["added_slews_ns"],
-            "loads": result["loads_ff"],
+            "loads": result["loads_ff"], "constraints": result["constraints"],
         })
         log(f"{corner.name}: {rows[-1]['decks']} decks, {cpu:.1f} core-s of ngspice in {wall:.1f} s")
     return rows
@@ -247,12 +272,18 @@ def bare_transient(text, folder):
 
 
 def table_point(kit, run, measured, folder):
-    """A middle table point of each cell's first plan at the run's first corner, with the run's window."""
+    """A middle table point of each cell at the run's first corner, with the run's window.
+
+    A combinational cell gives its first plan's point and a flop its clock-to-Q point.
+    """
     first = measured[0]
     setup = corner_setup(kit, first["corner"], folder)
     slews = first["slews"]
     jobs = []
     for cell in run.cells:
+        if setup.view(cell).ff:
+            jobs.append(flop_point(setup, cell, first))
+            continue
         plan = characterise.plans_for(setup, cell)[0]
         axis = first["loads"][f"{cell}/{plan.output}"]
         loads = {(cell, plan.output): axis}
@@ -268,6 +299,38 @@ def table_point(kit, run, measured, folder):
         params = characterise.arc_params(setup, cell, plan.output, plan.arc, sides, slew, load, window)
         jobs.append(pool.Job(characterise.arc_deck, params, plan.label))
     return jobs
+
+
+def flop_point(setup, cell, first):
+    """The flop's clock-to-Q deck at the middle slew and load, rebuilt as the run's table step built it."""
+    slews = first["slews"]
+    misses = []
+    found = flop.flops_of(setup, [cell], misses)
+    axis = first["loads"].get(f"{cell}/{found[0].pins.output}") if found else None
+    if not axis:
+        raise BenchError(f"the run wrote no clock-to-Q table of {cell}: {misses}")
+    found[0].loads = axis
+    found[0].records = [record for record in first["constraints"] if record["cell"] == cell]
+
+    # Size and screen the flop as the run did; its decks come from the run's cache
+    sized = flop.size(setup, found, slews, misses)
+    if not sized or not flop.screen(setup, sized, slews, misses):
+        raise BenchError(f"sizing or screening {cell} failed: {misses}")
+    target = sized[0]
+    slew, load = slews[len(slews) // 2], axis[len(axis) // 2]
+    lead = flop.LEAD * flop.setup_limit(target)
+    window = flop.table_window(target, target.sizing, slew, load, slews, lead)
+    params = flop.clock_params(setup, target, slew, load, window, 0.5 * window, slews[0])
+    return pool.Job(flop.clock_deck, params, cell)
+
+
+def check_cached(jobs, build):
+    """Every timed deck must be one that the run ran, so its result must be in the run's cache."""
+    for job in jobs:
+        key = pool.cache_key(job.builder(job.params).text)
+        if not (Path(build) / "cache" / key[:2] / f"{key}.json").is_file():
+            raise BenchError(f"{job.label}: the deck {job.params['title']!r} is not in the run's cache "
+                             f"in {build}, so the run never ran this deck as it stands")
 
 
 def point_cost(jobs, folder, repeats):
@@ -314,8 +377,8 @@ def plan_rows(rows):
     return result
 
 
-def report(run, sample, full, estimated, measured, points, workers, repeats):
-    head = ["corner", "FO4", "drive", "sizing", "screening", "table points", "capacitance", "total"]
+def report(run, sample, full, measured, points, workers, repeats):
+    head = ["corner", "FO4", "drive", "sizing", "screening", "constraints", "table points", "capacitance", "total"]
     cells = ", ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in run.cells)
     least, most = (sum(sum(counts[bound].values()) for _, counts in sample) for bound in ("least", "most"))
     lines = [f"# Bench of run {run.name}", "",
@@ -327,16 +390,16 @@ def report(run, sample, full, estimated, measured, points, workers, repeats):
              "after one secant step, and a real run can need more of each. For the least count every side "
              "state ties, so the screening keeps one per cube. For the most count a different state is "
              "slowest at each grid corner and edge.", "",
+             "A flop is dry-run through its own flow with a made-up clock-to-Q and clear delay of "
+             f"{MADE_UP_FLOP_DELAY * 1e9:g} ns. Its constraint trials pass at a made-up edge inside each "
+             "bisection bracket, and the bracket and resolution come from the made-up delay, so a real run "
+             "may take one step more or fewer per search. The constraints column counts the batched trial "
+             f"decks, {flop.BATCH_TRIALS} trials to a deck.", "",
              "CI sample, with the decks that an earlier corner already ran left out:", ""]
     lines += table(head, plan_rows(sample))
     lines += ["", f"The CI sample plans {least} to {most} decks.", "",
               "Every corner alone with all six cells:", ""]
     lines += table(head, plan_rows(full))
-    if estimated:
-        names = ", ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in estimated)
-        lines += ["", f"The flop flow is not written yet, so {names} is counted from its clock and clear "
-                      "arcs as single-state arcs on the thesis grid, with one capacitance deck per input. "
-                      "Its setup, hold, recovery and removal searches are not counted."]
 
     lines += ["", "## Fresh run of the CI sample", "",
               "Core-seconds are the user and system CPU time of the ngspice children, "
@@ -355,8 +418,10 @@ def report(run, sample, full, estimated, measured, points, workers, repeats):
                     "added slews (ns)", "misses"], rows)
 
     lines += ["", "## Cost of a table point", "",
-              f"A table point is one arc deck run through the pool with an empty cache. It is timed against "
-              f"a bare transient of the same deck without its .measure lines, {repeats} times each, "
+              "A table point is one deck of the middle slew and load, run through the pool with an empty "
+              "cache. A combinational cell gives its first arc's deck and a flop its clock-to-Q deck, each "
+              "rebuilt from the run's own sizing and screening and found in the run's cache. It is timed "
+              f"against a bare transient of the same deck without its .measure lines, {repeats} times each, "
               "and the median of the paired ratios is given.", ""]
     lines += table(["arc", "point (s)", "bare transient (s)", "ratio"],
                    [[entry["title"], f"{entry['full']:.3f}", f"{entry['bare']:.3f}", f"{entry['ratio']:.3f}"]
@@ -381,9 +446,9 @@ def main(argv=None):
         build = Path(args.build)
 
         # Count the planned decks
-        sample, _ = planned(kit, run.corners, run.cells, build, shared=True)
+        sample = planned(kit, run.corners, run.cells, build, shared=True)
         every_cell = [f"sky130_fd_sc_hd__{cell}" for cell in runfile.CELLS]
-        full, estimated = planned(kit, run.corners, every_cell, build, shared=False)
+        full = planned(kit, run.corners, every_cell, build, shared=False)
         for corner, counts in sample:
             log(f"{corner.name}: the run plans {sum(counts['least'].values())} to "
                 f"{sum(counts['most'].values())} decks")
@@ -393,7 +458,9 @@ def main(argv=None):
         log(f"fresh build in {folder} with {workers} workers")
         try:
             measured = measure_run(run, folder, workers)
-            points = point_cost(table_point(kit, run, measured, folder), folder / "points", args.repeats)
+            jobs = table_point(kit, run, measured, folder)
+            check_cached(jobs, folder)
+            points = point_cost(jobs, folder / "points", args.repeats)
         finally:
             if args.keep:
                 log(f"kept {folder}")
@@ -404,7 +471,7 @@ def main(argv=None):
         print(f"oglit.bench: error: {error}", file=sys.stderr)
         return 2
 
-    lines = report(run, sample, full, estimated, measured, points, workers, args.repeats)
+    lines = report(run, sample, full, measured, points, workers, args.repeats)
     path = build / "report" / "bench.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -73,7 +73,8 @@ def test_dry_run_counts_o311ai_by_hand(corner_setup, spread, tables):
     # screened corners, and each kept state 35 table points; spread keeps all four states.
     counts = bench.DryRun(spread).corner(corner_setup("tt_025C_1v80"), [O311AI])
     print(f"o311ai_2: {counts}")
-    assert counts == {"FO4": 1, "drive": 27, "sizing": 27, "screening": 81, "tables": tables, "capacitance": 9}
+    assert counts == {"FO4": 1, "drive": 27, "sizing": 27, "screening": 81, "constraints": 0, "tables": tables,
+                      "capacitance": 9}
 
 
 def test_dry_run_counts_shared_decks_once(corner_setup):
@@ -81,8 +82,10 @@ def test_dry_run_counts_shared_decks_once(corner_setup):
     first = dry.corner(corner_setup("tt_025C_1v80"), [INVERTER])
     second = dry.corner(corner_setup("tt_025C_0v90"), [INVERTER])
     print(f"1.80 V: {first}; then 0.90 V: {second}")
-    assert first == {"FO4": 1, "drive": 3, "sizing": 1, "screening": 3, "tables": 35, "capacitance": 1}
-    assert second == {"FO4": 9, "drive": 0, "sizing": 1, "screening": 3, "tables": 35, "capacitance": 1}
+    assert first == {"FO4": 1, "drive": 3, "sizing": 1, "screening": 3, "constraints": 0, "tables": 35,
+                     "capacitance": 1}
+    assert second == {"FO4": 9, "drive": 0, "sizing": 1, "screening": 3, "constraints": 0, "tables": 35,
+                      "capacitance": 1}
 
 
 def made_up_plan(name, rise, fall, rise_slew, fall_slew):
