@@ -14,19 +14,22 @@ PUSHOUT = 0.10
 LEAD = 3
 RESOLUTION = 0.02
 BISECTION_LIMIT = 14
-UNIT_MARGIN = 3
+UNIT_MARGIN = 1.5
+PREP_MARGIN = 1.5
 TABLE_STEPS = 3000
 TRIAL_STEPS = 600
 BATCH_TRIALS = 6
 
-# Trial timeline in units of u, each an edge's threshold crossing
+STEP_SHARE = 0.2
+
+# Trial timeline: the set-up edges in units of the quick response p, the trial's own in units of u
 RELEASE = 0.25
 PREP_RISE = 0.5
-PREP_FALL = 1.0
-HOLD_SET = 1.5
-WATCH = 1.75
-EVENT = 3.0
-TRIAL_END = 5.5
+PREP_FALL = 1.5
+HOLD_SET = 2.5
+WATCH = 3.0
+EVENT = 1.5
+TRIAL_END = 2.0
 
 
 class BisectionError(CharacteriseError):
@@ -283,61 +286,62 @@ class Trial:
     stop: float
 
 
-def trial_edges(constraint, pins, value, prior, unit, related_slew, constrained_slew, quick):
+def trial_edges(constraint, pins, value, prior, unit, prep, related_slew, constrained_slew, quick):
     """The trial of a constraint at one value of its time (setup, hold, recovery, removal or width).
 
     prior is Q's level before a clock pulse and, for recovery and removal, whether the clock
     pulsed while the clear was asserted. Setup, hold and the clear's pulse fix their own.
     """
-    u = unit
-    clock_edges = [(PREP_RISE * u, quick), (PREP_FALL * u, quick)]
+    u, start = unit, WATCH * prep
+    clock_edges = [(PREP_RISE * prep, quick), (PREP_FALL * prep, quick)]
     data_edges = []
     clear = None
     if pins.clear:
-        clear = [(RELEASE * u, quick)]
-    event, expect, level = EVENT * u, "switch", 1 - prior
+        clear = [(RELEASE * prep, quick)]
+    edge = start + EVENT * u
+    event, expect, level = edge, "switch", 1 - prior
     kind = constraint.kind
     if kind == "setup":
         prior = 0 if constraint.edge == "rise" else 1
         level = 1 - prior
-        data_edges = [(EVENT * u - value, constrained_slew)]
-        clock_edges.append((EVENT * u, related_slew))
+        data_edges = [(edge - value, constrained_slew)]
+        clock_edges.append((edge, related_slew))
     elif kind == "hold":
         prior = 1 if constraint.edge == "rise" else 0
         level = 1 - prior
-        data_edges = [(HOLD_SET * u, quick), (EVENT * u + value, constrained_slew)]
-        clock_edges.append((EVENT * u, related_slew))
+        data_edges = [(HOLD_SET * prep, quick), (edge + value, constrained_slew)]
+        clock_edges.append((edge, related_slew))
     elif kind in ("recovery", "removal"):
         # The clock pulsed while the clear was asserted, or not since power-up, because the
         # flop's internal state and so the constraint differ between the two
         level = pins.clear_level
         data_start = 1 - pins.clear_level
         sign = -1 if kind == "recovery" else 1
-        clear = [(EVENT * u + sign * value, constrained_slew)]
+        clear = [(edge + sign * value, constrained_slew)]
         clock_edges = clock_edges if prior else []
-        clock_edges.append((EVENT * u, related_slew))
+        clock_edges.append((edge, related_slew))
         if kind == "recovery":
             level = data_start
         else:
             expect = "stay"
         events = {pins.clock: (0, clock_edges), pins.data: (data_start, []), pins.clear: (pins.clear_level, clear)}
-        return Trial(events, event, expect, level, TRIAL_END * u)
+        return Trial(events, event, expect, level, edge + TRIAL_END * u)
     elif constraint.pin == pins.clock and constraint.edge == "rise":
-        data_edges = [(HOLD_SET * u, quick)]
-        clock_edges += [(EVENT * u, related_slew), (EVENT * u + value, related_slew)]
+        data_edges = [(HOLD_SET * prep, quick)]
+        clock_edges += [(edge, related_slew), (edge + value, related_slew)]
     elif constraint.pin == pins.clock:
-        clock_edges = [(PREP_RISE * u, quick), (EVENT * u, related_slew), (EVENT * u + value, related_slew)]
-        data_edges = [(HOLD_SET * u, quick)]
-        event = EVENT * u + value
+        clock_edges = [(PREP_RISE * prep, quick), (edge, related_slew), (edge + value, related_slew)]
+        data_edges = [(HOLD_SET * prep, quick)]
+        event = edge + value
     elif constraint.pin == pins.clear:
         prior, level = 1 - pins.clear_level, pins.clear_level
-        clear = [(RELEASE * u, quick), (EVENT * u, related_slew), (EVENT * u + value, related_slew)]
+        clear = [(RELEASE * prep, quick), (edge, related_slew), (edge + value, related_slew)]
     else:
         raise CharacteriseError(f"no trial for {constraint.label}")
     events = {pins.clock: (0, clock_edges), pins.data: (prior, data_edges)}
     if pins.clear:
         events[pins.clear] = (pins.clear_level, clear)
-    return Trial(events, event, expect, level, TRIAL_END * u)
+    return Trial(events, event, expect, level, edge + TRIAL_END * u)
 
 
 def pwl_vector(pin_events, vdd, thresholds, pin, stop):
@@ -348,8 +352,18 @@ def pwl_vector(pin_events, vdd, thresholds, pin, stop):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
 
+def trial_step(entry, trial):
+    """Time step of a trial: its window over TRIAL_STEPS, but no more than a fifth of its fastest edge or delay.
+
+    A step near the data edge's ramp moved a setup found at 0.90 V by 0.5 ns, a twentieth of the
+    clock-to-Q delay, because Q's decision near the boundary is slow and sensitive to the sampling.
+    """
+    ramps = [ramp_time(slew, entry["thresholds"], "rise") for slew in (entry["related_slew"], entry["constrained_slew"])]
+    return min(trial.stop / TRIAL_STEPS, STEP_SHARE * min(ramps + [entry["delay"]]))
+
+
 def trial_of(pins, entry):
-    return trial_edges(entry["constraint"], pins, entry["value"], entry["prior"], entry["unit"],
+    return trial_edges(entry["constraint"], pins, entry["value"], entry["prior"], entry["unit"], entry["prep"],
                        entry["related_slew"], entry["constrained_slew"], entry["quick"])
 
 
@@ -364,13 +378,13 @@ def trial_deck(params):
     names, optional, blocks, first = [], [], [], None
     for number, entry in enumerate(params["trials"]):
         trial = trial_of(pins, entry)
-        watch, stop = WATCH * entry["unit"], trial.stop
+        watch, stop, step = WATCH * entry["prep"], trial.stop, trial_step(entry, trial)
         middle = (th["out_rise"] if trial.level else th["out_fall"]) * vdd
         vectors = {pin: pwl_vector(trial.events[pin], vdd, th, pin, stop) for pin in sorted(trial.events)}
         first = first or vectors
         lines = [f"* {entry['label']}"]
         lines += [f"alter @v{pin.lower()}[pwl] = [ {vector} ]" for pin, vector in vectors.items()]
-        lines.append(f"tran {stop / TRIAL_STEPS:.6g} {stop:.6g} 0 {stop / TRIAL_STEPS:.6g}")
+        lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
         cards = [
             measure.value_at(f"qwatch_{number}", out, watch),
             measure.value_at(f"qend_{number}", out, 0.999 * stop),
@@ -665,6 +679,8 @@ class Search:
     constrained: float
     prior: int
     unit: float
+    prep: float
+    delay: float
     bisection: Bisection
     reference: float | None = None
 
@@ -674,6 +690,7 @@ def searches_of(setup, flops, slews):
     grid_slews = sub_grid(slews)
     searches = []
     for flop in flops:
+        prep = PREP_MARGIN * light_figures(flop, slews, slews[0])[0]
         for constraint in constraints_of(flop.pins):
             for related in grid_slews:
                 for constrained in ([related] if constraint.kind == "pulse" else grid_slews):
@@ -687,12 +704,14 @@ def searches_of(setup, flops, slews):
                         where = (f"{flop.cell} {constraint.label} at {setup.corner.name} slews "
                                  f"{related:.4g}/{constrained:.4g} ns" + (f" variant {prior}" if len(priors) > 1 else ""))
                         bisection = Bisection(low, unit, RESOLUTION * delay, BISECTION_LIMIT, where)
-                        searches.append(Search(flop, constraint, related, constrained, prior, unit, bisection))
+                        searches.append(Search(flop, constraint, related, constrained, prior, unit, prep, delay,
+                                               bisection))
     return searches
 
 
-def trial_entry(search, value, quick_ns):
+def trial_entry(search, value, quick_ns, thresholds):
     return {"constraint": search.constraint, "value": value, "prior": search.prior, "unit": search.unit,
+            "prep": search.prep, "delay": search.delay, "thresholds": thresholds,
             "related_slew": search.related * 1e-9, "constrained_slew": search.constrained * 1e-9,
             "quick": quick_ns * 1e-9, "label": f"{search.bisection.where} value {value * 1e9:.6g} ns"}
 
@@ -723,7 +742,7 @@ def run_searches(setup, searches, quick_ns, misses):
             flop = trials[0][0].flop
             for batch, start in enumerate(range(0, len(trials), BATCH_TRIALS)):
                 chosen = trials[start:start + BATCH_TRIALS]
-                entries = [trial_entry(search, point, quick_ns) for search, point in chosen]
+                entries = [trial_entry(search, point, quick_ns, setup.thresholds) for search, point in chosen]
                 jobs[(cell, batch)] = Job(trial_deck, batch_params(setup, flop, entries, round_number, batch), cell)
                 members[(cell, batch)] = chosen
         done, failed = run_grid(setup, jobs, f"constraints round {round_number}")
@@ -757,7 +776,7 @@ def run_searches(setup, searches, quick_ns, misses):
 def search_record(search, point, values, entry, vdd):
     """Judge one trial of a search; the high end's first trial is the reference."""
     trial = trial_of(search.flop.pins, entry)
-    step = trial.stop / TRIAL_STEPS
+    step = trial_step(entry, trial)
     if point == search.bisection.high and not search.bisection.checked:
         outcome = judge(values, trial.expect, trial.level, trial.event, vdd, None, step)
         if outcome.passed and outcome.delay is not None:

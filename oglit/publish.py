@@ -16,6 +16,7 @@ from oglit import configs, liberty
 DECIDING = ("arcs", "reference")
 FAILED = ("fail", "error")
 MEDIANS = ("extracted", "plain")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 REPORTS = Path("build") / "signoff"
 
 
@@ -204,9 +205,11 @@ def failed_corner(items, corner, figures, limits):
 
 
 def signed_medians(path):
-    """Median signed error of each cell's tables against the kit, {cell: {table: percent}}.
+    """Median signed error of each cell's delay and slew tables against the kit, {cell: {table: percent}}.
 
     Reads signoff's models/reference.CORNER.csv, one row per table entry with own_ps and kit_ps.
+    Constraint rows are passed over, because the median that signoff judges leaves them out and a
+    constraint may be zero or negative.
     """
     path = Path(path)
     try:
@@ -222,6 +225,8 @@ def signed_medians(path):
         if len(fields) != len(columns):
             raise PublishError(f"{path}:{number}: {len(fields)} fields, the header has {len(columns)}")
         row = dict(zip(columns, fields))
+        if row["table"] in CONSTRAINT_TABLES:
+            continue
         try:
             own, kit = float(row["own_ps"]), float(row["kit_ps"])
         except ValueError:

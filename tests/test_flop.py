@@ -132,7 +132,7 @@ def test_edges_out_of_order_past_the_last_are_refused():
 
 
 def trial(constraint, value, prior=0):
-    return flop.trial_edges(constraint, PINS, value, prior, 1e-9, 100e-12, 50e-12, 20e-12)
+    return flop.trial_edges(constraint, PINS, value, prior, 1e-9, 0.2e-9, 100e-12, 50e-12, 20e-12)
 
 
 def edge_times(events, pin):
@@ -143,13 +143,13 @@ def test_setup_trials_send_d_before_the_clock():
     rising = trial(Constraint("setup_rising", "D", "CLK", "rise"), 0.2e-9)
     falling = trial(Constraint("setup_rising", "D", "CLK", "fall"), 0.2e-9)
     assert rising.events["D"][0] == 0
-    assert edge_times(rising.events, "D") == [2.8]
+    assert edge_times(rising.events, "D") == [1.9]
     assert rising.events["D"][1][0][1] == 50e-12
     assert falling.events["D"][0] == 1
     assert (rising.expect, rising.level, falling.level) == ("switch", 1, 0)
-    assert edge_times(rising.events, "CLK") == [0.5, 1.0, 3.0]
+    assert edge_times(rising.events, "CLK") == [0.1, 0.3, 2.1]
     assert rising.events["CLK"][1][-1][1] == 100e-12
-    assert rising.event == pytest.approx(3e-9)
+    assert rising.event == pytest.approx(2.1e-9)
 
 
 def test_hold_trials_store_the_old_data():
@@ -158,7 +158,7 @@ def test_hold_trials_store_the_old_data():
 
     # D rises after the clock, so Q must fall to the 0 held before
     assert rising.events["D"][0] == 1
-    assert edge_times(rising.events, "D") == [1.5, 2.9]
+    assert edge_times(rising.events, "D") == [0.5, 2.0]
     assert rising.events["D"][1][-1][1] == 50e-12
     assert (rising.level, falling.level) == (0, 1)
     assert falling.events["D"][0] == 0
@@ -168,27 +168,27 @@ def test_recovery_and_removal_move_the_clear():
     recovery = trial(Constraint("recovery_rising", "RESET_B", "CLK", "rise"), 0.3e-9, prior=1)
     removal = trial(Constraint("removal_rising", "RESET_B", "CLK", "rise"), 0.3e-9, prior=0)
     assert (recovery.events["RESET_B"][0], removal.events["RESET_B"][0]) == (0, 0)
-    assert (edge_times(recovery.events, "RESET_B"), edge_times(removal.events, "RESET_B")) == ([2.7], [3.3])
+    assert (edge_times(recovery.events, "RESET_B"), edge_times(removal.events, "RESET_B")) == ([1.8], [2.4])
     assert recovery.events["RESET_B"][1][0][1] == removal.events["RESET_B"][1][0][1] == 50e-12
     assert (recovery.expect, recovery.level) == ("switch", 1)
     assert (removal.expect, removal.level) == ("stay", 0)
     assert recovery.events["D"] == (1, [])
 
     # The clock pulses during the clear in one variant only
-    assert edge_times(recovery.events, "CLK") == [0.5, 1.0, 3.0]
-    assert edge_times(removal.events, "CLK") == [3.0]
+    assert edge_times(recovery.events, "CLK") == [0.1, 0.3, 2.1]
+    assert edge_times(removal.events, "CLK") == [2.1]
 
 
 def test_pulse_trials():
     high = trial(Constraint("min_pulse_width", "CLK", "CLK", "rise"), 0.25e-9, prior=1)
     low = trial(Constraint("min_pulse_width", "CLK", "CLK", "fall"), 0.25e-9, prior=0)
     clear = trial(Constraint("min_pulse_width", "RESET_B", "RESET_B", "fall"), 0.25e-9)
-    assert edge_times(high.events, "CLK") == [0.5, 1.0, 3.0, 3.25]
-    assert (high.event, high.level, high.events["D"]) == (pytest.approx(3e-9), 0, (1, [(pytest.approx(1.5e-9), 20e-12)]))
-    assert edge_times(low.events, "CLK") == [0.5, 3.0, 3.25]
-    assert (low.event, low.level) == (pytest.approx(3.25e-9), 1)
-    assert edge_times(clear.events, "RESET_B") == [0.25, 3.0, 3.25]
-    assert (clear.event, clear.level, clear.events["D"][0]) == (pytest.approx(3e-9), 0, 1)
+    assert edge_times(high.events, "CLK") == [0.1, 0.3, 2.1, 2.35]
+    assert (high.event, high.level, high.events["D"]) == (pytest.approx(2.1e-9), 0, (1, [(pytest.approx(0.5e-9), 20e-12)]))
+    assert edge_times(low.events, "CLK") == [0.1, 2.1, 2.35]
+    assert (low.event, low.level) == (pytest.approx(2.35e-9), 1)
+    assert edge_times(clear.events, "RESET_B") == [0.05, 2.1, 2.35]
+    assert (clear.event, clear.level, clear.events["D"][0]) == (pytest.approx(2.1e-9), 0, 1)
 
 
 # Pins and constraints from the kit's views
@@ -248,7 +248,7 @@ def test_sub_grid_needs_three_points():
 # Constraint groups
 
 def search(constraint, related, constrained, prior, value):
-    record = flop.Search(made_up_flop(), constraint, related, constrained, prior, 1e-9,
+    record = flop.Search(made_up_flop(), constraint, related, constrained, prior, 1e-9, 0.2e-9, 0.4e-9,
                          Bisection(value - 1e-11, value, 2e-11))
     record.bisection.checked = True
     return record
@@ -292,8 +292,9 @@ def test_setup_table_rows_follow_the_clock_slew():
 # Decks
 
 def entry(constraint, value, prior=0):
-    return {"constraint": constraint, "value": value, "prior": prior, "unit": 1e-9, "related_slew": 100e-12,
-            "constrained_slew": 50e-12, "quick": 20e-12, "label": f"made-up trial at {value * 1e9:.3g} ns"}
+    return {"constraint": constraint, "value": value, "prior": prior, "unit": 1e-9, "prep": 0.8e-9,
+            "delay": 0.45e-9, "thresholds": THRESHOLDS, "related_slew": 100e-12, "constrained_slew": 50e-12,
+            "quick": 20e-12, "label": f"made-up trial at {value * 1e9:.3g} ns"}
 
 
 def batch(setup, entries):
@@ -373,3 +374,55 @@ def test_clock_deck_settles_d_three_setups_before_each_edge(corner_setup, tmp_pa
     clock_middles = [0.5 * (clock_times[k] + clock_times[k + 1]) for k in (1, 5)]
     for before, edge in zip(data_middles, clock_middles):
         assert edge - before >= lead * (1 - 1e-9)
+
+
+# Trial time step
+
+@pytest.mark.parametrize("related, constrained, delay, unit, expected", [
+    (100e-12, 50e-12, 0.45e-9, 1e-7, 0.2 * 50e-12 / 0.6),
+    (50e-12, 100e-12, 0.45e-9, 1e-7, 0.2 * 50e-12 / 0.6),
+    (3e-9, 2e-9, 0.3e-9, 1e-7, 0.2 * 0.3e-9),
+    (30e-9, 20e-9, 15e-9, 1e-7, None),
+])
+def test_trial_step_is_the_least_of_window_ramps_and_delay(related, constrained, delay, unit, expected):
+    made_up = dict(entry(SETUP_RISE, 0.1e-9), related_slew=related, constrained_slew=constrained, delay=delay,
+                   unit=unit)
+    trial = flop.trial_of(PINS, made_up)
+    step = flop.trial_step(made_up, trial)
+    print(f"slews {related * 1e12:.0f}/{constrained * 1e12:.0f} ps, delay {delay * 1e12:.0f} ps: step {step * 1e12:.3f} ps")
+    assert step == pytest.approx(expected if expected is not None else trial.stop / flop.TRIAL_STEPS)
+
+
+# One search at two time steps
+
+STEP_POINTS = {
+    "tt_025C_1v80": {"related": 0.138, "constrained": 0.028, "response": 0.62e-9, "delay": 0.48e-9, "quick": 0.028},
+    "tt_025C_0v90": {"related": 4.988, "constrained": 0.529, "response": 14.9e-9, "delay": 12.8e-9, "quick": 0.529},
+}
+
+
+def one_search(setup, point, constraint):
+    made_up = flop.Flop(FLOP, PINS, loads=[12.64, 32.87, 75.85, 161.8, 333.7])
+    ramp = flop.ramp_time(max(point["related"], point["constrained"]) * 1e-9, setup.thresholds, "rise")
+    unit = flop.UNIT_MARGIN * (point["response"] + ramp)
+    bisection = Bisection(-unit, unit, flop.RESOLUTION * point["delay"], flop.BISECTION_LIMIT, constraint.label)
+    return flop.Search(made_up, constraint, point["related"], point["constrained"], 0, unit,
+                       flop.PREP_MARGIN * point["response"], point["delay"], bisection)
+
+
+@pytest.mark.parametrize("corner", sorted(STEP_POINTS))
+def test_halving_the_step_moves_a_setup_by_less_than_one_bisection_step(corner_setup, tmp_path, monkeypatch, corner):
+    setup = corner_setup(corner, build=tmp_path)
+    point = STEP_POINTS[corner]
+    found = []
+    for share in (flop.STEP_SHARE, flop.STEP_SHARE / 2):
+        monkeypatch.setattr(flop, "STEP_SHARE", share)
+        misses = []
+        search = one_search(setup, point, SETUP_RISE)
+        flop.run_searches(setup, [search], point["quick"], misses)
+        assert not misses, misses
+        found.append(search.bisection)
+        print(f"{corner} step share {share}: setup {search.bisection.high * 1e9:.4f} ns, "
+              f"step {(search.bisection.high - search.bisection.low) * 1e9:.4f} ns")
+    resolution = max(found[0].high - found[0].low, found[1].high - found[1].low)
+    assert abs(found[0].high - found[1].high) <= resolution

@@ -424,7 +424,7 @@ def stand_in_run(project, monkeypatch, header):
         process, temperature, vdd = CORNERS[setup.corner.name]
         library = library_cases.make_library(header, temperature, vdd)
         return {"cells": [dict(cell, complete=True) for cell in library["cells"]], "misses": [],
-                "slews": [0.01, 0.1], "added_slews": [], "loads": {f"{INVERTER}/Y": [0.001, 0.1]}}
+                "slews": [0.01, 0.1], "added_slews": [], "loads": {f"{INVERTER}/Y": [0.001, 0.1]}, "constraints": []}
 
     monkeypatch.setattr(cli, "write_models", lambda run, build: {"tt": ["tt.spice"], "ss": ["ss.spice"]})
     monkeypatch.setattr(cli.grid, "fo4", lambda setup, vdd: 2e-11)
@@ -518,6 +518,15 @@ def test_signed_medians_by_hand(tmp_path, order):
     assert publish.medians_text(medians) == REFERENCE_TEXT
 
 
+def test_signed_medians_pass_over_constraints(tmp_path):
+    lines = (CASES / "publish_reference.csv").read_text().splitlines()
+    lines.insert(2, f"{INVERTER},CLK-D,setup_rising,fall_constraint,0 0,-12.5,-40")
+    lines.append(f"{OAI},CLK-D,hold_rising,rise_constraint,1 1,3,0")
+    path = tmp_path / "reference.ss_n40C_1v28.csv"
+    path.write_text("\n".join(lines) + "\n")
+    assert publish.medians_text(publish.signed_medians(path)) == REFERENCE_TEXT
+
+
 def test_failed_median_without_reference_table(project):
     project.twin("publish_twin")
     (TWIN_REPORT.parent / "models" / "reference.ss_n40C_1v28.csv").unlink()
@@ -531,7 +540,9 @@ def test_failed_median_without_reference_table(project):
     ("cell,table,own_ps,kit_ps\nx,cell_rise,fast,1.0\n", r":2: own_ps 'fast' or kit_ps '1.0' is not a number"),
     ("cell,table,own_ps,kit_ps\nx,cell_rise,1.0,0\n", r":2: kit_ps 0.0 is not positive"),
     ("cell,table,own_ps,kit_ps\n", r": no table entries"),
-], ids=["header", "short row", "word", "zero kit", "empty"])
+    ("cell,table,own_ps,kit_ps\nx,rise_constraint,-30,-20\n", r": no table entries"),
+    ("cell,table,own_ps,kit_ps\nx,rise_constraint,-30,-20\nx,cell_rise,1.0,-2\n", r":3: kit_ps -2.0 is not positive"),
+], ids=["header", "short row", "word", "zero kit", "empty", "constraints only", "negative kit delay"])
 def test_garbled_reference_table(tmp_path, text, problem):
     path = tmp_path / "reference.tt_025C_1v80.csv"
     path.write_text(text)
