@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 include extract/netlists.mk
 
-.PHONY: all venv run ci-sample test pytest check signoff unmet library samples bench clean
+.PHONY: all venv run ci-sample sweep test pytest check signoff unmet library samples bench clean
 
 rc-study: venv
 
@@ -37,7 +37,7 @@ run: venv netlists
 	$(call publish,$(RUN))
 
 # every check that CI makes, each stage timed
-TEST_STAGES := pytest ci-sample check signoff unmet
+TEST_STAGES := pytest ci-sample sweep check signoff unmet
 STAGE_TIMES := build/report/stage-times.txt
 
 test:
@@ -50,11 +50,15 @@ test:
 	done
 
 pytest: venv netlists
-	$(PYTHON) -m pytest tests
+	$(PYTHON) -m pytest -m "not after_run" tests
 
 ci-sample: venv netlists
 	$(OGLIT) run $(CI)
 	$(call publish,$(CI))
+
+# flop constraints of the CI sample against a direct time sweep
+sweep: venv netlists
+	$(PYTHON) -m pytest -m after_run tests
 
 check: venv
 	$(OGLIT) check build/lib/oglit_*.lib build/lib/internal/oglit_*.lib

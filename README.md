@@ -13,7 +13,7 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
 
 `make run` characterises every cell at every supply and writes an internal library per supply in `build/lib/internal/oglit_CORNER.lib`. It then runs signoff on the internal libraries (`signoff/library-internal.toml`) as a measurement and publishes, in `build/lib/oglit_CORNER.lib`, what passed. The report in `build/report/report.md` names the run file, the git commit and the ngspice version, and `build/report/unmet.csv` lists every miss with its measured figure. Another run file is chosen with `make run RUN=runs/ci.toml`.
 
-`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8 and o311ai_2 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`), publishes it through `signoff/internal.toml`, runs `signoff run signoff/oglit.toml` on the published libraries, and checks that every unmet figure of the run stands in `signoff/pending`.
+`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8 and o311ai_2 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`), publishes it through `signoff/internal.toml`, runs `signoff run signoff/oglit.toml` on the published libraries, and checks that every unmet figure of the run stands in `signoff/pending`. Right after the CI sample, the `sweep` stage runs the tests marked `after_run`, which check each flop constraint of dfrtp_4 in the sample's results against a direct time sweep of their own, while the `pytest` stage leaves those tests out.
 
 ## Tools
 

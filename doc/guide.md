@@ -51,6 +51,8 @@ A cell that the flow cannot characterise yet (dfrtp_4 today) is named in the hea
 
 ## Checks
 
-`make test` runs these stages in order and prints the time of each: pytest, the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, and `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
+`make test` runs these stages in order and prints the time of each: pytest, the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), the flop sweep (`pytest -m after_run`), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, and `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
+
+The flop sweep takes, for each constraint kind of dfrtp_4 in `build/results/CORNER.json` at `tt_025C_1v80` and `tt_025C_0v90`, the table point at the middle related slew, the first constrained slew and the first load, and finds that constraint again in one ngspice process of its own. The deck `tests/cases/flop_sweep.sp` steps the constrained edge through a coarse pass and finer passes, over a span that is set by the unconstrained delay to Q at that point and by the ramps, rather than by the value under test. A test fails when the two values differ by more than a third of the value or one bisection step, whichever is larger, and when the results file, its `constraints` list or the kind is missing.
 
 While a corner runs, each stage (drive, sizing, screening, tables, pin capacitance) prints how many decks it planned and, at every tenth, how many are done, how many came from the cache and how many failed.
