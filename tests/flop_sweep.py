@@ -463,10 +463,10 @@ class Sweep:
         self.references = {}
         self.trials = {prior: [] for prior in kind.priors}
 
-    def run(self, values, prior):
+    def passes(self, values, prior, name):
         trials = self.session.trials(values, prior)
         self.trials[prior].extend(trials)
-        return trials
+        self.report(prior, name, trials)
 
     def passed(self, trial, prior):
         if not self.plan.switching:
@@ -486,6 +486,12 @@ class Sweep:
         outcomes = sorted((trial.value, self.passed(trial, prior)) for trial in trials)
         text = " ".join(f"{value * 1e9:.4g}:{'pass' if passed else 'fail'}" for value, passed in outcomes)
         self.say(f"{self.kind.label}: Q from {prior}, {name} {text}")
+
+
+def sized(delay, ramps):
+    """Gap and span of a timeline from the probe delay and the fast, related and constrained ramps."""
+    fast, related, constrained = ramps
+    return GAP_DELAYS * delay + 2 * max(ramps), SPAN_DELAYS * (delay + related + constrained)
 
 
 def sweep(setup, kind, related_slew_ns, constrained_slew_ns, load_ff, fastest_slew_ns, spacing, folder,
@@ -522,8 +528,7 @@ def sweep(setup, kind, related_slew_ns, constrained_slew_ns, load_ff, fastest_sl
         say(f"{kind.label}: probe delay {delay * 1e9:.4g} ns in a gap of {gap * 1e9:.4g} ns")
 
         # Size the timeline from the probe
-        gap = GAP_DELAYS * delay + 2 * max(ramps)
-        span = SPAN_DELAYS * (delay + related + constrained)
+        gap, span = sized(delay, ramps)
         step = min(*ramps, delay) / STEPS_PER_EDGE * step_scale
         session.alter(gap=gap, span=span, step=step)
 
@@ -532,27 +537,36 @@ def sweep(setup, kind, related_slew_ns, constrained_slew_ns, load_ff, fastest_sl
             if plan.switching:
                 reference = session.trials([span + gap], prior)[0]
                 state.references[prior] = state.clean(reference, prior, "the reference trial")
-            state.report(prior, "coarse pass", state.run(evenly(plan.lowest * span, span, COARSE_POINTS), prior))
+            state.passes(evenly(plan.lowest * span, span, COARSE_POINTS), prior, "coarse pass")
 
-        # Refine the prior whose bracket reaches highest above the largest failing value
-        while True:
-            brackets = {prior: boundary(state.outcomes(prior)) for prior in kind.priors}
-            highest_fail = max(low for low, _ in brackets.values())
-            wide = [prior for prior in kind.priors if brackets[prior][1] - highest_fail > spacing]
-            if not wide:
-                break
-            prior = max(wide, key=lambda candidate: brackets[candidate][1])
-            high = brackets[prior][1]
-            count = min(FINE_POINTS, math.ceil((high - highest_fail) / spacing) - 1)
-            state.report(prior, f"finer pass in [{highest_fail * 1e9:.5g}, {high * 1e9:.5g}] ns",
-                         state.run(inside(highest_fail, high, count), prior))
-        value = max(high for _, high in brackets.values())
+        value, final = refine(kind.priors, state.outcomes, state.passes, spacing)
         transients = session.transients
     seconds = time.perf_counter() - started
-    say(f"{kind.label}: boundary {value * 1e9:.5g} ns within {(value - highest_fail) * 1e9:.3g} ns "
+    say(f"{kind.label}: boundary {value * 1e9:.5g} ns within {final * 1e9:.3g} ns "
         f"after {transients} transients in {seconds:.1f} s")
-    return Result(value, value - highest_fail, state.references, delay, gap, span, step, transients, seconds,
+    return Result(value, final, state.references, delay, gap, span, step, transients, seconds,
                   session.log_path, state.trials)
+
+
+def refine(priors, outcomes, passes, spacing):
+    """Largest boundary over the priors and its final spacing, after finer passes where it may lie.
+
+    Each pass goes to the prior whose first passing value is highest, between the largest
+    failing value of any prior and that first pass, because a boundary below the largest
+    failing value cannot be the largest.
+    """
+    while True:
+        brackets = {prior: boundary(outcomes(prior)) for prior in priors}
+        highest_fail = max(low for low, _ in brackets.values())
+        wide = [prior for prior in priors if brackets[prior][1] - highest_fail > spacing]
+        if not wide:
+            value = max(high for _, high in brackets.values())
+            return value, value - highest_fail
+        prior = max(wide, key=lambda candidate: brackets[candidate][1])
+        high = brackets[prior][1]
+        count = min(FINE_POINTS, math.ceil((high - highest_fail) / spacing) - 1)
+        passes(inside(highest_fail, high, count), prior,
+               f"finer pass in [{highest_fail * 1e9:.5g}, {high * 1e9:.5g}] ns")
 
 
 # Results of the CI sample

@@ -4,6 +4,7 @@ import json
 import re
 import types
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -92,6 +93,41 @@ def test_budget_is_a_count():
         sweeps.check_budget(sweeps.MAX_TRANSIENTS - 2, 3, "a.log")
 
 
+class Synthetic:
+    """Outcomes of a made-up flop whose boundary per prior is edges[prior]."""
+
+    def __init__(self, edges, low=0.0, high=1.0):
+        self.edges = edges
+        self.seen = {prior: [] for prior in edges}
+        for prior in edges:
+            self.passes(sweeps.evenly(low, high, sweeps.COARSE_POINTS), prior, "coarse pass")
+
+    def passes(self, values, prior, name):
+        self.seen[prior].extend((value, value >= self.edges[prior]) for value in values)
+
+    def outcomes(self, prior):
+        return self.seen[prior]
+
+    def refine(self, spacing):
+        return sweeps.refine(tuple(self.edges), self.outcomes, self.passes, spacing)
+
+
+@pytest.mark.parametrize("edges", [{0: 0.2, 1: 0.3}, {0: 0.3, 1: 0.2}, {0: 0.25, 1: 0.26}, {0: 0.61}],
+                         ids=["second-larger", "first-larger", "close", "one-prior"])
+def test_refine_finds_largest_boundary(edges):
+    flop = Synthetic(edges)
+    value, spacing = flop.refine(0.005)
+    largest = max(edges.values())
+    assert 0 < spacing <= 0.005
+    assert largest <= value < largest + spacing
+
+
+def test_refine_leaves_the_lower_prior_coarse():
+    flop = Synthetic({0: 0.05, 1: 0.6})
+    flop.refine(0.005)
+    assert len(flop.seen[0]) == sweeps.COARSE_POINTS
+
+
 # Pass criterion
 
 @pytest.mark.parametrize("rising, end, passed", [
@@ -175,9 +211,20 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 THRESHOLDS = {"delay": 0.5, "in_rise": 0.5, "in_fall": 0.5, "out_rise": 0.5, "out_fall": 0.5,
               "lower_rise": 0.2, "upper_rise": 0.8, "lower_fall": 0.2, "upper_fall": 0.8, "derate": 1.0}
-RAMPS = {"fast": 0.028e-9 / 0.6, "related": 0.264e-9 / 0.6, "constrained": 0.138e-9 / 0.6}
-GAP = 3e-9
-SPAN = 1.5e-9
+PROBE_DELAY = 0.45e-9
+RAMP_SETS = {"fast": (0.028e-9 / 0.6, 0.264e-9 / 0.6, 0.138e-9 / 0.6),
+             "slow": (0.028e-9 / 0.6, 1.02e-9 / 0.6, 1.02e-9 / 0.6)}
+
+
+@dataclass
+class Layout:
+    """A rendered deck with the gap and span it runs at."""
+
+    plan: object
+    text: str
+    ramps: tuple
+    gap: float
+    span: float
 
 
 def fake_setup(tmp_path, thresholds=THRESHOLDS):
@@ -189,22 +236,26 @@ def fake_setup(tmp_path, thresholds=THRESHOLDS):
                                  ports=lambda cell: ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"])
 
 
-def deck_for(tmp_path, kind):
-    plan = sweeps.timeline(kind, RAMPS["fast"], RAMPS["related"], RAMPS["constrained"])
-    return plan, sweeps.render(fake_setup(tmp_path), kind, plan, 5.0, GAP, SPAN, 1e-12)
+def layouts(tmp_path, kind, ramps):
+    """The deck of a kind as the probe runs it and as the sweep runs it."""
+    plan = sweeps.timeline(kind, *ramps)
+    text = sweeps.render(fake_setup(tmp_path), kind, plan, 5.0, 1e-9, 1e-9, 1e-12)
+    return [Layout(plan, text, ramps, sweeps.PROBE_RAMPS * max(ramps), 0.0),
+            Layout(plan, text, ramps, *sweeps.sized(PROBE_DELAY, ramps))]
 
 
-def evaluate(text, shift, prior):
-    """Named times and the PWL points of each source in a rendered deck."""
-    names = {"min": min, "max": max, "shift": shift, "prior": prior, "gap": GAP, "span": SPAN, "step": 1e-12}
-    for line in text.splitlines():
+def evaluate(layout, shift, prior):
+    """Named times and the PWL points of each source of a deck."""
+    names = {"min": min, "max": max, "shift": shift, "prior": prior, "gap": layout.gap, "span": layout.span,
+             "step": 1e-12}
+    for line in layout.text.splitlines():
         if line.startswith(".param"):
             for name, expression in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
                 if name not in ("shift", "prior", "gap", "span", "step"):
                     names[name] = eval(expression.strip("{}"), {}, names)
     sources = {}
     for node in ("clk", "d", "reset_b"):
-        body = text.split(f"V{node} {node} 0 PWL(")[1].split("\n")[0][:-1]
+        body = layout.text.split(f"V{node} {node} 0 PWL(")[1].split("\n")[0][:-1]
         tokens = [eval(token.strip("{}"), {}, names) for token in body.split()]
         sources[node] = list(zip(tokens[0::2], tokens[1::2]))
     return names, sources
@@ -218,36 +269,42 @@ def crossings(points, level):
     return found
 
 
+@pytest.mark.parametrize("ramps", RAMP_SETS.values(), ids=RAMP_SETS.keys())
 @pytest.mark.parametrize("kind", KINDS, ids=kind_id)
-def test_every_source_moves_forward(kind, tmp_path):
-    plan, text = deck_for(tmp_path, kind)
-    for prior in kind.priors:
-        for shift in (plan.lowest * SPAN, SPAN, SPAN + GAP, plan.probe * (SPAN + GAP)):
-            names, sources = evaluate(text, shift, prior)
-            for node, points in sources.items():
-                times = [time for time, _ in points]
-                assert all(later > earlier for earlier, later in zip(times, times[1:])), (node, shift, times)
-                assert times[-1] < names["stop"], (node, shift)
-                assert all(0 <= value <= VDD for _, value in points), (node, shift)
+def test_every_source_moves_forward(kind, ramps, tmp_path):
+    for layout in layouts(tmp_path, kind, ramps):
+        far = layout.span + layout.gap
+        for prior in kind.priors:
+            for shift in (layout.plan.lowest * layout.span, layout.span, far, layout.plan.probe * far):
+                names, sources = evaluate(layout, shift, prior)
+                for node, points in sources.items():
+                    times = [time for time, _ in points]
+                    assert times[0] == 0 and all(time > 0 for time in times[1:]), (node, shift, times)
+                    assert all(later > earlier for earlier, later in zip(times, times[1:])), (node, shift, times)
+                    assert times[-1] < names["stop"] - layout.gap / 2, (node, shift)
+                    assert all(0 <= value <= VDD for _, value in points), (node, shift)
 
 
+@pytest.mark.parametrize("ramps", RAMP_SETS.values(), ids=RAMP_SETS.keys())
 @pytest.mark.parametrize("kind", KINDS[:4], ids=kind_id)
-@pytest.mark.parametrize("shift", [-SPAN, 0.3e-9])
-def test_constrained_edge_lands_on_shift(kind, shift, tmp_path):
-    plan, text = deck_for(tmp_path, kind)
-    names, sources = evaluate(text, shift, kind.priors[0])
+def test_constrained_edge_lands_on_shift(kind, ramps, tmp_path):
+    layout = layouts(tmp_path, kind, ramps)[1]
     sign = -1 if kind.timing_type == "setup_rising" else 1
-    assert crossings(sources["d"], VDD / 2)[-1] == pytest.approx(names["clock"] + sign * shift, abs=1e-16)
-    assert crossings(sources["clk"], VDD / 2)[-1] == pytest.approx(names["clock"], abs=1e-16)
+    for shift in (-layout.span, 0.3e-9, layout.span):
+        names, sources = evaluate(layout, shift, kind.priors[0])
+        assert crossings(sources["d"], VDD / 2)[-1] == pytest.approx(names["clock"] + sign * shift, abs=1e-16)
+        assert crossings(sources["clk"], VDD / 2)[-1] == pytest.approx(names["clock"], abs=1e-16)
 
 
-@pytest.mark.parametrize("width", [0.0, RAMPS["constrained"] / 3, RAMPS["constrained"], 2 * RAMPS["constrained"]])
+@pytest.mark.parametrize("fraction", [0.0, 1 / 3, 1.0, 2.0])
 @pytest.mark.parametrize("kind", KINDS[6:], ids=kind_id)
-def test_pulse_crossings_are_width_apart(kind, width, tmp_path):
-    plan, text = deck_for(tmp_path, kind)
+def test_pulse_crossings_are_width_apart(kind, fraction, tmp_path):
+    layout = layouts(tmp_path, kind, RAMP_SETS["fast"])[1]
+    ramp = layout.ramps[2]
+    width = fraction * ramp
     node = "clk" if kind.pin == "CLK" else "reset_b"
-    names, sources = evaluate(text, width, kind.priors[0])
-    pulse = [point for point in sources[node] if point[0] > names["clock"] - RAMPS["constrained"]]
+    names, sources = evaluate(layout, width, kind.priors[0])
+    pulse = [point for point in sources[node] if point[0] > names["clock"] - ramp]
     levels = [value for _, value in pulse]
     if width == 0:
         assert min(abs(level - VDD / 2) for level in levels) == pytest.approx(0, abs=1e-12)
@@ -255,17 +312,16 @@ def test_pulse_crossings_are_width_apart(kind, width, tmp_path):
     first, second = crossings(pulse, VDD / 2)
     assert first == pytest.approx(names["clock"], abs=1e-16)
     assert second - first == pytest.approx(width, abs=2e-15)
-    swing = max(levels) - min(levels)
-    assert swing == pytest.approx(min(VDD, VDD * (0.5 + width / (2 * RAMPS["constrained"]))))
+    assert max(levels) - min(levels) == pytest.approx(min(VDD, VDD * (0.5 + width / (2 * ramp))))
 
 
 def test_uneven_thresholds_refused(tmp_path):
     kind = KINDS[0]
-    plan = sweeps.timeline(kind, RAMPS["fast"], RAMPS["related"], RAMPS["constrained"])
+    plan = sweeps.timeline(kind, *RAMP_SETS["fast"])
     with pytest.raises(SweepError, match="one delay threshold"):
-        sweeps.render(fake_setup(tmp_path, dict(THRESHOLDS, out_fall=0.4)), kind, plan, 5.0, GAP, SPAN, 1e-12)
+        sweeps.render(fake_setup(tmp_path, dict(THRESHOLDS, out_fall=0.4)), kind, plan, 5.0, 1e-9, 1e-9, 1e-12)
     with pytest.raises(SweepError, match="equal rise and fall slew thresholds"):
-        sweeps.render(fake_setup(tmp_path, dict(THRESHOLDS, lower_fall=0.1)), kind, plan, 5.0, GAP, SPAN, 1e-12)
+        sweeps.render(fake_setup(tmp_path, dict(THRESHOLDS, lower_fall=0.1)), kind, plan, 5.0, 1e-9, 1e-9, 1e-12)
 
 
 # Results file reading
