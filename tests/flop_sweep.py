@@ -490,7 +490,7 @@ class Sweep:
 
 def sized(delay, ramps):
     """Gap and span of a timeline from the probe delay and the fast, related and constrained ramps."""
-    fast, related, constrained = ramps
+    _, related, constrained = ramps
     return GAP_DELAYS * delay + 2 * max(ramps), SPAN_DELAYS * (delay + related + constrained)
 
 
