@@ -47,10 +47,12 @@ def test_constraint_matches_sweep(corner, kind, corner_setup, tmp_path):
 
     result = sweeps.sweep(setup, kind, related, constrained, record["load_ff"], fastest, bound / 2 * 1e-9, tmp_path)
     found = result.value * 1e9
-    references = ", ".join(f"Q from {prior} {delay * 1e9:.4g} ns" for prior, delay in result.references.items())
     print(f"{kind.label} at {corner}: sweep {found:.5g} ns, bisection {value:.5g} ns, bound {bound:.4g} ns, "
-          f"final spacing {result.spacing * 1e9:.3g} ns; reference delay {references or '-'} "
-          f"against {record.get('reference_ns', '-')} ns", flush=True)
+          f"final spacing {result.spacing * 1e9:.3g} ns", flush=True)
+    if result.references:
+        references = ", ".join(f"Q from {prior} {delay * 1e9:.4g} ns" for prior, delay in result.references.items())
+        print(f"{kind.label} at {corner}: reference delay {references}, bisection {record['reference_ns']:.4g} ns",
+              flush=True)
     assert abs(found - value) <= bound, (f"{kind.label} at {corner}: the sweep finds {found:.5g} ns, the bisection "
                                          f"{value:.5g} ns, more than {bound:.4g} ns apart (log {result.log})")
 
