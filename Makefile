@@ -56,9 +56,9 @@ ci-sample: venv netlists
 	$(OGLIT) run $(CI)
 	$(call publish,$(CI))
 
-# flop constraints of the CI sample against a direct time sweep
+# flop constraints of the CI sample against a direct time sweep, one ngspice process a worker
 sweep: venv netlists
-	$(PYTHON) -m pytest -m after_run tests
+	$(PYTHON) -m pytest -m after_run -n $(JOBS) -rA tests
 
 check: venv
 	$(OGLIT) check build/lib/oglit_*.lib build/lib/internal/oglit_*.lib
