@@ -44,16 +44,17 @@ def test_twins_writes_the_pair(project):
     assert internal.corner("ss_n40C_1v28") | {"lib": None} == {
         "name": "ss_n40C_1v28", "process": "ss", "vdd": 1.28, "temp": -40, "lib": None}
     assert internal.library == published.library == {
-        "cells": ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o311ai_2"], "netlist": configs.NETLIST}
+        "cells": ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o311ai_2", "sky130_fd_sc_hd__dfrtp_4"],
+        "netlist": configs.NETLIST}
 
 
-def test_twins_leave_out_flops(project):
+def test_twins_keep_the_run_files_cell_order(project):
     text = (project / "runs" / "new.toml").read_text()
-    (project / "runs" / "new.toml").write_text(text.replace('"clkinv_8"', '"dfrtp_4", "clkinv_8"'))
+    (project / "runs" / "new.toml").write_text(text.replace('"clkinv_8", "o311ai_2", "dfrtp_4"', '"o311ai_2", "dfrtp_4", "clkinv_8"'))
     assert cli.main(["twins", "runs/new.toml", "new"]) == 0
     cells = configs.read("signoff/new-internal.toml").library["cells"]
     print(cells)
-    assert cells == ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o311ai_2"]
+    assert cells == ["sky130_fd_sc_hd__o311ai_2", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__clkinv_8"]
 
 
 def test_twins_refuse_a_run_file_with_a_pair(project, capsys):
