@@ -95,7 +95,7 @@ class DryRun:
         window = params["window"]
         slew = output_slew(params["load"])
         if job.builder is flop.clock_deck:
-            _, first, _, second = flop.clock_times(window, params["lead"])
+            _, first, _, second = flop.clock_times(window)
             return {"d1": MADE_UP_FLOP_DELAY, "s1": slew, "d2": MADE_UP_FLOP_DELAY, "s2": slew,
                     "z1": first + MADE_UP_FLOP_DELAY + slew, "z2": second + MADE_UP_FLOP_DELAY + slew,
                     "_window": window, "_doublings": 0}

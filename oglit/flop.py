@@ -18,11 +18,11 @@ UNIT_MARGIN = 1.5
 PREP_MARGIN = 1.5
 TABLE_STEPS = 3000
 TRIAL_STEPS = 600
+STEP_SHARE = 0.2
 BATCH_TRIALS = 6
 
-STEP_SHARE = 0.2
-
-# Trial timeline: the set-up edges in units of the quick response p, the trial's own in units of u
+# Trial timeline: set-up edges at multiples of the quick response p, then the trial's clock edge
+# EVENT u after the watch time and its end TRIAL_END u after that edge
 RELEASE = 0.25
 PREP_RISE = 0.5
 PREP_FALL = 1.5
@@ -177,7 +177,7 @@ def base_params(setup, cell, pins, title, load_ff):
 
 # Clock-to-Q deck
 
-def clock_times(window, lead):
+def clock_times(window):
     """Reset release, first clock edge, clock fall and second clock edge of a clock-to-Q deck."""
     return 0.1 * window, window, 1.5 * window, 2 * window
 
@@ -186,7 +186,7 @@ def clock_deck(params):
     """Clock-to-Q deck: D settled, then two clock edges that send Q up and down."""
     pins, vdd, th = params["pins"], params["vdd"], params["thresholds"]
     half = params["window"]
-    release, first, falling, second = clock_times(half, params["lead"])
+    release, first, falling, second = clock_times(half)
     quick, slew = params["quick"], params["slew"]
     events = {pins.clock: (0, [(first, slew), (falling, quick), (second, slew)]),
               pins.data: (0, [(first - params["lead"], quick), (second - params["lead"], quick)])}
@@ -222,7 +222,7 @@ def check_edges(params, values):
 def clock_response(params, values):
     """Longest time from a clock edge's start to Q passing 90% of its swing."""
     half, th, vdd = params["window"], params["thresholds"], params["vdd"]
-    _, first, _, second = clock_times(half, params["lead"])
+    _, first, _, second = clock_times(half)
     starts = [edge_points(time, params["slew"], 0, vdd, th)[0][0] for time in (first, second)]
     return max(values["z1"] - starts[0], values["z2"] - starts[1])
 
