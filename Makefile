@@ -50,7 +50,7 @@ test:
 	done
 
 pytest: venv netlists
-	$(PYTHON) -m pytest -m "not after_run" tests
+	$(PYTHON) -m pytest -m "not after_run" -n $(JOBS) tests
 
 ci-sample: venv netlists
 	$(OGLIT) run $(CI)

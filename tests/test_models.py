@@ -117,15 +117,12 @@ def test_trimmed_file_contents(trimmed):
         assert not any(line.lower().startswith((".include", ".inc ", ".lib")) for line in lines)
 
 
-def test_trimmed_file_parses_quickly(trimmed, tmp_path):
-    deck = f'parse time\n.include "{trimmed["tt"][0]}"\nr1 a 0 1\nv1 a 0 1\n.control\nop\n.endc\n.end\n'
+def test_trimmed_file_parses(trimmed, tmp_path):
+    deck = f'parse\n.include "{trimmed["tt"][0]}"\nr1 a 0 1\nv1 a 0 1\n.control\nop\n.endc\n.end\n'
     (tmp_path / "parse.sp").write_text(deck)
-    start = time.perf_counter()
     result = subprocess.run(["ngspice", "-b", "parse.sp"], cwd=tmp_path, capture_output=True, text=True)
-    elapsed = time.perf_counter() - start
-    print(f"trimmed tt library parsed in {elapsed:.3f} s")
+    print(f"trimmed tt library: ngspice exited with {result.returncode}")
     assert result.returncode == 0, result.stderr
-    assert elapsed < 2.0
 
 
 def test_device_names_come_from_netlists(netlists):

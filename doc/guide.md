@@ -72,9 +72,9 @@ A cell that the flow cannot characterise at a corner is named in the header of b
 
 ## Checks
 
-`make test` runs these stages in order and prints the time of each: pytest, the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), the flop sweep (`pytest -m after_run`), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA, and `tests/designs/registers.v` is mapped onto the library's flop and timed), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
+`make test` runs these stages in order and prints the time of each: pytest (spread over `JOBS` workers with pytest-xdist), the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), the flop sweep (`pytest -m after_run`), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA, and `tests/designs/registers.v` is mapped onto the library's flop and timed), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
 
-The flop sweep takes, for each constraint kind of dfrtp_4 in `build/results/CORNER.json` at `tt_025C_1v80` and `tt_025C_0v90`, the table point at the middle related slew, the first constrained slew and the first load, and finds that constraint again in one ngspice process of its own. The deck `tests/cases/flop_sweep.sp` steps the constrained edge through a coarse pass and finer passes, over a span that is set by the unconstrained delay to Q at that point and by the ramps, rather than by the value under test. A test fails when the two values differ by more than a third of the value or one bisection step, whichever is larger, and when the results file, its `constraints` list or the kind is missing.
+The flop sweep takes, for each constraint kind of dfrtp_4 in `build/results/CORNER.json` at `tt_025C_1v80` and `tt_025C_0v90`, the table point at the middle related slew, the first constrained slew and the first load, and finds that constraint again in one ngspice process of its own, the comparisons spread over `JOBS` workers. The deck `tests/cases/flop_sweep.sp` steps the constrained edge through a coarse pass and finer passes, over a span that is set by the unconstrained delay to Q at that point and by the ramps, rather than by the value under test. A test fails when the two values differ by more than a third of the value or one bisection step, whichever is larger, and when the results file, its `constraints` list or the kind is missing.
 
 For a library with a flop, `oglit check` maps `tests/designs/registers.v` (two input registers, a NAND and a NOR, and two output registers, all with an asynchronous active-low reset) with Yosys `dfflibmap`, and OpenSTA times it with a 10 ns clock on `clk`. The check fails unless at least one reported path starts at a flop's clock pin and ends at a flop's data pin, and the text report is kept in `build/mapped/LIBRARY.registers.rpt`. A library without a flop is named in the log as one for which the register design was not mapped, and the closing line counts such libraries.
 
