@@ -635,13 +635,17 @@ def screen(setup, flops, slews, misses):
             keep_responses(sizing, points, lambda point: done[(flop.cell, "clear", data) + point],
                            lambda point: jobs[(flop.cell, "clear", data) + point].params, clear_response)
         if flop.clear_sizing:
-            def delay(data, point):
-                if point == points[3]:
-                    return flop.clear_sizing[data]["values"]["d1"]
-                return done[(flop.cell, "clear", data) + point]["d1"]
-            flop.clear_data = max((1, 0), key=lambda data: max(delay(data, point) for point in points))
+            delays = {data: [flop.clear_sizing[data]["values"]["d1"]]
+                      + [done[(flop.cell, "clear", data) + point]["d1"] for point in points[:3]]
+                      for data in flop.clear_sizing}
+            flop.clear_data = slowest_level(delays)
         kept.append(flop)
     return kept
+
+
+def slowest_level(delays):
+    """The data level whose slowest clear delay over the grid's corners is the largest; a tie keeps D high."""
+    return max(sorted(delays, reverse=True), key=lambda data: max(delays[data]))
 
 
 def corner_window(setup, sizing, slew, load, top_slew, top_load):

@@ -426,3 +426,13 @@ def test_halving_the_step_moves_a_setup_by_less_than_one_bisection_step(corner_s
               f"step {(search.bisection.high - search.bisection.low) * 1e9:.4f} ns")
     resolution = max(found[0].high - found[0].low, found[1].high - found[1].low)
     assert abs(found[0].high - found[1].high) <= resolution
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ({0: [1.0, 3.2, 2.0, 1.1], 1: [1.0, 3.1, 2.5, 1.2]}, 0),
+    ({1: [1.0, 3.1, 2.5, 1.2], 0: [1.0, 3.2, 2.0, 1.1]}, 0),
+    ({0: [1.0, 3.0], 1: [3.0, 1.0]}, 1),
+    ({1: [3.0, 1.0], 0: [1.0, 3.0]}, 1),
+])
+def test_clear_takes_the_slower_data_level_in_either_order(delays, expected):
+    assert flop.slowest_level(delays) == expected
