@@ -32,10 +32,10 @@ def log(message):
 # Planned decks
 
 PHASES = {"largest_loads": "drive", "size_arcs": "sizing", "screen": "screening",
-          "characterise_tables": "tables", "capacitances": "capacitance"}
+          "characterise_tables": "tables", "interior_points": "interior", "capacitances": "capacitance"}
 FLOP_PHASES = {"largest_loads": "drive", "size": "sizing", "screen": "screening", "run_searches": "constraints",
                "characterise_tables": "tables", "capacitances": "capacitance"}
-COLUMNS = ("FO4", "drive", "sizing", "screening", "constraints", "tables", "capacitance")
+COLUMNS = ("FO4", "drive", "sizing", "screening", "constraints", "tables", "interior", "capacitance")
 
 # made-up drive: output slew in ns is 0.2 + 0.001 per fF, whatever the input slew
 MADE_UP_SLEW_NS = 0.2
@@ -169,9 +169,9 @@ class DryRun:
             result = characterise.characterise_corner(setup, nominal, cells, fo4_here * 1e9, fo4_nominal * 1e9)
         self.result = result
 
-        if result["misses"] or result["added_slews"]:
+        if result["misses"] or result["added_slews"] or result["interior"]:
             raise BenchError(f"dry run of {setup.corner.name} did not run clean: "
-                             f"{result['misses'] or result['added_slews']}")
+                             f"{result['misses'] or result['added_slews'] or result['interior']}")
         return {column: self.counts.get(column, 0) for column in COLUMNS}
 
 
@@ -187,14 +187,18 @@ def corner_setup(kit, corner, build):
 
 
 def planned(kit, corners, cells, build, shared):
-    """Least and most decks of each corner; with shared, decks of an earlier corner are left out."""
+    """Least and most decks of each corner; with shared, decks of an earlier corner are left out.
+
+    cells is a list of cells, or a function that gives the cells of a corner.
+    """
     runs = {"least": DryRun(spread=False), "most": DryRun(spread=True)}
     rows = []
     for corner in corners:
         setup = corner_setup(kit, corner, build)
         if not shared:
             runs = {"least": DryRun(spread=False), "most": DryRun(spread=True)}
-        rows.append((corner, {bound: run.corner(setup, cells) for bound, run in runs.items()}))
+        here = cells(corner) if callable(cells) else cells
+        rows.append((corner, {bound: run.corner(setup, here) for bound, run in runs.items()}))
     return rows
 
 
@@ -280,7 +284,7 @@ def table_point(kit, run, measured, folder):
     setup = corner_setup(kit, first["corner"], folder)
     slews = first["slews"]
     jobs = []
-    for cell in run.cells:
+    for cell in run.cells_at(first["corner"]):
         if setup.view(cell).ff:
             jobs.append(flop_point(setup, cell, first))
             continue
@@ -378,8 +382,9 @@ def plan_rows(rows):
 
 
 def report(run, sample, full, measured, points, workers, repeats):
-    head = ["corner", "FO4", "drive", "sizing", "screening", "constraints", "table points", "capacitance", "total"]
-    cells = ", ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in run.cells)
+    head = ["corner", "FO4", "drive", "sizing", "screening", "constraints", "table points", "interior probes",
+            "capacitance", "total"]
+    cells = ", ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in run.every_cell)
     least, most = (sum(sum(counts[bound].values()) for _, counts in sample) for bound in ("least", "most"))
     lines = [f"# Bench of run {run.name}", "",
              f"Run file `{run.path}` ({cells}), {pool.ngspice_version()}, {workers} workers.", "",
@@ -446,7 +451,7 @@ def main(argv=None):
         build = Path(args.build)
 
         # Count the planned decks
-        sample = planned(kit, run.corners, run.cells, build, shared=True)
+        sample = planned(kit, run.corners, run.cells_at, build, shared=True)
         every_cell = [f"sky130_fd_sc_hd__{cell}" for cell in runfile.CELLS]
         full = planned(kit, run.corners, every_cell, build, shared=False)
         for corner, counts in sample:

@@ -1,5 +1,6 @@
 """Combinational characterisation: windows, side-state screening, tables, pin capacitance."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,6 +11,9 @@ SETTLE = 0.1
 WINDOW_MARGIN = 3
 STEPS = 2000
 COVER_TOLERANCE = 0.01
+
+# Side states this close to the slowest at a grid corner count as tied there
+SCREEN_SHARE = 0.005
 
 
 class CharacteriseError(Exception):
@@ -435,7 +439,7 @@ def screen(setup, plans, slews, loads, misses):
                 params["window"] = values["_window"]
                 sizing["responses"][(slew, load)] = response_time(params, values)
             sizing["responses"][points[3]] = sizing["window"] / (WINDOW_MARGIN * 2)
-        chosen = {}
+        figures = []
         for point_index, (slew, load) in enumerate(points):
             for delay in ("d1", "d2"):
                 def value(sides):
@@ -443,11 +447,34 @@ def screen(setup, plans, slews, loads, misses):
                     if point_index == 3:
                         return plan.sizing[key]["values"][delay]
                     return done[(plan.label, key, slew, load)][delay]
-                slowest = slowest_state(plan.assignments, value)
-                chosen[state_key(slowest)] = slowest
-        plan.chosen = chosen
+                figures.append({state_key(sides): value(sides) for sides in plan.assignments})
+        plan.chosen = {state_key(sides): sides for sides in covering_states(plan.assignments, figures)}
         kept.append(plan)
     return kept
+
+
+def covering_states(assignments, figures, share=SCREEN_SHARE):
+    """The side states to characterise: at every corner and edge, one within share of the slowest.
+
+    figures holds one {state key: delay} per corner and edge. States are picked greedily,
+    the one that covers the most corners and edges first, ties to the first listed, and
+    are returned in the order listed.
+    """
+    keys = [state_key(sides) for sides in assignments]
+    near = []
+    for delays in figures:
+        missing = [key for key in keys if key not in delays]
+        if missing:
+            raise CharacteriseError(f"screening has no delay of side state {missing[0]}")
+        slowest = max(delays[key] for key in keys)
+        near.append({key for key in keys if delays[key] >= slowest - share * abs(slowest)})
+    picked = set()
+    uncovered = list(range(len(near)))
+    while uncovered:
+        best = max(range(len(keys)), key=lambda index: (sum(keys[index] in near[item] for item in uncovered), -index))
+        picked.add(best)
+        uncovered = [item for item in uncovered if keys[best] not in near[item]]
+    return [assignments[index] for index in sorted(picked)]
 
 
 def first_window(setup, sizing, slew, load, top_slew, top_load):
@@ -471,27 +498,41 @@ def point_window(sizing, slew, load, slews, loads):
     return WINDOW_MARGIN * 2 * max(response, min(min(row) for row in table))
 
 
-def slowest_state(assignments, delay_of):
-    """The assignment with the largest delay; ties go to the first listed."""
-    best = None
-    for sides in assignments:
-        delay = delay_of(sides)
-        if best is None or delay > best[0]:
-            best = (delay, sides)
-    return best[1]
+def axis_of(slews, cell):
+    """The slew axis of a cell: its own where interior points were added, else the corner's."""
+    return slews[cell] if isinstance(slews, dict) else slews
+
+
+def point_jobs(setup, plan, points, slews, cell_loads):
+    """Arc decks of every chosen side state of a plan at the given (slew, load) points."""
+    jobs = {}
+    for key, sides in plan.chosen.items():
+        for slew, load in points:
+            window = point_window(plan.sizing[key], slew, load, slews, cell_loads)
+            params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load, window)
+            jobs[(plan.label, key, slew, load)] = Job(arc_deck, params, plan.label)
+    return jobs
+
+
+def point_values(plan, results):
+    """Table values in ns at one point: per output edge, the slowest chosen state's delay and its slew."""
+    first, second = output_edges(plan.arc.sense)
+    values = {}
+    for delay, transition, edge in (("d1", "s1", first), ("d2", "s2", second)):
+        worst = max(results, key=lambda result: result[delay])
+        values[f"cell_{edge}"] = worst[delay] * 1e9
+        values[f"{edge}_transition"] = worst[transition] * 1e9
+    return values
 
 
 def characterise_tables(setup, plans, slews, loads, misses):
     """Full grid of every chosen side state; each table point is the slowest of them."""
     jobs = {}
     for plan in plans:
+        cell_slews = axis_of(slews, plan.cell)
         cell_loads = loads[(plan.cell, plan.output)]
-        for key, sides in plan.chosen.items():
-            for slew in slews:
-                for load in cell_loads:
-                    window = point_window(plan.sizing[key], slew, load, slews, cell_loads)
-                    params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load, window)
-                    jobs[(plan.label, key, slew, load)] = Job(arc_deck, params, plan.label)
+        points = [(slew, load) for slew in cell_slews for load in cell_loads]
+        jobs.update(point_jobs(setup, plan, points, cell_slews, cell_loads))
     done, failed = run_grid(setup, jobs, "tables")
     kept = []
     for plan in plans:
@@ -499,20 +540,132 @@ def characterise_tables(setup, plans, slews, loads, misses):
         if broken:
             misses.append(arc_miss(plan, f"table run failed: {failed[broken[0]]}"))
             continue
-        first, second = output_edges(plan.arc.sense)
+        cell_slews = axis_of(slews, plan.cell)
         cell_loads = loads[(plan.cell, plan.output)]
-        tables = {name: [[0.0] * len(cell_loads) for _ in slews] for name in
-                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        for i, slew in enumerate(slews):
+        tables = {name: [[0.0] * len(cell_loads) for _ in cell_slews] for name in TABLE_NAMES}
+        for i, slew in enumerate(cell_slews):
             for j, load in enumerate(cell_loads):
-                for delay, transition, edge in (("d1", "s1", first), ("d2", "s2", second)):
-                    results = [done[(plan.label, key, slew, load)] for key in plan.chosen]
-                    worst = max(results, key=lambda values: values[delay])
-                    tables[f"cell_{edge}"][i][j] = worst[delay] * 1e9
-                    tables[f"{edge}_transition"][i][j] = worst[transition] * 1e9
+                values = point_values(plan, [done[(plan.label, key, slew, load)] for key in plan.chosen])
+                for name in TABLE_NAMES:
+                    tables[name][i][j] = values[name]
         plan.tables = tables
         kept.append(plan)
     return kept
+
+
+# Interior points
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# The arc bound of delay and slew between points (5% or 2 ps); a midpoint is added past half of it
+ARC_BOUND = 0.05
+ARC_BOUND_NS = 0.002
+INTERIOR_SHARE = 0.5
+
+
+def midpoints(axis):
+    return [(low + high) / 2 for low, high in zip(axis, axis[1:])]
+
+
+def probe_points(slews, loads):
+    """Each interval's midpoint at the grid's extreme rows and columns, as (axis, interval, slew, load)."""
+    points = [("slew", index, slew, load) for index, slew in enumerate(midpoints(slews))
+              for load in (loads[0], loads[-1])]
+    points += [("load", index, slew, load) for index, load in enumerate(midpoints(loads))
+               for slew in (slews[0], slews[-1])]
+    return points
+
+
+def interpolation_limit(value):
+    return INTERIOR_SHARE * max(ARC_BOUND * abs(value), ARC_BOUND_NS)
+
+
+def bend(tables):
+    """Largest share by which a grid entry on an extreme row or column leaves the line through its neighbours."""
+    largest = 0.0
+    for table in tables.values():
+        lines = [table[0], table[-1], [row[0] for row in table], [row[-1] for row in table]]
+        for line in lines:
+            for k in range(1, len(line) - 1):
+                if line[k]:
+                    largest = max(largest, abs(line[k] - (line[k - 1] + line[k + 1]) / 2) / abs(line[k]))
+    return largest
+
+
+def probe_plans(plans):
+    """Per cell and output, the plan whose grid bends most, ties to the first listed."""
+    chosen = {}
+    for plan in plans:
+        key = (plan.cell, plan.output)
+        if key not in chosen or bend(plan.tables) > bend(chosen[key].tables):
+            chosen[key] = plan
+    return list(chosen.values())
+
+
+def bent_intervals(slews, loads, tables, measured):
+    """Intervals whose midpoint the bilinear table misses by more than half the arc bound.
+
+    measured maps (axis, interval, slew, load) to {table name: simulated ns}. Returns
+    {(axis, interval): finding}, each the worst such miss in that interval by relative error.
+    """
+    found = {}
+    for (axis, interval, slew, load), values in measured.items():
+        for name, simulated in values.items():
+            if name not in tables:
+                raise CharacteriseError(f"interior point at slew {slew:.4g} ns, load {load:.4g} fF: "
+                                        f"no table {name}")
+            table_value = grid.bilinear(slews, loads, tables[name], slew, load)
+            if abs(table_value - simulated) <= interpolation_limit(simulated):
+                continue
+            error = 100 * (table_value / simulated - 1) if simulated else math.inf
+            finding = {"axis": axis, "interval": interval, "table": name, "slew_ns": slew, "load_ff": load,
+                       "table_ns": table_value, "ngspice_ns": simulated, "error_pct": error}
+            held = found.get((axis, interval))
+            if held is None or abs(error) > abs(held["error_pct"]):
+                found[(axis, interval)] = finding
+    return found
+
+
+def interior_points(setup, plans, slews, loads, misses):
+    """Probe each output's most bent arc between points and add the midpoints its tables need.
+
+    Returns the plans kept, the slew axis of each cell, the load axes and the added points.
+    """
+    probes = probe_plans(plans)
+    jobs, wanted = {}, {}
+    for plan in probes:
+        cell_loads = loads[(plan.cell, plan.output)]
+        wanted[plan.label] = probe_points(slews, cell_loads)
+        points = [(slew, load) for _, _, slew, load in wanted[plan.label]]
+        jobs.update(point_jobs(setup, plan, points, slews, cell_loads))
+    done, failed = run_grid(setup, jobs, "interior points")
+
+    broken_cells = set()
+    cell_slews = {plan.cell: list(slews) for plan in plans}
+    new_loads = dict(loads)
+    added = []
+    for plan in probes:
+        broken = [key for key in failed if key[0] == plan.label]
+        if broken:
+            misses.append(arc_miss(plan, f"interior probe failed: {failed[broken[0]]}"))
+            broken_cells.add(plan.cell)
+            continue
+        cell_loads = loads[(plan.cell, plan.output)]
+        measured = {}
+        for point in wanted[plan.label]:
+            _, _, slew, load = point
+            measured[point] = point_values(plan, [done[(plan.label, key, slew, load)] for key in plan.chosen])
+        for (axis, interval), finding in sorted(bent_intervals(slews, cell_loads, plan.tables, measured).items()):
+            source = slews if axis == "slew" else cell_loads
+            value = midpoints(source)[interval]
+            added.append(dict(finding, cell=plan.cell, output=plan.output, arc=plan.label.split(" ", 1)[1],
+                              point=value, between=[source[interval], source[interval + 1]]))
+            if axis == "slew":
+                cell_slews[plan.cell] = sorted(set(cell_slews[plan.cell]) | {value})
+            else:
+                new_loads[(plan.cell, plan.output)] = sorted(set(new_loads[(plan.cell, plan.output)]) | {value})
+    kept = [plan for plan in plans if plan.cell not in broken_cells]
+    return kept, cell_slews, new_loads, added
 
 
 def default_tables(plans):
@@ -530,6 +683,11 @@ def default_tables(plans):
                 tables[name][i][j] = delays[k][i][j]
                 tables[transition][i][j] = slews_out[k][i][j]
     return tables
+
+
+def state_dependent(arcs):
+    """True when a pin's arcs need their own when: more than one cube, or one that fixes a side input."""
+    return len(arcs) > 1 or any(len(arc.cube) for arc in arcs)
 
 
 def capacitances(setup, plans, slews, loads, misses):
@@ -597,8 +755,15 @@ def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
     flops = sequential.screen(setup, sized_flops, slews, misses)
     flops = sequential.characterise_flops(setup, flops, slews, misses)
     finished = characterise_tables(setup, screened, slews, loads, misses)
+
+    # Add the interior points that the tables need, then fill their rows and columns
+    finished, cell_slews, loads, interior = interior_points(setup, finished, slews, loads, misses)
+    grown = {entry["cell"] for entry in interior}
+    regrown = characterise_tables(setup, [plan for plan in finished if plan.cell in grown], cell_slews,
+                                  loads, misses)
+    finished = [plan for plan in finished if plan.cell not in grown] + regrown
     caps = capacitances(setup, finished, slews, loads, misses)
-    cells_out = assemble(setup, usable, finished, caps, slews, loads, misses)
+    cells_out = assemble(setup, usable, finished, caps, cell_slews, loads, misses)
     cells_out += [sequential.assemble(setup, flop, slews, flop.groups) for flop in flops]
     cells_out.sort(key=lambda cell: order.index(cell["name"]) if cell["name"] in order else len(order))
 
@@ -610,7 +775,8 @@ def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
     axes = {f"{cell}/{output}": axis for (cell, output), axis in loads.items()}
     axes.update({f"{flop.cell}/{flop.pins.output}": flop.loads for flop in flops})
     return {"cells": cells_out, "misses": misses, "slews": slews, "base_slews": base,
-            "added_slews": added, "loads": axes,
+            "added_slews": added, "loads": axes, "interior": interior,
+            "cell_slews": {cell: axis for cell, axis in cell_slews.items() if axis != slews},
             "constraints": [dict(record, cell=flop.cell) for flop in flops for record in flop.records]}
 
 
@@ -636,7 +802,7 @@ def assemble(setup, cells, plans, caps, slews, loads, misses):
                 group = [plan for plan in plans if plan.cell == cell and plan.output == pin.name
                          and plan.arc.pin == related]
                 expected = logic.sensitising_cubes(expr, related, view.inputs)
-                base = {"related_pin": related, "index_1": list(slews),
+                base = {"related_pin": related, "index_1": list(axis_of(slews, cell)),
                         "index_2": [load / 1000 for load in cell_loads]}
                 if len(group) == len(expected) and group:
                     timing.append(dict(base, timing_sense=logic.pin_sense(expr, related), when=None,
@@ -644,12 +810,12 @@ def assemble(setup, cells, plans, caps, slews, loads, misses):
                 else:
                     misses.append({"cell": cell, "arc": liberty.arc_label(related, pin.name),
                                    "reason": "a sensitising cube of this pin is missing"})
-                if len(expected) > 1:
+                if state_dependent(expected):
                     for plan in group:
                         timing.append(dict(base, timing_sense=plan.arc.sense, when=plan.arc.cube.when(),
                                            sdf_cond=plan.arc.cube.sdf_cond(), **plan.tables))
             pins.append({"name": pin.name, "direction": "output", "function": pin.function,
-                         "max_capacitance": cell_loads[-1] / 1000, "max_transition": slews[-1],
+                         "max_capacitance": cell_loads[-1] / 1000, "max_transition": axis_of(slews, cell)[-1],
                          "timing": timing})
         result.append({"name": cell, "area": view.area, "pg_pins": [list(pg) for pg in view.pg_pins],
                        "pins": pins, "complete": cell not in failed_cells})

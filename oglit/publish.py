@@ -332,7 +332,7 @@ def publish(run, build, twin_exit, written, rerun=None, failed=()):
 
     # Read what missed
     corners = [corner.name for corner in run.corners if corner.name in written]
-    cells_out = failed_cells(report, path, corners, run.cells, twin.limits, skipped)
+    cells_out = failed_cells(report, path, corners, run.every_cell, twin.limits, skipped)
     references = reference_items(report, path, corners, skipped)
     publication = Publication(published_config.name, str(run.internal), str(path))
     for corner in corners:

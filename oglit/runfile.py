@@ -16,6 +16,7 @@ CELLS = ("dfrtp_4", "o311ai_2", "mux4_1", "fa_2", "dlygate4sd3_1", "clkinv_8")
 TEMPERATURE_RANGE = (-40.0, 125.0)
 TOP_KEYS = ("name", "process", "temperature", "supplies", "corner", "cells", "samples", "seed", "signoff")
 CORNER_KEYS = ("process", "temperature", "vdd")
+CORNER_OPTIONAL_KEYS = ("cells",)
 SIGNOFF_KEYS = ("published", "internal")
 
 
@@ -29,6 +30,7 @@ class Corner:
     temperature: float
     vdd: float
     extrapolated: bool
+    cells: tuple[str, ...] | None = None
     name: str = field(init=False)
 
     def __post_init__(self):
@@ -45,6 +47,18 @@ class RunFile:
     corners: list[Corner]
     published: str | None = None
     internal: str | None = None
+
+    def cells_at(self, corner: Corner) -> list[str]:
+        """The cells characterised at a corner: its own list where it gives one, else the run's."""
+        return list(corner.cells) if corner.cells is not None else list(self.cells)
+
+    @property
+    def every_cell(self) -> list[str]:
+        """Every cell that some corner characterises, in the run's order and then the corners'."""
+        result = list(self.cells)
+        for corner in self.corners:
+            result += [cell for cell in self.cells_at(corner) if cell not in result]
+        return result
 
 
 # Key lines
@@ -107,6 +121,16 @@ class _Checker:
             self.fail(key, f"{value!r} is not a non-negative integer")
         return value
 
+    def cells(self, value, key: str, table: str | None = None, index: int = 0) -> list[str]:
+        if not isinstance(value, list) or not value:
+            self.fail(key, "expected a non-empty list of cell names", table, index)
+        for cell in value:
+            if cell not in CELLS:
+                self.fail(key, f"unknown cell {cell!r} (known cells: {', '.join(CELLS)})", table, index)
+            if value.count(cell) > 1:
+                self.fail(key, f"cell {cell!r} is listed twice", table, index)
+        return value
+
     def configuration(self, value, key: str) -> str:
         if not isinstance(value, str) or not value.endswith(".toml") or value.startswith("/"):
             self.fail(key, f"{value!r} is not the relative path of a signoff configuration (.toml)", "signoff", None)
@@ -156,14 +180,7 @@ def load(path: str | Path, kit: Kit | None = None) -> RunFile:
     seed = check.count(data["seed"], "seed")
 
     # Check the cell list
-    cells = data.get("cells", list(CELLS))
-    if not isinstance(cells, list) or not cells:
-        check.fail("cells", "expected a non-empty list of cell names")
-    for cell in cells:
-        if cell not in CELLS:
-            check.fail("cells", f"unknown cell {cell!r} (known cells: {', '.join(CELLS)})")
-        if cells.count(cell) > 1:
-            check.fail("cells", f"cell {cell!r} is listed twice")
+    cells = check.cells(data.get("cells", list(CELLS)), "cells")
 
     # Choose between a supply sweep and a corner list
     has_supplies = "supplies" in data
@@ -202,15 +219,21 @@ def load(path: str | Path, kit: Kit | None = None) -> RunFile:
             check.fail("corner", "expected one or more [[corner]] tables")
         for index, table in enumerate(tables):
             for key in table:
-                if key not in CORNER_KEYS:
-                    check.fail(key, f"unknown key (known keys: {', '.join(CORNER_KEYS)})", "corner", index)
+                if key not in CORNER_KEYS + CORNER_OPTIONAL_KEYS:
+                    known = ", ".join(CORNER_KEYS + CORNER_OPTIONAL_KEYS)
+                    check.fail(key, f"unknown key (known keys: {known})", "corner", index)
             for key in CORNER_KEYS:
                 if key not in table:
                     check.fail(key, "key is missing", "corner", index)
             process = check.process(table["process"], processes, "process", "corner", index)
             temperature = check.temperature(table["temperature"], "temperature", "corner", index)
             vdd = check.supply(table["vdd"], "vdd", "corner", index)
-            corners.append(check.corner(process, temperature, vdd, "vdd", "corner", index))
+            corner = check.corner(process, temperature, vdd, "vdd", "corner", index)
+            if "cells" in table:
+                own = check.cells(table["cells"], "cells", "corner", index)
+                corner = Corner(process, temperature, vdd, corner.extrapolated,
+                                tuple(f"{LIBRARY}__{cell}" for cell in own))
+            corners.append(corner)
 
     # Refuse a corner given twice
     corner_names = [corner.name for corner in corners]

@@ -69,11 +69,13 @@ def flop_beside_inverter(kit, bench_folder):
 def test_dry_run_counts_the_flop_in_every_column(flop_beside_inverter):
     # The inverter's decks are those of test_dry_run_counts_shared_decks_once. The flop adds 3 drive decks,
     # clock-to-Q and both clear data levels at sizing and at 3 screened corners, clock-to-Q and clear at
-    # 35 table points and one capacitance deck for each of its 3 inputs.
+    # 35 table points and one capacitance deck for each of its 3 inputs. The 20 interior probes are the
+    # inverter's, 2 for each interval of its 7 slews and 5 loads.
     _, _, counts, searches = flop_beside_inverter
     counts = dict(counts)
     constraints = counts.pop("constraints")
-    assert counts == {"FO4": 1, "drive": 6, "sizing": 4, "screening": 12, "tables": 105, "capacitance": 4}
+    assert counts == {"FO4": 1, "drive": 6, "sizing": 4, "screening": 12, "tables": 105, "interior": 20,
+                      "capacitance": 4}
     print(f"{len(searches)} searches in {constraints} trial decks, bounds {FEWEST_DECKS} to {MOST_DECKS}")
     assert len(searches) == SEARCHES
     assert FEWEST_DECKS <= constraints <= MOST_DECKS
@@ -120,7 +122,7 @@ def test_flop_table_point_is_one_of_the_run_s_table_decks(kit, flop_beside_inver
     result = dry.result
     measured = [{"corner": setup.corner, "slews": result["slews"], "loads": result["loads"],
                  "constraints": json.loads(json.dumps(result["constraints"]))}]
-    run = SimpleNamespace(cells=[INVERTER, FLOP])
+    run = SimpleNamespace(cells=[INVERTER, FLOP], cells_at=lambda corner: [INVERTER, FLOP])
     with dry.answering():
         jobs = bench.table_point(kit, run, measured, bench_folder)
     assert [job.builder for job in jobs] == [bench.characterise.arc_deck, flop.clock_deck]
@@ -135,7 +137,7 @@ def test_flop_without_a_table_in_the_run_is_refused(kit, flop_beside_inverter, b
     loads = {key: axis for key, axis in dry.result["loads"].items() if not key.startswith(FLOP)}
     measured = [{"corner": setup.corner, "slews": dry.result["slews"], "loads": loads, "constraints": []}]
     with dry.answering(), pytest.raises(bench.BenchError, match=f"no clock-to-Q table of {FLOP}"):
-        bench.table_point(kit, SimpleNamespace(cells=[FLOP]), measured, bench_folder)
+        bench.table_point(kit, SimpleNamespace(cells=[FLOP], cells_at=lambda corner: [FLOP]), measured, bench_folder)
     print("refused")
 
 
@@ -167,13 +169,14 @@ def test_report_carries_the_constraints_column(flop_beside_inverter):
     setup, _, counts, _ = flop_beside_inverter
     full = dict(counts, constraints=150)
     rows = [(setup.corner, {"least": full, "most": dict(full, tables=full["tables"] + 10)})]
-    run = SimpleNamespace(name="ci", path="runs/ci.toml", cells=[INVERTER, FLOP])
+    run = SimpleNamespace(name="ci", path="runs/ci.toml", cells=[INVERTER, FLOP], every_cell=[INVERTER, FLOP])
     measured = [{"corner": setup.corner, "decks": 10, "failed": 0, "cpu": 1.0, "wall": 1.0, "added": [],
                  "misses": 0}]
     points = [{"title": "made-up point", "full": 1.0, "bare": 1.0, "ratio": 1.0}]
     lines = bench.report(run, rows, rows, measured, points, 2, 5)
     text = "\n".join(lines)
-    head = "| corner | FO4 | drive | sizing | screening | constraints | table points | capacitance | total |"
+    head = ("| corner | FO4 | drive | sizing | screening | constraints | table points | interior probes "
+            "| capacitance | total |")
     print(text)
     assert lines.count(head) == 2
     row = next(line for line in lines if line.startswith(f"| {setup.corner.name} |"))

@@ -29,28 +29,168 @@ def capacitance_of(setup, slew_ns, load_ff):
     return characterise.pin_capacitance(values, setup.vdd)
 
 
-# Slowest side state
+# Side states kept by the screening
 
 STATES = [{"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+KEYS = [characterise.state_key(state) for state in STATES]
+
+
+def figures_of(*rows):
+    return [dict(zip(KEYS, row)) for row in rows]
 
 
 @pytest.mark.parametrize("delays, expected", [
-    ([1.0, 2.0, 3.0], 2),
-    ([3.0, 2.0, 1.0], 0),
-    ([1.0, 3.0, 2.0], 1),
+    ([1.0, 2.0, 3.0], [2]),
+    ([3.0, 2.0, 1.0], [0]),
+    ([1.0, 3.0, 2.0], [1]),
 ], ids=["last", "first", "middle"])
-def test_slowest_state_takes_the_largest_delay(delays, expected):
-    delay = {characterise.state_key(state): value for state, value in zip(STATES, delays)}
-    chosen = characterise.slowest_state(STATES, lambda sides: delay[characterise.state_key(sides)])
+def test_covering_states_take_the_slowest(delays, expected):
+    chosen = characterise.covering_states(STATES, figures_of(delays))
     print(f"delays {delays}: chose {chosen}")
-    assert chosen == STATES[expected]
+    assert chosen == [STATES[index] for index in expected]
 
 
-def test_slowest_state_tie_goes_to_the_first_listed():
+def test_covering_states_tie_goes_to_the_first_listed():
     for order in (STATES, STATES[::-1]):
-        chosen = characterise.slowest_state(order, lambda sides: 2.0)
+        chosen = characterise.covering_states(order, [{characterise.state_key(state): 2.0 for state in order}])
         print(f"tie: chose {chosen}")
-        assert chosen is order[0]
+        assert chosen == [order[0]]
+
+
+def test_covering_states_keep_one_per_corner_where_the_slowest_differs():
+    chosen = characterise.covering_states(STATES, figures_of([3.0, 1.0, 1.0], [1.0, 1.0, 3.0]))
+    assert chosen == [STATES[0], STATES[2]]
+
+
+def test_covering_states_merge_states_within_the_share():
+    # 0.4% and 0.6% below the slowest, against a share of 0.5%
+    inside = figures_of([1.0, 0.996, 0.5], [0.996, 1.0, 0.5])
+    outside = figures_of([1.0, 0.994, 0.5], [0.994, 1.0, 0.5])
+    assert characterise.covering_states(STATES, inside) == [STATES[0]]
+    assert characterise.covering_states(STATES, outside) == [STATES[0], STATES[1]]
+
+
+def test_covering_states_prefer_the_state_that_covers_most():
+    # the third state is near the slowest at both corners, the first only at one
+    figures = figures_of([1.0, 0.5, 0.999], [0.5, 1.0, 0.999])
+    assert characterise.covering_states(STATES, figures) == [STATES[2]]
+    assert characterise.covering_states(STATES[::-1], [dict(figure) for figure in figures]) == [STATES[2]]
+
+
+def test_covering_states_refuse_a_missing_state():
+    with pytest.raises(CharacteriseError, match="no delay of side state A=1 B=1"):
+        characterise.covering_states(STATES, [{KEYS[0]: 1.0, KEYS[1]: 1.0}])
+
+
+# Arcs with when
+
+def test_state_dependent_arcs():
+    mux = logic.parse("(A0&!S0&!S1) | (A1&S0&!S1) | (A2&!S0&S1) | (A3&S0&S1)")
+    inverter = logic.parse("!A")
+    assert characterise.state_dependent(logic.sensitising_cubes(mux, "A0"))
+    assert characterise.state_dependent(logic.sensitising_cubes(mux, "S0"))
+    assert not characterise.state_dependent(logic.sensitising_cubes(inverter, "A"))
+
+
+# Interior points
+
+SLEWS = [0.02, 0.04, 0.08, 0.16]
+LOADS = [1.0, 3.0, 9.0]
+
+
+def plane(slew, load):
+    """Values that bilinear interpolation gives exactly, with every corner of the table different."""
+    return 0.1 + 2.0 * slew + 0.01 * load + 0.5 * slew * load
+
+
+def bent_case(slew_bend=0.0, load_bend=0.0, slew_interval=1, load_interval=0):
+    """A table of the plane and its probes, with a bump at the midpoint of one interval of each axis."""
+    tables = {name: [[plane(slew, load) for load in LOADS] for slew in SLEWS] for name in characterise.TABLE_NAMES}
+    measured = {}
+    for axis, interval, slew, load in characterise.probe_points(SLEWS, LOADS):
+        value = plane(slew, load)
+        if axis == "slew" and interval == slew_interval:
+            value *= 1 + slew_bend
+        if axis == "load" and interval == load_interval:
+            value *= 1 + load_bend
+        measured[(axis, interval, slew, load)] = {name: value for name in characterise.TABLE_NAMES}
+    return tables, measured
+
+
+def test_probe_points_cover_each_interval_at_the_extreme_rows_and_columns():
+    points = characterise.probe_points(SLEWS, LOADS)
+    print(f"{len(points)} probes")
+    assert len(points) == 2 * (len(SLEWS) - 1) + 2 * (len(LOADS) - 1)
+    assert ("slew", 2, 0.12, 1.0) in points and ("slew", 2, 0.12, 9.0) in points
+    assert ("load", 1, 0.02, 6.0) in points and ("load", 1, 0.16, 6.0) in points
+
+
+def test_a_bilinear_table_needs_no_point():
+    tables, measured = bent_case()
+    assert characterise.bent_intervals(SLEWS, LOADS, tables, measured) == {}
+
+
+@pytest.mark.parametrize("slew_interval, load_interval", [(1, 0), (2, 1), (0, 1)],
+                         ids=["middle-first", "last-last", "first-last"])
+def test_a_bend_adds_a_point_in_its_interval_only(slew_interval, load_interval):
+    tables, measured = bent_case(0.10, -0.10, slew_interval, load_interval)
+    found = characterise.bent_intervals(SLEWS, LOADS, tables, measured)
+    print(f"found {sorted(found)}")
+    assert sorted(found) == [("load", load_interval), ("slew", slew_interval)]
+    slew_finding = found[("slew", slew_interval)]
+    assert slew_finding["error_pct"] == pytest.approx(100 * (1 / 1.1 - 1))
+    assert found[("load", load_interval)]["error_pct"] == pytest.approx(100 * (1 / 0.9 - 1))
+
+
+def test_the_limit_is_half_the_arc_bound():
+    # values near 1 ns, so the relative bound governs: 2.4% passes and 2.6% adds a point
+    for bend_share, expected in ((0.024, []), (0.026, [("slew", 1)])):
+        tables, measured = bent_case(bend_share)
+        scaled_tables = {name: [[10 * value for value in row] for row in table] for name, table in tables.items()}
+        scaled = {key: {name: 10 * value for name, value in values.items()} for key, values in measured.items()}
+        found = characterise.bent_intervals(SLEWS, LOADS, scaled_tables, scaled)
+        print(f"bend {bend_share:.1%}: {sorted(found)}")
+        assert sorted(found) == expected
+
+
+def test_the_limit_has_a_one_picosecond_floor():
+    tables = {name: [[0.010 for _ in LOADS] for _ in SLEWS] for name in characterise.TABLE_NAMES}
+    for offset, expected in ((0.0009, []), (0.0011, [("slew", 0)])):
+        measured = {key: {name: 0.010 + (offset if key[:2] == ("slew", 0) else 0.0)
+                          for name in characterise.TABLE_NAMES}
+                    for key in characterise.probe_points(SLEWS, LOADS)}
+        found = characterise.bent_intervals(SLEWS, LOADS, tables, measured)
+        assert sorted(found) == expected
+
+
+def test_the_worst_miss_of_an_interval_is_kept_both_ways():
+    tables, measured = bent_case()
+    low, high = [key for key in measured if key[:2] == ("slew", 1)]
+    for first, second in ((low, high), (high, low)):
+        case = {key: dict(values) for key, values in measured.items()}
+        case[first]["cell_rise"] *= 1.05
+        case[second]["cell_rise"] *= 1.10
+        found = characterise.bent_intervals(SLEWS, LOADS, tables, case)
+        assert found[("slew", 1)]["slew_ns"] == second[2] and found[("slew", 1)]["load_ff"] == second[3]
+        assert found[("slew", 1)]["error_pct"] == pytest.approx(100 * (1 / 1.10 - 1))
+
+
+def test_a_probe_without_its_table_fails():
+    tables, measured = bent_case()
+    del tables["fall_transition"]
+    with pytest.raises(CharacteriseError, match="no table fall_transition"):
+        characterise.bent_intervals(SLEWS, LOADS, tables, measured)
+
+
+def test_the_most_bent_plan_is_probed_both_ways():
+    straight = {"cell_rise": [[1.0, 2.0, 3.0], [2.0, 3.0, 4.0], [3.0, 4.0, 5.0]]}
+    bent = {"cell_rise": [[1.0, 2.5, 3.0], [2.0, 3.0, 4.0], [3.0, 4.0, 5.0]]}
+    first = Plan("cell", "Y", None, [], tables=straight)
+    second = Plan("cell", "Y", None, [], tables=bent)
+    assert characterise.bend(straight) == 0.0
+    assert characterise.bend(bent) == pytest.approx(0.5 / 2.5)
+    assert characterise.probe_plans([first, second]) == [second]
+    assert characterise.probe_plans([second, first]) == [second]
 
 
 # Cube counts and default tables

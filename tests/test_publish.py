@@ -424,7 +424,8 @@ def stand_in_run(project, monkeypatch, header):
         process, temperature, vdd = CORNERS[setup.corner.name]
         library = library_cases.make_library(header, temperature, vdd)
         return {"cells": [dict(cell, complete=True) for cell in library["cells"]], "misses": [],
-                "slews": [0.01, 0.1], "added_slews": [], "loads": {f"{INVERTER}/Y": [0.001, 0.1]}, "constraints": []}
+                "slews": [0.01, 0.1], "added_slews": [], "loads": {f"{INVERTER}/Y": [0.001, 0.1]}, "constraints": [],
+                "interior": [], "cell_slews": {}}
 
     monkeypatch.setattr(cli, "write_models", lambda run, build: {"tt": ["tt.spice"], "ss": ["ss.spice"]})
     monkeypatch.setattr(cli.grid, "fo4", lambda setup, vdd: 2e-11)

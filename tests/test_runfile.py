@@ -107,6 +107,15 @@ def test_corner_tables(kit):
     ]
 
 
+def test_corner_cells(kit):
+    run = load(case("corner_cells"), kit)
+    cells = {corner.name: run.cells_at(corner) for corner in run.corners}
+    print(cells)
+    assert cells == {"tt_025C_1v80": [f"{LIBRARY}__clkinv_8", f"{LIBRARY}__dfrtp_4"],
+                     "tt_025C_0v90": [f"{LIBRARY}__clkinv_8", f"{LIBRARY}__dfrtp_4", f"{LIBRARY}__mux4_1"]}
+    assert run.every_cell == [f"{LIBRARY}__clkinv_8", f"{LIBRARY}__dfrtp_4", f"{LIBRARY}__mux4_1"]
+
+
 # Refusals
 
 REFUSALS = [
@@ -133,6 +142,8 @@ REFUSALS = [
     ("corner_missing_vdd", 10, "corner[2].vdd", "missing"),
     ("corner_bad_process", 6, "corner[1].process", "'nokit' is not one the kit"),
     ("corner_top_process", 2, "process", "in each corner"),
+    ("corner_unknown_cell", 15, "corner[2].cells", "unknown cell 'inv_1'"),
+    ("corner_cells_twice", 10, "corner[1].cells", "cell 'fa_2' is listed twice"),
     ("signoff_missing", 8, "signoff.internal", "missing"),
     ("signoff_unknown_key", 11, "signoff.gate", "unknown key"),
     ("signoff_not_table", 7, "signoff", "expected a [signoff] table"),

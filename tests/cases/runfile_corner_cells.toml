@@ -1,0 +1,15 @@
+name = "corner-cells"
+cells = ["clkinv_8", "dfrtp_4"]
+samples = 1
+seed = 1
+
+[[corner]]
+process = "tt"
+temperature = 25
+vdd = 1.80
+
+[[corner]]
+process = "tt"
+temperature = 25
+vdd = 0.90
+cells = ["clkinv_8", "dfrtp_4", "mux4_1"]
