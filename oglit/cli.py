@@ -270,8 +270,20 @@ def command_publish(args):
 
 def command_twin(args):
     run = runfile.load(args.runfile, Kit.open())
-    if run.internal:
+    if args.report:
+        if not run.internal:
+            raise ValueError(f"{run.path} names no signoff twin, so it has no twin report")
+        print(publish.REPORTS / configs.read(run.internal).name / "report.json")
+    elif run.internal:
         print(run.internal)
+    return 0
+
+
+def command_histograms(args):
+    from oglit import histograms
+    out = Path(args.out) if args.out else Path(args.build) / "report"
+    summary, written = histograms.build(args.report, out, progress=log)
+    log(f"{len(written)} files written in {out} for {len(summary['corners'])} corners")
     return 0
 
 
@@ -403,7 +415,12 @@ def main(argv=None):
     publishing.set_defaults(handler=command_publish)
     twin = commands.add_parser("twin", help="print the internal twin that a run file names")
     twin.add_argument("runfile")
+    twin.add_argument("--report", action="store_true", help="print the path of the twin's signoff report instead")
     twin.set_defaults(handler=command_twin)
+    plots = commands.add_parser("histograms", help="plot the arc and kit errors of a signoff report per corner")
+    plots.add_argument("report", help="signoff report.json of the twin")
+    plots.add_argument("--out", help="output folder (default: BUILD/report)")
+    plots.set_defaults(handler=command_histograms)
     twins = commands.add_parser("twins", help="write signoff/NAME.toml and its internal twin for a run file")
     twins.add_argument("runfile")
     twins.add_argument("name")

@@ -86,6 +86,15 @@ def test_twin_prints_the_internal_configuration(project, capsys):
     assert capsys.readouterr().out == "signoff/new-internal.toml\n"
 
 
+def test_twin_report_path(project, capsys):
+    assert cli.main(["twin", "runs/new.toml", "--report"]) == 2
+    assert "runs/new.toml names no signoff twin" in capsys.readouterr().err
+    cli.main(["twins", "runs/new.toml", "new"])
+    capsys.readouterr()
+    assert cli.main(["twin", "runs/new.toml", "--report"]) == 0
+    assert capsys.readouterr().out == "build/signoff/oglit-new-internal/report.json\n"
+
+
 def test_committed_twins_follow_their_pairs():
     for published_path, internal_path in (("signoff/oglit.toml", "signoff/internal.toml"),
                                           ("signoff/library.toml", "signoff/library-internal.toml")):
