@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 include extract/netlists.mk
 
-.PHONY: all venv run ci-sample sweep test pytest check signoff unmet library samples bench clean
+.PHONY: all venv run ci-sample sweep test pytest check signoff unmet histograms library samples bench clean
 
 rc-study: venv
 
@@ -68,6 +68,10 @@ signoff:
 
 unmet:
 	$(OGLIT) unmet build/report/unmet.csv signoff/pending --published signoff/oglit.toml
+
+# error histograms from the signoff report of the run file's twin
+histograms: venv
+	report=$$($(OGLIT) twin $(RUN) --report) && $(OGLIT) histograms $$report --out build/report
 
 # whole library outside CI
 library: run check

@@ -79,3 +79,17 @@ The flop sweep takes, for each constraint kind of dfrtp_4 in `build/results/CORN
 For a library with a flop, `oglit check` maps `tests/designs/registers.v` (two input registers, a NAND and a NOR, and two output registers, all with an asynchronous active-low reset) with Yosys `dfflibmap`, and OpenSTA times it with a 10 ns clock on `clk`. The check fails unless at least one reported path starts at a flop's clock pin and ends at a flop's data pin, and the text report is kept in `build/mapped/LIBRARY.registers.rpt`. A library without a flop is named in the log as one for which the register design was not mapped, and the closing line counts such libraries.
 
 While a corner runs, each stage (drive, sizing, screening, constraint rounds, tables, pin capacitance) prints how many decks it planned and, at every tenth, how many are done, how many came from the cache and how many failed.
+
+## Error histograms
+
+`make histograms` plots, for each corner of the twin's signoff report, how far the tables lie from ngspice and from the kit. It calls `oglit histograms build/signoff/NAME/report.json --out build/report`, where NAME is the twin's configuration name (`oglit twin RUNFILE --report` prints that path), so you run it after the twin's signoff run.
+
+| file | contents |
+|---|---|
+| `arc_error_CORNER.png` | signed error of each delay and slew figure of the `arcs` check against the span that ngspice measured over side states and ways |
+| `kit_error_CORNER.png` | signed error of each delay and slew entry of `models/reference.CORNER.csv` against the kit's table |
+| `histograms.json` | per corner and source, the rows read, plotted and set aside by reason, and the median and worst signed error with the name of the worst |
+
+An arc figure inside the ngspice span has an error of 0. Outside it, the error is the table value over the nearest end of the span, less 1, in percent, as in signoff's own miss text. A kit entry has an error of its own value over the kit's, less 1, in percent. Where the reference is negative, the difference is divided by its magnitude, and a positive error then still means that the table is larger. Capacitance and constraint items of the `arcs` check, items for which ngspice gave no value, and the constraint rows of the reference files are counted and set aside with their reason, and every row read is either plotted or set aside. A corner that signoff's `reference` check notes as not compared has no kit figure, and the summary gives the reason.
+
+The tool refuses to write anything when the report is missing or is not JSON, when it has no `checks.arcs.items`, when an arc figure's `table_ps` is not a number or its `ngspice_ps` is not a list of a lowest and a highest value, or when a reference file that the report implies is missing, has another header, has a short or unreadable row, or has a kit value of 0 on a delay or slew row. The message names the file, and for a reference file the line.
