@@ -21,7 +21,8 @@ all: run
 
 # The twin's verdict is a measurement, so its exit status is handed to the publish step instead of stopping make.
 twin = $(shell $(OGLIT) twin $(1))
-publish = $(if $(call twin,$(1)),signoff run $(call twin,$(1)); $(OGLIT) publish $(1) --twin-exit $$?)
+publish = $(if $(call twin,$(1)),signoff run $(call twin,$(1)); $(OGLIT) publish $(1) --twin-exit $$? && \
+	$(OGLIT) histograms $$($(OGLIT) twin $(1) --report) --out build/report)
 
 # virtual environment with the package and its test tools
 venv: $(VENV)/.done
@@ -69,7 +70,7 @@ signoff:
 unmet:
 	$(OGLIT) unmet build/report/unmet.csv signoff/pending --published signoff/oglit.toml
 
-# error histograms from the signoff report of the run file's twin
+# error histograms from the signoff report of the run file's twin, which make run and make ci-sample also draw
 histograms: venv
 	report=$$($(OGLIT) twin $(RUN) --report) && $(OGLIT) histograms $$report --out build/report
 

@@ -4,7 +4,7 @@ OGLIT characterises each cell of a run file at every corner of that run and writ
 
 ## Running
 
-You start a run with `make run`, or with `make run RUN=runs/ci.toml` for another run file. A run file names a process, a temperature, the supplies and the cells (`runs/default.toml`), or lists `[[corner]]` tables (`runs/ci.toml`, `runs/kit.toml`). A temperature outside -40 to 125 C is run, and its libraries carry an `extrapolated` comment. An unknown key, a supply that is not a positive number, or a process that the kit does not have is refused with the file, line and key.
+You start a run with `make run`, or with `make run RUN=runs/ci.toml` for another run file. A run file names a process, a temperature, the supplies and the cells (`runs/default.toml`), or lists `[[corner]]` tables (`runs/ci.toml`, `runs/kit.toml`). A `[[corner]]` table may give a `cells` list of its own, which replaces the run's list at that corner. A temperature outside -40 to 125 C is run, and its libraries carry an `extrapolated` comment. An unknown key, a supply that is not a positive number, or a process that the kit does not have is refused with the file, line and key.
 
 Each deck runs in a run folder of its own with one ngspice thread. Results are cached in `build/cache/` under the SHA-256 of the deck text, the content of every file it includes and `ngspice --version`, so a second run only simulates what changed. The number of workers defaults to the number of cores and is set with `JOBS=N`.
 
@@ -16,12 +16,18 @@ Each deck runs in a run folder of its own with one ngspice thread. Results are c
 | slew axis | the seven slews of the thesis grid (Appendix D), scaled by FO4 at the corner over FO4 at 1.80 V at the same process and temperature |
 | loads | five loads of the thesis shape, scaled per output so that the slowest arc's output slew reaches 1.02 ns at 1.80 V and the top input slew |
 | sizing | every side state of every cube at the largest slew and load; points are added above the slew axis at its top ratio until it covers every output slew there (within 1%) |
-| screening | every side state at the grid's other three corners; the slowest state of each corner and output edge is characterised on the full grid |
+| screening | every side state at the grid's other three corners; the fewest states are kept such that at each corner and output edge one of them is within 0.5% of the slowest, and they are characterised on the full grid |
 | tables | one transient per point with a rising and a falling input edge; each point takes the slowest of its cube's characterised states |
+| interior points | for each output, the arc whose grid bends most is run at the midpoint of every interval of both axes, on the grid's first and last row and column; where the bilinear value there is off by more than half the arc bound (2.5% or 1 ps), the midpoint is added to that axis for the cell's tables at that corner |
+| arcs with when | one arc per smallest sensitising cube of a pin with `when` and `sdf_cond`, written whenever the cube fixes a side input (mux4_1 A0: `!S0&!S1`), and a default arc without `when` |
 | default arc | at each point and output edge, the slowest of the pin's cubes |
 | pin capacitance | charge into the pin over its rising and falling swing, at the smallest slew and load, the largest over the pin's cubes |
 
 Delay is taken at 50% of the swing and slew between 20% and 80% with a derate of 1.0. These thresholds and the units are read from the kit's Liberty header of the nearest shipped corner at run time.
+
+The screening's 0.5% share keeps mux4_1 from carrying two or three nearly equal side states per cube through the whole grid. In the default run at commit 8ebb44b, side states of one mux4_1 cube differed by a median of 0.02% in delay, and keeping every state that was slowest at some corner had cost 2.7 states per cube. With the share, a table point can be at most 0.5% faster than the slowest state at the grid's corners.
+
+An interior point is simulated for every arc of the cell, so the added row or column is as exact as the rest of the table. Every added point is listed with the probe that asked for it, its table value and its ngspice value in `build/report/report.md` and in the corner's results file. The flop's clock-to-Q and clear tables are not probed.
 
 Each point's window is three times its own response, for each of the two edges, and the step is the window over 2,000. The response is interpolated between the responses measured at the grid's four corners. Note that one window per arc, sized at the largest point, left the smallest points at 0.90 V with a step near their own delay and slews up to 8% off ngspice; per-point windows keep the step-halving change under 0.2% at the smallest and the middle point of every CI corner. A point whose output has not settled is run again with its window doubled, at most three times, and then fails.
 
