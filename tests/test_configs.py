@@ -44,7 +44,8 @@ def test_twins_writes_the_pair(project):
     assert internal.corner("ss_n40C_1v28") | {"lib": None} == {
         "name": "ss_n40C_1v28", "process": "ss", "vdd": 1.28, "temp": -40, "lib": None}
     assert internal.library == published.library == {
-        "cells": ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o311ai_2", "sky130_fd_sc_hd__dfrtp_4"],
+        "cells": ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o311ai_2", "sky130_fd_sc_hd__dfrtp_4",
+                  "sky130_fd_sc_hd__dlygate4sd3_1"],
         "netlist": configs.NETLIST}
 
 
@@ -54,7 +55,8 @@ def test_twins_keep_the_run_files_cell_order(project):
     assert cli.main(["twins", "runs/new.toml", "new"]) == 0
     cells = configs.read("signoff/new-internal.toml").library["cells"]
     print(cells)
-    assert cells == ["sky130_fd_sc_hd__o311ai_2", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__clkinv_8"]
+    assert cells == ["sky130_fd_sc_hd__o311ai_2", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__clkinv_8",
+                     "sky130_fd_sc_hd__dlygate4sd3_1"]
 
 
 def test_twins_refuse_a_run_file_with_a_pair(project, capsys):

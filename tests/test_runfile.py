@@ -37,7 +37,8 @@ def test_default_run(kit):
 def test_ci_run(kit):
     run = load(ROOT / "runs" / "ci.toml", kit)
     print(run.name, [corner.name for corner in run.corners])
-    assert run.cells == [f"{LIBRARY}__clkinv_8", f"{LIBRARY}__o311ai_2", f"{LIBRARY}__dfrtp_4"]
+    assert run.cells == [f"{LIBRARY}__clkinv_8", f"{LIBRARY}__o311ai_2", f"{LIBRARY}__dfrtp_4", f"{LIBRARY}__dlygate4sd3_1"]
+    assert [len(run.cells_at(corner)) for corner in run.corners] == [4, 3, 4]
     assert [corner.name for corner in run.corners] == ["tt_025C_1v80", "ss_n40C_1v28", "tt_025C_0v90"]
     assert (run.samples, run.seed) == (50, 1)
     assert (run.published, run.internal) == ("signoff/oglit.toml", "signoff/internal.toml")
