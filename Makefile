@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 include extract/netlists.mk
 
-.PHONY: all venv run ci-sample sweep test pytest check signoff unmet histograms library samples bench clean
+.PHONY: all venv run ci-sample sweep test pytest check signoff unmet histograms results library samples bench clean
 
 rc-study: venv
 
@@ -73,6 +73,18 @@ unmet:
 # error histograms from the signoff report of the run file's twin, which make run and make ci-sample also draw
 histograms: venv
 	report=$$($(OGLIT) twin $(RUN) --report) && $(OGLIT) histograms $$report --out build/report
+
+# results document of the run file with its two histograms, after make library
+ARC_FIGURE := build/report/arc_error_tt_025C_0v70.png
+KIT_FIGURE := build/report/kit_error_tt_025C_1v80.png
+
+results: venv
+	@for figure in $(ARC_FIGURE) $(KIT_FIGURE); do \
+	  [ -f $$figure ] || { echo "results: $$figure is missing; run make histograms first"; exit 1; }; \
+	done
+	$(OGLIT) results $(RUN) --out doc/results.md
+	cp $(ARC_FIGURE) doc/arc_error.png
+	cp $(KIT_FIGURE) doc/kit_error.png
 
 # whole library outside CI
 library: run check

@@ -309,6 +309,17 @@ def command_histograms(args):
     return 0
 
 
+def command_results(args):
+    from oglit import results
+    build = Path(args.build)
+    run = runfile.load(args.runfile)
+    results.check_record(build)
+    record, _, written = read_run(build, run)
+    command = f"oglit results {args.runfile}" + (f" --build {args.build}" if build != Path("build") else "")
+    results.write(run, build, record, written, args.out, command, progress=log)
+    return 0
+
+
 def command_twins(args):
     kit = Kit.open()
     run = runfile.load(args.runfile, kit)
@@ -443,6 +454,11 @@ def main(argv=None):
     plots.add_argument("report", help="signoff report.json of the twin")
     plots.add_argument("--out", help="output folder (default: BUILD/report)")
     plots.set_defaults(handler=command_histograms)
+    document = commands.add_parser("results", help="write the results document of a run from its reports")
+    document.add_argument("runfile")
+    document.add_argument("--build", default=argparse.SUPPRESS, help="build folder (default: build)")
+    document.add_argument("--out", default="doc/results.md", help="output file (default: doc/results.md)")
+    document.set_defaults(handler=command_results)
     twins = commands.add_parser("twins", help="write signoff/NAME.toml and its internal twin for a run file")
     twins.add_argument("runfile")
     twins.add_argument("name")

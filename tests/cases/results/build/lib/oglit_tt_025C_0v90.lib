@@ -1,0 +1,2 @@
+library (oglit_tt_025C_0v90) {
+}

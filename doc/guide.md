@@ -99,3 +99,22 @@ While a corner runs, each stage (drive, sizing, screening, constraint rounds, ta
 An arc figure inside the ngspice span has an error of 0. Outside it, the error is the table value over the nearest end of the span, less 1, in percent, as in signoff's own miss text. A kit entry has an error of its own value over the kit's, less 1, in percent. Where the reference is negative, the difference is divided by its magnitude, and a positive error then still means that the table is larger. Capacitance and constraint items of the `arcs` check, items for which ngspice gave no value, and the constraint rows of the reference files are counted and set aside with their reason, and every row read is either plotted or set aside. A corner that signoff's `reference` check notes as not compared has no kit figure, and the summary gives the reason.
 
 The tool refuses to write anything when the report is missing or is not JSON, when it has no `checks.arcs.items`, when an arc figure's `table_ps` is not a number or its `ngspice_ps` is not a list of a lowest and a highest value, or when a reference file that the report implies is missing, has another header, has a short or unreadable row, or has a kit value of 0 on a delay or slew row. The message names the file, and for a reference file the line.
+
+## Results document
+
+`doc/results.md` records the results of the default run, and is committed with `doc/arc_error.png` (arc error at tt_025C_0v70) and `doc/kit_error.png` (kit error at tt_025C_1v80). After `make library` and `make histograms`, you write all three with `make results`, which runs `oglit results runs/default.toml` and copies the two figures from `build/report/`. The target fails when either figure is missing. Another run file is given with `RUN=`, and `--out` writes the document elsewhere.
+
+The document names the run file, the OGLIT commit and the ngspice version of the run, and the command that wrote it. For each corner it gives the FO4, the slew axis, the slews added above the axis, the number of interior points, the worst arc error and whether the corner was published, left out or failed. The worst arc error is the signed error of largest magnitude among the delay and slew figures of the twin's `arcs` check, with its sign kept, and it is also given for each cell. Every interior point is listed with the probe arc that asked for it. What was left out is listed with its measured figure and bound, together with the misses of characterisation, and the kit median is given where the kit ships the corner. The gate's verdict is the `verdict` field of its report, and the status of each of its checks is listed, because the last line that signoff printed is not stored.
+
+The inputs are read from the build folder:
+
+| file | contents used |
+|---|---|
+| `report/run.json` | run file, name, commit, ngspice version, corners and failures |
+| `results/CORNER.json` | FO4, slew axis, added slews, interior points, the cells' own slew axes and misses |
+| `report/publish.json` | the corners published, the corners and cells left out |
+| `signoff/TWIN/report.json` | the `arcs` items and the kit medians of the twin |
+| `signoff/GATE/report.json` | the gate's verdict and the status of each check |
+| `report/histograms.json` | the kit median of the histograms, when they were drawn |
+
+Nothing is written when an input is missing or garbled, and the message names the file. The two signoff reports must have judged the libraries that are on disk (by SHA-256), and the publication must decide every corner that did not fail. A corner of `run.json` without a results file is given as failed with its reason from `failures`, and one that `failures` does not name is refused. A missing `histograms.json` is allowed, and the document then says that no histograms were drawn.
