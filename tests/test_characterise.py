@@ -10,6 +10,7 @@ import pytest
 
 from oglit import bench, characterise, grid, logic, pool
 from oglit.characterise import CharacteriseError, Plan
+from oglit.kit import CellView, PinView
 
 CASES = Path(__file__).resolve().parent / "cases"
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
@@ -398,3 +399,67 @@ def test_added_slews_follow_the_top_ratio(sized_at_0v90):
         assert worst > slews[-2]
     else:
         assert worst <= base[-1] * (1 + characterise.COVER_TOLERANCE)
+
+
+# Assembled arcs
+
+FULL_ADDER = "sky130_fd_sc_hd__fa_2"
+
+
+def marked_tables(mark, slews, loads):
+    """Tables whose every entry is the plan's own number."""
+    return {name: [[float(mark) for _ in loads] for _ in slews] for name in characterise.TABLE_NAMES}
+
+
+def assembled(setup, cell):
+    slews, load_axis = [0.01, 0.1], [1.0, 10.0]
+    view = setup.view(cell)
+    plans = characterise.plans_for(setup, cell)
+    for number, plan in enumerate(plans, start=1):
+        plan.tables = marked_tables(number, slews, load_axis)
+    caps = {(cell, pin): (0.001, 0.001) for pin in view.inputs}
+    loads = {(cell, output): load_axis for output in view.outputs}
+    misses = []
+    cells = characterise.assemble(setup, [cell], plans, caps, slews, loads, misses)
+    assert misses == []
+    return plans, {pin["name"]: pin for pin in cells[0]["pins"]}
+
+
+def test_two_outputs_keep_their_own_function_and_arcs(corner_setup):
+    setup = corner_setup("tt_025C_1v80")
+    plans, pins = assembled(setup, FULL_ADDER)
+    view = setup.view(FULL_ADDER)
+    for output in ("SUM", "COUT"):
+        pin = pins[output]
+        expr = logic.parse(view.pin(output).function)
+        assert pin["function"] == view.pin(output).function
+        own = {plan.arc.cube.when(): plan for plan in plans if plan.output == output}
+        marks = {plan.tables["cell_rise"][0][0] for plan in own.values()}
+        other = {plan.tables["cell_rise"][0][0] for plan in plans if plan.output != output}
+        print(f"{output} = {pin['function']}: {len(pin['timing'])} arcs")
+        for arc in pin["timing"]:
+            value = arc["cell_rise"][0][0]
+            assert value not in other
+            if arc["when"] is None:
+                assert arc["timing_sense"] == logic.pin_sense(expr, arc["related_pin"])
+                assert value in marks
+                continue
+            plan = own[arc["when"]]
+            assert plan.arc.pin == arc["related_pin"] and plan.arc.sense == arc["timing_sense"]
+            assert value == plan.tables["cell_rise"][0][0]
+    assert {arc["timing_sense"] for arc in pins["COUT"]["timing"]} == {"positive_unate"}
+    assert {arc["timing_sense"] for arc in pins["SUM"]["timing"] if arc["when"] is None} == {"non_unate"}
+    assert len(pins["SUM"]["timing"]) == 3 * (1 + 4) and len(pins["COUT"]["timing"]) == 3 * (1 + 2)
+
+
+def test_a_select_that_follows_in_one_state_and_inverts_in_another_splits(corner_setup):
+    setup = corner_setup("tt_025C_1v80")
+    cell = "madeup_select"
+    setup.views[cell] = CellView(cell, 1.0, [PinView("S0", "input", None), PinView("K", "input", None),
+                                             PinView("Y", "output", "S0 ^ K")], [], ["S0", "K", "Y"])
+    _, pins = assembled(setup, cell)
+    arcs = [(arc["timing_sense"], arc["when"], arc["sdf_cond"]) for arc in pins["Y"]["timing"]
+            if arc["related_pin"] == "S0"]
+    print(arcs)
+    assert arcs == [("non_unate", None, None), ("positive_unate", "!K", "K == 1'b0"),
+                    ("negative_unate", "K", "K == 1'b1")]
