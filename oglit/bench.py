@@ -58,7 +58,8 @@ class DryRun:
 
     The flop's clock-to-Q and clear decks give a fixed delay and the same output slews.
     A constraint trial passes when its value is at or above edge times the search's unit,
-    so each bisection takes the steps that its own bracket and resolution call for.
+    so each bisection takes the steps that its own bracket and resolution call for. The unit
+    grows with the slews, so a seeded bracket is moved out more often than in a real run.
     """
 
     def __init__(self, spread, edge=MADE_UP_EDGE):
@@ -391,9 +392,10 @@ def report(run, sample, full, measured, points, workers, repeats):
              "state ties, so the screening keeps one per cube. For the most count a different state is "
              "slowest at each grid corner and edge.", "",
              "A flop is dry-run through its own flow with a made-up clock-to-Q and clear delay of "
-             f"{MADE_UP_FLOP_DELAY * 1e9:g} ns. Its constraint trials pass at a made-up edge inside each "
-             "bisection bracket, and the bracket and resolution come from the made-up delay, so a real run "
-             "may take one step more or fewer per search. The constraints column counts the batched trial "
+             f"{MADE_UP_FLOP_DELAY * 1e9:g} ns. Its constraint trials pass at a made-up edge, a fixed share "
+             "of each search's wide bracket, and the bracket and resolution come from the made-up delay. "
+             "The searches next to a finished one start from its value, so a real run, whose values lie "
+             "closer together, may take fewer trials. The constraints column counts the batched trial "
              f"decks, {flop.BATCH_TRIALS} trials to a deck.", "",
              "CI sample, with the decks that an earlier corner already ran left out:", ""]
     lines += table(head, plan_rows(sample))

@@ -1,5 +1,6 @@
 """Flop characterisation: clock-to-Q, clear and the constraints."""
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -20,6 +21,11 @@ TABLE_STEPS = 3000
 TRIAL_STEPS = 600
 STEP_SHARE = 0.2
 BATCH_TRIALS = 6
+FIRST_POSITION = (1, 1)
+
+# A seeded bracket spans 31 resolutions, so five halvings leave it just under one, where a half
+# width of 16 would take a sixth
+SEED_WIDTH = 15.5
 
 # Trial timeline: set-up edges at multiples of the quick response p, then the trial's clock edge
 # EVENT u after the watch time and its end TRIAL_END u after that edge
@@ -454,9 +460,11 @@ def judge(values, expect, level, event, vdd, reference=None, step=0.0):
 class Bisection:
     """Smallest passing value between a failing low end and a passing high end.
 
-    The first round tries both ends and fails when the bracket does not hold. Each later
+    The first rounds try both ends and fail when the wide bracket does not hold. Each later
     round halves it until it is no wider than resolution; needing more than limit
-    midpoints is an error.
+    midpoints is an error. A seeded bracket lies inside the wide one (floor to ceiling),
+    and an end of it that does not hold is moved out, twice as far from the seed each
+    time, until it holds or reaches the wide bracket's end.
     """
 
     low: float
@@ -467,12 +475,33 @@ class Bisection:
     steps: int = 0
     checked: bool = False
     outcomes: dict = field(default_factory=dict)
+    floor: float | None = None
+    ceiling: float | None = None
+    seed: float | None = None
+    reach: dict = field(default_factory=dict)
+    widenings: int = 0
 
     def __post_init__(self):
         if not self.low < self.high:
             raise BisectionError(f"{self.where}: bracket {self.low:.4g} to {self.high:.4g} is empty")
         if not self.resolution > 0:
             raise BisectionError(f"{self.where}: resolution {self.resolution!r} is not positive")
+        self.floor = self.low if self.floor is None else self.floor
+        self.ceiling = self.high if self.ceiling is None else self.ceiling
+        if not self.floor <= self.low < self.high <= self.ceiling:
+            raise BisectionError(f"{self.where}: bracket {self.low:.4g} to {self.high:.4g} is not inside "
+                                 f"{self.floor:.4g} to {self.ceiling:.4g}")
+
+    def seeded(self, seed, width):
+        """A fresh search of the same wide bracket that starts width either side of seed."""
+        if not math.isfinite(seed):
+            raise BisectionError(f"{self.where}: seed {seed!r} is not a number")
+        if not width > 0:
+            raise BisectionError(f"{self.where}: seed width {width!r} is not positive")
+        centre = min(max(seed, self.floor), self.ceiling)
+        return Bisection(max(self.floor, centre - width), min(self.ceiling, centre + width), self.resolution,
+                         self.limit, self.where, floor=self.floor, ceiling=self.ceiling, seed=centre,
+                         reach={-1: width, 1: width})
 
     @property
     def done(self):
@@ -480,7 +509,7 @@ class Bisection:
 
     def points(self):
         if not self.checked:
-            return [self.low, self.high]
+            return [end for end in (self.low, self.high) if end not in self.outcomes]
         if self.done:
             return []
         if self.steps == self.limit:
@@ -490,14 +519,10 @@ class Bisection:
 
     def record(self, point, passed):
         self.outcomes[point] = passed
+        if point == self.ceiling and not passed:
+            raise BisectionError(f"{self.where}: the trial fails at the bracket's high end {self.ceiling:.4g}")
         if not self.checked:
-            if len(self.outcomes) < 2:
-                return
-            self.checked = True
-            if not self.outcomes[self.high]:
-                raise BisectionError(f"{self.where}: the trial fails at the bracket's high end {self.high:.4g}")
-            if self.outcomes[self.low]:
-                raise BisectionError(f"{self.where}: the trial passes at the bracket's low end {self.low:.4g}")
+            self.settle()
             return
         self.steps += 1
         if passed:
@@ -505,10 +530,34 @@ class Bisection:
         else:
             self.low = point
 
+    def settle(self):
+        """Check the bracket once both its ends are known, moving out an end that does not hold."""
+        while self.low in self.outcomes and self.high in self.outcomes:
+            high_fails, low_passes = not self.outcomes[self.high], self.outcomes[self.low]
+            if low_passes and self.low == self.floor:
+                raise BisectionError(f"{self.where}: the trial passes at the bracket's low end {self.floor:.4g}")
+            if high_fails and low_passes:
+                raise BisectionError(f"{self.where}: the trial passes at {self.low:.4g} but fails at "
+                                     f"{self.high:.4g}, so it is not monotonic")
+            if high_fails:
+                self.low, self.high = self.high, self.widened(1)
+            elif low_passes:
+                self.low, self.high = self.widened(-1), self.low
+            else:
+                self.checked = True
+                return
 
-def bisect(function, low, high, resolution, limit=BISECTION_LIMIT, where="search"):
-    """Run one bisection with a pass function of one value; returns the Bisection."""
+    def widened(self, side):
+        self.widenings += 1
+        self.reach[side] *= 2
+        return min(max(self.seed + side * self.reach[side], self.floor), self.ceiling)
+
+
+def bisect(function, low, high, resolution, limit=BISECTION_LIMIT, where="search", seed=None, width=None):
+    """Run one bisection with a pass function of one value, from seed when given; returns the Bisection."""
     search = Bisection(low, high, resolution, limit, where)
+    if seed is not None:
+        search = search.seeded(seed, width)
     while not search.done:
         for point in search.points():
             search.record(point, function(point))
@@ -687,6 +736,20 @@ class Search:
     delay: float
     bisection: Bisection
     reference: float | None = None
+    position: tuple = (0, 0)
+    rounds: list = field(default_factory=list)
+
+    @property
+    def group(self):
+        return self.flop.cell, self.constraint, self.prior
+
+    def points(self):
+        """Values to try next; the wide bracket's high end comes first, once, as the reference."""
+        points = self.bisection.points()
+        ceiling = self.bisection.ceiling
+        if ceiling not in self.bisection.outcomes and ceiling not in points:
+            points.insert(0, ceiling)
+        return points
 
 
 def searches_of(setup, flops, slews):
@@ -704,13 +767,43 @@ def searches_of(setup, flops, slews):
                     low = 0.0 if constraint.kind == "pulse" else -unit
                     two = constraint.kind in ("recovery", "removal") or constraint.pin == flop.pins.clock
                     priors = (0, 1) if two else (0,)
+                    position = grid_slews.index(related), grid_slews.index(constrained)
                     for prior in priors:
                         where = (f"{flop.cell} {constraint.label} at {setup.corner.name} slews "
                                  f"{related:.4g}/{constrained:.4g} ns" + (f" variant {prior}" if len(priors) > 1 else ""))
                         bisection = Bisection(low, unit, RESOLUTION * delay, BISECTION_LIMIT, where)
                         searches.append(Search(flop, constraint, related, constrained, prior, unit, prep, delay,
-                                               bisection))
+                                               bisection, position=position))
     return searches
+
+
+def first_searches(searches):
+    """The search at the middle of each group's sub-grid, or its first search without one."""
+    firsts = {}
+    for search in searches:
+        if search.group not in firsts or search.position == FIRST_POSITION:
+            firsts[search.group] = search
+    return list(firsts.values())
+
+
+def nearest_finished(search, finished):
+    """The finished search of the same group nearest in slews, or None; a tie goes to the lower position."""
+    same = [other for other in finished if other.group == search.group and other is not search]
+    return min(same, default=None, key=lambda other: (
+        math.dist((search.related, search.constrained), (other.related, other.constrained)), other.position))
+
+
+def adjacent(first, second):
+    return max(abs(a - b) for a, b in zip(first.position, second.position)) == 1
+
+
+def ready_searches(waiting, finished):
+    """Waiting searches next to a finished one of their group, each with its nearest finished neighbour."""
+    ready = []
+    for search in waiting:
+        if any(other.group == search.group and adjacent(search, other) for other in finished):
+            ready.append((search, nearest_finished(search, finished)))
+    return ready
 
 
 def trial_entry(search, value, quick_ns, thresholds):
@@ -727,16 +820,22 @@ def batch_params(setup, flop, entries, round_number, batch):
 
 
 def run_searches(setup, searches, quick_ns, misses):
-    """Bisect every constraint in rounds, BATCH_TRIALS trials of one flop to a deck."""
+    """Bisect every constraint in rounds, BATCH_TRIALS trials of one flop to a deck.
+
+    The first search of each group starts from the wide bracket and the others from the
+    value of their nearest finished neighbour on the sub-grid, as soon as one next to them is done.
+    """
     failed_cells = {}
-    open_searches = list(searches)
+    open_searches = first_searches(searches)
+    waiting = [search for search in searches if not any(search is first for first in open_searches)]
+    finished = []
     round_number = 0
     while open_searches:
         round_number += 1
         wanted = {}
         for search in open_searches:
             try:
-                points = search.bisection.points()
+                points = search.points()
             except BisectionError as error:
                 failed_cells.setdefault(search.flop.cell, str(error))
                 continue
@@ -753,6 +852,7 @@ def run_searches(setup, searches, quick_ns, misses):
         results = {}
         for key, chosen in members.items():
             for number, (search, point) in enumerate(chosen):
+                search.rounds.append(round_number)
                 if key in failed:
                     failed_cells.setdefault(search.flop.cell, f"{search.bisection.where}: {failed[key]}")
                     continue
@@ -762,6 +862,8 @@ def run_searches(setup, searches, quick_ns, misses):
         for search in open_searches:
             if search.flop.cell in failed_cells or id(search) not in results:
                 continue
+
+            # Judge the highest value first, because the wide bracket's high end is the others' reference
             try:
                 for point, values, entry in sorted(results[id(search)], key=lambda item: -item[0]):
                     check_watch(search.flop.pins, setup.vdd, entry, values)
@@ -769,22 +871,45 @@ def run_searches(setup, searches, quick_ns, misses):
             except BisectionError as error:
                 failed_cells.setdefault(search.flop.cell, str(error))
                 continue
-            if not search.bisection.done:
-                still.append(search)
-        open_searches = still
+            (finished if search.bisection.done else still).append(search)
+
+        # Seed the searches next to a finished one
+        started = []
+        for search, neighbour in ready_searches(waiting, finished):
+            try:
+                search.bisection = search.bisection.seeded(neighbour.bisection.high,
+                                                           SEED_WIDTH * search.bisection.resolution)
+            except BisectionError as error:
+                failed_cells.setdefault(search.flop.cell, str(error))
+                continue
+            started.append(search)
+        waiting = [search for search in waiting if search.flop.cell not in failed_cells
+                   and not any(search is other for other in started)]
+        open_searches = still + started
+    for search in waiting:
+        failed_cells.setdefault(search.flop.cell, f"{search.bisection.where}: no finished search next to it "
+                                                  "to start from")
     for cell, reason in failed_cells.items():
         misses.append({"cell": cell, "reason": f"constraint search failed: {reason}"})
     return [search for search in searches if search.flop.cell not in failed_cells]
 
 
 def search_record(search, point, values, entry, vdd):
-    """Judge one trial of a search; the high end's first trial is the reference."""
+    """Judge one trial of a search; the trial at the wide bracket's high end is the reference.
+
+    A seeded high end lies close to the constraint, where Q may already be pushed out,
+    so it is never taken as the reference.
+    """
     trial = trial_of(search.flop.pins, entry)
     step = trial_step(entry, trial)
-    if point == search.bisection.high and not search.bisection.checked:
+    ceiling = search.bisection.ceiling
+    if point == ceiling and ceiling not in search.bisection.outcomes:
         outcome = judge(values, trial.expect, trial.level, trial.event, vdd, None, step)
         if outcome.passed and outcome.delay is not None:
             search.reference = outcome.delay
+    elif ceiling not in search.bisection.outcomes:
+        raise BisectionError(f"{search.bisection.where}: the trial at {point:.4g} was judged before the "
+                             f"reference at {ceiling:.4g}")
     else:
         outcome = judge(values, trial.expect, trial.level, trial.event, vdd, search.reference, step)
     search.bisection.record(point, outcome.passed)
@@ -819,7 +944,9 @@ def constraint_groups(flop, searches, slews):
                         "load_ff": flop.loads[0], "value_ns": value * 1e9,
                         "resolution_ns": (search.bisection.high - search.bisection.low) * 1e9,
                         "reference_ns": None if search.reference is None else search.reference * 1e9,
-                        "steps": search.bisection.steps, "prior": search.prior})
+                        "steps": search.bisection.steps, "prior": search.prior,
+                        "trials": len(search.rounds), "widenings": search.bisection.widenings,
+                        "seed_ns": None if search.bisection.seed is None else search.bisection.seed * 1e9})
     return groups, records
 
 

@@ -17,21 +17,28 @@ INVERTER = "sky130_fd_sc_hd__clkinv_8"
 # with two variants, and 3 clear pulse searches
 SEARCHES = 87
 
-# Every search tries both ends of its bracket in the first round and takes at most BISECTION_LIMIT
-# midpoints after it, so the trial decks lie between the first round alone and the limit reached by all
+# Setup and hold of each D edge, recovery and removal of each variant, and the clock pulses of each edge and
+# variant start from the wide bracket once, and so does the clear pulse
+GROUPS = 13
+
+# Every search tries at least two values in its first round, so the trial decks are at least those of the
+# first round alone
 FEWEST_DECKS = math.ceil(SEARCHES * 2 / flop.BATCH_TRIALS)
-MOST_DECKS = math.ceil(SEARCHES * (2 + flop.BISECTION_LIMIT) / flop.BATCH_TRIALS)
 
 
 def batches(searches):
-    """Trial decks that the searches' own step counts call for: both ends, then one midpoint a round."""
-    decks, round_number = 0, 0
-    while True:
-        trials = sum(2 if round_number == 0 else search.bisection.steps >= round_number for search in searches)
-        if not trials:
-            return decks
-        decks += math.ceil(trials / flop.BATCH_TRIALS)
-        round_number += 1
+    """Trial decks that the searches' own rounds call for, one flop's trials batched round by round."""
+    trials = {}
+    for search in searches:
+        for round_number in search.rounds:
+            trials[round_number] = trials.get(round_number, 0) + 1
+    return sum(math.ceil(count / flop.BATCH_TRIALS) for count in trials.values())
+
+
+def wide_trials(search):
+    """Trials of the search from its wide bracket: both ends, then the midpoints down to its resolution."""
+    width = search.bisection.ceiling - search.bisection.floor
+    return 2 + math.ceil(math.log2(width / search.bisection.resolution))
 
 
 @pytest.fixture(scope="module")
@@ -74,30 +81,41 @@ def test_dry_run_counts_the_flop_in_every_column(flop_beside_inverter):
     counts = dict(counts)
     constraints = counts.pop("constraints")
     assert counts == {"FO4": 1, "drive": 6, "sizing": 4, "screening": 12, "tables": 105, "capacitance": 4}
-    print(f"{len(searches)} searches in {constraints} trial decks, bounds {FEWEST_DECKS} to {MOST_DECKS}")
+    print(f"{len(searches)} searches in {constraints} trial decks, at least {FEWEST_DECKS}")
     assert len(searches) == SEARCHES
-    assert FEWEST_DECKS <= constraints <= MOST_DECKS
+    assert FEWEST_DECKS <= constraints
     assert constraints == batches(searches)
+
+    # Seeded searches try fewer values than the wide brackets would
+    trials, wide = sum(len(search.rounds) for search in searches), sum(wide_trials(search) for search in searches)
+    print(f"{trials} trials, {wide} from the wide brackets")
+    assert trials < wide
 
 
 def test_each_search_takes_the_steps_of_its_own_bracket(flop_beside_inverter):
     _, dry, _, searches = flop_beside_inverter
-    steps = {}
+    steps, seeded = {}, 0
     for search in searches:
-        low = 0.0 if search.constraint.kind == "pulse" else -search.unit
-        width = search.unit - low
-        assert search.bisection.steps == math.ceil(math.log2(width / search.bisection.resolution))
-        assert search.bisection.low < dry.edge * search.unit <= search.bisection.high
-        assert search.bisection.high - search.bisection.low <= search.bisection.resolution
-        steps[search.bisection.steps] = steps.get(search.bisection.steps, 0) + 1
-    print(f"searches by step count: {dict(sorted(steps.items()))}")
+        bisection = search.bisection
+        wide = wide_trials(search) - 2
+        assert bisection.low < dry.edge * search.unit <= bisection.high
+        assert bisection.high - bisection.low <= bisection.resolution
+        assert len(search.rounds) == len(bisection.outcomes)
+        if bisection.seed is None:
+            assert bisection.steps == wide
+        else:
+            seeded += 1
+            assert bisection.steps <= wide
+        steps[bisection.steps] = steps.get(bisection.steps, 0) + 1
+    print(f"{seeded} seeded searches, by step count: {dict(sorted(steps.items()))}")
+    assert seeded == SEARCHES - GROUPS
 
 
 @pytest.mark.parametrize("edge", [1e-6, 1.0], ids=["above-low-end", "at-high-end"])
 def test_edge_just_inside_the_bracket_runs_clean(corner_setup, edge):
     counts = bench.DryRun(spread=False, edge=edge).corner(corner_setup("tt_025C_1v80"), [FLOP])
     print(f"edge {edge} of the unit: {counts}")
-    assert FEWEST_DECKS <= counts["constraints"] <= MOST_DECKS
+    assert FEWEST_DECKS <= counts["constraints"]
 
 
 @pytest.mark.parametrize("edge, message", [
@@ -180,5 +198,5 @@ def test_report_carries_the_constraints_column(flop_beside_inverter):
     cells = [cell.strip() for cell in row.strip("|").split("|")]
     assert len(cells) == len(head.strip("|").split("|"))
     assert cells[5] == "150"
-    assert "made-up edge" in text and "one step more or fewer per search" in text
+    assert "made-up edge" in text and "start from its value" in text
     assert "not written" not in text

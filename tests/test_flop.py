@@ -15,6 +15,8 @@ PINS = FlopPins(clock="CLK", data="D", output="Q", clear="RESET_B", clear_level=
 VDD = 1.8
 THRESHOLDS = {"in_rise": 0.5, "in_fall": 0.5, "lower_rise": 0.2, "upper_rise": 0.8, "lower_fall": 0.2,
               "upper_fall": 0.8, "derate": 1.0}
+SETUP_RISE = Constraint("setup_rising", "D", "CLK", "rise")
+FLOP_RECORD = flop.Flop(FLOP, PINS, loads=[5.0, 10.0, 20.0, 40.0, 80.0])
 
 
 # Bisection
@@ -48,6 +50,241 @@ def test_count_limit_just_past_its_value_fails():
 def test_empty_bracket_or_resolution_is_refused(low, high, resolution):
     with pytest.raises(BisectionError):
         Bisection(low, high, resolution, where="made-up search")
+
+
+# Seeded brackets
+
+def seeded(edge, seed=0.3, width=0.02):
+    return flop.bisect(lambda value: value >= edge, -1.0, 1.0, 0.01, where="made-up search", seed=seed, width=width)
+
+
+@pytest.mark.parametrize("edge", [0.285, 0.3, 0.315])
+def test_seeded_bracket_that_holds_is_not_widened(edge):
+    search = seeded(edge)
+    wide = flop.bisect(lambda value: value >= edge, -1.0, 1.0, 0.01)
+    print(f"edge {edge}: seeded {search.low:.5f} to {search.high:.5f} in {len(search.outcomes)} trials, "
+          f"wide {wide.high:.5f} in {len(wide.outcomes)}")
+    assert search.widenings == 0
+    assert search.low < edge <= search.high
+    assert search.high - search.low <= 0.01
+    assert abs(search.high - wide.high) <= 0.01
+    assert len(search.outcomes) < len(wide.outcomes)
+
+
+@pytest.mark.parametrize("edge, widenings", [(0.33, 1), (0.45, 3), (0.999, 6), (1.0, 6)])
+def test_seeded_high_end_that_fails_moves_up_to_the_wide_end(edge, widenings):
+    search = seeded(edge)
+    print(f"edge {edge}: {search.low:.5f} to {search.high:.5f} after {search.widenings} widenings")
+    assert search.widenings == widenings
+    assert search.low < edge <= search.high <= 1.0
+    assert search.high - search.low <= 0.01
+
+
+def test_seeded_high_end_just_past_the_wide_end_fails():
+    with pytest.raises(BisectionError, match="made-up search: the trial fails at the bracket's high end 1"):
+        seeded(1.0 + 1e-9)
+    print("refused")
+
+
+@pytest.mark.parametrize("edge, widenings", [(0.27, 1), (-0.2, 5), (-1.0 + 1e-9, 7)])
+def test_seeded_low_end_that_passes_moves_down_to_the_wide_end(edge, widenings):
+    search = seeded(edge)
+    print(f"edge {edge}: {search.low:.5f} to {search.high:.5f} after {search.widenings} widenings")
+    assert search.widenings == widenings
+    assert -1.0 <= search.low < edge <= search.high
+    assert search.high - search.low <= 0.01
+
+
+def test_seeded_low_end_at_the_wide_end_fails():
+    with pytest.raises(BisectionError, match="made-up search: the trial passes at the bracket's low end -1"):
+        seeded(-1.0)
+    print("refused")
+
+
+def test_seeded_bracket_that_passes_low_and_fails_high_is_refused():
+    with pytest.raises(BisectionError, match="not monotonic"):
+        flop.bisect(lambda value: value < 0.31, -1.0, 1.0, 0.01, seed=0.3, width=0.02)
+    print("refused")
+
+
+@pytest.mark.parametrize("seed, low, high", [(5.0, 0.98, 1.0), (-5.0, -1.0, -0.98), (0.99, 0.97, 1.0)])
+def test_seed_is_kept_inside_the_wide_bracket(seed, low, high):
+    search = Bisection(-1.0, 1.0, 0.01).seeded(seed, 0.02)
+    assert (search.low, search.high) == pytest.approx((low, high))
+    assert (search.floor, search.ceiling) == (-1.0, 1.0)
+
+
+@pytest.mark.parametrize("seed, width, message", [(math.nan, 0.02, "seed nan is not a number"),
+                                                  (0.3, 0.0, "seed width 0.0 is not positive"),
+                                                  (0.3, math.nan, "seed width nan is not positive")])
+def test_garbled_seed_is_refused(seed, width, message):
+    with pytest.raises(BisectionError, match=message):
+        Bisection(-1.0, 1.0, 0.01, where="made-up search").seeded(seed, width)
+
+
+# Reference trial
+
+def judged_search(seed=None):
+    resolution = flop.RESOLUTION * 0.45e-9
+    bisection = Bisection(-1e-9, 1e-9, resolution, where="made-up search")
+    if seed is not None:
+        bisection = bisection.seeded(seed, flop.SEED_WIDTH * resolution)
+    return flop.Search(FLOP_RECORD, SETUP_RISE, 0.1, 0.05, 0, 1e-9, 0.8e-9, 0.45e-9, bisection)
+
+
+def record_delay(search, point, delay):
+    """Record a trial of the search whose Q rises delay after the clock, or never for None."""
+    made_up = entry(SETUP_RISE, point)
+    event = flop.trial_of(PINS, made_up).event
+    figures = values(0.0, first=None) if delay is None else values(VDD, first=event + delay)
+    flop.search_record(search, point, figures, made_up, VDD)
+    return figures, event
+
+
+def test_seeded_high_end_is_judged_against_the_far_trial():
+    search = judged_search(seed=0.3e-9)
+    far, low, high = search.points()
+    assert far == 1e-9 and low < 0.3e-9 < high < far
+    record_delay(search, far, 0.40e-9)
+    figures, event = record_delay(search, high, 0.46e-9)
+    record_delay(search, low, None)
+    print(f"reference {search.reference * 1e9:.3f} ns, bracket now {search.bisection.low * 1e9:.4f} to "
+          f"{search.bisection.high * 1e9:.4f} ns")
+
+    # Taken as its own reference, the pushed-out high end would have passed
+    assert flop.judge(figures, "switch", 1, event, VDD).passed
+    assert search.reference == pytest.approx(0.40e-9)
+    assert search.bisection.outcomes[high] is False
+    assert search.bisection.low == high and search.bisection.widenings == 1
+
+
+def test_wide_high_end_is_still_its_own_reference():
+    search = judged_search()
+    assert search.points() == [-1e-9, 1e-9]
+    record_delay(search, 1e-9, 0.40e-9)
+    record_delay(search, -1e-9, None)
+    assert search.reference == pytest.approx(0.40e-9)
+    assert search.bisection.checked
+
+
+def test_trial_judged_before_its_reference_is_refused():
+    search = judged_search(seed=0.3e-9)
+    _, _, high = search.points()
+    with pytest.raises(BisectionError, match="judged before the reference"):
+        record_delay(search, high, 0.40e-9)
+    print("refused")
+
+
+# Neighbours on the sub-grid
+
+GRID = [0.01, 0.1, 0.5]
+
+
+def grid_search(row, column, prior=0, constraint=SETUP_RISE):
+    made_up = Bisection(-1e-9, 1e-9, 1e-11, where=f"made-up search {row}/{column}")
+    return flop.Search(FLOP_RECORD, constraint, GRID[row], GRID[column], prior, 1e-9, 0.8e-9, 0.45e-9, made_up,
+                       position=(row, column))
+
+
+@pytest.mark.parametrize("order", ["near-first", "far-first"])
+@pytest.mark.parametrize("target, near, far", [((1, 0), (0, 0), (2, 0)), ((1, 2), (0, 2), (2, 2))])
+def test_nearest_finished_neighbour_in_either_order(order, target, near, far):
+    finished = [grid_search(*near), grid_search(*far)]
+    if order == "far-first":
+        finished.reverse()
+    found = flop.nearest_finished(grid_search(*target), finished)
+    print(f"{target}: nearest of {[other.position for other in finished]} is {found.position}")
+    assert found.position == near
+
+
+@pytest.mark.parametrize("order", ["lower-first", "higher-first"])
+def test_equally_near_neighbours_go_to_the_lower_position(order):
+    finished = [grid_search(0, 0), grid_search(1, 1)]
+    if order == "higher-first":
+        finished.reverse()
+    assert flop.nearest_finished(grid_search(0, 1), finished).position == (0, 0)
+
+
+def test_neighbour_of_another_group_is_never_taken():
+    finished = [grid_search(1, 1, prior=1), grid_search(1, 1, constraint=Constraint("hold_rising", "D", "CLK", "rise")),
+                grid_search(2, 2)]
+    assert flop.nearest_finished(grid_search(1, 0), finished).position == (2, 2)
+    assert flop.nearest_finished(grid_search(1, 0), finished[:2]) is None
+
+
+def test_only_searches_next_to_a_finished_one_are_ready():
+    finished = [grid_search(0, 0)]
+    waiting = [grid_search(row, column) for row in range(3) for column in range(3) if (row, column) != (0, 0)]
+    ready = flop.ready_searches(waiting, finished)
+    assert sorted(search.position for search, _ in ready) == [(0, 1), (1, 0), (1, 1)]
+    assert all(neighbour is finished[0] for _, neighbour in ready)
+
+
+def test_each_group_starts_from_its_middle():
+    searches = [grid_search(row, column, prior) for prior in (0, 1) for row in range(3) for column in range(3)]
+    searches += [grid_search(0, 0, constraint=Constraint("hold_rising", "D", "CLK", "rise"))]
+    assert sorted((search.prior, search.position) for search in flop.first_searches(searches)) == [
+        (0, (0, 0)), (0, (1, 1)), (1, (1, 1))]
+
+
+# Searches in rounds
+
+def answering(edges, vdd):
+    """A run_grid stand-in whose trials pass at edges[(row, column)] and switch Q 0.4 ns after the clock."""
+    def run_grid(setup, jobs, stage):
+        done = {}
+        for key, job in jobs.items():
+            values = {}
+            for number, made_up in enumerate(job.params["trials"]):
+                trial = flop.trial_of(PINS, made_up)
+                position = tuple(int(index) for index in made_up["label"].split()[2].split("/"))
+                passed = made_up["value"] >= edges[position]
+                after = trial.level if passed else 1 - trial.level
+                crossing = trial.event + 0.4e-9 if passed else None
+                figures = {"qwatch": (1 - trial.level) * vdd, "qend": after * vdd, "qmax": vdd, "qmin": 0.0,
+                           "qfirst": crossing, "qlast": crossing}
+                values.update({f"{name}_{number}": value for name, value in figures.items()})
+            done[key] = values
+        return done, {}
+    return run_grid
+
+
+def test_group_starts_from_its_middle_and_seeds_the_rest(corner_setup, monkeypatch):
+    setup = corner_setup("tt_025C_1v80")
+    edges = {(row, column): (0.05 + 0.02 * row - 0.09 * column ** 2) * 1e-9 for row in range(3) for column in range(3)}
+    monkeypatch.setattr(flop, "run_grid", answering(edges, setup.vdd))
+    searches = [grid_search(row, column) for row in range(3) for column in range(3)]
+    misses = []
+    flop.run_searches(setup, searches, 0.01, misses)
+    assert not misses, misses
+
+    middle = searches[4]
+    assert middle.bisection.seed is None
+    for search in searches:
+        edge = edges[search.position]
+        wide = flop.bisect(lambda value: value >= edge, -1e-9, 1e-9, search.bisection.resolution)
+        print(f"{search.position}: {search.bisection.high * 1e9:.4f} ns in {len(search.rounds)} trials after "
+              f"{search.bisection.widenings} widenings, wide {wide.high * 1e9:.4f} ns in {len(wide.outcomes)}")
+        assert search.bisection.low < edge <= search.bisection.high
+        assert abs(search.bisection.high - wide.high) <= search.bisection.resolution
+        assert search.reference == pytest.approx(0.4e-9)
+        if search is not middle:
+            assert min(search.rounds) > max(middle.rounds)
+            assert search.bisection.seed == middle.bisection.high
+            assert len(search.rounds) < len(wide.outcomes)
+    assert {search.bisection.widenings > 0 for search in searches} == {False, True}
+
+
+def test_search_with_no_neighbour_to_start_from_fails(corner_setup, monkeypatch):
+    setup = corner_setup("tt_025C_1v80")
+    monkeypatch.setattr(flop, "run_grid", answering({(1, 1): 0.1e-9}, setup.vdd))
+    stranded = grid_search(2, 2)
+    stranded.position = (3, 3)
+    misses = []
+    assert flop.run_searches(setup, [grid_search(1, 1), stranded], 0.01, misses) == []
+    print(misses)
+    assert misses == [{"cell": FLOP, "reason": "constraint search failed: made-up search 2/2: no finished search "
+                                              "next to it to start from"}]
 
 
 # Pass criterion
@@ -258,8 +495,6 @@ def made_up_flop():
     return FLOP_RECORD
 
 
-FLOP_RECORD = flop.Flop(FLOP, PINS, loads=[5.0, 10.0, 20.0, 40.0, 80.0])
-
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_pulse_takes_the_wider_of_its_two_priors_in_either_order(order):
@@ -302,8 +537,6 @@ def batch(setup, entries):
     params["trials"] = entries
     return flop.trial_deck(params)
 
-
-SETUP_RISE = Constraint("setup_rising", "D", "CLK", "rise")
 
 
 def test_garbled_measure_in_a_constraint_deck_is_refused(corner_setup, tmp_path):
