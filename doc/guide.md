@@ -48,7 +48,7 @@ The Q load axis is found as for a combinational output, from clock-to-Q at 1.80 
 
 The wide bracket of a search spans 1.5 times the clock-to-Q response plus the largest ramp on either side of the clock edge (pulses from zero width). Each search tries both ends of its bracket and fails when the far end fails or the near end passes. It then halves the bracket until it is no wider than 2% of the clock-to-Q delay (the resolution), and a search that needs more than 14 midpoints fails.
 
-Only the middle point of each constraint's sub-grid (for each variant) is searched from the wide bracket. As soon as a point is found, every point next to it starts from a bracket of 15.5 resolutions either side of the value of its nearest found neighbour in slew, so five halvings take it under one resolution. An end of that bracket that does not hold is moved out, twice as far from the seed each time, and never past the wide bracket's end, where the search fails as above. At tt_025C_1v80 the seeded bracket held for 57 of the 74 seeded searches of dfrtp_4, and its 87 searches took 729 trials in 133 decks instead of 945 trials in 162 decks, with every value within 0.93 resolutions of the value found from the wide bracket. The reference is always the trial at the wide bracket's high end, run once for every search, because a seeded high end lies near the constraint, where Q may already be pushed out.
+Only the middle point of each constraint's sub-grid (for each variant) is searched from the wide bracket. As soon as a point is found, every point next to it starts from a bracket of 15.5 resolutions either side of the value of its nearest found neighbour in slew, so five halvings take it under one resolution. An end of that bracket that does not hold is moved out, twice as far from the seed each time, and never past the wide bracket's end, where the search fails as above. At tt_025C_1v80 the seeded bracket held for 57 of the 74 seeded searches of dfrtp_4, and its 87 searches took 729 trials in 133 decks instead of 945 trials in 162 decks, with every value within 0.93 resolutions of the value found from the wide bracket (dfrtp_4 alone on 2 workers, at commit e2346da without seeds and at 9dff46f with them, ngspice-45). The reference is always the trial at the wide bracket's high end, run once for every search, because a seeded high end lies near the constraint, where Q may already be pushed out.
 
 Recovery and removal are searched twice, with and without a clock pulse while the clear is asserted, because the flop's internal state and so the constraint differ between the two (removal at tt_025C_1v80 moves from 273 ps to 330 ps at a clock slew of 138 ps), and the larger value is written. A clock pulse is searched with Q rising and falling, and the wider pulse is written. Six trials run in one ngspice process, each a transient from its own operating point. A trial's step is 1/600 of its window, but no more than a fifth of its faster ramp or of the clock-to-Q delay, because a coarser step moved the setup at tt_025C_0v90 (clock slew 4.988 ns, data slew 0.529 ns) from -0.52 ns to -1.03 ns, past the direct sweep's -0.59 ns.
 
