@@ -753,7 +753,11 @@ class Search:
 
 
 def searches_of(setup, flops, slews):
-    """A bisection for every constraint, sub-grid point and, for pulses, prior Q level."""
+    """A bisection for every constraint, sub-grid point and variant.
+
+    Clock pulses have two variants, the prior Q level low and high, and recovery and
+    removal two, with and without a clock pulse while the clear is asserted.
+    """
     grid_slews = sub_grid(slews)
     searches = []
     for flop in flops:
