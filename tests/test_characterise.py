@@ -211,11 +211,12 @@ def test_cube_counts(corner_setup):
 def test_dry_run_counts_o311ai_by_hand(corner_setup, spread, tables):
     # Three single-state A cubes and six B1 or C1 cubes of four states: 27 states in 9 cubes.
     # Each cube takes 2 drive loads and one secant step, each state one sizing run and three
-    # screened corners, and each kept state 35 table points; spread keeps all four states.
+    # screened corners, and each kept state 35 table points; spread keeps all four states. The
+    # made-up tables do not bend, so the first plan (A1, one state) is probed at its 20 midpoints.
     counts = bench.DryRun(spread).corner(corner_setup("tt_025C_1v80"), [O311AI])
     print(f"o311ai_2: {counts}")
     assert counts == {"FO4": 1, "drive": 27, "sizing": 27, "screening": 81, "constraints": 0, "tables": tables,
-                      "capacitance": 9}
+                      "interior": 20, "capacitance": 9}
 
 
 def test_dry_run_counts_shared_decks_once(corner_setup):
@@ -224,9 +225,9 @@ def test_dry_run_counts_shared_decks_once(corner_setup):
     second = dry.corner(corner_setup("tt_025C_0v90"), [INVERTER])
     print(f"1.80 V: {first}; then 0.90 V: {second}")
     assert first == {"FO4": 1, "drive": 3, "sizing": 1, "screening": 3, "constraints": 0, "tables": 35,
-                     "capacitance": 1}
+                     "interior": 20, "capacitance": 1}
     assert second == {"FO4": 9, "drive": 0, "sizing": 1, "screening": 3, "constraints": 0, "tables": 35,
-                      "capacitance": 1}
+                      "interior": 20, "capacitance": 1}
 
 
 def made_up_plan(name, rise, fall, rise_slew, fall_slew):
