@@ -148,6 +148,20 @@ def publication_lines(record, publication):
     return lines
 
 
+def interior_table(rows):
+    """Markdown table of (corner, interior point) rows."""
+    lines = ["| corner | cell | axis | point | between | probe arc | table | at slew (ns), load (fF) "
+             "| table (ns) | ngspice (ns) | error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, point in rows:
+        unit = "ns" if point["axis"] == "slew" else "fF"
+        low, high = point["between"]
+        lines.append(f"| {corner} | {point['cell'].removeprefix('sky130_fd_sc_hd__')} | {point['axis']} "
+                     f"| {point['point']:.4g} {unit} | {low:.4g} to {high:.4g} | {point['output']}: {point['arc']} "
+                     f"| {point['table']} | {point['slew_ns']:.4g}, {point['load_ff']:.4g} | {point['table_ns']:.4g} "
+                     f"| {point['ngspice_ns']:.4g} | {point['error_pct']:+.2f}% |")
+    return lines
+
+
 def interior_lines(summaries):
     """Every interior point added, with the probe that asked for it."""
     lines = ["", "Interior points added where the bilinear value between points was off by more than half "
@@ -155,16 +169,7 @@ def interior_lines(summaries):
     rows = [(summary["corner"], point) for summary in summaries for point in summary.get("interior_points", [])]
     if not rows:
         return lines + ["- none"]
-    lines += ["| corner | cell | axis | point | between | probe arc | table | at slew (ns), load (fF) "
-              "| table (ns) | ngspice (ns) | error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for corner, point in rows:
-        unit = "ns" if point["axis"] == "slew" else "fF"
-        low, high = point["between"]
-        lines.append(f"| {corner} | {point['cell'].removeprefix('sky130_fd_sc_hd__')} | {point['axis']} "
-                     f"| {point['point']:.4g} {unit} | {low:.4g} to {high:.4g} | {point['arc']} | {point['table']} "
-                     f"| {point['slew_ns']:.4g}, {point['load_ff']:.4g} | {point['table_ns']:.4g} "
-                     f"| {point['ngspice_ns']:.4g} | {point['error_pct']:+.2f}% |")
-    return lines
+    return lines + interior_table(rows)
 
 
 def write_report(build, record, summaries, publication=None):

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from oglit import configs, histograms, publish
+from oglit import cli, configs, histograms, publish
 from oglit.kit import parse_corner_name
 
 PREFIX = "sky130_fd_sc_hd__"
@@ -295,16 +295,8 @@ def interior_lines(corners):
         lines.append("No interior point was added at any corner.")
     else:
         lines += ["An interior point was added where the bilinear value between two points missed ngspice by "
-                  "more than half the arc bound. The error is that of the probe arc before the point was added.", "",
-                  "| corner | cell | axis | point | between | probe arc | table | at slew (ns), load (fF) "
-                  "| table (ns) | ngspice (ns) | error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
-        for corner, point in rows:
-            unit = " ns" if point["axis"] == "slew" else " fF"
-            low, high = point["between"]
-            lines.append(f"| {corner} | {short(point['cell'])} | {point['axis']} | {point['point']:.4g}{unit} "
-                         f"| {low:.4g} to {high:.4g} | {point['output']}: {point['arc']} | {point['table']} "
-                         f"| {point['slew_ns']:.4g}, {point['load_ff']:.4g} | {point['table_ns']:.4g} "
-                         f"| {point['ngspice_ns']:.4g} | {percent(point['error_pct'])} |")
+                  "more than half the arc bound. The error is that of the probe arc before the point was added.", ""]
+        lines += cli.interior_table(rows)
 
     own = [(corner.name, cell, axis) for corner in corners if corner.summary
            for cell, axis in sorted(corner.summary["cell_slews_ns"].items())]
