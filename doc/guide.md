@@ -92,7 +92,7 @@ While a corner runs, each stage (drive, sizing, screening, constraint rounds, ta
 
 ## Error histograms
 
-`make histograms` plots, for each corner of the twin's signoff report, how far the tables lie from ngspice and from the kit. It calls `oglit histograms build/signoff/NAME/report.json --out build/report`, where NAME is the twin's configuration name (`oglit twin RUNFILE --report` prints that path), so you run it after the twin's signoff run.
+The histograms show, for each corner of the twin's signoff report, how far the tables lie from ngspice and from the kit. `make run` and `make ci-sample` draw them right after the publish step, and `make histograms` draws them again from the last twin report. Both call `oglit histograms build/signoff/NAME/report.json --out build/report`, where NAME is the twin's configuration name (`oglit twin RUNFILE --report` prints that path).
 
 | file | contents |
 |---|---|
@@ -106,7 +106,7 @@ The tool refuses to write anything when the report is missing or is not JSON, wh
 
 ## Results document
 
-`doc/results.md` records the results of the default run, and is committed with `doc/arc_error.png` (arc error at tt_025C_0v70) and `doc/kit_error.png` (kit error at tt_025C_1v80). After `make library` and `make histograms`, you write all three with `make results`, which runs `oglit results runs/default.toml` and copies the two figures from `build/report/`. The target fails when either figure is missing. Another run file is given with `RUN=`, and `--out` writes the document elsewhere.
+`doc/results.md` records the results of the default run, and is committed with `doc/arc_error.png` (arc error at tt_025C_0v70) and `doc/kit_error.png` (kit error at tt_025C_1v80). After `make library`, you write all three with `make results`, which runs `oglit results runs/default.toml` and copies the two figures from `build/report/`. The target fails when either figure is missing. Another run file is given with `RUN=`, and `--out` writes the document elsewhere.
 
 The document names the run file, the OGLIT commit and the ngspice version of the run, and the command that wrote it. For each corner it gives the FO4, the slew axis, the slews added above the axis, the number of interior points, the worst arc error and whether the corner was published, left out or failed. The worst arc error is the signed error of largest magnitude among the delay and slew figures of the twin's `arcs` check, with its sign kept, and it is also given for each cell. Every interior point is listed with the probe arc that asked for it. What was left out is listed with its measured figure and bound, together with the misses of characterisation, and the kit median is given where the kit ships the corner. The gate's verdict is the `verdict` field of its report, and the status of each of its checks is listed, because the last line that signoff printed is not stored.
 
