@@ -464,3 +464,61 @@ def test_a_select_that_follows_in_one_state_and_inverts_in_another_splits(corner
     print(arcs)
     assert arcs == [("non_unate", None, None), ("positive_unate", "!K", "K == 1'b0"),
                     ("negative_unate", "K", "K == 1'b1")]
+
+
+# Interior points of one cell
+
+def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None):
+    """The inverter's plan with plane tables, probed through a stand-in for ngspice.
+
+    Each probe deck answers the plane at its slew and load, raised by bump in the
+    second slew interval on the smallest load. A probe at fail_at (slew, load) fails.
+    """
+    setup = corner_setup("tt_025C_1v80")
+    plan = characterise.plans_for(setup, INVERTER)[0]
+    key, sides = characterise.state_key({}), {}
+    corners = characterise.corner_points(SLEWS, LOADS)
+    plan.sizing = {key: {"responses": {point: 1e-10 for point in corners}, "window": 1e-9}}
+    plan.chosen = {key: sides}
+    plan.tables = {name: [[plane(slew, load) for load in LOADS] for slew in SLEWS]
+                   for name in characterise.TABLE_NAMES}
+    middle = characterise.midpoints(SLEWS)[1]
+
+    def run_grid(setup, jobs, stage):
+        done, failed = {}, {}
+        for job_key, job in jobs.items():
+            slew, load = job.params["slew"] * 1e9, job.params["load"] * 1e15
+            if fail_at and math.isclose(slew, fail_at[0]) and math.isclose(load, fail_at[1]):
+                failed[job_key] = pool.DeckError("stand-in failure")
+                continue
+            bent = math.isclose(slew, middle) and math.isclose(load, LOADS[0])
+            value = plane(slew, load) * (1 + (bump if bent else 0.0)) * 1e-9
+            done[job_key] = {"d1": value, "d2": value, "s1": value, "s2": value}
+        return done, failed
+
+    monkeypatch.setattr(characterise, "run_grid", run_grid)
+    misses = []
+    result = characterise.interior_points(setup, [plan], SLEWS, {(INVERTER, "Y"): LOADS}, misses)
+    return plan, result, misses
+
+
+def test_a_bent_probe_adds_its_midpoint_to_the_cell_only(corner_setup, monkeypatch):
+    plan, (kept, cell_slews, loads, added), misses = probed_inverter(corner_setup, monkeypatch, bump=0.10)
+    print(f"added {[(point['axis'], point['point']) for point in added]}")
+    assert misses == [] and kept == [plan]
+    assert cell_slews == {INVERTER: sorted(SLEWS + [characterise.midpoints(SLEWS)[1]])}
+    assert loads == {(INVERTER, "Y"): LOADS}
+    assert [(point["axis"], point["between"]) for point in added] == [("slew", [SLEWS[1], SLEWS[2]])]
+
+
+def test_a_straight_probe_adds_nothing(corner_setup, monkeypatch):
+    _, (_, cell_slews, loads, added), misses = probed_inverter(corner_setup, monkeypatch)
+    assert (misses, added) == ([], []) and cell_slews == {INVERTER: SLEWS}
+
+
+def test_a_failed_probe_leaves_the_cell_out_and_names_it(corner_setup, monkeypatch):
+    middle = characterise.midpoints(SLEWS)[1]
+    _, (kept, _, _, added), misses = probed_inverter(corner_setup, monkeypatch, fail_at=(middle, LOADS[0]))
+    print(misses)
+    assert kept == [] and added == []
+    assert len(misses) == 1 and misses[0]["reason"].startswith("interior probe failed: stand-in failure")
