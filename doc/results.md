@@ -1,7 +1,7 @@
 <!-- Written by `oglit results runs/default.toml`; edit its generator, oglit/results.py, rather than this file. -->
 # Results of the default run
 
-These are the results of run file `runs/default.toml` at OGLIT commit 085114212209, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
+These are the results of run file `runs/default.toml` at OGLIT commit 50919c13e2a3, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
 
 ## Supplies
 
@@ -123,19 +123,19 @@ These cells have a slew axis of their own:
 | tt_025C_1v00 | mux4_1 | 144 | -1.41% | slew/S0-X@!A2&A3&S1/fall/between |
 | tt_025C_1v00 | o311ai_2 | 112 | +2.17% | slew/A3-Y@!A1&!A2&B1&C1/rise/between |
 | tt_025C_0v90 | clkinv_8 | 8 | +0.88% | slew/A-Y/fall/between |
-| tt_025C_0v90 | dfrtp_4 | 12 | +1.21% | delay/CLK-Q/rise |
+| tt_025C_0v90 | dfrtp_4 | 12 | +1.22% | delay/CLK-Q/rise |
 | tt_025C_0v90 | dlygate4sd3_1 | 8 | -1.32% | slew/A-X/fall/between |
 | tt_025C_0v90 | fa_2 | 192 | -3.94% | slew/CIN-COUT@A&!B/fall/between |
 | tt_025C_0v90 | mux4_1 | 144 | +2.31% | delay/S0-X/fall |
 | tt_025C_0v90 | o311ai_2 | 112 | +4.19% | delay/C1-Y/fall |
 | tt_025C_0v80 | clkinv_8 | 8 | -0.79% | slew/A-Y/fall |
-| tt_025C_0v80 | dfrtp_4 | 12 | +2.11% | delay/CLK-Q/rise |
+| tt_025C_0v80 | dfrtp_4 | 12 | +2.13% | delay/CLK-Q/rise |
 | tt_025C_0v80 | dlygate4sd3_1 | 8 | -1.18% | slew/A-X/fall/between |
 | tt_025C_0v80 | fa_2 | 192 | +3.67% | delay/CIN-SUM/rise/between |
 | tt_025C_0v80 | mux4_1 | 144 | -1.90% | slew/S0-X@!A2&A3&S1/fall/between |
 | tt_025C_0v80 | o311ai_2 | 112 | +4.19% | delay/B1-Y/fall |
 | tt_025C_0v70 | clkinv_8 | 8 | +2.66% | slew/A-Y/rise/between |
-| tt_025C_0v70 | dfrtp_4 | 12 | +1.13% | delay/CLK-Q/rise |
+| tt_025C_0v70 | dfrtp_4 | 12 | +1.16% | delay/CLK-Q/rise |
 | tt_025C_0v70 | dlygate4sd3_1 | 8 | +2.53% | delay/A-X/rise/between |
 | tt_025C_0v70 | fa_2 | 192 | -3.52% | slew/CIN-COUT@A&!B/fall/between |
 | tt_025C_0v70 | mux4_1 | 144 | +3.47% | delay/S0-X/rise |
@@ -176,11 +176,11 @@ These corners were not compared with the kit:
 
 ![tt_025C_0v70: table against ngspice](arc_error.png)
 
-Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit 085114212209.
+Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit 50919c13e2a3.
 
 ![tt_025C_1v80: tables against the kit](kit_error.png)
 
-Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit 085114212209.
+Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit 50919c13e2a3.
 
 ## Signoff gate
 
