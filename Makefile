@@ -13,6 +13,9 @@ export TMPDIR ?= /tmp
 
 include extract/netlists.mk
 
+# the netlist rules call the package's Python
+$(NETLIST_FILES) $(NETLIST_TECH): | $(VENV)/.done
+
 .PHONY: all venv run ci-sample sweep test pytest check signoff unmet histograms results library samples bench clean
 
 rc-study: venv

@@ -9,6 +9,14 @@ if {[catch {
     }
     set cell $::env(CELL)
 
+    # a tech file of OGLIT's own replaces the kit's, when one is given
+    if {[info exists ::env(TECH)] && $::env(TECH) ne ""} {
+        tech load $::env(TECH)
+        if {[tech name] ne "sky130A"} {
+            error "$::env(TECH) is not a sky130A tech file"
+        }
+    }
+
     # read the library layout
     gds readonly true
     gds read $::env(GDS)

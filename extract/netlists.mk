@@ -8,6 +8,9 @@ NETLIST_DIR := build/netlists
 EXTRESIST_TOLERANCE ?= 1
 SHORT_BELOW ?= 10
 EXTRACT_RESISTANCE ?= yes
+# model: the diffusion under device terminals has no sheet resistance in the network, because the
+# device models carry it (nrd, nrs); network: Magic's own tech file, which counts it a second time
+DIFFUSION_RESISTANCE ?= model
 NETLIST_CELLS := dfrtp_4 o311ai_2 mux4_1 fa_2 dlygate4sd3_1 clkinv_8
 NETLIST_FILES := $(NETLIST_CELLS:%=$(NETLIST_DIR)/sky130_fd_sc_hd__%.spice)
 
@@ -18,6 +21,16 @@ KIT_HD = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 KIT_GDS = $(KIT_HD)/gds/sky130_fd_sc_hd.gds
 KIT_CDL = $(KIT_HD)/cdl/sky130_fd_sc_hd.cdl
 MAGIC_RC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+KIT_TECH = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).tech
+NETLIST_TECH := $(NETLIST_DIR)/tech/$(PDK).tech
+ifeq ($(DIFFUSION_RESISTANCE),model)
+EXTRACT_TECH = $(abspath $(NETLIST_TECH))
+else ifeq ($(DIFFUSION_RESISTANCE),network)
+EXTRACT_TECH =
+else
+$(error DIFFUSION_RESISTANCE must be model or network, not $(DIFFUSION_RESISTANCE))
+endif
+OGLIT_PYTHON = PYTHONPATH=$(OGLIT_ROOT)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON)
 
 .PHONY: netlists
 netlists: $(NETLIST_DIR)/cells.spice
@@ -29,7 +42,7 @@ $(NETLIST_DIR)/cells.spice: $(NETLIST_FILES)
 
 # Rewrite the settings file only when a setting changes, so that a new threshold
 # rebuilds every netlist while an unchanged one leaves them alone.
-NETLIST_SETTINGS := resistance=$(EXTRACT_RESISTANCE) tolerance=$(EXTRESIST_TOLERANCE) short_below=$(SHORT_BELOW)
+NETLIST_SETTINGS := resistance=$(EXTRACT_RESISTANCE) tolerance=$(EXTRESIST_TOLERANCE) short_below=$(SHORT_BELOW) diffusion=$(DIFFUSION_RESISTANCE)
 $(NETLIST_DIR)/settings: FORCE
 	@mkdir -p $(@D)
 	@echo '$(NETLIST_SETTINGS)' | cmp -s - $@ || echo '$(NETLIST_SETTINGS)' > $@
@@ -37,19 +50,26 @@ $(NETLIST_DIR)/settings: FORCE
 .PHONY: FORCE
 FORCE:
 
+# copy the kit's tech file with the device diffusion left to the models
+$(NETLIST_TECH): $(OGLIT_ROOT)/oglit/netlists.py
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(@D)
+	$(OGLIT_PYTHON) -m oglit.netlists tech $(KIT_TECH) $@
+
 # extract one cell per Magic run, each in its own scratch folder
-$(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(EXTRACT_DIR)/extract.tcl $(OGLIT_ROOT)/oglit/netlists.py $(NETLIST_DIR)/settings
+$(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(EXTRACT_DIR)/extract.tcl $(OGLIT_ROOT)/oglit/netlists.py $(NETLIST_DIR)/settings \
+		$(if $(EXTRACT_TECH),$(NETLIST_TECH))
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(KIT_GDS)" || { echo "error: $(KIT_GDS) not found (check PDK_ROOT and PDK)" >&2; exit 1; }
 	@test -f "$(KIT_CDL)" || { echo "error: $(KIT_CDL) not found" >&2; exit 1; }
 	@test -f "$(MAGIC_RC)" || { echo "error: $(MAGIC_RC) not found" >&2; exit 1; }
 	rm -rf $(NETLIST_DIR)/work/$*
 	mkdir -p $(NETLIST_DIR)/work/$*
-	cd $(NETLIST_DIR)/work/$* && CELL=$* GDS=$(KIT_GDS) CDL=$(KIT_CDL) NETLIST=extracted.spice TOLERANCE=$(EXTRESIST_TOLERANCE) RESISTANCE=$(EXTRACT_RESISTANCE) \
+	cd $(NETLIST_DIR)/work/$* && CELL=$* GDS=$(KIT_GDS) CDL=$(KIT_CDL) NETLIST=extracted.spice TOLERANCE=$(EXTRESIST_TOLERANCE) RESISTANCE=$(EXTRACT_RESISTANCE) TECH=$(EXTRACT_TECH) \
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $(EXTRACT_DIR)/extract.tcl) \
 	  </dev/null >magic.log 2>&1 \
 	  || { grep -v '^Reading' magic.log | tail -n 5 >&2; echo "error: Magic failed on $*, log in $(NETLIST_DIR)/work/$*/magic.log" >&2; exit 1; }
-	PYTHONPATH=$(OGLIT_ROOT)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON) -m oglit.netlists \
+	$(OGLIT_PYTHON) -m oglit.netlists \
 	  --cdl $(KIT_CDL) --cell $* --short-below $(SHORT_BELOW) $(NETLIST_DIR)/work/$*/extracted.spice $@
 
 # extraction study on unreduced and C-only netlists of its own

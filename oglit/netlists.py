@@ -232,7 +232,47 @@ def order_ports(raw, cdl, cell, out, short_below=0):
     return wanted, counts
 
 
+# Sheet resistances of the diffusion under device terminals, which the device models carry
+DEVICE_DIFFUSION = ("*ndiff", "*pdiff", "*mvndiff", "*mvpdiff")
+RESIST = re.compile(r"^(\s*resist\s+)\(([^)]*)\)(/\S+\s+)(\d+)(.*)$")
+
+
+def model_diffusion_tech(source, out):
+    """Write a copy of a Magic tech file whose device diffusion has no sheet resistance; return the lines changed.
+
+    Tap diffusion listed on the same line keeps its value on a line of its own. The
+    contact resistances are left as they are.
+    """
+    try:
+        lines = Path(source).read_text().splitlines()
+    except OSError as error:
+        raise NetlistError(f"{source}: cannot read ({error.strerror})") from error
+    changed, text = [], []
+    for number, line in enumerate(lines, start=1):
+        found = RESIST.match(line)
+        types = found.group(2).split(",") if found else []
+        device = [name for name in types if name in DEVICE_DIFFUSION]
+        if not device:
+            text.append(line)
+            continue
+        head, tail, value = found.group(1), found.group(3), found.group(4)
+        text.append(f"{head}({','.join(device)}){tail}0{found.group(5)}")
+        others = [name for name in types if name not in DEVICE_DIFFUSION]
+        if others:
+            text.append(f"{head}({','.join(others)}){tail}{value}{found.group(5)}")
+        changed.append(number)
+    named = {name for number in changed for name in RESIST.match(lines[number - 1]).group(2).split(",")}
+    missing = [name for name in ("*ndiff", "*pdiff") if name not in named]
+    if missing:
+        raise NetlistError(f"{source}: no resist line names {' or '.join(missing)}")
+    Path(out).write_text("\n".join(text) + "\n")
+    return changed
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["tech"]:
+        return tech_main(argv[1:])
     parser = argparse.ArgumentParser(description="Put an extracted netlist's ports in CDL order.")
     parser.add_argument("--cdl", required=True)
     parser.add_argument("--cell", required=True)
@@ -251,6 +291,21 @@ def main(argv=None):
         print(f"{args.out}: shorted {counts.shorted} of {counts.resistors} resistors below {args.short_below:g} ohms,"
               f" kept {counts.kept_resistors} resistors, {counts.kept_capacitors} of {counts.capacitors} capacitors"
               f" and {counts.kept_nodes} of {counts.nodes} nodes")
+    return 0
+
+
+def tech_main(argv):
+    parser = argparse.ArgumentParser(prog="oglit.netlists tech",
+                                     description="Copy a Magic tech file with no device diffusion resistance.")
+    parser.add_argument("source")
+    parser.add_argument("out")
+    args = parser.parse_args(argv)
+    try:
+        changed = model_diffusion_tech(args.source, args.out)
+    except NetlistError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.out}: device diffusion resistance set to 0 on {len(changed)} lines of {args.source}")
     return 0
 
 
