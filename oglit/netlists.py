@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 
@@ -232,6 +234,107 @@ def order_ports(raw, cdl, cell, out, short_below=0):
     return wanted, counts
 
 
+@dataclass
+class Network:
+    """Elements of one extracted subcircuit, with node names as written."""
+
+    ports: list
+    resistors: list
+    capacitors: list
+    devices: dict
+
+
+def read_network(path, cell):
+    """Read the resistors, capacitors and transistors of cell in an extracted netlist.
+
+    Transistors are the kit's four-terminal subcircuits (drain, gate, source, bulk) with
+    their instance parameters.
+    """
+    cards = list(logical_lines(path))
+    number, ports = subckt_ports(path, cell)
+    start = next(index for index, (line, _) in enumerate(cards) if line == number)
+    network = Network(ports, [], [], {})
+    for line, text in cards[start + 1:]:
+        fields = text.partition(" $")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".ends":
+            return network
+        kind = fields[0][0].upper()
+        nodes = [fields[index] for index in element_nodes(fields, path, line)]
+        if kind in "RC":
+            value = spice_number(fields[3])
+            if value is None or value < 0:
+                raise NetlistError(f"{path}:{line}: {fields[0]} has no value ({fields[3]!r})")
+            (network.resistors if kind == "R" else network.capacitors).append((*nodes, value))
+        elif kind == "X" and len(nodes) == 4:
+            model = next(word for word in fields[5:] if "=" not in word)
+            params = {}
+            for word in fields[6:]:
+                key, _, value = word.partition("=")
+                params[key.lower()] = spice_number(value)
+            network.devices[fields[0]] = (nodes, model, params)
+    raise NetlistError(f"{path}: .subckt {cell} at line {number} has no .ends")
+
+
+def effective_resistance(resistors, first, second):
+    """Resistance in ohms between two nodes of a resistor network, or None when they are not joined."""
+    if first == second:
+        return 0.0
+    neighbours = {}
+    for a, b, ohms in resistors:
+        neighbours.setdefault(a, []).append(b)
+        neighbours.setdefault(b, []).append(a)
+
+    # nodes joined to the first one
+    joined, stack = {first}, [first]
+    while stack:
+        for node in neighbours.get(stack.pop(), []):
+            if node not in joined:
+                joined.add(node)
+                stack.append(node)
+    if second not in joined:
+        return None
+
+    # nodal analysis with the second node as reference
+    index = {node: position for position, node in enumerate(sorted(joined - {second}))}
+    conductance = numpy.zeros((len(index), len(index)))
+    for a, b, ohms in resistors:
+        if a not in joined or a == b:
+            continue
+        if ohms <= 0:
+            raise NetlistError(f"resistor of {ohms} ohms between {a} and {b}")
+        for node, other in ((a, b), (b, a)):
+            if node in index:
+                conductance[index[node], index[node]] += 1 / ohms
+                if other in index:
+                    conductance[index[node], index[other]] -= 1 / ohms
+    current = numpy.zeros(len(index))
+    current[index[first]] = 1.0
+    return float(numpy.linalg.solve(conductance, current)[index[first]])
+
+
+def terminal_resistances(path, cell):
+    """Resistance from each transistor's drain and source to the port of its net.
+
+    Returns {instance: {"d": (port, ohms), "s": (port, ohms)}}; a terminal on an internal
+    net, joined to no port by resistors, has the port None and the resistance None.
+    """
+    network = read_network(path, cell)
+    found = {}
+    for name, (nodes, _, _) in network.devices.items():
+        found[name] = {}
+        for terminal, node in (("d", nodes[0]), ("s", nodes[2])):
+            port, ohms = None, None
+            for candidate in network.ports:
+                ohms = effective_resistance(network.resistors, node, candidate)
+                if ohms is not None:
+                    port = candidate
+                    break
+            found[name][terminal] = (port, ohms)
+    return found
+
+
 # Sheet resistances of the diffusion under device terminals, which the device models carry
 DEVICE_DIFFUSION = ("*ndiff", "*pdiff", "*mvndiff", "*mvpdiff")
 RESIST = re.compile(r"^(\s*resist\s+)\(([^)]*)\)(/\S+\s+)(\d+)(.*)$")
@@ -267,6 +370,77 @@ def model_diffusion_tech(source, out):
         raise NetlistError(f"{source}: no resist line names {' or '.join(missing)}")
     Path(out).write_text("\n".join(text) + "\n")
     return changed
+
+
+SUBSTRATE_CAPACITANCE = ("areacap", "perimc", "defaultareacap", "defaultperimeter")
+OVERLAP_CAPACITANCE = ("overlap", "sideoverlap", "defaultoverlap", "defaultsideoverlap")
+
+
+def tech_aliases(lines):
+    """Alias name to its type names, from the aliases section of a Magic tech file."""
+    aliases, inside = {}, False
+    for line in lines:
+        fields = line.split()
+        if fields == ["aliases"]:
+            inside = True
+        elif inside and fields == ["end"]:
+            break
+        elif inside and len(fields) == 2 and not fields[0].startswith("#"):
+            aliases[fields[0]] = fields[1].split(",")
+    return aliases
+
+
+def expand(names, aliases, depth=0):
+    """Type names of a comma list, with aliases expanded and a leading * dropped."""
+    if depth > 20:
+        raise NetlistError(f"aliases nest too deep at {names}")
+    found = set()
+    for name in names.split(","):
+        name = name.strip().lstrip("*").split("/")[0]
+        if name in aliases:
+            found |= expand(",".join(aliases[name]), aliases, depth + 1)
+        elif name:
+            found.add(name)
+    return found
+
+
+def junction_lines(path):
+    """Lines of a Magic tech file's extract section that give device diffusion a capacitance to the substrate or a well.
+
+    The device models carry that junction through ad, as, pd and ps, so any such line
+    would count it twice. Returns (line number, text) for each.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read ({error.strerror})") from error
+    aliases = tech_aliases(lines)
+    if not aliases:
+        raise NetlistError(f"{path}: no aliases section")
+    found, inside, seen = [], False, False
+    for number, line in enumerate(lines, start=1):
+        fields = line.split("#")[0].split()
+        if fields == ["extract"]:
+            inside = seen = True
+            continue
+        if not inside or not fields:
+            continue
+        if fields == ["end"]:
+            inside = False
+            continue
+        kind = fields[0]
+        if kind not in SUBSTRATE_CAPACITANCE + OVERLAP_CAPACITANCE or len(fields) < 3:
+            continue
+        if not expand(fields[1], aliases) & {"ndiff", "pdiff", "mvndiff", "mvpdiff"}:
+            continue
+        if kind in OVERLAP_CAPACITANCE:
+            bottom = expand(fields[3], aliases) if len(fields) > 4 else set()
+            if not any("well" in name or name in ("pwell", "nwell", "isosub") for name in bottom):
+                continue
+        found.append((number, line.strip()))
+    if not seen:
+        raise NetlistError(f"{path}: no extract section")
+    return found
 
 
 def main(argv=None):
