@@ -173,3 +173,57 @@ A second reading of the plan found five cases.
      - high
      - Every row of ``build/report/unmet.csv`` carries a pending-list key.
      - ``test_cli.py::test_unmet_row_missing_from_pending_list_fails``; ``make test`` runs ``oglit unmet``.
+
+Third review
+------------
+
+The third reading followed the move that leaves the diffusion resistance of each device to its model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R18
+     - The sigma tables' own sampling noise decides the sigma comparison.
+     - high
+     - Not built yet. Stage-sigma samples are to be resampled in the path bootstrap, the count at the
+       points that paths read raised until the estimate's half-width is 5%, and a second estimate sampled
+       at the path's own slews and loads reported beside it.
+     - ``arc:lvf`` and ``montecarlo:estimate`` in the pending list.
+   * - R19
+     - The CI budget does not close once the path case joins it.
+     - medium
+     - Not built yet. A path deck's cost is to be measured by ``make bench`` before the path case joins CI,
+       after the deck cost is cut by ngspice's own step control and one ngspice process for a row of
+       table points.
+     - ``bench:deck-cost`` and ``paths:sta`` in the pending list; ``.ci/run`` under ``taskset -c 0,1`` prints
+       its wall time.
+   * - R20
+     - A path that cannot be timed at a CI corner, or a sum of stage sigmas in place of a root-sum-square,
+       never fails CI.
+     - high
+     - Not built yet. A path that cannot be timed at a CI corner is to fail ``make test`` like a miss, and
+       the propagation is to be tested against a hand calculation of a two-stage path.
+     - ``paths:timed`` and ``montecarlo:estimate`` in the pending list.
+   * - R21
+     - A network chosen for tt can push ss further from the kit.
+     - high
+     - The diffusion under each device's terminals is left to the device model, and the network is chosen
+       by a hand calculation of the output devices' terminal resistances from the layout, never by the kit.
+       The kit medians at tt_025C_1v80 and ss_n40C_1v28 were measured on the CI sample before the new
+       netlists were adopted, and the ss corner stays out of the published library with its figure.
+     - ``test_terminals.py::test_output_terminals_match_the_hand_calculation`` (mux4_1, dlygate4sd3_1 and a
+       clkinv_8 finger within 30%), ``test_terminals.py::test_diffusion_in_the_network_misses_the_hand_calculation``,
+       ``test_terminals.py::test_extraction_tech_gives_diffusion_no_junction``; ``make rc-study``
+       (``doc/extraction.md``); ``oglit:liberty:ss_n40C_1v28/present`` in the pending list.
+   * - R22
+     - The second checks on paths pass a swapped edge.
+     - high
+     - Not built yet. Path arrival and SPICE slack are to be compared with an independent deck written by
+       test code within 2% of the path delay, on a CI case whose edges differ by more than 4%.
+     - ``paths:spice`` and ``paths:timed`` in the pending list.

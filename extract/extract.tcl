@@ -47,6 +47,11 @@ if {[catch {
         ext2sim labels on
         ext2sim
         extresist tolerance $::env(TOLERANCE)
+        if {[info exists ::env(EXTRESIST_SKIP)]} {
+            foreach type $::env(EXTRESIST_SKIP) {
+                extresist skip $type
+            }
+        }
         extresist all
     }
 

@@ -11,6 +11,8 @@ EXTRACT_RESISTANCE ?= yes
 # model: the diffusion under device terminals has no sheet resistance in the network, because the
 # device models carry it (nrd, nrs); network: Magic's own tech file, which counts it a second time
 DIFFUSION_RESISTANCE ?= model
+# Magic types that extresist leaves out of its networks (the extraction study's extresist skip)
+EXTRESIST_SKIP ?=
 NETLIST_CELLS := dfrtp_4 o311ai_2 mux4_1 fa_2 dlygate4sd3_1 clkinv_8
 NETLIST_FILES := $(NETLIST_CELLS:%=$(NETLIST_DIR)/sky130_fd_sc_hd__%.spice)
 
@@ -42,7 +44,7 @@ $(NETLIST_DIR)/cells.spice: $(NETLIST_FILES)
 
 # Rewrite the settings file only when a setting changes, so that a new threshold
 # rebuilds every netlist while an unchanged one leaves them alone.
-NETLIST_SETTINGS := resistance=$(EXTRACT_RESISTANCE) tolerance=$(EXTRESIST_TOLERANCE) short_below=$(SHORT_BELOW) diffusion=$(DIFFUSION_RESISTANCE)
+NETLIST_SETTINGS := resistance=$(EXTRACT_RESISTANCE) tolerance=$(EXTRESIST_TOLERANCE) short_below=$(SHORT_BELOW) diffusion=$(DIFFUSION_RESISTANCE) skip=$(EXTRESIST_SKIP)
 $(NETLIST_DIR)/settings: FORCE
 	@mkdir -p $(@D)
 	@echo '$(NETLIST_SETTINGS)' | cmp -s - $@ || echo '$(NETLIST_SETTINGS)' > $@
@@ -65,7 +67,7 @@ $(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(EXTRACT_DIR)/extract.tcl $(OGLIT_ROO
 	@test -f "$(MAGIC_RC)" || { echo "error: $(MAGIC_RC) not found" >&2; exit 1; }
 	rm -rf $(NETLIST_DIR)/work/$*
 	mkdir -p $(NETLIST_DIR)/work/$*
-	cd $(NETLIST_DIR)/work/$* && CELL=$* GDS=$(KIT_GDS) CDL=$(KIT_CDL) NETLIST=extracted.spice TOLERANCE=$(EXTRESIST_TOLERANCE) RESISTANCE=$(EXTRACT_RESISTANCE) TECH=$(EXTRACT_TECH) \
+	cd $(NETLIST_DIR)/work/$* && CELL=$* GDS=$(KIT_GDS) CDL=$(KIT_CDL) NETLIST=extracted.spice TOLERANCE=$(EXTRESIST_TOLERANCE) RESISTANCE=$(EXTRACT_RESISTANCE) TECH=$(EXTRACT_TECH) EXTRESIST_SKIP='$(EXTRESIST_SKIP)' \
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $(EXTRACT_DIR)/extract.tcl) \
 	  </dev/null >magic.log 2>&1 \
 	  || { grep -v '^Reading' magic.log | tail -n 5 >&2; echo "error: Magic failed on $*, log in $(NETLIST_DIR)/work/$*/magic.log" >&2; exit 1; }
@@ -74,12 +76,16 @@ $(NETLIST_FILES): $(NETLIST_DIR)/%.spice: $(EXTRACT_DIR)/extract.tcl $(OGLIT_ROO
 
 # extraction study on unreduced and C-only netlists of its own
 STUDY_DIR := build/study
-STUDY_CELLS := clkinv_8 o311ai_2 dfrtp_4
+STUDY_CELLS := clkinv_8 o311ai_2 dfrtp_4 mux4_1 dlygate4sd3_1
 STUDY_MAKE = $(MAKE) -f $(EXTRACT_DIR)/netlists.mk PYTHON=$(PYTHON) NETLIST_CELLS="$(STUDY_CELLS)" SHORT_BELOW=0
+STUDY_SKIP := ndiff pdiff ndiffc pdiffc
 
 .PHONY: rc-study
 rc-study:
-	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/rc EXTRACT_RESISTANCE=yes netlists
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/network DIFFUSION_RESISTANCE=network netlists
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/skip DIFFUSION_RESISTANCE=network EXTRESIST_SKIP="$(STUDY_SKIP)" netlists
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/model DIFFUSION_RESISTANCE=model netlists
 	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/c EXTRACT_RESISTANCE=no netlists
-	PYTHONPATH=$(OGLIT_ROOT)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON) $(EXTRACT_DIR)/rc_study.py \
-	  --rc $(STUDY_DIR)/netlists/rc --c $(STUDY_DIR)/netlists/c --build $(STUDY_DIR)
+	$(OGLIT_PYTHON) $(EXTRACT_DIR)/rc_study.py --network $(STUDY_DIR)/netlists/network \
+	  --skip $(STUDY_DIR)/netlists/skip --model $(STUDY_DIR)/netlists/model --c $(STUDY_DIR)/netlists/c \
+	  --build $(STUDY_DIR)

@@ -13,6 +13,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import terminals
 from oglit import characterise, grid, measure, models, netlists, pool
 from oglit.kit import REFERENCE_CORNER, Kit
 from oglit.liberty import read as read_liberty
@@ -33,12 +34,28 @@ POINTS = {
     "sky130_fd_sc_hd__clkinv_8": [(0.0230506, 7.01619), (0.0531329, 98.4538), (0.282311, 368.806)],
     "sky130_fd_sc_hd__o311ai_2": [(0.0230506, 2.74138), (0.0531329, 15.0303), (0.282311, 82.4074)],
     "sky130_fd_sc_hd__dfrtp_4": [(0.0230506, 5.16502), (0.0531329, 53.3548), (0.282311, 171.484)],
+    "sky130_fd_sc_hd__mux4_1": [(0.0230506, 3.42807), (0.0531329, 23.5034), (0.282311, 61.5419)],
+    "sky130_fd_sc_hd__dlygate4sd3_1": [(0.0230506, 3.38201), (0.0531329, 22.876), (0.282311, 59.4954)],
 }
 ARCS = {
     "sky130_fd_sc_hd__clkinv_8": ("A", "Y", {}),
     "sky130_fd_sc_hd__o311ai_2": ("A1", "Y", {"A2": 0, "A3": 0, "B1": 1, "C1": 1}),
     "sky130_fd_sc_hd__dfrtp_4": ("CLK", "Q", {"RESET_B": 1}),
+    "sky130_fd_sc_hd__mux4_1": ("A0", "X", {"A1": 0, "A2": 0, "A3": 0, "S0": 0, "S1": 0}),
+    "sky130_fd_sc_hd__dlygate4sd3_1": ("A", "X", {}),
 }
+# cells whose output devices are checked against the hand calculation, with their output
+TERMINAL_CELLS = {"sky130_fd_sc_hd__mux4_1": "X", "sky130_fd_sc_hd__dlygate4sd3_1": "X",
+                  "sky130_fd_sc_hd__clkinv_8": "Y"}
+TERMINAL_BOUND = 0.30
+
+# Network families: Magic's tech file with its diffusion sheet resistance, the same with
+# extresist skip of the diffusion types, and the diffusion left to the device models.
+NETWORK = "diffusion in network"
+SKIP = "extresist skip"
+MODEL = "diffusion to model"
+C_ONLY = "C-only"
+OLD_THRESHOLD = 10.0
 EDGES = ("rise", "fall")
 QUANTITIES = ("delay", "slew")
 TIMING = re.compile(r"^Transient analysis time\s*=\s*(\S+)", re.MULTILINE)
@@ -146,21 +163,52 @@ def count_elements(path):
     return resistors, capacitors
 
 
-def make_networks(rc_folder, c_folder, build):
-    """Folders of every network, from the unreduced one down to C-only."""
-    folders = {"unreduced": Path(rc_folder)}
-    for threshold in THRESHOLDS:
-        name = f"short {threshold:g} ohm"
-        folder = build / "netlists" / f"short{threshold:g}"
+def make_networks(folders, build):
+    """Folders of every network: the extracted families, their reductions, and C-only."""
+    networks = {NETWORK: Path(folders[NETWORK])}
+    networks.update(reduced(networks[NETWORK], build, f"{NETWORK}, ", [OLD_THRESHOLD]))
+    networks[SKIP] = Path(folders[SKIP])
+    networks[MODEL] = Path(folders[MODEL])
+    networks.update(reduced(networks[MODEL], build, f"{MODEL}, ", THRESHOLDS))
+    networks[C_ONLY] = Path(folders[C_ONLY])
+    return networks
+
+
+def reduced(unreduced, build, prefix, thresholds):
+    found = {}
+    for threshold in thresholds:
+        name = f"{prefix}short {threshold:g} ohm"
+        folder = build / "netlists" / name.replace(", ", "-").replace(" ", "_")
         folder.mkdir(parents=True, exist_ok=True)
         for cell in POINTS:
-            counts = netlists.short_netlist(folders["unreduced"] / f"{cell}.spice", cell, threshold,
-                                            folder / f"{cell}.spice")
+            counts = netlists.short_netlist(unreduced / f"{cell}.spice", cell, threshold, folder / f"{cell}.spice")
             log(f"{name}: {cell} shorted {counts.shorted} of {counts.resistors} resistors, "
                 f"kept {counts.kept_capacitors} of {counts.capacitors} capacitors")
-        folders[name] = folder
-    folders["C-only"] = Path(c_folder)
-    return folders
+        found[name] = folder
+    return found
+
+
+def family(name):
+    """The unreduced network that a network was reduced from."""
+    return name.split(", ")[0]
+
+
+def terminal_table(networks, kit_root):
+    """Hand calculation and extracted resistance of each output terminal, for every network with resistors."""
+    values = terminals.tech_values(kit_root / "libs.tech" / "magic" / "sky130A.tech")
+    rows = {}
+    for name, folder in networks.items():
+        if name == C_ONLY:
+            continue
+        work = networks[family(name)] / "work"
+        for cell, port in TERMINAL_CELLS.items():
+            layout = terminals.read_mag(kit_root / "libs.ref" / "sky130_fd_sc_hd" / "mag" / f"{cell}.mag")
+            found = terminals.compare(cell, layout, values, port, work / cell / "extracted.spice",
+                                      work / cell / f"{cell}.res.ext", folder / f"{cell}.spice")
+            for polarity, terminal, estimate, ohms in found:
+                key = (cell, polarity, terminal)
+                rows.setdefault(key, {"hand": estimate.ohms})[name] = ohms
+    return rows
 
 
 # Decks
@@ -363,9 +411,9 @@ def worst(errors):
     return max(errors, key=abs)
 
 
-def report(facts, networks, counts, measured, fine, times, kit, fo4, choice, path):
+def report(facts, networks, counts, measured, fine, times, kit, fo4, table, choice, path):
     names = list(networks)
-    reduced = [name for name in names if name != "unreduced"]
+    reductions = [name for name in names if family(name) != name]
     cells = list(POINTS)
     lines = [
         "<!-- Generated by extract/rc_study.py; do not edit. -->",
@@ -373,32 +421,59 @@ def report(facts, networks, counts, measured, fine, times, kit, fo4, choice, pat
         f"Run: commit {facts['commit']}, {facts['ngspice']}, `{facts['command']}` "
         f"with OGLIT_WORKERS={facts['workers'] or 'unset'}.",
         "",
-        f"FO4 of clkinv_8 on the unreduced network: {fo4[1.8] * 1e12:.2f} ps at 1.80 V, "
-        f"{fo4[0.9] * 1e12:.2f} ps at 0.90 V; input slews at 0.90 V are scaled by "
-        f"{fo4[0.9] / fo4[1.8]:.3f}.",
+        f"FO4 of clkinv_8 on the unreduced network with the diffusion left to the models: "
+        f"{fo4[1.8] * 1e12:.2f} ps at 1.80 V, {fo4[0.9] * 1e12:.2f} ps at 0.90 V; input slews at 0.90 V are "
+        f"scaled by {fo4[0.9] / fo4[1.8]:.3f}.",
         "",
-        "| network | " + " | ".join(f"{short(cell)} R / C" for cell in cells) + " |",
+        "Resistors / capacitors of each network:",
+        "",
+        "| network | " + " | ".join(short(cell) for cell in cells) + " |",
         "|---|" + "---|" * len(cells),
     ]
     for name in names:
         lines.append(f"| {name} | " + " | ".join(f"{counts[name][cell][0]} / {counts[name][cell][1]}"
                                                  for cell in cells) + " |")
 
-    # errors against the unreduced network
-    lines += ["", "Largest delay / slew error against the unreduced network over the three points, in %:", "",
-              "| cell | edge | supply | " + " | ".join(reduced) + " |",
-              "|---|---|---|" + "---|" * len(reduced)]
+    # output terminals against the hand calculation
+    measured_names = [name for name in names if name != C_ONLY]
+    lines += ["", "Resistance in ohms from each output device's drain and source to its port, against the hand "
+              "calculation from the layout (contacts in parallel, local interconnect, mcon and metal1 squares):", "",
+              "| cell | device | port | hand | " + " | ".join(measured_names) + " |",
+              "|---|---|---|---|" + "---|" * len(measured_names)]
+    for (cell, polarity, port), row in table.items():
+        cells_text = [f"{row[name]:.0f} ({100 * (row[name] / row['hand'] - 1):+.0f}%)" for name in measured_names]
+        lines.append(f"| {short(cell)} | {polarity}fet | {port} | {row['hand']:.0f} | " + " | ".join(cells_text) + " |")
+
+    # errors against each reduction's unreduced network
+    lines += ["", "Largest delay / slew error of each reduction against its unreduced network over the three "
+              "points, in %:", "",
+              "| cell | edge | supply | " + " | ".join(reductions) + " |",
+              "|---|---|---|" + "---|" * len(reductions)]
     for cell in cells:
         for edge in EDGES:
             for vdd in SUPPLIES:
                 row = [short(cell), edge, f"{vdd:.2f} V"]
-                for name in reduced:
-                    row.append(" / ".join(percent(worst(errors_against(measured, name, "unreduced", vdd, cell,
+                for name in reductions:
+                    row.append(" / ".join(percent(worst(errors_against(measured, name, family(name), vdd, cell,
                                                                        edge, quantity)))
                                           for quantity in QUANTITIES))
                 lines.append("| " + " | ".join(row) + " |")
 
-    # errors against the kit
+    # errors against the model network and the kit
+    lines += ["", f"Largest delay / slew error against the unreduced network with the diffusion left to the models "
+              "over the three points, in %:", "",
+              "| cell | edge | supply | " + " | ".join(name for name in names if name != MODEL) + " |",
+              "|---|---|---|" + "---|" * (len(names) - 1)]
+    for cell in cells:
+        for edge in EDGES:
+            for vdd in SUPPLIES:
+                row = [short(cell), edge, f"{vdd:.2f} V"]
+                for name in names:
+                    if name != MODEL:
+                        row.append(" / ".join(percent(worst(errors_against(measured, name, MODEL, vdd, cell,
+                                                                           edge, quantity)))
+                                              for quantity in QUANTITIES))
+                lines.append("| " + " | ".join(row) + " |")
     lines += ["", f"Largest delay / slew error against the kit's {REFERENCE_CORNER} tables over the three points, "
               "in %:", "",
               "| cell | edge | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
@@ -417,7 +492,7 @@ def report(facts, networks, counts, measured, fine, times, kit, fo4, choice, pat
               "|---|---|" + "---|" * (len(names) + 1)]
     for cell in cells:
         for vdd in SUPPLIES:
-            base = summed_time(times, "C-only", vdd, cell)
+            base = summed_time(times, C_ONLY, vdd, cell)
             row = [short(cell), f"{vdd:.2f} V"]
             row += [f"{summed_time(times, name, vdd, cell) / base:.2f}" for name in names]
             row.append(f"{base * 1e3:.0f} ms")
@@ -428,7 +503,7 @@ def report(facts, networks, counts, measured, fine, times, kit, fo4, choice, pat
                 for key in fine for edge in EDGES for quantity in QUANTITIES)
     lines += ["", f"Delays and slews come from decks whose largest time step is the window over {COMPARE_STEPS}, "
               f"and the run times from the same decks on the product's window over {characterise.STEPS}. "
-              f"With the window over {CHECK_STEPS}, the unreduced network's delays and slews move by at most "
+              f"With the window over {CHECK_STEPS}, the unreduced networks' delays and slews move by at most "
               f"{100 * noise:.3f}%.", "", f"Chosen: {choice}."]
     Path(path).write_text("\n".join(lines) + "\n")
     return lines
@@ -454,27 +529,50 @@ def summed_time(times, name, vdd, cell):
     return sum(times[(name, vdd, cell, slew, load)] for slew, load in POINTS[cell])
 
 
-def choose(networks, measured):
-    """The smallest reduced network within LIMIT of the unreduced one everywhere, else the unreduced one."""
+def choose_family(table):
+    """The extracted family whose largest output terminal error against the hand calculation is least.
+
+    Its every terminal must lie within TERMINAL_BOUND of the hand calculation.
+    """
+    largest = {}
+    for name in (NETWORK, SKIP, MODEL):
+        largest[name] = max((row[name] / row["hand"] - 1 for row in table.values()), key=abs)
+        log(f"{name}: largest terminal error against the hand calculation {100 * largest[name]:+.1f}%")
+    best = min(largest, key=lambda name: abs(largest[name]))
+    if abs(largest[best]) > TERMINAL_BOUND:
+        raise SystemExit("error: no extracted network matches the hand calculation of the output terminals")
+    return best
+
+
+def choose(networks, measured, chosen_family=MODEL):
+    """The smallest reduction of a family within LIMIT of its unreduced network everywhere, else the unreduced one."""
     passing = []
     for name in networks:
-        if not name.startswith("short"):
+        if family(name) != chosen_family or name == chosen_family:
             continue
         errors = [value for vdd in SUPPLIES for cell in POINTS for edge in EDGES for quantity in QUANTITIES
-                  for value in errors_against(measured, name, "unreduced", vdd, cell, edge, quantity)]
+                  for value in errors_against(measured, name, chosen_family, vdd, cell, edge, quantity)]
         largest = max(abs(value) for value in errors)
         log(f"{name}: largest error against the unreduced network {100 * largest:.3f}%")
         if largest <= LIMIT:
             passing.append(name)
     if not passing:
-        return "unreduced", 0.0
-    best = max(passing, key=lambda name: float(name.split()[1]))
-    return best, float(best.split()[1])
+        return chosen_family, 0.0
+    best = max(passing, key=threshold_of)
+    return best, threshold_of(best)
+
+
+def threshold_of(name):
+    return float(name.split("short ")[1].split()[0])
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare RC network reductions in ngspice.")
-    parser.add_argument("--rc", required=True, help="folder of the unreduced RC netlists")
+    parser = argparse.ArgumentParser(description="Compare extracted RC networks in ngspice.")
+    parser.add_argument("--network", required=True,
+                        help="folder of unreduced RC netlists extracted with Magic's own tech file")
+    parser.add_argument("--skip", required=True, help="the same with extresist skip of the diffusion types")
+    parser.add_argument("--model", required=True,
+                        help="folder of unreduced RC netlists with the device diffusion left to the models")
     parser.add_argument("--c", required=True, help="folder of the C-only netlists")
     parser.add_argument("--build", default="build/study")
     arguments = sys.argv[1:] if argv is None else argv
@@ -486,7 +584,7 @@ def main(argv=None):
     log(f"commit {facts['commit']}, {facts['ngspice']}, {workers} workers")
 
     # make the reduced networks and count their elements
-    folders = make_networks(args.rc, args.c, build)
+    folders = make_networks({NETWORK: args.network, SKIP: args.skip, MODEL: args.model, C_ONLY: args.c}, build)
     counts = {name: {cell: count_elements(folder / f"{cell}.spice") for cell in POINTS}
               for name, folder in folders.items()}
     devices = {name: models.device_names([folder / f"{cell}.spice" for cell in POINTS])
@@ -494,16 +592,22 @@ def main(argv=None):
     if len({tuple(names) for names in devices.values()}) != 1:
         raise SystemExit(f"error: the networks name different devices: {devices}")
 
-    # trim the models to the devices of the unreduced netlists
-    model, _ = models.write_models(PROCESS, [folders["unreduced"] / f"{cell}.spice" for cell in POINTS],
+    # choose the family by the output terminals' hand calculation
+    kit_root = models.kit_root()
+    table = terminal_table(folders, kit_root)
+    chosen_family = choose_family(table)
+    log(f"family chosen by the hand calculation: {chosen_family}")
+
+    # trim the models to the devices of the netlists
+    model, _ = models.write_models(PROCESS, [folders[MODEL] / f"{cell}.spice" for cell in POINTS],
                                    build / "models")
     kit = Kit.open()
 
-    # scale the input slews at 0.90 V by the FO4 ratio of the unreduced network
+    # scale the input slews at 0.90 V by the FO4 ratio of the model network
     fo4 = {}
     for vdd in SUPPLIES:
         log(f"FO4 at {vdd:.2f} V")
-        fo4[vdd] = grid.fo4(setup_for(vdd, folders["unreduced"], model, kit, build), vdd)
+        fo4[vdd] = grid.fo4(setup_for(vdd, folders[MODEL], model, kit, build), vdd)
     scale = {vdd: fo4[vdd] / fo4[SUPPLIES[0]] for vdd in SUPPLIES}
     setups = {name: {vdd: (setup_for(vdd, folder, model, kit, build), scale[vdd]) for vdd in SUPPLIES}
               for name, folder in folders.items()}
@@ -513,7 +617,7 @@ def main(argv=None):
     log("running the decks")
     results = run_points(setups, folders, build, COMPARE_STEPS)
     log("running the unreduced decks on a finer step")
-    fine_results = run_points(setups, folders, build, CHECK_STEPS, ["unreduced"])
+    fine_results = run_points(setups, folders, build, CHECK_STEPS, [NETWORK, MODEL])
     measured, fine = {}, {}
     for key, values in results.items():
         measured[key] = edge_values(setups[key[0]][key[1]][0], key[2], values)
@@ -524,16 +628,18 @@ def main(argv=None):
     times = run_times(setups, results, build, workers)
     tables = kit_tables(kit)
 
-    # pick the smallest network that stays within the limit
-    chosen, threshold = choose(folders, measured)
+    # pick the smallest reduction of the chosen family that stays within the limit
+    chosen, threshold = choose(folders, measured, chosen_family)
     choice = (f"{chosen} (SHORT_BELOW={threshold:g})" if threshold else
-              "unreduced (SHORT_BELOW=0), no reduced network stays within 1%")
+              f"{chosen_family}, unreduced (SHORT_BELOW=0), no reduced network stays within 1%")
     log(f"chosen: {choice}")
 
     # write the figures and the generated tables
     dump = {
         "facts": facts, "fo4": {f"{vdd:.2f}": value for vdd, value in fo4.items()},
         "counts": counts,
+        "terminals": [{"cell": cell, "device": polarity, "port": port, **row}
+                      for (cell, polarity, port), row in table.items()],
         "points": [{"network": key[0], "vdd": key[1], "cell": key[2], "slew_ns": key[3] * scale[key[1]],
                     "load_ff": key[4], "window": results[key]["_window"], "time_s": times[key],
                     **{f"{quantity}_{edge}_ns": measured[key][edge][quantity]
@@ -541,7 +647,8 @@ def main(argv=None):
                    for key in results],
     }
     (build / "rc_study.json").write_text(json.dumps(dump, indent=1))
-    lines = report(facts, folders, counts, measured, fine, times, tables, fo4, choice, build / "rc_study.md")
+    lines = report(facts, folders, counts, measured, fine, times, tables, fo4, table, choice,
+                   build / "rc_study.md")
     print("\n".join(lines))
     log(f"wrote {build / 'rc_study.md'} and {build / 'rc_study.json'}")
     return 0

@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from oglit import netlists
+
 # Magic's internal unit in the kit's .mag files (magscale 1 2)
 UNIT_UM = 0.005
 CUT_UM = 0.17
@@ -270,3 +272,47 @@ def device_terminals(path):
     if not found:
         raise LayoutError(f"{path}: no device lines")
     return found
+
+
+def output_gates(layout, values, port):
+    """Per polarity, the gate driving the port, or of several fingers the one nearest the port's label."""
+    chosen = {}
+    for gate, polarity in gates(layout):
+        estimates = {}
+        for side in ("left", "right"):
+            try:
+                estimates[side] = estimate(layout, values, gate, polarity, side)
+            except LayoutError:
+                pass
+        output = [found for found in estimates.values() if found.port == port]
+        if len(estimates) != 2 or not output:
+            continue
+        squares = output[0].local_squares
+        if polarity not in chosen or squares < chosen[polarity][0]:
+            chosen[polarity] = (squares, gate, estimates)
+    return {polarity: (gate, estimates) for polarity, (_, gate, estimates) in chosen.items()}
+
+
+def compare(cell, layout, values, port, raw, res_ext, final):
+    """(polarity, port, hand estimate, extracted ohms) for both terminals of each output device.
+
+    raw and res_ext are Magic's unshorted netlist and resistor file, which place each
+    device; final is the netlist whose network is measured.
+    """
+    devices = device_terminals(res_ext)
+    unshorted = netlists.read_network(raw, cell)
+    extracted = netlists.terminal_resistances(final, cell)
+    rows = []
+    chosen = output_gates(layout, values, port)
+    if sorted(chosen) != ["n", "p"]:
+        raise LayoutError(f"{cell}: no n and p device drives {port}")
+    for polarity, (gate, estimates) in sorted(chosen.items()):
+        names = set(devices.get((gate.left, gate.bottom), ()))
+        instance = next((name for name, (nodes, _, _) in unshorted.devices.items()
+                         if {nodes[0], nodes[2]} == names), None)
+        if instance is None:
+            raise LayoutError(f"{res_ext}: no device of {raw} sits at the gate {gate}")
+        by_port = {found_port: ohms for found_port, ohms in extracted[instance].values()}
+        for found in estimates.values():
+            rows.append((polarity, found.port, found, by_port[found.port]))
+    return rows

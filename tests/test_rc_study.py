@@ -11,16 +11,23 @@ import rc_study  # noqa: E402
 from oglit import characterise, measure  # noqa: E402
 
 
+MODEL = rc_study.MODEL
+
+
+def short(threshold):
+    return f"{MODEL}, short {threshold} ohm"
+
+
 def measured(errors):
     """Made-up figures: every network at 1 ns, moved by its error in one delay of one point."""
     figures = {}
-    for name in ("unreduced", *errors):
+    for name in (MODEL, *errors):
         for vdd in rc_study.SUPPLIES:
             for cell, points in rc_study.POINTS.items():
                 for slew, load in points:
                     values = {edge: {quantity: 1.0 for quantity in rc_study.QUANTITIES} for edge in rc_study.EDGES}
                     figures[(name, vdd, cell, slew, load)] = values
-        if name != "unreduced":
+        if name != MODEL:
             cell = next(iter(rc_study.POINTS))
             slew, load = rc_study.POINTS[cell][-1]
             figures[(name, rc_study.SUPPLIES[-1], cell, slew, load)]["fall"]["delay"] = 1.0 + errors[name]
@@ -28,17 +35,40 @@ def measured(errors):
 
 
 def test_largest_threshold_inside_the_limit_is_chosen():
-    figures = measured({"short 2 ohm": 0.0, "short 10 ohm": 0.0099, "short 50 ohm": 0.0101})
-    chosen = rc_study.choose(["unreduced", "short 2 ohm", "short 10 ohm", "short 50 ohm", "C-only"], figures)
+    figures = measured({short(2): 0.0, short(10): 0.0099, short(50): 0.0101})
+    chosen = rc_study.choose([MODEL, short(2), short(10), short(50), "C-only"], figures)
     print("chosen:", chosen)
-    assert chosen == ("short 10 ohm", 10.0)
+    assert chosen == (short(10), 10.0)
 
 
 def test_unreduced_is_chosen_when_every_reduction_misses():
-    figures = measured({"short 2 ohm": -0.0101, "short 10 ohm": 0.02})
-    chosen = rc_study.choose(["unreduced", "short 2 ohm", "short 10 ohm", "C-only"], figures)
+    figures = measured({short(2): -0.0101, short(10): 0.02})
+    chosen = rc_study.choose([MODEL, short(2), short(10), "C-only"], figures)
     print("chosen:", chosen)
-    assert chosen == ("unreduced", 0.0)
+    assert chosen == (MODEL, 0.0)
+
+
+def terminal_rows(errors):
+    """Made-up terminal table: one terminal per family error, the hand value 100 ohms."""
+    return {("cell", "p", "X"): {"hand": 100.0, **{name: 100.0 * (1 + error) for name, error in errors.items()}}}
+
+
+def test_family_within_the_terminal_bound_is_chosen():
+    rows = terminal_rows({rc_study.NETWORK: 0.31, rc_study.SKIP: 0.31, MODEL: 0.29})
+    assert rc_study.choose_family(rows) == MODEL
+
+
+def test_closest_family_is_chosen_in_both_orders():
+    rows = terminal_rows({rc_study.NETWORK: -0.05, rc_study.SKIP: 0.31, MODEL: 0.06})
+    assert rc_study.choose_family(rows) == rc_study.NETWORK
+    rows = terminal_rows({rc_study.NETWORK: 0.06, rc_study.SKIP: 0.31, MODEL: -0.05})
+    assert rc_study.choose_family(rows) == MODEL
+
+
+def test_no_family_within_the_bound_stops_the_study():
+    rows = terminal_rows({rc_study.NETWORK: 0.31, rc_study.SKIP: -0.31, MODEL: 0.40})
+    with pytest.raises(SystemExit, match="no extracted network"):
+        rc_study.choose_family(rows)
 
 
 def flop_values(vdd, e1, e2):

@@ -32,39 +32,9 @@ def kit_layout(cell):
     return terminals.read_mag(kit_root() / "libs.ref" / "sky130_fd_sc_hd" / "mag" / f"{cell}.mag")
 
 
-def output_gates(layout, values, port):
-    """Per polarity, the gate driving the port, or of several fingers the one nearest the port's label."""
-    chosen = {}
-    for gate, polarity in terminals.gates(layout):
-        estimates = {}
-        for side in ("left", "right"):
-            try:
-                estimates[side] = terminals.estimate(layout, values, gate, polarity, side)
-            except terminals.LayoutError:
-                pass
-        output = [estimate for estimate in estimates.values() if estimate.port == port]
-        if len(estimates) != 2 or not output:
-            continue
-        squares = output[0].local_squares
-        if polarity not in chosen or squares < chosen[polarity][0]:
-            chosen[polarity] = (squares, gate, estimates)
-    return {polarity: (gate, estimates) for polarity, (_, gate, estimates) in chosen.items()}
-
-
 def comparisons(cell, raw, res_ext, final):
-    """(polarity, port, hand estimate, extracted ohms) for both terminals of each output device."""
-    values = terminals.tech_values(kit_tech())
-    devices = terminals.device_terminals(res_ext)
-    unshorted = network.read_network(raw, cell)
-    extracted = network.terminal_resistances(final, cell)
-    rows = []
-    for polarity, (gate, estimates) in sorted(output_gates(kit_layout(cell), values, OUTPUTS[cell]).items()):
-        names = set(devices[(gate.left, gate.bottom)])
-        instance = next(name for name, (nodes, _, _) in unshorted.devices.items() if {nodes[0], nodes[2]} == names)
-        by_port = {port: ohms for port, ohms in extracted[instance].values()}
-        for estimate in estimates.values():
-            rows.append((polarity, estimate.port, estimate, by_port[estimate.port]))
-    return rows
+    layout = kit_layout(cell)
+    return terminals.compare(cell, layout, terminals.tech_values(kit_tech()), OUTPUTS[cell], raw, res_ext, final)
 
 
 def report(cell, rows):
