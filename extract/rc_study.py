@@ -28,6 +28,9 @@ REPEATS = 5
 COMPARE_STEPS = 8000
 CHECK_STEPS = 32000
 FLOP_WINDOW = 8e-9
+# The delay gate slows far more than FO4 toward threshold (its delay grows about 5,000 times
+# from 1.80 to 0.70 V against FO4's 300), so its first window is longer.
+WINDOW_FACTOR = {"sky130_fd_sc_hd__dlygate4sd3_1": 8}
 
 # kit index points: (input slew in ns, load in fF) at 1.80 V
 POINTS = {
@@ -261,7 +264,7 @@ def first_window(cell, slew, load, scale):
     window = 2 * characterise.sizing_window(slew, load)
     if cell.endswith("dfrtp_4"):
         window += FLOP_WINDOW
-    return window * scale
+    return window * scale * WINDOW_FACTOR.get(cell, 1)
 
 
 def run_points(setups, folders, build, steps=None, networks=None):
