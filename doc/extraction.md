@@ -1,6 +1,6 @@
 # Extraction
 
-OGLIT simulates netlists that Magic extracts from the kit's GDS, one cell per Magic run. Each netlist holds the cell's devices, every coupling capacitor (`ext2spice cthresh 0`) and the resistor network of each port net (`extract do resistance`, `extresist all`, `ext2spice extresist on`). `python -m oglit.netlists` then puts the ports in the order of the kit's CDL and shorts every resistor below 10 Ω. A shorted resistor merges its two nodes into one, which keeps the port name when it holds a port. Resistors and capacitors whose two ends land on one node are dropped.
+OGLIT simulates netlists that Magic extracts from the kit's GDS, one cell per Magic run. Each netlist holds the cell's devices, every coupling capacitor (`ext2spice cthresh 0`) and the resistor network of each port net (`extract do resistance`, `extresist all`, `ext2spice extresist on`). The diffusion under each device's drain and source has no resistance in that network, because the device model carries it. `python -m oglit.netlists` then puts the ports in the order of the kit's CDL and shorts every resistor below 10 Ω. A shorted resistor merges its two nodes into one, which keeps the port name when it holds a port. Resistors and capacitors whose two ends land on one node are dropped.
 
 ## Running
 
@@ -9,100 +9,179 @@ You build the netlists with `make netlists`. Each cell is written to `build/netl
 | variable | default | effect |
 |---|---|---|
 | `SHORT_BELOW` | 10 | resistors below this many ohms are shorted; 0 keeps Magic's network whole |
+| `DIFFUSION_RESISTANCE` | model | `model` leaves the device diffusion to the device models; `network` extracts with the kit's own tech file, which also puts it in the network |
+| `EXTRESIST_SKIP` | empty | Magic types given to `extresist skip`, one command each |
 | `EXTRESIST_TOLERANCE` | 1 | Magic's `extresist tolerance`, kept at Magic's own value |
 | `EXTRACT_RESISTANCE` | yes | `no` gives the C-only netlist (`extract no resistance`, no `extresist`) |
 
-The current settings are recorded in `build/netlists/settings`, so every netlist is extracted again when you change one of them. `python -m oglit.netlists` prints how many resistors, capacitors and nodes it kept. At 10 Ω it keeps 141 of the 225 resistors of clkinv_8, 90 of 162 for o311ai_2 and 96 of 223 for dfrtp_4, and every capacitor.
+The current settings are recorded in `build/netlists/settings`, so every netlist is extracted again when you change one of them. `python -m oglit.netlists` prints how many resistors, capacitors and nodes it kept. At 10 Ω it keeps 105 of the 189 resistors of clkinv_8, 72 of 135 for o311ai_2, 72 of 199 for dfrtp_4, 65 of 147 for mux4_1, 88 of 188 for fa_2 and 17 of 29 for dlygate4sd3_1, and every capacitor.
 
 A netlist that the shorting cannot read is refused with its file and line. This covers a resistor without a value in ohms, an element other than X, M, D, R or C inside the subcircuit, and a resistor below the threshold that would join two ports.
 
+## Diffusion resistance
+
+With the kit's own tech file, Magic's `extresist` puts the diffusion between each contact and its gate into the network, at 197 Ω per square for p diffusion and 120 Ω for n diffusion. The single output pfet of mux4_1 (W = 1 µm) has one contact at the top of each terminal, so the network routes its current along the device's width through 0.26 µm of diffusion and gives it 849 Ω from X to its drain and 877 Ω from VPWR to its source. The combined models add the diffusion a second time through their default `nrd = nrs = 0.14/w` squares of a sheet of 361·nf/w + 1489 Ω, which is 259 Ω on each terminal of that pfet.
+
+The diffusion is therefore left to the model. `make netlists` writes a copy of the kit's tech file, `build/netlists/tech/sky130A.tech`, in which the sheet resistance of the device diffusion types (`*ndiff`, `*pdiff` and their 5 V twins) is 0, and Magic reads it in place of the kit's. Tap diffusion and every contact keep the kit's values (585 Ω a cut on p diffusion, 185 Ω on n diffusion, 9.3 Ω an mcon). The same copy gives the diffusion no area or perimeter capacitance to the substrate or a well, as the kit's own file does, so each device's junction capacitance comes only from its `ad`, `as`, `pd` and `ps`.
+
+Each terminal resistance of the output devices of mux4_1 and dlygate4sd3_1, and of the clkinv_8 finger nearest its output label, is compared with a hand calculation from the kit's layout (`extract/terminals.py`). The diffusion contacts of the terminal count in parallel, and the local interconnect, mcon and metal1 from them to the port's label count by their squares along a straight run. `tests/test_terminals.py` requires every extracted value within 30% of that calculation, and expects the earlier network (a mux4_1 extraction with the kit's tech file, under `tests/cases/`) to miss it.
+
+`extresist skip` of `ndiff`, `pdiff`, `ndiffc` and `pdiffc` leaves the network of Magic 8.3.629 unchanged (849.028 Ω from X to the drain of mux4_1's output pfet, before and after), so it is no way to leave the diffusion out here.
+
 ## Magic's own settings
 
-In Magic 8.3.629, `extresist tolerance` from 1e-6 to 1e12, `extresist threshold` from 0 to 100 and `extresist simplify` on or off give the same network for clkinv_8, o311ai_2 and dfrtp_4 (225, 162 and 223 resistors). The networks were compared as graphs of element values and device terminals, without node names. Only the order of the cards and the numbering of the node suffixes (`.t4`, `.n5`) change, and they also change between two runs with the same settings. Two extractions of a cell are therefore compared as networks, never as text.
+In Magic 8.3.629 with the kit's tech file, `extresist tolerance` from 1e-6 to 1e12, `extresist threshold` from 0 to 100 and `extresist simplify` on or off give the same network for clkinv_8, o311ai_2 and dfrtp_4 (225, 162 and 223 resistors). The networks were compared as graphs of element values and device terminals, without node names. Only the order of the cards and the numbering of the node suffixes (`.t4`, `.n5`) change, and they also change between two runs with the same settings. Two extractions of a cell are therefore compared as networks, never as text.
 
 Note that in these cells Magic expands only the port nets. The internal nets stay lumped, with their capacitance but without resistance. These are 13 of the 21 nets of dfrtp_4 and 4 of the 14 nets of o311ai_2; clkinv_8 has none.
 
-## Choice of the threshold
+## The extraction study
 
-The threshold was chosen by a study that you run with `make rc-study`. It extracts unreduced and C-only netlists of its own, shorts the unreduced ones at 2, 10 and 50 Ω, and simulates every network at `tt_025C_1v80` and `tt_025C_0v90`. The thresholds follow the spread of the resistor values. Between 10% and 19% of the resistors of each cell are below 2 Ω, and none of these touches a transistor terminal. Below 10 Ω lie 28% to 41% of them. The 50 Ω threshold also takes in the resistors of about 40 Ω, nearly all of which join a transistor terminal (a `.t` node) to its net. The study writes only under `build/study/`.
+The network is chosen by a study that you run with `make rc-study`. It extracts four families of unreduced netlists of its own: with the kit's tech file (diffusion in the network), the same with `extresist skip` of the diffusion types, with the diffusion left to the models, and C-only. It first compares each family's output terminals with the hand calculation and takes the family whose largest error is least, which must lie within 30%. It then shorts that family at 2, 10 and 50 Ω, and the earlier network at 10 Ω, and simulates every network at `tt_025C_1v80` and `tt_025C_0v90`. The threshold is the largest whose delays and slews all stay within 1% of its unreduced network at both supplies. The study writes only under `build/study/`.
 
 | cell | arc | side inputs | points at 1.80 V (input slew, load) |
 |---|---|---|---|
 | clkinv_8 | A->Y | none | 23.1 ps, 7.02 fF; 53.1 ps, 98.5 fF; 282 ps, 369 fF |
 | o311ai_2 | A1->Y | A2=A3=0, B1=C1=1 | 23.1 ps, 2.74 fF; 53.1 ps, 15.0 fF; 282 ps, 82.4 fF |
 | dfrtp_4 | CLK->Q, Q rising and falling | RESET_B=1 | 23.1 ps, 5.17 fF; 53.1 ps, 53.4 fF; 282 ps, 171 fF |
+| mux4_1 | A0->X | A1=A2=A3=S0=S1=0 | 23.1 ps, 3.43 fF; 53.1 ps, 23.5 fF; 282 ps, 61.5 fF |
+| dlygate4sd3_1 | A->X | none | 23.1 ps, 3.38 fF; 53.1 ps, 22.9 fF; 282 ps, 59.5 fF |
 
-The points are index points of the kit's tables. At 0.90 V each input slew is multiplied by the ratio of the FO4 delays of clkinv_8 at 0.90 V and 1.80 V on the unreduced network (18.84), and the loads are unchanged. The combinational arcs run in the product's arc deck. The flop deck holds RESET_B low for the first 2% of its window with D high, clocks Q high at 10% of the window, lowers D an eighth of the window later and clocks Q low half a window after the first edge. D is therefore settled for at least 3.2 ns at 1.80 V before the edge that captures it.
+The points are index points of the kit's tables. At 0.90 V each input slew is multiplied by the ratio of the FO4 delays of clkinv_8 at 0.90 V and 1.80 V on the unreduced network with the diffusion left to the models, and the loads are unchanged. The combinational arcs run in the product's arc deck. The delay gate's first window is eight times the others', because its delay grows far faster than FO4 toward threshold. The flop deck holds RESET_B low for the first 2% of its window with D high, clocks Q high at 10% of the window, lowers D an eighth of the window later and clocks Q low half a window after the first edge. D is therefore settled for at least 3.2 ns at 1.80 V before the edge that captures it.
 
-Delay is measured at 50% and slew between 20% and 80%, as in the kit's header. The comparison uses a largest time step of the window over 8,000, four times finer than the product's, because the product's step moves the smallest flop slew by 0.4%. On a step four times finer again, no delay or slew of the unreduced network moves by more than 0.04%. The transient time is ngspice's own `Transient analysis time` (printed by `rusage trantime`) on the product's step. It is the median of five runs of each deck, with at most three runs at once, summed over a cell's three points and divided by the same sum for the C-only netlist.
+Delay is measured at 50% and slew between 20% and 80%, as in the kit's header. The comparison uses a largest time step of the window over 8,000, four times finer than the product's, because the product's step moves the smallest flop slew by 0.4%. The transient time is ngspice's own `Transient analysis time` (printed by `rusage trantime`) on the product's step. It is the median of five runs of each deck, summed over a cell's three points and divided by the same sum for the C-only netlist.
 
 The kit's values come from its `tt_025C_1v80` Liberty file, read with liberty-parser and interpolated bilinearly. They are used only for this comparison and are never written into an OGLIT library.
 
 ### Results
 
-The tables below are generated by `extract/rc_study.py` and copied from `build/study/rc_study.md`. They were made at commit 2f47d49401b802b47b9d9b18186459cb0a2e4c4d with ngspice-45 by `make rc-study OGLIT_WORKERS=3 JOBS=3`. Each error is the largest in magnitude over the three points, with its sign.
+The tables below are generated by `extract/rc_study.py` and copied from `build/study/rc_study.md`. Each error is the largest in magnitude over the three points, with its sign.
+
+The run below was made at commit 0e5cd75 by `make rc-study JOBS=2 OGLIT_WORKERS=2` on two cores, while a `make library` run used the other six, so its run times are rough.
 
 <!-- Generated by extract/rc_study.py; do not edit. -->
 
-Run: commit 2f47d49401b802b47b9d9b18186459cb0a2e4c4d, ngspice-45, `extract/rc_study.py --rc build/study/netlists/rc --c build/study/netlists/c --build build/study` with OGLIT_WORKERS=3.
+Run: commit 0e5cd750889c4d97e5fcca8f6b5a609ff0c94186, ngspice-45, `extract/rc_study.py --network build/study/netlists/network --skip build/study/netlists/skip --model build/study/netlists/model --c build/study/netlists/c --build build/study` with OGLIT_WORKERS=2.
 
-FO4 of clkinv_8 on the unreduced network: 145.34 ps at 1.80 V, 2738.81 ps at 0.90 V; input slews at 0.90 V are scaled by 18.844.
+FO4 of clkinv_8 on the unreduced network with the diffusion left to the models: 144.09 ps at 1.80 V, 2734.82 ps at 0.90 V; input slews at 0.90 V are scaled by 18.980.
 
-| network | clkinv_8 R / C | o311ai_2 R / C | dfrtp_4 R / C |
-|---|---|---|---|
-| unreduced | 225 / 195 | 162 / 198 | 223 / 283 |
-| short 2 ohm | 201 / 195 | 138 / 198 | 181 / 283 |
-| short 10 ohm | 141 / 195 | 90 / 198 | 96 / 283 |
-| short 50 ohm | 80 / 195 | 71 / 198 | 74 / 283 |
-| C-only | 0 / 15 | 0 / 75 | 0 / 118 |
+Resistors / capacitors of each network:
 
-Largest delay / slew error against the unreduced network over the three points, in %:
+| network | clkinv_8 | o311ai_2 | dfrtp_4 | mux4_1 | dlygate4sd3_1 |
+|---|---|---|---|---|---|
+| diffusion in network | 225 / 195 | 162 / 198 | 223 / 283 | 155 / 293 | 37 / 60 |
+| diffusion in network, short 10 ohm | 141 / 195 | 90 / 198 | 96 / 283 | 73 / 293 | 25 / 60 |
+| extresist skip | 225 / 195 | 162 / 198 | 223 / 283 | 155 / 293 | 37 / 60 |
+| diffusion to model | 189 / 159 | 135 / 175 | 199 / 259 | 147 / 285 | 29 / 52 |
+| diffusion to model, short 2 ohm | 165 / 159 | 114 / 175 | 157 / 259 | 118 / 285 | 21 / 52 |
+| diffusion to model, short 10 ohm | 105 / 159 | 72 / 175 | 72 / 259 | 65 / 285 | 17 / 52 |
+| diffusion to model, short 50 ohm | 80 / 159 | 67 / 175 | 66 / 259 | 63 / 285 | 17 / 52 |
+| C-only | 0 / 15 | 0 / 75 | 0 / 118 | 0 / 177 | 0 / 33 |
 
-| cell | edge | supply | short 2 ohm | short 10 ohm | short 50 ohm | C-only |
+Resistance in ohms from each output device's drain and source to its port, against the hand calculation from the layout (contacts in parallel, local interconnect, mcon and metal1 squares):
+
+| cell | device | port | hand | diffusion in network | diffusion in network, short 10 ohm | extresist skip | diffusion to model | diffusion to model, short 2 ohm | diffusion to model, short 10 ohm | diffusion to model, short 50 ohm |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mux4_1 | nfet | VGND | 226 | 300 (+33%) | 298 (+32%) | 300 (+33%) | 216 (-4%) | 215 (-5%) | 215 (-5%) | 215 (-5%) |
+| mux4_1 | nfet | X | 208 | 267 (+28%) | 267 (+28%) | 267 (+28%) | 202 (-3%) | 202 (-3%) | 202 (-3%) | 202 (-3%) |
+| mux4_1 | pfet | VPWR | 612 | 877 (+43%) | 875 (+43%) | 877 (+43%) | 608 (-1%) | 606 (-1%) | 606 (-1%) | 606 (-1%) |
+| mux4_1 | pfet | X | 608 | 849 (+40%) | 849 (+40%) | 849 (+40%) | 610 (+0%) | 610 (+0%) | 610 (+0%) | 610 (+0%) |
+| dlygate4sd3_1 | nfet | VGND | 215 | 241 (+12%) | 241 (+12%) | 241 (+12%) | 206 (-4%) | 206 (-4%) | 206 (-4%) | 206 (-4%) |
+| dlygate4sd3_1 | nfet | X | 186 | 212 (+14%) | 210 (+13%) | 212 (+14%) | 187 (+1%) | 187 (+1%) | 185 (-0%) | 185 (-0%) |
+| dlygate4sd3_1 | pfet | VPWR | 615 | 650 (+6%) | 649 (+6%) | 650 (+6%) | 606 (-1%) | 606 (-1%) | 606 (-1%) | 606 (-1%) |
+| dlygate4sd3_1 | pfet | X | 586 | 758 (+29%) | 758 (+29%) | 758 (+29%) | 588 (+0%) | 588 (+0%) | 588 (+0%) | 588 (+0%) |
+| clkinv_8 | nfet | VGND | 215 | 246 (+14%) | 240 (+11%) | 246 (+14%) | 206 (-4%) | 205 (-5%) | 200 (-7%) | 200 (-7%) |
+| clkinv_8 | nfet | Y | 218 | 307 (+41%) | 306 (+41%) | 307 (+41%) | 267 (+22%) | 266 (+22%) | 266 (+22%) | 262 (+20%) |
+| clkinv_8 | pfet | VPWR | 341 | 352 (+3%) | 344 (+1%) | 352 (+3%) | 325 (-5%) | 325 (-5%) | 318 (-7%) | 318 (-7%) |
+| clkinv_8 | pfet | Y | 316 | 394 (+25%) | 394 (+25%) | 394 (+25%) | 368 (+16%) | 368 (+16%) | 368 (+16%) | 312 (-1%) |
+
+Largest delay / slew error of each reduction against its unreduced network over the three points, in %:
+
+| cell | edge | supply | diffusion in network, short 10 ohm | diffusion to model, short 2 ohm | diffusion to model, short 10 ohm | diffusion to model, short 50 ohm |
 |---|---|---|---|---|---|---|
-| clkinv_8 | rise | 1.80 V | -0.08 / -0.11 | -0.27 / -0.37 | -2.05 / -4.62 | -14.81 / -26.40 |
-| clkinv_8 | rise | 0.90 V | -0.01 / -0.01 | -0.04 / -0.05 | -0.17 / -0.20 | -9.06 / -17.15 |
-| clkinv_8 | fall | 1.80 V | -0.10 / -0.14 | -0.28 / -0.38 | -1.12 / -2.39 | -13.04 / -26.44 |
-| clkinv_8 | fall | 0.90 V | -0.03 / -0.05 | -0.08 / -0.16 | -0.29 / -0.59 | -5.78 / -23.01 |
-| o311ai_2 | rise | 1.80 V | -0.00 / -0.00 | -0.11 / -0.10 | -0.37 / -0.35 | -10.93 / -17.52 |
-| o311ai_2 | rise | 0.90 V | -0.00 / -0.00 | -0.01 / -0.01 | -0.03 / -0.03 | -8.59 / -13.19 |
-| o311ai_2 | fall | 1.80 V | -0.01 / -0.01 | -0.22 / -0.24 | -0.71 / -0.79 | -16.29 / -23.56 |
-| o311ai_2 | fall | 0.90 V | -0.00 / -0.00 | -0.05 / -0.06 | -0.17 / -0.19 | -10.23 / -16.45 |
-| dfrtp_4 | rise | 1.80 V | -0.08 / -0.18 | -0.16 / -0.26 | -0.54 / -1.21 | -7.16 / -14.88 |
-| dfrtp_4 | rise | 0.90 V | -0.01 / -0.02 | -0.03 / -0.04 | -0.07 / -0.11 | -2.21 / -8.96 |
-| dfrtp_4 | fall | 1.80 V | -0.07 / -0.26 | -0.15 / -0.39 | -0.54 / -1.74 | -6.91 / -16.15 |
-| dfrtp_4 | fall | 0.90 V | -0.01 / -0.08 | -0.02 / -0.10 | -0.07 / -0.28 | -1.87 / -3.47 |
+| clkinv_8 | rise | 1.80 V | -0.27 / -0.37 | -0.08 / -0.11 | -0.27 / -0.37 | -1.70 / -4.12 |
+| clkinv_8 | rise | 0.90 V | -0.04 / -0.05 | -0.01 / -0.01 | -0.04 / -0.05 | -0.12 / -0.14 |
+| clkinv_8 | fall | 1.80 V | -0.28 / -0.38 | -0.10 / -0.14 | -0.28 / -0.38 | -0.52 / -1.46 |
+| clkinv_8 | fall | 0.90 V | -0.08 / -0.16 | -0.03 / -0.05 | -0.08 / -0.16 | -0.12 / -0.26 |
+| o311ai_2 | rise | 1.80 V | -0.11 / -0.10 | -0.00 / -0.00 | -0.11 / -0.10 | -0.12 / -0.12 |
+| o311ai_2 | rise | 0.90 V | -0.01 / -0.01 | -0.00 / -0.00 | -0.01 / -0.01 | -0.01 / -0.01 |
+| o311ai_2 | fall | 1.80 V | -0.22 / -0.24 | -0.01 / -0.01 | -0.22 / -0.24 | -0.23 / -0.28 |
+| o311ai_2 | fall | 0.90 V | -0.05 / -0.06 | -0.00 / -0.00 | -0.05 / -0.06 | -0.05 / -0.06 |
+| dfrtp_4 | rise | 1.80 V | -0.16 / -0.26 | -0.08 / -0.18 | -0.16 / -0.27 | -0.32 / -0.85 |
+| dfrtp_4 | rise | 0.90 V | -0.03 / -0.04 | -0.01 / -0.02 | -0.03 / -0.04 | -0.04 / -0.07 |
+| dfrtp_4 | fall | 1.80 V | -0.15 / -0.39 | -0.07 / -0.27 | -0.15 / -0.40 | -0.29 / -1.28 |
+| dfrtp_4 | fall | 0.90 V | -0.02 / -0.10 | -0.01 / -0.08 | -0.02 / -0.11 | -0.04 / -0.21 |
+| mux4_1 | rise | 1.80 V | -0.07 / -0.05 | -0.02 / -0.03 | -0.07 / -0.05 | -0.07 / -0.05 |
+| mux4_1 | rise | 0.90 V | -0.01 / -0.01 | -0.00 / -0.00 | -0.01 / -0.01 | -0.01 / -0.01 |
+| mux4_1 | fall | 1.80 V | -0.03 / -0.05 | -0.01 / -0.04 | -0.03 / -0.05 | -0.03 / -0.05 |
+| mux4_1 | fall | 0.90 V | -0.00 / -0.01 | -0.00 / -0.01 | -0.00 / -0.01 | -0.00 / -0.01 |
+| dlygate4sd3_1 | rise | 1.80 V | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 |
+| dlygate4sd3_1 | rise | 0.90 V | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 |
+| dlygate4sd3_1 | fall | 1.80 V | -0.00 / -0.02 | -0.00 / -0.01 | -0.00 / -0.02 | -0.00 / -0.02 |
+| dlygate4sd3_1 | fall | 0.90 V | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 |
+
+Largest delay / slew error against the unreduced network with the diffusion left to the models over the three points, in %:
+
+| cell | edge | supply | diffusion in network | diffusion in network, short 10 ohm | extresist skip | diffusion to model, short 2 ohm | diffusion to model, short 10 ohm | diffusion to model, short 50 ohm | C-only |
+|---|---|---|---|---|---|---|---|---|---|
+| clkinv_8 | rise | 1.80 V | +0.43 / +0.65 | +0.17 / +0.29 | +0.43 / +0.65 | -0.08 / -0.11 | -0.27 / -0.37 | -1.70 / -4.12 | -14.49 / -25.93 |
+| clkinv_8 | rise | 0.90 V | +0.06 / +0.07 | +0.02 / +0.02 | +0.06 / +0.07 | -0.01 / -0.01 | -0.04 / -0.05 | -0.12 / -0.14 | -8.99 / -17.09 |
+| clkinv_8 | fall | 1.80 V | +0.79 / +1.24 | +0.51 / +0.86 | +0.79 / +1.24 | -0.10 / -0.14 | -0.28 / -0.38 | -0.52 / -1.46 | -12.44 / -25.53 |
+| clkinv_8 | fall | 0.90 V | +0.21 / +0.45 | +0.14 / +0.29 | +0.21 / +0.45 | -0.03 / -0.05 | -0.08 / -0.16 | -0.12 / -0.26 | -5.62 / -22.64 |
+| o311ai_2 | rise | 1.80 V | +0.26 / +0.38 | +0.15 / +0.29 | +0.26 / +0.38 | -0.00 / -0.00 | -0.11 / -0.10 | -0.12 / -0.12 | -10.70 / -17.20 |
+| o311ai_2 | rise | 0.90 V | +0.02 / +0.02 | +0.01 / +0.01 | +0.02 / +0.02 | -0.00 / -0.00 | -0.01 / -0.01 | -0.01 / -0.01 | -8.56 / -13.17 |
+| o311ai_2 | fall | 1.80 V | +0.50 / +0.93 | +0.28 / +0.69 | +0.50 / +0.93 | -0.01 / -0.01 | -0.22 / -0.24 | -0.23 / -0.28 | -15.87 / -22.85 |
+| o311ai_2 | fall | 0.90 V | +0.12 / +0.14 | +0.07 / +0.08 | +0.12 / +0.14 | -0.00 / -0.00 | -0.05 / -0.06 | -0.05 / -0.06 | -10.10 / -16.33 |
+| dfrtp_4 | rise | 1.80 V | +1.11 / +1.19 | +1.01 / +1.01 | +1.11 / +1.19 | -0.08 / -0.18 | -0.16 / -0.27 | -0.32 / -0.85 | -6.37 / -13.87 |
+| dfrtp_4 | rise | 0.90 V | +0.20 / +0.15 | +0.18 / +0.12 | +0.20 / +0.15 | -0.01 / -0.02 | -0.03 / -0.04 | -0.04 / -0.07 | -2.02 / -8.82 |
+| dfrtp_4 | fall | 1.80 V | +0.76 / +1.38 | +0.62 / +0.99 | +0.76 / +1.38 | -0.07 / -0.27 | -0.15 / -0.40 | -0.29 / -1.28 | -6.26 / -15.59 |
+| dfrtp_4 | fall | 0.90 V | +0.11 / +0.28 | +0.09 / +0.18 | +0.11 / +0.28 | -0.01 / -0.08 | -0.02 / -0.11 | -0.04 / -0.21 | -1.77 / -3.20 |
+| mux4_1 | rise | 1.80 V | +3.83 / +6.04 | +3.79 / +6.01 | +3.83 / +6.04 | -0.02 / -0.03 | -0.07 / -0.05 | -0.07 / -0.05 | -9.80 / -15.20 |
+| mux4_1 | rise | 0.90 V | +0.59 / +0.69 | +0.59 / +0.69 | +0.59 / +0.69 | -0.00 / -0.00 | -0.01 / -0.01 | -0.01 / -0.01 | -2.95 / -6.40 |
+| mux4_1 | fall | 1.80 V | +0.96 / +2.68 | +0.93 / +2.63 | +0.96 / +2.68 | -0.01 / -0.04 | -0.03 / -0.05 | -0.03 / -0.05 | -3.58 / -9.86 |
+| mux4_1 | fall | 0.90 V | +0.10 / +0.63 | +0.09 / +0.62 | +0.10 / +0.63 | -0.00 / -0.01 | -0.00 / -0.01 | -0.00 / -0.01 | -0.66 / -2.25 |
+| dlygate4sd3_1 | rise | 1.80 V | +0.77 / +1.70 | +0.77 / +1.70 | +0.77 / +1.70 | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 | -7.15 / -15.38 |
+| dlygate4sd3_1 | rise | 0.90 V | +0.03 / +0.13 | +0.03 / +0.13 | +0.03 / +0.13 | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 | -0.37 / -3.20 |
+| dlygate4sd3_1 | fall | 1.80 V | +0.56 / +1.37 | +0.55 / +1.34 | +0.56 / +1.37 | -0.00 / -0.01 | -0.00 / -0.02 | -0.00 / -0.02 | -3.56 / -9.04 |
+| dlygate4sd3_1 | fall | 0.90 V | +0.02 / +0.06 | +0.02 / +0.06 | +0.02 / +0.06 | -0.00 / -0.00 | -0.00 / -0.00 | -0.00 / -0.00 | -0.38 / -0.56 |
 
 Largest delay / slew error against the kit's tt_025C_1v80 tables over the three points, in %:
 
-| cell | edge | unreduced | short 2 ohm | short 10 ohm | short 50 ohm | C-only |
-|---|---|---|---|---|---|---|
-| clkinv_8 | rise | +3.58 / +19.44 | +3.51 / +19.30 | +3.33 / +19.00 | -2.40 / +15.99 | -12.95 / -17.47 |
-| clkinv_8 | fall | +2.54 / +21.09 | +2.45 / +20.93 | +2.26 / +20.63 | -1.85 / +19.08 | -11.35 / -16.34 |
-| o311ai_2 | rise | +6.44 / +22.10 | +6.44 / +22.10 | +6.33 / +21.98 | +6.05 / +21.67 | -5.19 / -1.55 |
-| o311ai_2 | fall | +4.93 / +10.48 | +4.92 / +10.47 | +4.70 / +10.21 | +4.18 / +9.60 | -12.16 / -15.55 |
-| dfrtp_4 | rise | +8.95 / +18.94 | +8.92 / +18.84 | +8.84 / +18.73 | +8.60 / +18.36 | +3.15 / -2.11 |
-| dfrtp_4 | fall | +16.26 / +28.89 | +16.23 / +28.79 | +16.16 / +28.72 | +15.83 / +28.45 | +8.22 / +8.07 |
+| cell | edge | diffusion in network | diffusion in network, short 10 ohm | extresist skip | diffusion to model | diffusion to model, short 2 ohm | diffusion to model, short 10 ohm | diffusion to model, short 50 ohm | C-only |
+|---|---|---|---|---|---|---|---|---|---|
+| clkinv_8 | rise | +3.58 / +19.44 | +3.33 / +19.00 | +3.58 / +19.44 | +3.20 / +18.67 | +3.12 / +18.53 | +2.94 / +18.23 | -2.46 / +15.88 | -12.95 / -17.47 |
+| clkinv_8 | fall | +2.54 / +21.09 | +2.26 / +20.63 | +2.54 / +21.09 | +1.83 / +19.61 | +1.74 / +19.44 | -1.80 / +19.15 | -2.04 / +18.78 | -11.35 / -16.34 |
+| o311ai_2 | rise | +6.44 / +22.10 | +6.33 / +21.98 | +6.44 / +22.10 | +6.17 / +21.63 | +6.17 / +21.63 | +6.06 / +21.51 | +6.04 / +21.49 | -5.19 / -1.55 |
+| o311ai_2 | fall | +4.93 / +10.48 | +4.70 / +10.21 | +4.93 / +10.48 | +4.41 / +9.46 | +4.41 / +9.45 | +4.18 / +9.20 | +4.17 / +9.15 | -12.16 / -15.55 |
+| dfrtp_4 | rise | +8.95 / +18.94 | +8.84 / +18.73 | +8.95 / +18.94 | +7.75 / +17.54 | +7.73 / +17.43 | +7.64 / +17.33 | +7.61 / +17.11 | +3.15 / -2.11 |
+| dfrtp_4 | fall | +16.26 / +28.89 | +16.16 / +28.72 | +16.26 / +28.89 | +15.45 / +28.03 | +15.42 / +27.93 | +15.35 / +27.85 | +15.31 / +27.69 | +8.22 / +8.07 |
+| mux4_1 | rise | +27.62 / +41.73 | +27.57 / +41.69 | +27.62 / +41.73 | +22.92 / +33.95 | +22.89 / +33.91 | +22.87 / +33.91 | +22.87 / +33.91 | +10.87 / +13.92 |
+| mux4_1 | fall | +14.99 / +42.25 | +14.95 / +42.21 | +14.99 / +42.25 | +14.39 / +41.29 | +14.39 / +41.27 | +14.36 / +41.25 | +14.36 / +41.24 | +10.70 / +27.35 |
+| dlygate4sd3_1 | rise | +18.83 / +31.29 | +18.83 / +31.28 | +18.83 / +31.29 | +17.93 / +29.14 | +17.92 / +29.14 | +17.92 / +29.14 | +17.92 / +29.14 | +10.89 / +10.22 |
+| dlygate4sd3_1 | fall | +14.23 / +20.56 | +14.23 / +20.56 | +14.23 / +20.56 | +13.69 / +19.76 | +13.68 / +19.76 | +13.68 / +19.75 | +13.68 / +19.75 | +9.76 / +9.96 |
 
 Transient analysis time reported by ngspice, median of 5 runs of each deck, summed over the three points, as a ratio to the C-only decks:
 
-| cell | supply | unreduced | short 2 ohm | short 10 ohm | short 50 ohm | C-only | C-only time |
-|---|---|---|---|---|---|---|---|
-| clkinv_8 | 1.80 V | 2.03 | 1.94 | 1.68 | 1.42 | 1.00 | 1029 ms |
-| clkinv_8 | 0.90 V | 1.95 | 1.67 | 1.48 | 1.28 | 1.00 | 1171 ms |
-| o311ai_2 | 1.80 V | 1.52 | 1.45 | 1.33 | 1.27 | 1.00 | 1253 ms |
-| o311ai_2 | 0.90 V | 1.76 | 1.52 | 1.61 | 1.32 | 1.00 | 1228 ms |
-| dfrtp_4 | 1.80 V | 1.56 | 1.38 | 1.23 | 1.23 | 1.00 | 2223 ms |
-| dfrtp_4 | 0.90 V | 1.59 | 1.54 | 1.38 | 1.29 | 1.00 | 2116 ms |
+| cell | supply | diffusion in network | diffusion in network, short 10 ohm | extresist skip | diffusion to model | diffusion to model, short 2 ohm | diffusion to model, short 10 ohm | diffusion to model, short 50 ohm | C-only | C-only time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clkinv_8 | 1.80 V | 1.81 | 1.72 | 1.83 | 1.66 | 1.76 | 1.37 | 1.15 | 1.00 | 760 ms |
+| clkinv_8 | 0.90 V | 2.16 | 1.57 | 1.81 | 1.75 | 1.78 | 1.76 | 1.53 | 1.00 | 669 ms |
+| o311ai_2 | 1.80 V | 1.33 | 1.22 | 1.28 | 1.16 | 1.17 | 1.09 | 0.95 | 1.00 | 1030 ms |
+| o311ai_2 | 0.90 V | 2.14 | 1.89 | 1.75 | 2.00 | 1.93 | 1.69 | 1.51 | 1.00 | 673 ms |
+| dfrtp_4 | 1.80 V | 1.30 | 1.16 | 1.24 | 1.27 | 1.01 | 0.83 | 1.04 | 1.00 | 1718 ms |
+| dfrtp_4 | 0.90 V | 1.43 | 1.12 | 1.37 | 1.57 | 1.33 | 1.24 | 1.20 | 1.00 | 1440 ms |
+| mux4_1 | 1.80 V | 1.32 | 1.20 | 1.15 | 1.53 | 1.39 | 1.11 | 1.15 | 1.00 | 1311 ms |
+| mux4_1 | 0.90 V | 1.82 | 1.56 | 1.74 | 1.83 | 1.41 | 1.31 | 1.46 | 1.00 | 992 ms |
+| dlygate4sd3_1 | 1.80 V | 1.09 | 0.94 | 0.87 | 1.11 | 0.91 | 0.90 | 1.02 | 1.00 | 429 ms |
+| dlygate4sd3_1 | 0.90 V | 1.91 | 1.44 | 1.40 | 1.48 | 1.26 | 1.21 | 1.58 | 1.00 | 314 ms |
 
-Delays and slews come from decks whose largest time step is the window over 8000, and the run times from the same decks on the product's window over 2000. With the window over 32000, the unreduced network's delays and slews move by at most 0.036%.
+Delays and slews come from decks whose largest time step is the window over 8000, and the run times from the same decks on the product's window over 2000. With the window over 32000, the unreduced networks' delays and slews move by at most 0.097%.
 
-Chosen: short 10 ohm (SHORT_BELOW=10).
-
-The run times were measured while other work shared the machine. A first run of the study at commit c4d5029 gave ratios that differ from these by up to 0.3, so only their rough order is firm.
+Chosen: diffusion to model, short 10 ohm (SHORT_BELOW=10).
 
 ### Choice
 
-The 10 Ω network is chosen (`SHORT_BELOW ?= 10` in `extract/netlists.mk`). It is the smallest network whose delays and slews all stay within 1% of the unreduced network at both supplies. Its largest error is 0.39% (the dfrtp_4 fall slew at 1.80 V), and it cuts the resistors by 37% for clkinv_8, 44% for o311ai_2 and 57% for dfrtp_4. The 50 Ω network misses the limit, with the clkinv_8 rise slew 4.6% fast at 1.80 V. The C-only netlist is 2% to 16% fast in delay and 3% to 26% fast in slew, so it is not a candidate. The 10 Ω decks take 1.2 to 1.7 times the transient time of the C-only decks, against 1.5 to 2.0 times for the unreduced ones.
+The family with the diffusion left to the models is chosen, because it is the only one within 30% of the hand calculation on every output terminal. Its largest error is +22% (266 Ω against 218 Ω) on the n finger of clkinv_8, whose output runs along a comb of local interconnect that the straight run of the hand calculation shortens. With the kit's tech file the output pfet of mux4_1 is 40% to 43% above the calculation, and `extresist skip` gives the same network as the kit's tech file.
 
-Against the kit at `tt_025C_1v80`, the RC networks are within about 1% in delay at the middle and large points of clkinv_8. The largest differences are at the smallest points, where the RC slews are 10% to 29% above the kit, and at dfrtp_4, whose delays are 8% to 16% above it. The C-only netlist is closer to the kit on dfrtp_4, whose internal nets have no resistance in either netlist.
+The 10 Ω reduction of that family is kept (`SHORT_BELOW ?= 10` in `extract/netlists.mk`). Its delays and slews stay within 0.40% of its unreduced network at both supplies, while the 50 Ω reduction moves the clkinv_8 rise slew by 4.1% at 1.80 V.
+
+Leaving the diffusion to the models changes the cells little. The earlier network is at most 3.8% slower in delay and 6.0% in slew (mux4_1's rise at 1.80 V), and under 1% slower at 0.90 V. It closes little of the gap to the kit's tables. mux4_1 stays 23% above the kit in rise delay and 34% in rise slew, and dlygate4sd3_1 18% and 29%, because the contacts (585 Ω a cut on p diffusion, a single cut on each terminal of their output pfets) remain in the network. The C-only netlist with the same combined models is still 11% and 14% above the kit for mux4_1.
