@@ -16,7 +16,7 @@ include extract/netlists.mk
 # the netlist rules call the package's Python
 $(NETLIST_FILES) $(NETLIST_TECH): | $(VENV)/.done
 
-.PHONY: all venv run ci-sample sweep test pytest check signoff unmet histograms results library samples bench clean
+.PHONY: all venv run paths ci-sample sweep test pytest check signoff unmet histograms results library samples bench clean
 
 rc-study: venv
 
@@ -35,10 +35,15 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# main job on the default run file
+# main job on the default run file; a path miss leaves its corner out of the published library
 run: venv netlists
 	$(OGLIT) run $(RUN)
+	$(OGLIT) paths $(RUN)
 	$(call publish,$(RUN))
+
+# path cases of the run file again, on the internal libraries that oglit run wrote
+paths: venv netlists
+	$(OGLIT) paths $(RUN)
 
 # every check that CI makes, each stage timed
 TEST_STAGES := pytest ci-sample sweep check signoff unmet
@@ -56,8 +61,10 @@ test:
 pytest: venv netlists
 	$(PYTHON) -m pytest -m "not after_run" -n $(JOBS) tests
 
+# the path gate fails CI on any miss or path not timed at a CI corner
 ci-sample: venv netlists
 	$(OGLIT) run $(CI)
+	$(OGLIT) paths $(CI) --gate
 	$(call publish,$(CI))
 
 # flop constraints of the CI sample against a direct time sweep, one ngspice process a worker

@@ -62,8 +62,9 @@ fails or leaves its budget, and *low* where only a report is affected.
        is named in the header while the rest of the corner is written.
      - ``test_liberty.py::test_published_drops_missed_cell_and_arc``,
        ``test_liberty.py::test_absent_cell_is_listed_in_the_header``,
-       ``test_run.py::test_broken_flop_is_listed_and_the_inverter_written``. The path half waits for the STA
-       step (``paths:not-timed``).
+       ``test_run.py::test_broken_flop_is_listed_and_the_inverter_written``; for the path half,
+       ``test_sta.py`` removes clkinv_8's A->Y arc from a copy of a library and expects the case to be
+       not timed, naming the arc, and ``test_path_gate.py::test_path_not_timed_fails_the_gate``.
    * - R8
      - The slack comparison cannot fail.
      - high
@@ -198,18 +199,22 @@ The third reading followed the move that leaves the diffusion resistance of each
    * - R19
      - The CI budget does not close once the path case joins it.
      - medium
-     - Not built yet. A path deck's cost is to be measured by ``make bench`` before the path case joins CI,
-       after the deck cost is cut by ngspice's own step control and one ngspice process for a row of
-       table points.
-     - ``bench:deck-cost`` and ``paths:sta`` in the pending list; ``.ci/run`` under ``taskset -c 0,1`` prints
-       its wall time.
+     - The CI path case (arrivals at two corners) joined CI with its cost measured: ``make bench`` times
+       the path decks of the fresh CI sample against a bare transient of the same deck. Cutting the deck
+       cost by ngspice's own step control and one ngspice process for a row of table points is not built
+       yet.
+     - ``make bench`` (section Path cases of ``build/report/bench.md``); ``bench:deck-cost`` in the pending
+       list; ``.ci/run`` under ``taskset -c 0,1`` prints its wall time.
    * - R20
      - A path that cannot be timed at a CI corner, or a sum of stage sigmas in place of a root-sum-square,
        never fails CI.
      - high
-     - Not built yet. A path that cannot be timed at a CI corner is to fail ``make test`` like a miss, and
-       the propagation is to be tested against a hand calculation of a two-stage path.
-     - ``paths:timed`` and ``montecarlo:estimate`` in the pending list.
+     - A path that cannot be timed at a CI corner fails ``make test`` like a miss (``oglit paths --gate`` in
+       ``make ci-sample``), and so does a pending row that names a gated case and corner. The propagation
+       is not built yet.
+     - ``test_path_gate.py::test_path_not_timed_fails_the_gate``,
+       ``test_path_gate.py::test_pending_row_of_a_gated_path_fails``; ``montecarlo:estimate`` in the pending
+       list. The slack bisection's own failure waits for the slack step (``paths:spice``).
    * - R21
      - A network chosen for tt can push ss further from the kit.
      - high
@@ -224,6 +229,9 @@ The third reading followed the move that leaves the diffusion resistance of each
    * - R22
      - The second checks on paths pass a swapped edge.
      - high
-     - Not built yet. Path arrival and SPICE slack are to be compared with an independent deck written by
-       test code within 2% of the path delay, on a CI case whose edges differ by more than 4%.
-     - ``paths:spice`` and ``paths:timed`` in the pending list.
+     - Path arrival is compared with an independent deck written by test code (its own parser, deck and
+       crossings of the same netlists) within 2% of the path delay at tt_025C_0v90 for both edges, on the
+       CI case ``tests/cases/paths/ci_path.path``, whose rise and fall arrivals differ by more than 4%.
+       The ramp chain is reported beside it as a figure. SPICE slack waits for the slack step.
+     - ``test_path_check.py`` (marked ``after_run``, run in the ``sweep`` stage); ``paths:spice`` and
+       ``paths:timed`` in the pending list for the slack half.

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import terminals
-from oglit import characterise, grid, measure, models, netlists, pool
+from oglit import arcdeck, characterise, grid, measure, models, netlists, pool
 from oglit.kit import REFERENCE_CORNER, Kit
 from oglit.liberty import read as read_liberty
 from oglit.runfile import Corner
@@ -133,26 +133,26 @@ def flop_deck(params):
         temperature=params["temperature"], vdd=f"{vdd:.6g}", release=f"{0.02 * window:.6g}",
         released=f"{0.02 * window + ramp:.6g}", d_fall=f"{t1 + window / 8:.6g}",
         d_fallen=f"{t1 + window / 8 + ramp:.6g}", clock=" ".join(f"{value:.6g}" for value in clock),
-        ports=characterise.instance_ports(params["ports"]), cell=params["cell"], load=f"{params['load']:.6g}",
-        step=f"{window / params.get('steps', characterise.STEPS):.6g}", stop=f"{window:.6g}",
+        ports=arcdeck.instance_ports(params["ports"]), cell=params["cell"], load=f"{params['load']:.6g}",
+        step=f"{window / params.get('steps', arcdeck.STEPS):.6g}", stop=f"{window:.6g}",
         measures="\n".join(lines))
     names = ["d1", "s1", "d2", "s2", "e1", "e2", "f1", "l1", "f2", "l2"]
     return pool.Deck(params["title"], text, names, window, check_flop)
 
 
 def characteristic_ramp(params):
-    return characterise.ramp_time(params["slew"], params["thresholds"], "rise")
+    return arcdeck.ramp_time(params["slew"], params["thresholds"], "rise")
 
 
 def check_flop(params, values):
     """Q must settle on its rail before the next clock edge and cross mid-rail once per edge."""
     vdd = params["vdd"]
-    if values["e1"] < (1 - characterise.SETTLE) * vdd or values["e2"] > characterise.SETTLE * vdd:
+    if values["e1"] < (1 - arcdeck.SETTLE) * vdd or values["e2"] > arcdeck.SETTLE * vdd:
         raise measure.MeasureError("Q did not settle within 10% of its rail inside the window")
-    tolerance = params["window"] / params.get("steps", characterise.STEPS)
+    tolerance = params["window"] / params.get("steps", arcdeck.STEPS)
     for edge in ("1", "2"):
         if abs(values[f"l{edge}"] - values[f"f{edge}"]) > tolerance:
-            raise characterise.NonMonotonic(f"Q crosses mid-rail more than once on edge {edge}")
+            raise arcdeck.NonMonotonic(f"Q crosses mid-rail more than once on edge {edge}")
 
 
 # Networks
@@ -254,7 +254,7 @@ def edge_values(setup, cell, values):
         first, second = "rise", "fall"
     else:
         arc = arc_of(setup, cell, *ARCS[cell])
-        first, second = characterise.output_edges(arc.sense)
+        first, second = arcdeck.output_edges(arc.sense)
     return {first: {"delay": values["d1"] * 1e9, "slew": values["s1"] * 1e9},
             second: {"delay": values["d2"] * 1e9, "slew": values["s2"] * 1e9}}
 
@@ -505,7 +505,7 @@ def report(facts, networks, counts, measured, fine, times, kit, fo4, table, choi
     noise = max(abs(error(fine[key][edge][quantity], measured[key][edge][quantity]))
                 for key in fine for edge in EDGES for quantity in QUANTITIES)
     lines += ["", f"Delays and slews come from decks whose largest time step is the window over {COMPARE_STEPS}, "
-              f"and the run times from the same decks on the product's window over {characterise.STEPS}. "
+              f"and the run times from the same decks on the product's window over {arcdeck.STEPS}. "
               f"With the window over {CHECK_STEPS}, the unreduced networks' delays and slews move by at most "
               f"{100 * noise:.3f}%.", "", f"Chosen: {choice}."]
     Path(path).write_text("\n".join(lines) + "\n")

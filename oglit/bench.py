@@ -15,7 +15,7 @@ import time
 from pathlib import Path
 from unittest import mock
 
-from oglit import characterise, cli, flop, grid, pool, runfile
+from oglit import arcdeck, characterise, cli, flop, grid, paths, pathsim, pool, runfile
 from oglit.kit import Kit, KitError
 
 REPEATS = 5
@@ -89,7 +89,7 @@ class DryRun:
 
     def response(self, job, vdd):
         params = job.params
-        if job.builder is characterise.capacitance_deck:
+        if job.builder is arcdeck.capacitance_deck:
             return {"qrise": -1e-14 * vdd, "qfall": 1e-14 * vdd}
         if job.builder is flop.trial_deck:
             return self.trials(params, vdd)
@@ -145,6 +145,7 @@ class DryRun:
         """Answer every deck that the characterisation and the flop flow ask for."""
         with contextlib.ExitStack() as stack:
             stack.enter_context(mock.patch.object(grid, "run_jobs", self.run_jobs))
+            stack.enter_context(mock.patch.object(arcdeck, "run_grid", self.run_grid))
             stack.enter_context(mock.patch.object(characterise, "run_grid", self.run_grid))
             stack.enter_context(mock.patch.object(flop, "run_grid", self.run_grid))
             yield
@@ -258,6 +259,40 @@ def measure_run(run, folder, workers):
     return rows
 
 
+def measure_paths(run, folder):
+    """Time the run's path cases on the fresh build and take their ngspice CPU time."""
+    entries, failures = cache_entries(folder), failed_runs(folder)
+    cpu = child_seconds()
+    started = time.perf_counter()
+    code = cli.main(["--build", str(folder), "paths", str(run.path)])
+    wall = time.perf_counter() - started
+    cpu = child_seconds() - cpu
+    if code != 0:
+        raise BenchError(f"oglit paths {run.path} exited with {code}")
+    records = json.loads((folder / "report" / "paths.json").read_text())["records"]
+    untimed = [f"{record['case']} at {record['corner']}: {record['reason']}" for record in records
+               if record["status"] != "timed"]
+    if untimed:
+        raise BenchError(f"path cases not timed, so their decks cannot be counted: {'; '.join(untimed)}")
+    row = {"records": records, "wall": wall, "cpu": cpu, "decks": cache_entries(folder) - entries,
+           "failed": failed_runs(folder) - failures}
+    log(f"paths: {row['decks']} decks for {len(records)} cases and corners, {cpu:.1f} core-s in {wall:.1f} s")
+    return row
+
+
+def path_points(kit, run, records, folder):
+    """The path deck of every timed case and corner, rebuilt as oglit paths built it."""
+    corners = {corner.name: corner for corner in run.corners}
+    jobs = []
+    for record in records:
+        corner = corners[record["corner"]]
+        setup = corner_setup(kit, corner, folder)
+        case = paths.read(record["case_file"], kit.cell_view)
+        arrival = max(record["sta"]["edges"][edge]["max"]["arrival_ns"] for edge in ("rise", "fall"))
+        jobs.append(pathsim.path_job(setup, case, record["clock_slew_ns"], arrival))
+    return jobs
+
+
 # Cost of a table point
 
 def bare_transient(text, folder):
@@ -300,7 +335,7 @@ def table_point(kit, run, measured, folder):
             raise BenchError(f"sizing or screening {plan.label} failed: {misses}")
         key, sides = next(iter(plan.chosen.items()))
         slew, load = slews[len(slews) // 2], axis[len(axis) // 2]
-        window = characterise.point_window(plan.sizing[key], slew, load, slews, axis)
+        window = arcdeck.point_window(plan.sizing[key], slew, load, slews, axis)
         params = characterise.arc_params(setup, cell, plan.output, plan.arc, sides, slew, load, window)
         jobs.append(pool.Job(characterise.arc_deck, params, plan.label))
     return jobs
@@ -436,6 +471,21 @@ def report(run, sample, full, measured, points, workers, repeats):
     return lines
 
 
+def path_report(path_run, costs, repeats):
+    if path_run is None:
+        return ["", "## Path cases", "", "The run file names no path cases."]
+    lines = ["", "## Path cases", "",
+             f"`oglit paths` on the fresh build timed {len(path_run['records'])} cases and corners with "
+             f"{path_run['decks']} path decks ({path_run['failed']} runs without a result) in "
+             f"{path_run['cpu']:.1f} core-seconds of ngspice and {path_run['wall']:.1f} s, OpenSTA included. "
+             "Each path deck is then timed against a bare transient of the same deck, as a table point is, "
+             f"{repeats} times each.", ""]
+    lines += table(["path deck", "deck (s)", "bare transient (s)", "ratio"],
+                   [[entry["title"], f"{entry['full']:.3f}", f"{entry['bare']:.3f}", f"{entry['ratio']:.3f}"]
+                    for entry in costs])
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="oglit.bench", description="Deck counts and costs of a run file")
     parser.add_argument("runfile")
@@ -468,17 +518,24 @@ def main(argv=None):
             jobs = table_point(kit, run, measured, folder)
             check_cached(jobs, folder)
             points = point_cost(jobs, folder / "points", args.repeats)
+            path_run, path_costs = None, []
+            if run.cases:
+                path_run = measure_paths(run, folder)
+                path_jobs = path_points(kit, run, path_run["records"], folder)
+                check_cached(path_jobs, folder)
+                path_costs = point_cost(path_jobs, folder / "paths", args.repeats)
         finally:
             if args.keep:
                 log(f"kept {folder}")
             else:
                 shutil.rmtree(folder, ignore_errors=True)
-    except (KitError, runfile.RunFileError, characterise.CharacteriseError, grid.GridError, pool.DeckError,
-            BenchError) as error:
+    except (KitError, runfile.RunFileError, arcdeck.CharacteriseError, grid.GridError, pool.DeckError,
+            paths.CaseError, BenchError) as error:
         print(f"oglit.bench: error: {error}", file=sys.stderr)
         return 2
 
     lines = report(run, sample, full, measured, points, workers, args.repeats)
+    lines += path_report(path_run, path_costs, args.repeats)
     path = build / "report" / "bench.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -4,20 +4,17 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from oglit import flop as sequential
 from oglit import grid, liberty, logic, measure
-from oglit.pool import Deck, DeckError, Job, render, run_jobs
+from oglit.arcdeck import (SETTLE, STEPS, WINDOW_MARGIN, CharacteriseError, capacitance_deck, check_arc,
+                           corner_points, drive_search, instance_ports, output_edges, pin_capacitance,
+                           point_window, ramp_time, run_grid, side_sources)
+from oglit.pool import Deck, Job, render
 
-SETTLE = 0.1
-WINDOW_MARGIN = 3
-STEPS = 2000
 COVER_TOLERANCE = 0.01
 
 # Side states this close to the slowest at a grid corner count as tied there
 SCREEN_SHARE = 0.005
-
-
-class CharacteriseError(Exception):
-    """A cell or corner that cannot be characterised."""
 
 
 @dataclass
@@ -75,31 +72,6 @@ class Setup:
         }
 
 
-def ramp_time(slew, thresholds, edge):
-    """Full 0-100% ramp whose measured slew between the library's thresholds is slew."""
-    span = thresholds[f"upper_{edge}"] - thresholds[f"lower_{edge}"]
-    return slew * thresholds["derate"] / span
-
-
-def output_edges(sense):
-    """Output edge for the input's rising and then falling edge."""
-    if sense == logic.POSITIVE:
-        return "rise", "fall"
-    if sense == logic.NEGATIVE:
-        return "fall", "rise"
-    raise CharacteriseError(f"an arc deck needs a unate sense, not {sense}")
-
-
-def side_sources(sides, vdd):
-    return "\n".join(f"V{name.lower()} {name.lower()} 0 {vdd if value else 0}"
-                     for name, value in sides.items())
-
-
-def instance_ports(ports):
-    power = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
-    return " ".join(power.get(port, port.lower()) for port in ports)
-
-
 def arc_deck(params):
     """Arc deck: an input rise and then fall, each followed by the output's response."""
     vdd = params["vdd"]
@@ -146,27 +118,6 @@ def arc_deck(params):
     return Deck(params["title"], text, names, window, check_arc)
 
 
-def check_arc(params, values):
-    """The output must settle on its rail before each next edge and cross mid-rail once."""
-    vdd = params["vdd"]
-    first, second = output_edges(params["sense"])
-
-    def settled(value, edge):
-        return value >= (1 - SETTLE) * vdd if edge == "rise" else value <= SETTLE * vdd
-
-    if not settled(values["e1"], first) or not settled(values["e2"], second):
-        raise measure.MeasureError("output did not settle within 10% of its rail inside the window")
-    tolerance = params["window"] / STEPS
-    for edge in ("1", "2"):
-        if abs(values[f"l{edge}"] - values[f"f{edge}"]) > tolerance:
-            raise NonMonotonic(f"output crosses mid-rail more than once on edge {edge} "
-                               f"({values[f'f{edge}']:.4g} s and {values[f'l{edge}']:.4g} s)")
-
-
-class NonMonotonic(DeckError):
-    """An output that glitches through mid-rail."""
-
-
 def arc_params(setup, cell, output, arc, sides, slew_ns, load_ff, window):
     when = arc.cube.when() or "always"
     state = " ".join(f"{name}={value}" for name, value in sides.items()) or "-"
@@ -185,41 +136,6 @@ def response_time(params, values):
     t1 = 0.02 * params["window"]
     t2 = t1 + params["window"] / 2
     return max(values["z1"] - t1, values["z2"] - t2)
-
-
-def capacitance_deck(params):
-    """Charge into a pin over its rising and falling swing."""
-    vdd = params["vdd"]
-    window = params["window"]
-    half = window / 2
-    t1 = 0.02 * window
-    t2 = t1 + half
-    ramp = ramp_time(params["slew"], params["thresholds"], "rise")
-    lines = [
-        measure.charge("qrise", "vdrive", 0, t2),
-        measure.charge("qfall", "vdrive", t2, window),
-    ]
-    text = render("capacitance.sp", title=params["title"], models=params["models"],
-                  netlist=params["netlist"], temperature=params["temperature"], vdd=f"{vdd:.6g}",
-                  pin=params["pin"].lower(), t1=f"{t1:.6g}", t1r=f"{t1 + ramp:.6g}", t2=f"{t2:.6g}",
-                  t2r=f"{t2 + ramp:.6g}", sides=side_sources(params["sides"], vdd),
-                  ports=instance_ports(params["ports"]), cell=params["cell"],
-                  output=params["output"].lower(), load=f"{params['load']:.6g}",
-                  step=f"{window / STEPS:.6g}", stop=f"{window:.6g}", measures="\n".join(lines))
-    return Deck(params["title"], text, ["qrise", "qfall"], window)
-
-
-def pin_capacitance(values, vdd):
-    """Rise and fall capacitance in farads from the charges of a capacitance deck.
-
-    The source's current is positive when it flows out of the circuit, so the rising
-    swing's charge comes back negative.
-    """
-    rise = -values["qrise"] / vdd
-    fall = values["qfall"] / vdd
-    if rise <= 0 or fall <= 0:
-        raise CharacteriseError(f"pin charge has the wrong sign: rise {rise:.4g} F, fall {fall:.4g} F")
-    return rise, fall
 
 
 # Arc plans
@@ -261,72 +177,10 @@ def state_key(sides):
     return " ".join(f"{name}={value}" for name, value in sorted(sides.items()))
 
 
-def run_grid(setup, jobs, stage):
-    """Run keyed jobs; returns results and the failures by key."""
-    keys = list(jobs)
-    results = run_jobs([jobs[key] for key in keys], setup.build, stage=f"{setup.corner.name} {stage}")
-    done, failed = {}, {}
-    for key, result in zip(keys, results):
-        if isinstance(result, Exception):
-            failed[key] = result
-        else:
-            done[key] = result
-    return done, failed
-
-
 # Loads from the drive at 1.80 V
 
-DRIVE_LOADS_FF = (50.0, 200.0)
 DRIVE_SLEW_NS = grid.THESIS_SLEWS_NS[-1]
 DRIVE_WINDOW = 16e-9
-DRIVE_ROUNDS = 4
-DRIVE_TOLERANCE = 0.01
-
-
-def drive_search(setup_nominal, makers):
-    """Load at which each job's slower output slew reaches the top thesis slew.
-
-    makers maps a label to a function of the load that returns its Job. Each label starts
-    from a straight line through two loads and moves by secant steps, at most DRIVE_ROUNDS
-    of them, until the slew is within 1% of the target. Returns {label: (load, slew)}
-    and {label: reason} for the labels that failed or did not converge.
-    """
-    target = grid.THESIS_SLEWS_NS[-1]
-    points = {label: [] for label in makers}
-    pending = {label: list(DRIVE_LOADS_FF) for label in makers}
-    broken = {}
-    for _ in range(DRIVE_ROUNDS + 1):
-        jobs = {(label, load): makers[label](load) for label, loads in pending.items() for load in loads}
-        if not jobs:
-            break
-        done, failed = run_grid(setup_nominal, jobs, "drive at 1.80 V")
-        for (label, load), error in failed.items():
-            broken.setdefault(label, f"drive at 1.80 V failed: {error}")
-        pending = {}
-        for label in makers:
-            if label in broken:
-                continue
-            for (done_label, load), values in done.items():
-                if done_label == label:
-                    points[label].append((load, max(values["s1"], values.get("s2", 0.0)) * 1e9))
-            if not points[label]:
-                continue
-            ordered = points[label][-2:]
-            if abs(ordered[-1][1] - target) <= DRIVE_TOLERANCE * target and len(points[label]) > 2:
-                continue
-            estimate = grid.largest_load_for_slew([ordered[0][0], ordered[1][0]],
-                                                  [ordered[0][1], ordered[1][1]], target)
-            pending[label] = [estimate]
-    found = {}
-    for label in makers:
-        if label in broken:
-            continue
-        load, slew = points[label][-1]
-        if abs(slew - target) > DRIVE_TOLERANCE * target:
-            broken[label] = f"did not converge: slew {slew:.4g} ns at {load:.4g} fF"
-            continue
-        found[label] = (load, slew)
-    return found, broken
 
 
 def largest_loads(setup_nominal, cells, misses):
@@ -400,10 +254,6 @@ def size_arcs(setup, plans, slews, loads, misses):
 def arc_miss(plan, reason):
     return {"cell": plan.cell, "arc": liberty.arc_label(plan.arc.pin, plan.output, plan.arc.cube.when()),
             "reason": reason}
-
-
-def corner_points(slews, loads):
-    return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
 
 
 def screen(setup, plans, slews, loads, misses):
@@ -482,20 +332,6 @@ def first_window(setup, sizing, slew, load, top_slew, top_load):
     ramp = ramp_time(slew * 1e-9, setup.thresholds, "rise")
     response = sizing["window"] / (WINDOW_MARGIN * 2)
     return WINDOW_MARGIN * 2 * (2 * ramp + response * load / top_load)
-
-
-def point_window(sizing, slew, load, slews, loads):
-    """Window of one grid point: the response interpolated between the grid's corners, times the margin.
-
-    One window for the whole arc, sized at the largest point, would leave the smallest
-    points with a step near their own delay, so each point gets a window of its own.
-    """
-    responses = sizing["responses"]
-    corners_slew = [slews[0], slews[-1]]
-    corners_load = [loads[0], loads[-1]]
-    table = [[responses[(s, l)] for l in corners_load] for s in corners_slew]
-    response = grid.bilinear(corners_slew, corners_load, table, slew, load)
-    return WINDOW_MARGIN * 2 * max(response, min(min(row) for row in table))
 
 
 def axis_of(slews, cell):
@@ -722,7 +558,6 @@ def capacitances(setup, plans, slews, loads, misses):
 
 def characterise_corner(setup, nominal, cells, fo4_here, fo4_nominal):
     """Characterise cells at one corner; returns the library's cells, its misses and the axes."""
-    from oglit import flop as sequential
     misses = []
     order = list(cells)
     flops = sequential.flops_of(setup, [cell for cell in cells if setup.view(cell).ff], misses)

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from oglit import characterise, configs, grid, liberty, models, pool, publish, runfile
+from oglit import characterise, compare, configs, grid, liberty, models, pool, publish, runfile
 from oglit.kit import Kit, KitError
 
 NETLIST_GLOB = "sky130_fd_sc_hd__*.spice"
@@ -148,24 +148,11 @@ def publication_lines(record, publication):
     return lines
 
 
-def interior_table(rows):
-    """Markdown table of (corner, interior point) rows."""
-    lines = ["| corner | cell | axis | point | between | probe arc | table | at slew (ns), load (fF) "
-             "| table (ns) | ngspice (ns) | error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for corner, point in rows:
-        unit = "ns" if point["axis"] == "slew" else "fF"
-        low, high = point["between"]
-        lines.append(f"| {corner} | {point['cell'].removeprefix('sky130_fd_sc_hd__')} | {point['axis']} "
-                     f"| {point['point']:.4g} {unit} | {low:.4g} to {high:.4g} | {point['output']}: {point['arc']} "
-                     f"| {point['table']} | {point['slew_ns']:.4g}, {point['load_ff']:.4g} | {point['table_ns']:.4g} "
-                     f"| {point['ngspice_ns']:.4g} | {point['error_pct']:+.2f}% |")
-    return lines
-
-
 def interior_lines(summaries):
     """Every interior point added, with the probe that asked for it."""
     lines = ["", "Interior points added where the bilinear value between points was off by more than half "
              "the arc bound:", ""]
+    from oglit.results import interior_table
     rows = [(summary["corner"], point) for summary in summaries for point in summary.get("interior_points", [])]
     if not rows:
         return lines + ["- none"]
@@ -178,6 +165,8 @@ def write_report(build, record, summaries, publication=None):
     report.mkdir(parents=True, exist_ok=True)
     failures = record["failures"]
     rows = unmet_rows(summaries, failures, publication)
+    path_records = read_path_records(build, record)
+    rows += compare.unmet_rows(path_records)
     with open(report / "unmet.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, ["key", "path", "supply", "figure", "value", "bound", "error"])
         writer.writeheader()
@@ -201,9 +190,24 @@ def write_report(build, record, summaries, publication=None):
             lines.append(f"- {summary['corner']} {output}: {', '.join(f'{load:.4g}' for load in axis)}")
     lines += interior_lines(summaries)
     lines += [""] + publication_lines(record, publication)
+    if path_records:
+        lines += ["", "## Path cases", "", "STA arrivals from the internal libraries against ngspice path decks, "
+                  "bound 10% of the SPICE arrival (paths.csv has every stage)."]
+        lines += compare.tables(path_records, f"oglit paths {record['runfile']} at OGLIT {record['commit']}")
     lines += ["", f"Unmet figures: {len(rows)} (see unmet.csv)."]
     (report / "report.md").write_text("\n".join(lines) + "\n")
     return rows
+
+
+def read_path_records(build, record):
+    """Path records of the same run file, if oglit paths has run since oglit run."""
+    path = build / "report" / "paths.json"
+    if not path.is_file():
+        return []
+    data = compare.read(path)
+    if Path(data.get("runfile", "")).resolve() != Path(record["runfile"]).resolve():
+        return []
+    return data["records"]
 
 
 def read_json(path, what):
@@ -247,6 +251,8 @@ def command_run(args):
     for path in stale:
         path.unlink()
     (build / "report" / "publish.json").unlink(missing_ok=True)
+    for name in ("paths.json", "paths.csv"):
+        (build / "report" / name).unlink(missing_ok=True)
     if stale:
         log(f"removed {len(stale)} published libraries of an earlier run")
 
@@ -275,6 +281,141 @@ def command_run(args):
     return 0
 
 
+def path_record(case, corner, summary, model_file):
+    return {"case": case.name, "case_file": str(case.path), "corner": corner.name, "vdd": corner.vdd,
+            "temperature": corner.temperature, "clock_slew_ns": summary["slews_ns"][0] if summary else None,
+            "model_file": str(model_file), "liberty": summary["internal"] if summary else None,
+            "liberty_sha256": summary["sha256"] if summary else None,
+            "status": compare.NOT_TIMED, "reason": "", "figure": ""}
+
+
+def not_timed(record, reason, figure=""):
+    record.update(status=compare.NOT_TIMED, reason=reason, figure=figure)
+    log(f"{record['corner']}: {record['case']} not timed: {reason}")
+    return record
+
+
+def time_paths(run, kit, build, written, model_paths):
+    """Time every path case at every path corner in OpenSTA and ngspice."""
+    from oglit import pathsim, paths, sta
+    cases = [paths.read(path, kit.cell_view) for path in run.cases]
+    records, jobs = [], []
+    for corner in run.corners:
+        if corner.name not in run.path_corners:
+            continue
+        summary = written.get(corner.name)
+        nominal_path = Path(model_paths[corner.process][0]).resolve()
+        if summary is None:
+            for case in cases:
+                records.append(not_timed(path_record(case, corner, None, nominal_path),
+                                         f"corner {corner.name} has no internal library"))
+            continue
+        header = summary["library"]["header"]
+        setup = characterise.Setup(corner, nominal_path, build / "netlists", build, kit, header)
+        for case in cases:
+            record = path_record(case, corner, summary, nominal_path)
+            records.append(record)
+            folder = build / "paths" / corner.name / case.name
+            try:
+                record["sta"] = sta.time_case(case, summary["internal"], folder, corner.name, record["clock_slew_ns"])
+            except sta.NotTimed as error:
+                not_timed(record, str(error), getattr(error, "figure", ""))
+                continue
+            except sta.StaError as error:
+                not_timed(record, f"OpenSTA: {error}")
+                continue
+            arrival = max(record["sta"]["edges"][edge]["max"]["arrival_ns"] for edge in compare.EDGES)
+            try:
+                job = pathsim.path_job(setup, case, record["clock_slew_ns"], arrival)
+            except (pathsim.PathError, pool.DeckError) as error:
+                not_timed(record, f"SPICE: {error}")
+                continue
+            jobs.append((record, setup, case, job))
+
+    # Simulate every timed case in one pool
+    results = pool.run_jobs([job for _, _, _, job in jobs], build, stage="paths") if jobs else []
+    for (record, setup, case, job), values in zip(jobs, results):
+        if isinstance(values, Exception):
+            not_timed(record, f"SPICE: {values}")
+            continue
+        record["spice"] = pathsim.path_result(setup, case, job, values)
+        try:
+            compare.compare(record)
+        except compare.CompareError as error:
+            not_timed(record, str(error))
+            continue
+        for edge in compare.EDGES:
+            entry = record["edges"][edge]
+            log(f"{record['corner']}: {record['case']} {edge} at D: STA {entry['sta_arrival_ns']:.4g} ns, "
+                f"SPICE {entry['spice_arrival_ns']:.4g} ns, {100 * entry['error']:+.2f}%"
+                f"{'' if entry['met'] else ' MISSED'}")
+
+        # Chain the single-stage arc decks as a figure beside the path deck
+        try:
+            record["ramp_chain"] = pathsim.ramp_chain(setup, case, record["clock_slew_ns"], record["spice"],
+                                                      pin_capacitances(record["liberty"]))
+        except (pathsim.PathError, pool.DeckError, sta.StaError) as error:
+            record["ramp_chain"] = {"error": str(error)}
+            log(f"{record['corner']}: {record['case']} ramp chain not run: {error}")
+    return records
+
+
+def pin_capacitances(liberty_path):
+    """A function that gives an input pin's capacitance in fF from a written library."""
+    from oglit import sta
+    library = sta.read_library(liberty_path)
+
+    def capacitance(cell, pin):
+        found = sta.find_cell(library, cell)
+        group = sta.find_pin(found, pin) if found is not None else None
+        value = group["capacitance"] if group is not None else None
+        if value is None:
+            raise KeyError((cell, pin))
+        return float(sta.text_of(value)) * 1e3
+    return capacitance
+
+
+def pending_path_rows(pending, records):
+    """Pending rows that would list a miss of a gated path."""
+    keys = [f"path:{record['case']}/{record['corner']}/" for record in records]
+    return [row for row in read_pending(pending) if any(row.startswith(key) for key in keys)]
+
+
+def command_paths(args):
+    build = Path(args.build)
+    kit = Kit.open()
+    run = runfile.load(args.runfile, kit)
+    report = build / "report"
+    (report / "paths.json").unlink(missing_ok=True)
+    if not run.cases:
+        log(f"{run.path} names no path cases")
+        return 0
+    record, _, written = read_run(build, run)
+    records = time_paths(run, kit, build, written, write_models(run, build))
+    data = {"runfile": str(run.path), "name": run.name, "commit": git_commit(), "ngspice": pool.ngspice_version(),
+            "gate": bool(args.gate), "records": records}
+    report.mkdir(parents=True, exist_ok=True)
+    (report / "paths.json").write_text(json.dumps(data, indent=1) + "\n")
+    compare.write_csv(records, report / "paths.csv")
+    for image in compare.histograms(records, report):
+        log(f"wrote {image}")
+
+    found = compare.misses(records)
+    timed = sum(1 for entry in records if entry["status"] == compare.TIMED)
+    log(f"{timed} of {len(records)} path cases timed; {len(found)} misses; report in {report / 'paths.csv'}")
+    if not args.gate:
+        return 0
+
+    # The gate fails on any miss, and on any pending row that would excuse one
+    listed = pending_path_rows(args.pending, records)
+    for row in listed:
+        log(f"FAIL: {args.pending} lists a timed-path miss of a gated path, {row}")
+    for entry, edge in found:
+        what = "not timed" if edge is None else f"{edge} arrival {100 * entry['edges'][edge]['error']:+.2f}%"
+        log(f"FAIL: {entry['case']} at {entry['corner']}: {what}")
+    return 1 if found or listed else 0
+
+
 def command_publish(args):
     build = Path(args.build)
     run = runfile.load(args.runfile, Kit.open())
@@ -287,7 +428,17 @@ def command_publish(args):
         return 0
     if args.twin_exit is None:
         raise ValueError(f"{run.path} names the twin {run.internal}: give its exit status with --twin-exit")
-    publication = publish.publish(run, build, args.twin_exit, written, failed=record["failures"]).record()
+    path_misses = {}
+    if run.cases:
+        data = compare.read(build / "report" / "paths.json", run.path)
+        for entry in data["records"]:
+            summary = written.get(entry["corner"])
+            if summary is not None and entry.get("liberty_sha256") != summary["sha256"]:
+                raise ValueError(f"{build / 'report' / 'paths.json'}: {entry['case']} at {entry['corner']} was "
+                                 f"timed on another internal library; run oglit paths {run.path} again")
+        path_misses = compare.corner_misses(data["records"])
+    publication = publish.publish(run, build, args.twin_exit, written, failed=record["failures"],
+                                  path_misses=path_misses).record()
     (build / "report" / "publish.json").write_text(json.dumps(publication, indent=1) + "\n")
     rows = write_report(build, record, summaries, publication)
     log(f"published {len(publication['published'])} of {len(written)} corners; "
@@ -468,6 +619,11 @@ def main(argv=None):
     twins.add_argument("runfile")
     twins.add_argument("name")
     twins.set_defaults(handler=command_twins)
+    timing = commands.add_parser("paths", help="time the path cases of a run file in OpenSTA and ngspice")
+    timing.add_argument("runfile")
+    timing.add_argument("--gate", action="store_true", help="fail on any miss or path not timed")
+    timing.add_argument("--pending", default="signoff/pending", help="pending list that the gate reads")
+    timing.set_defaults(handler=command_paths)
     check = commands.add_parser("check", help="read written libraries back and map a design with each")
     check.add_argument("libraries", nargs="*")
     check.set_defaults(handler=command_check)

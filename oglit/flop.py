@@ -5,13 +5,11 @@ import re
 from dataclasses import dataclass, field
 
 from oglit import grid, logic, measure
-from oglit.characterise import (STEPS, WINDOW_MARGIN, CharacteriseError, capacitance_deck, check_arc,
-                                corner_points, instance_ports, pin_capacitance, point_window, ramp_time,
-                                run_grid)
+from oglit.arcdeck import (SETTLE, STEPS, WINDOW_MARGIN, CharacteriseError, capacitance_deck, check_arc,
+                           corner_points, drive_search, instance_ports, judge, pin_capacitance, point_window,
+                           ramp_time, run_grid)
 from oglit.pool import Deck, Job, render
 
-SETTLE = 0.1
-PUSHOUT = 0.10
 LEAD = 3
 RESOLUTION = 0.02
 BISECTION_LIMIT = 14
@@ -424,34 +422,6 @@ def check_watch(pins, vdd, entry, values):
     if abs(values["qwatch"] - before * vdd) > SETTLE * vdd:
         raise BisectionError(f"{entry['label']}: Q is {values['qwatch']:.4g} V before the trial's edges, "
                              f"not at {before * vdd:.4g} V")
-
-
-@dataclass(frozen=True)
-class Outcome:
-    passed: bool
-    delay: float | None
-    reason: str
-
-
-def judge(values, expect, level, event, vdd, reference=None, step=0.0):
-    """Whether Q did what the trial asks: settle within 10% of the rail, cross once, push out under 10%."""
-    target = level * vdd
-    if expect == "stay":
-        excursion = max(abs(values["qmax"] - target), abs(values["qmin"] - target))
-        if excursion > SETTLE * vdd:
-            return Outcome(False, None, f"Q moved {100 * excursion / vdd:.1f}% of the swing")
-        return Outcome(True, None, "Q stayed")
-    if abs(values["qend"] - target) > SETTLE * vdd:
-        return Outcome(False, None, f"Q ended at {100 * values['qend'] / vdd:.1f}% of the supply")
-    first, last = values.get("qfirst"), values.get("qlast")
-    if first is None or last is None:
-        return Outcome(False, None, "Q never crossed mid-rail")
-    if last - first > step:
-        return Outcome(False, None, f"Q crossed mid-rail more than once ({first:.4g} s and {last:.4g} s)")
-    delay = first - event
-    if reference is not None and not delay < (1 + PUSHOUT) * reference:
-        return Outcome(False, delay, f"push-out {100 * (delay / reference - 1):.1f}%")
-    return Outcome(True, delay, "Q switched")
 
 
 # Bisection
@@ -1083,7 +1053,6 @@ def complete(group):
 
 def largest_loads(nominal, flops, misses):
     """Q load axis of each flop, scaled to where its slower Q slew reaches the top thesis slew."""
-    from oglit.characterise import drive_search
     makers = {flop.cell: drive_jobs(nominal, flop, grid.THESIS_SLEWS_NS[0]) for flop in flops}
     found, broken = drive_search(nominal, makers)
     kept = []

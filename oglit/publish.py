@@ -306,7 +306,7 @@ def kept_cells(library, left_out):
     return [cell["name"] for cell in library["cells"] if cell["name"] not in whole and cell["name"] not in left_out]
 
 
-def publish(run, build, twin_exit, written, rerun=None, failed=()):
+def publish(run, build, twin_exit, written, rerun=None, failed=(), path_misses=None):
     """Write the published libraries of a run from its twin's report.
 
     written holds, for each corner the run wrote, its library, internal path and sha256. rerun
@@ -342,6 +342,15 @@ def publish(run, build, twin_exit, written, rerun=None, failed=()):
                 table = path.parent / "models" / f"reference.{corner}.csv"
                 miss.text += "; " + medians_text(signed_medians(table))
             publication.corners_out[corner] = miss
+
+    # Leave out every corner where a timed path missed or could not be timed
+    for corner, text in (path_misses or {}).items():
+        if corner not in corners:
+            continue
+        if corner in publication.corners_out:
+            publication.corners_out[corner].text += f"; timed paths also missed: {text}"
+        else:
+            publication.corners_out[corner] = Miss("timed paths", None, "10%", text)
 
     # Clear what an earlier step published
     for old in (build / "lib").glob("oglit_*.lib"):

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from oglit import cli, configs, histograms, publish
+from oglit import compare, configs, histograms, publish
 from oglit.kit import parse_corner_name
 
 PREFIX = "sky130_fd_sc_hd__"
@@ -259,6 +259,20 @@ def decision(corner, publication):
     return "left out"
 
 
+def interior_table(rows):
+    """Markdown table of (corner, interior point) rows."""
+    lines = ["| corner | cell | axis | point | between | probe arc | table | at slew (ns), load (fF) "
+             "| table (ns) | ngspice (ns) | error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, point in rows:
+        unit = "ns" if point["axis"] == "slew" else "fF"
+        low, high = point["between"]
+        lines.append(f"| {corner} | {point['cell'].removeprefix('sky130_fd_sc_hd__')} | {point['axis']} "
+                     f"| {point['point']:.4g} {unit} | {low:.4g} to {high:.4g} | {point['output']}: {point['arc']} "
+                     f"| {point['table']} | {point['slew_ns']:.4g}, {point['load_ff']:.4g} | {point['table_ns']:.4g} "
+                     f"| {point['ngspice_ns']:.4g} | {point['error_pct']:+.2f}% |")
+    return lines
+
+
 def run_lines(data):
     record = data["record"]
     return [
@@ -296,7 +310,7 @@ def interior_lines(corners):
     else:
         lines += ["An interior point was added where the bilinear value between two points missed ngspice by "
                   "more than half the arc bound. The error is that of the probe arc before the point was added.", ""]
-        lines += cli.interior_table(rows)
+        lines += interior_table(rows)
 
     own = [(corner.name, cell, axis) for corner in corners if corner.summary
            for cell, axis in sorted(corner.summary["cell_slews_ns"].items())]
@@ -423,8 +437,21 @@ def render(data):
     lines += cell_lines(corners)
     lines += left_out_lines(corners, publication)
     lines += kit_lines(corners, data)
+    lines += path_lines(data.get("paths"))
     lines += gate_lines(data["gate_report"], data, corners, publication)
     return "\n".join(lines) + "\n"
+
+
+def path_lines(paths):
+    if paths is None:
+        return []
+    label = f"`oglit paths {paths['runfile']}` at OGLIT commit {paths.get('commit', 'unknown')}"
+    lines = ["## Path timing", "",
+             "Each path case is timed by OpenSTA on the corner's internal library and simulated as a whole in "
+             "one ngspice deck. The error is the STA arrival at the capture flop's D against the SPICE arrival, "
+             "relative to the SPICE arrival, and the bound is 10%. `build/report/paths.csv` holds every stage's "
+             "delay and slew beside the arrivals."]
+    return lines + compare.tables(paths["records"], label) + [""]
 
 
 # Whole document
@@ -458,7 +485,15 @@ def gather(run, build, record, written, command):
         raise ResultsError(f"{error.filename}: cannot read the published library ({error.strerror})") from None
     publish.check_inputs(gate, gate_path, digests)
 
-    return {"record": record, "command": command, "twin": twin_name, "gate": gate_name,
+    # Read the path report of the same run
+    paths = None
+    if run.cases:
+        try:
+            paths = compare.read(build / "report" / "paths.json", run.path)
+        except compare.CompareError as error:
+            raise ResultsError(str(error)) from None
+
+    return {"record": record, "command": command, "twin": twin_name, "gate": gate_name, "paths": paths,
             "published": str(run.published), "corners": corners, "publication": publication,
             "histograms": summary, "gate_report": gate}
 

@@ -14,10 +14,11 @@ from oglit.kit import LIBRARY, Kit, KitError, corner_name, parse_corner_name
 
 CELLS = ("dfrtp_4", "o311ai_2", "mux4_1", "fa_2", "dlygate4sd3_1", "clkinv_8")
 TEMPERATURE_RANGE = (-40.0, 125.0)
-TOP_KEYS = ("name", "process", "temperature", "supplies", "corner", "cells", "samples", "seed", "signoff")
+TOP_KEYS = ("name", "process", "temperature", "supplies", "corner", "cells", "samples", "seed", "signoff", "paths")
 CORNER_KEYS = ("process", "temperature", "vdd")
 CORNER_OPTIONAL_KEYS = ("cells",)
 SIGNOFF_KEYS = ("published", "internal")
+PATHS_KEYS = ("cases", "corners")
 
 
 class RunFileError(Exception):
@@ -47,6 +48,8 @@ class RunFile:
     corners: list[Corner]
     published: str | None = None
     internal: str | None = None
+    cases: list[Path] = field(default_factory=list)
+    path_corners: list[str] = field(default_factory=list)
 
     def cells_at(self, corner: Corner) -> list[str]:
         """The cells characterised at a corner: its own list where it gives one, else the run's."""
@@ -260,6 +263,38 @@ def load(path: str | Path, kit: Kit | None = None) -> RunFile:
         if published == internal:
             check.fail("internal", "the internal twin must be another file than the published configuration", "signoff", None)
 
+    # Find the path cases and the corners that time them
+    cases, path_corners = [], []
+    if "paths" in data:
+        table = data["paths"]
+        if not isinstance(table, dict):
+            check.fail("paths", "expected a [paths] table with cases and, optionally, corners")
+        for key in table:
+            if key not in PATHS_KEYS:
+                check.fail(key, f"unknown key (known keys: {', '.join(PATHS_KEYS)})", "paths", None)
+        if "cases" not in table:
+            check.fail("cases", "key is missing", "paths", None)
+        patterns = table["cases"]
+        if not isinstance(patterns, list) or not patterns or not all(isinstance(item, str) for item in patterns):
+            check.fail("cases", "expected a non-empty list of path case files or patterns", "paths", None)
+        for pattern in patterns:
+            if pattern.startswith("/"):
+                check.fail("cases", f"{pattern!r} is not a relative path", "paths", None)
+            found = sorted(Path().glob(pattern))
+            if not found:
+                check.fail("cases", f"no path case matches {pattern!r}", "paths", None)
+            cases += [case for case in found if case not in cases]
+        path_corners = list(corner_names)
+        if "corners" in table:
+            wanted = table["corners"]
+            if not isinstance(wanted, list) or not wanted or not all(isinstance(item, str) for item in wanted):
+                check.fail("corners", "expected a non-empty list of corner names", "paths", None)
+            for corner_label in wanted:
+                if corner_label not in corner_names:
+                    check.fail("corners", f"corner {corner_label} is not one of the run's "
+                                          f"({', '.join(corner_names)})", "paths", None)
+            path_corners = [corner_label for corner_label in corner_names if corner_label in wanted]
+
     return RunFile(
         name=name,
         path=path,
@@ -269,6 +304,8 @@ def load(path: str | Path, kit: Kit | None = None) -> RunFile:
         corners=corners,
         published=published,
         internal=internal,
+        cases=cases,
+        path_corners=path_corners,
     )
 
 

@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from oglit.characterise import ramp_time
+from oglit.arcdeck import ramp_time
 
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 TEMPLATE = Path(__file__).resolve().parent / "cases" / "flop_sweep.sp"

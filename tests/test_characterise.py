@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from oglit import bench, characterise, grid, logic, pool
-from oglit.characterise import CharacteriseError, Plan
+from oglit import arcdeck, bench, characterise, grid, logic, pool
+from oglit.arcdeck import CharacteriseError
+from oglit.characterise import Plan
 from oglit.kit import CellView, PinView
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -26,8 +27,8 @@ def inverter_arc(setup):
 def capacitance_of(setup, slew_ns, load_ff):
     params = characterise.arc_params(setup, INVERTER, "Y", inverter_arc(setup), {}, slew_ns, load_ff, 2e-9)
     params["title"] += " capacitance"
-    values = pool.run_job(pool.Job(characterise.capacitance_deck, params), setup.build)
-    return characterise.pin_capacitance(values, setup.vdd)
+    values = pool.run_job(pool.Job(arcdeck.capacitance_deck, params), setup.build)
+    return arcdeck.pin_capacitance(values, setup.vdd)
 
 
 # Side states kept by the screening
@@ -261,19 +262,19 @@ def test_default_tables_take_the_slowest_cube_at_each_point(order):
 
 def test_pin_capacitance_signs():
     vdd = 1.8
-    rise, fall = characterise.pin_capacitance({"qrise": -10e-15 * vdd, "qfall": 12e-15 * vdd}, vdd)
+    rise, fall = arcdeck.pin_capacitance({"qrise": -10e-15 * vdd, "qfall": 12e-15 * vdd}, vdd)
     print(f"rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF")
     assert (rise, fall) == (pytest.approx(10e-15), pytest.approx(12e-15))
     for values in ({"qrise": 10e-15 * vdd, "qfall": 12e-15 * vdd}, {"qrise": -10e-15 * vdd, "qfall": -12e-15 * vdd},
                    {"qrise": 10e-15 * vdd, "qfall": -12e-15 * vdd}, {"qrise": 0.0, "qfall": 12e-15 * vdd}):
         with pytest.raises(CharacteriseError, match="wrong sign"):
-            characterise.pin_capacitance(values, vdd)
+            arcdeck.pin_capacitance(values, vdd)
         print(f"refused {values}")
 
 
 def test_pin_capacitance_needs_both_charges():
     with pytest.raises(KeyError):
-        characterise.pin_capacitance({"qrise": -1e-14}, 1.8)
+        arcdeck.pin_capacitance({"qrise": -1e-14}, 1.8)
     print("refused")
 
 
@@ -299,7 +300,7 @@ def series_charging(setup, load_ff):
         title=f"{INVERTER} A through {SERIES_OHMS:g} ohm at {setup.corner.name}", models=setup.models,
         netlist=setup.netlist(INVERTER), temperature=f"{setup.temperature:g}", vdd=f"{vdd:g}",
         t1=f"{t1:g}", t1r=f"{t1 + 1e-12:g}", t2=f"{t2:g}", t2r=f"{t2 + 1e-12:g}",
-        resistance=f"{SERIES_OHMS:g}", ports=characterise.instance_ports(setup.ports(INVERTER)),
+        resistance=f"{SERIES_OHMS:g}", ports=arcdeck.instance_ports(setup.ports(INVERTER)),
         cell=INVERTER, load=f"{load_ff * 1e-15:g}", step="1e-12", stop=f"{2 * half + t1:g}",
         mid=f"{vdd / 2:g}")
     return pool.run_deck(pool.Deck("series charging", text, ["trise", "tfall"]), setup.build)
@@ -477,7 +478,7 @@ def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None):
     setup = corner_setup("tt_025C_1v80")
     plan = characterise.plans_for(setup, INVERTER)[0]
     key, sides = characterise.state_key({}), {}
-    corners = characterise.corner_points(SLEWS, LOADS)
+    corners = arcdeck.corner_points(SLEWS, LOADS)
     plan.sizing = {key: {"responses": {point: 1e-10 for point in corners}, "window": 1e-9}}
     plan.chosen = {key: sides}
     plan.tables = {name: [[plane(slew, load) for load in LOADS] for slew in SLEWS]

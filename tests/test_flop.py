@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from oglit import flop, measure, pool
-from oglit.characterise import CharacteriseError
+from oglit import arcdeck, flop, measure, pool
+from oglit.arcdeck import CharacteriseError
 from oglit.flop import Bisection, BisectionError, Constraint, FlopPins
 from oglit.kit import CellView, PinView
 
@@ -152,7 +152,7 @@ def test_seeded_high_end_is_judged_against_the_far_trial():
           f"{search.bisection.high * 1e9:.4f} ns")
 
     # Taken as its own reference, the pushed-out high end would have passed
-    assert flop.judge(figures, "switch", 1, event, VDD).passed
+    assert arcdeck.judge(figures, "switch", 1, event, VDD).passed
     assert search.reference == pytest.approx(0.40e-9)
     assert search.bisection.outcomes[high] is False
     assert search.bisection.low == high and search.bisection.widenings == 1
@@ -297,7 +297,7 @@ def values(end, first=1.0e-9, last=None, high=None, low=None):
 @pytest.mark.parametrize("level, end, passed", [(1, 0.89 * VDD, False), (1, 0.91 * VDD, True),
                                                  (0, 0.11 * VDD, False), (0, 0.09 * VDD, True)])
 def test_q_must_settle_within_ten_percent_of_its_rail(level, end, passed):
-    outcome = flop.judge(values(end), "switch", level, 0.5e-9, VDD)
+    outcome = arcdeck.judge(values(end), "switch", level, 0.5e-9, VDD)
     print(f"Q to {level}, ends at {end / VDD:.2f} of VDD: {outcome}")
     assert outcome.passed is passed
 
@@ -306,15 +306,15 @@ def test_q_must_settle_within_ten_percent_of_its_rail(level, end, passed):
 def test_pushout_must_stay_under_ten_percent(pushout, passed):
     reference = 400e-12
     event = 2e-9
-    outcome = flop.judge(values(VDD, first=event + (1 + pushout) * reference), "switch", 1, event, VDD, reference)
+    outcome = arcdeck.judge(values(VDD, first=event + (1 + pushout) * reference), "switch", 1, event, VDD, reference)
     print(f"push-out {pushout:.0%}: {outcome}")
     assert outcome.passed is passed
     assert outcome.delay == pytest.approx((1 + pushout) * reference)
 
 
 def test_second_crossing_and_no_crossing_fail():
-    twice = flop.judge(values(VDD, first=1.0e-9, last=1.3e-9), "switch", 1, 0.5e-9, VDD, step=1e-12)
-    never = flop.judge(values(VDD, first=None, last=None), "switch", 1, 0.5e-9, VDD)
+    twice = arcdeck.judge(values(VDD, first=1.0e-9, last=1.3e-9), "switch", 1, 0.5e-9, VDD, step=1e-12)
+    never = arcdeck.judge(values(VDD, first=None, last=None), "switch", 1, 0.5e-9, VDD)
     assert not twice.passed and "more than once" in twice.reason
     assert not never.passed and "never crossed" in never.reason
 
@@ -323,7 +323,7 @@ def test_second_crossing_and_no_crossing_fail():
                                                       (1, VDD, 0.89 * VDD, False), (1, VDD, 0.91 * VDD, True)])
 def test_a_standing_q_may_move_under_ten_percent(level, high, low, passed):
     start = level * VDD
-    outcome = flop.judge(values(start, first=None, high=high, low=low), "stay", level, 0.5e-9, VDD)
+    outcome = arcdeck.judge(values(start, first=None, high=high, low=low), "stay", level, 0.5e-9, VDD)
     print(f"Q stays at {level}, between {low / VDD:.2f} and {high / VDD:.2f} of VDD: {outcome}")
     assert outcome.passed is passed
 
@@ -560,8 +560,8 @@ def test_a_trial_gives_the_same_figures_alone_and_after_another(corner_setup, tm
 
     # D after the clock is not stored, D well before it is
     trial = flop.trial_of(PINS, late)
-    assert flop.judge(flop.trial_values(pair, 0), "switch", 1, trial.event, setup.vdd).passed is False
-    assert flop.judge(after, "switch", 1, trial.event, setup.vdd).passed is True
+    assert arcdeck.judge(flop.trial_values(pair, 0), "switch", 1, trial.event, setup.vdd).passed is False
+    assert arcdeck.judge(after, "switch", 1, trial.event, setup.vdd).passed is True
 
 
 def test_trial_crossings_may_fail_but_a_garbled_value_may_not():
@@ -636,7 +636,7 @@ STEP_POINTS = {
 
 def one_search(setup, point, constraint):
     made_up = flop.Flop(FLOP, PINS, loads=[12.64, 32.87, 75.85, 161.8, 333.7])
-    ramp = flop.ramp_time(max(point["related"], point["constrained"]) * 1e-9, setup.thresholds, "rise")
+    ramp = arcdeck.ramp_time(max(point["related"], point["constrained"]) * 1e-9, setup.thresholds, "rise")
     unit = flop.UNIT_MARGIN * (point["response"] + ramp)
     bisection = Bisection(-unit, unit, flop.RESOLUTION * point["delay"], flop.BISECTION_LIMIT, constraint.label)
     return flop.Search(made_up, constraint, point["related"], point["constrained"], 0, unit,

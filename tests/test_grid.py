@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from oglit import characterise, grid, logic, measure, pool
+from oglit import arcdeck, characterise, grid, logic, measure, pool
 from oglit.grid import GridError
 
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
@@ -206,8 +206,8 @@ def inverter_capacitance(setup, slew, load):
     arc = logic.sensitising_cubes(logic.parse(view.pin("Y").function), "A", view.inputs)[0]
     params = characterise.arc_params(setup, INVERTER, "Y", arc, {}, slew * 1e9, load * 1e15, 2e-9)
     params["title"] += " capacitance"
-    values = pool.run_job(pool.Job(characterise.capacitance_deck, params), setup.build)
-    return characterise.pin_capacitance(values, setup.vdd)
+    values = pool.run_job(pool.Job(arcdeck.capacitance_deck, params), setup.build)
+    return arcdeck.pin_capacitance(values, setup.vdd)
 
 
 def inverter_delay(setup, slew, load, delay):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from oglit import characterise, grid, pool
+from oglit import arcdeck, characterise, grid, pool
 from oglit.kit import corner_name
 from oglit.pool import Deck, DeckError, Job
 
@@ -290,13 +290,13 @@ def test_halved_step_moves_little(corner_setup, monkeypatch, name, point):
     key, sides = next(iter(plan.chosen.items()))
     slew = slews[0] if point == "smallest" else slews[len(slews) // 2]
     load = loads[0] if point == "smallest" else loads[len(loads) // 2]
-    window = characterise.point_window(plan.sizing[key], slew, load, slews, loads)
+    window = arcdeck.point_window(plan.sizing[key], slew, load, slews, loads)
     print(f"{name} {point}: slew {slew:.4g} ns, load {load:.4g} fF, window {window * 1e9:.4g} ns", flush=True)
 
     # Run the point with the normal and the halved step
     params = characterise.arc_params(setup, CLKINV, plan.output, plan.arc, sides, slew, load, window)
     jobs = [Job(characterise.arc_deck, dict(params, steps=steps), f"{steps} steps")
-            for steps in (characterise.STEPS, 2 * characterise.STEPS)]
+            for steps in (arcdeck.STEPS, 2 * arcdeck.STEPS)]
     normal, halved = pool.run_jobs(jobs, setup.build, workers=2)
     for result in (normal, halved):
         assert not isinstance(result, Exception), result

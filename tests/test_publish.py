@@ -32,7 +32,8 @@ class Project:
 
     def __init__(self, folder, header):
         self.folder = folder
-        for name in ("runs/ci.toml", "signoff/oglit.toml", "signoff/internal.toml", "signoff/oglit.limits.toml"):
+        for name in ("runs/ci.toml", "signoff/oglit.toml", "signoff/internal.toml", "signoff/oglit.limits.toml",
+                     "tests/cases/paths/ci_path.path"):
             (folder / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(ROOT / name, folder / name)
         self.build = Path("build")
@@ -56,6 +57,23 @@ class Project:
         (self.build / "report").mkdir()
         (self.build / "report" / "run.json").write_text(json.dumps(self.record))
         self.reruns = []
+        self.paths()
+
+    def paths(self, errors=None):
+        """Write paths.json as oglit paths does, every edge within the bound unless errors says otherwise."""
+        errors = errors or {}
+        records = []
+        for corner in self.run.path_corners:
+            edges = {}
+            for edge in ("rise", "fall"):
+                error = errors.get((corner, edge), 0.01)
+                edges[edge] = {"sta_arrival_ns": 1.0 + error, "spice_arrival_ns": 1.0, "error": error,
+                               "met": abs(error) <= 0.10, "launch_edge": edge, "stages": []}
+            records.append({"case": "ci_path", "corner": corner, "vdd": CORNERS[corner][2], "status": "timed",
+                            "liberty_sha256": self.written[corner]["sha256"], "edges": edges})
+        path = self.build / "report" / "paths.json"
+        path.write_text(json.dumps({"runfile": "runs/ci.toml", "records": records}))
+        return path
 
     def twin(self, case, edit=None, inputs=True):
         """Install a fixture as the twin's report.json, judging the libraries just written."""
@@ -399,6 +417,38 @@ def test_publish_command(project, monkeypatch, capsys):
     assert json.loads((project.build / "report" / "publish.json").read_text())["name"] == "oglit"
 
 
+def test_path_miss_leaves_the_corner_out(project, monkeypatch, capsys):
+    project.twin("publish_twin")
+    project.paths({("tt_025C_0v90", "fall"): -0.101})
+    monkeypatch.setattr(publish, "signoff_reference", project.rerun_with("publish_rerun_pass"))
+    assert cli.main(["publish", "runs/ci.toml", "--twin-exit", "1"]) == 0
+    print(capsys.readouterr().out)
+    assert sorted(path.name for path in (project.build / "lib").glob("oglit_*.lib")) == ["oglit_tt_025C_1v80.lib"]
+    rows = project.unmet()
+    print(list(rows))
+    corner = rows["oglit:liberty:tt_025C_0v90/present"]
+    assert corner["figure"] == "timed paths"
+    assert "ci_path fall arrival -10.10% against SPICE" in corner["error"]
+    assert rows["path:ci_path/tt_025C_0v90/fall"]["value"] == "-10.10%"
+    assert "path:ci_path/tt_025C_1v80/rise" not in rows
+
+
+def test_publish_needs_the_path_report(project, capsys):
+    project.twin("publish_twin")
+    (project.build / "report" / "paths.json").unlink()
+    assert cli.main(["publish", "runs/ci.toml", "--twin-exit", "1"]) == 2
+    assert "no path report; run oglit paths first" in capsys.readouterr().err
+
+
+def test_publish_refuses_paths_timed_on_other_libraries(project, capsys):
+    project.twin("publish_twin")
+    data = json.loads((project.build / "report" / "paths.json").read_text())
+    data["records"][1]["liberty_sha256"] = "0" * 64
+    (project.build / "report" / "paths.json").write_text(json.dumps(data))
+    assert cli.main(["publish", "runs/ci.toml", "--twin-exit", "1"]) == 2
+    assert "was timed on another internal library" in capsys.readouterr().err
+
+
 def test_publish_command_needs_the_exit_status(project, capsys):
     project.twin("publish_twin")
     assert cli.main(["publish", "runs/ci.toml"]) == 2
@@ -454,6 +504,8 @@ def test_run_then_publish(stand_in_run, capsys):
         assert "complete" not in record["library"]["cells"][0]
     project.written = written
     project.twin("publish_twin")
+    assert not (project.build / "report" / "paths.json").exists()
+    project.paths()
     assert cli.main(["publish", "runs/ci.toml", "--twin-exit", "1"]) == 0
     assert sorted(path.name for path in (project.build / "lib").glob("oglit_*.lib")) == [
         "oglit_tt_025C_0v90.lib", "oglit_tt_025C_1v80.lib"]

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "extract"))
 
 import rc_study  # noqa: E402
-from oglit import characterise, measure  # noqa: E402
+from oglit import arcdeck, measure  # noqa: E402
 
 
 MODEL = rc_study.MODEL
@@ -89,7 +89,7 @@ def test_flop_must_settle_within_ten_percent(e1, e2, settled):
 def test_flop_glitch_is_refused():
     params = {"vdd": 1.8, "window": 8e-9}
     values = dict(flop_values(1.8, 0.95, 0.05), l2=5.1e-9)
-    with pytest.raises(characterise.NonMonotonic, match="edge 2"):
+    with pytest.raises(arcdeck.NonMonotonic, match="edge 2"):
         rc_study.check_flop(params, values)
 
 

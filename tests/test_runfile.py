@@ -151,6 +151,11 @@ REFUSALS = [
     ("signoff_not_toml", 10, "signoff.internal", "'signoff/pair-internal' is not the relative path"),
     ("signoff_same", 10, "signoff.internal", "another file"),
     ("signoff_corners", 7, "signoff.published", "7 is not the relative path"),
+    ("paths_unknown_key", 10, "paths.supplies", "unknown key"),
+    ("paths_no_cases", 8, "paths.cases", "key is missing"),
+    ("paths_no_match", 9, "paths.cases", "no path case matches 'tests/cases/paths/absent_*.path'"),
+    ("paths_bad_corner", 10, "paths.corners", "corner tt_025C_1v20 is not one of the run's"),
+    ("paths_absolute", 9, "paths.cases", "is not a relative path"),
 ]
 
 
@@ -202,3 +207,21 @@ def test_missing_kit(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(RunFileError, match="nokit"):
         load(ROOT / "runs" / "ci.toml")
+
+
+def test_path_cases(kit, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    run = load(case("paths"), kit)
+    print(run.cases, run.path_corners)
+    assert run.cases[0] == Path("tests/cases/paths/ci_path.path")
+    assert len(run.cases) == len(set(run.cases)) == len(list((ROOT / "tests/cases/paths").glob("*.path")))
+    assert run.path_corners == ["tt_025C_0v90"]
+
+
+def test_committed_path_cases(kit, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    ci = load(ROOT / "runs" / "ci.toml", kit)
+    assert ci.cases == [Path("tests/cases/paths/ci_path.path")]
+    assert ci.path_corners == ["tt_025C_1v80", "tt_025C_0v90"]
+    default = load(ROOT / "runs" / "default.toml", kit)
+    assert len(default.cases) >= 6 and default.path_corners == [corner.name for corner in default.corners]

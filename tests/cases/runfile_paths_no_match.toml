@@ -1,0 +1,9 @@
+name = "paths_no_match"
+process = "tt"
+temperature = 25
+supplies = [1.80, 0.90]
+samples = 1
+seed = 1
+
+[paths]
+cases = ["tests/cases/paths/absent_*.path"]

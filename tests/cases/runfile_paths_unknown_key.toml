@@ -1,0 +1,10 @@
+name = "paths_unknown_key"
+process = "tt"
+temperature = 25
+supplies = [1.80, 0.90]
+samples = 1
+seed = 1
+
+[paths]
+cases = ["tests/cases/paths/ci_path.path"]
+supplies = [1.80]

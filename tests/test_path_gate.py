@@ -1,0 +1,79 @@
+"""The timed-path gate of oglit paths."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from oglit import cli, compare
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def timed(corner, error):
+    edges = {edge: {"sta_arrival_ns": 1.0 + error, "spice_arrival_ns": 1.0, "error": error,
+                    "met": abs(error) <= compare.BOUND, "launch_edge": edge, "stages": []}
+             for edge in compare.EDGES}
+    return {"case": "ci_path", "corner": corner, "vdd": 1.8, "status": compare.TIMED, "edges": edges}
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    for name in ("runs/ci.toml", "tests/cases/paths/ci_path.path"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("# pending\narc:power  not built yet\n")
+    (tmp_path / "build" / "report").mkdir(parents=True)
+    (tmp_path / "build" / "report" / "run.json").write_text(json.dumps({"runfile": "runs/ci.toml", "corners": []}))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli, "write_models", lambda run, build: {})
+    monkeypatch.setattr(cli.pool, "ngspice_version", lambda: "ngspice-test")
+    return tmp_path
+
+
+def run_gate(monkeypatch, records, gate=True):
+    monkeypatch.setattr(cli, "time_paths", lambda run, kit, build, written, models: records)
+    return cli.main(["paths", "runs/ci.toml"] + (["--gate"] if gate else []))
+
+
+@pytest.mark.parametrize("error,status", [(0.099, 0), (-0.099, 0), (0.101, 1), (-0.101, 1)])
+def test_gate_just_inside_and_past_the_bound(folder, monkeypatch, capsys, error, status):
+    assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.01), timed("tt_025C_0v90", error)]) == status
+    out = capsys.readouterr().out
+    print(out)
+    data = json.loads((folder / "build" / "report" / "paths.json").read_text())
+    assert data["gate"] is True and len(data["records"]) == 2
+    assert (folder / "build" / "report" / "paths.csv").is_file()
+    assert (folder / "build" / "report" / "path_error_tt_025C_0v90.png").is_file()
+
+
+def test_miss_is_a_finding_without_the_gate(folder, monkeypatch):
+    assert run_gate(monkeypatch, [timed("tt_025C_0v90", 0.2)], gate=False) == 0
+
+
+def test_path_not_timed_fails_the_gate(folder, monkeypatch, capsys):
+    record = timed("tt_025C_0v90", 0.0)
+    record.update(status=compare.NOT_TIMED, reason="sky130_fd_sc_hd__clkinv_8 A->Y has no cell_rise")
+    assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.0), record]) == 1
+    assert "FAIL: ci_path at tt_025C_0v90: not timed" in capsys.readouterr().out
+
+
+def test_pending_row_of_a_gated_path_fails(folder, monkeypatch, capsys):
+    with open(folder / "signoff" / "pending", "a") as stream:
+        stream.write("path:ci_path/tt_025C_0v90/rise  a listed miss\n")
+    assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.0), timed("tt_025C_0v90", 0.0)]) == 1
+    assert "lists a timed-path miss of a gated path, path:ci_path/tt_025C_0v90/rise" in capsys.readouterr().out
+
+
+def test_pending_row_of_another_corner_is_not_the_gate(folder, monkeypatch):
+    with open(folder / "signoff" / "pending", "a") as stream:
+        stream.write("path:ci_path/tt_025C_0v70/rise  a finding of the default run\n")
+    assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.0), timed("tt_025C_0v90", 0.0)]) == 0
+
+
+def test_unreadable_pending_list_fails(folder, monkeypatch, capsys):
+    (folder / "signoff" / "pending").unlink()
+    assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.0)]) == 2
+    assert "signoff/pending" in capsys.readouterr().err

@@ -2,7 +2,7 @@
 
 OGLIT (Operating-voltage Gate-Level Inspection of Timing) tells you how far OpenSTA can be trusted on sky130_fd_sc_hd paths as the supply drops from the kit's nominal 1.80 V toward and below the device threshold. It extracts kit cells from their layout with Magic, characterises them in ngspice at each supply, and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from OGLIT's own ngspice runs on this machine's sky130A kit.
 
-This release characterises the six cells from RC-extracted netlists, including the flop sky130_fd_sc_hd__dfrtp_4 with its clock-to-Q, clear and constraints, and mux4_1's select pins as separate positive- and negative-unate arcs per cube. CI signs off sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlygate4sd3_1, and `make library` judges all six over the whole supply sweep (`doc/results.md`). The verdict is SIGNOFF OPEN, not a sign-off, while `signoff/pending` holds rows: the path timing, Monte Carlo and the sigma tables are not built yet, mux4_1 and fa_2 do not fit in CI's time, and ss_n40C_1v28 and the default run's 1.80 V miss the kit median. Each stands as a row there.
+This release characterises the six cells from RC-extracted netlists, including the flop sky130_fd_sc_hd__dfrtp_4 with its clock-to-Q, clear and constraints, and mux4_1's select pins as separate positive- and negative-unate arcs per cube. CI signs off sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlygate4sd3_1, and `make library` judges all six over the whole supply sweep (`doc/results.md`). It also times short flop-to-flop path cases (`tests/cases/paths/`) in OpenSTA on the internal libraries and simulates the same paths whole in ngspice, and reports the arrival error at the capture flop for every case and supply (user guide, section Path timing). The verdict is SIGNOFF OPEN, not a sign-off, while `signoff/pending` holds rows: the path slack, Monte Carlo and the sigma tables are not built yet, mux4_1 and fa_2 do not fit in CI's time, and ss_n40C_1v28 and the default run's 1.80 V miss the kit median. Each stands as a row there.
 
 ## Getting started
 
@@ -11,9 +11,9 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
     make run     # the main job on runs/default.toml: tt, 25 C, 1.80 V down to 0.70 V
     make test    # everything CI runs
 
-`make run` characterises every cell at every supply and writes an internal library per supply in `build/lib/internal/oglit_CORNER.lib`. It then runs signoff on the internal libraries (`signoff/library-internal.toml`) as a measurement and publishes, in `build/lib/oglit_CORNER.lib`, what passed. The report in `build/report/report.md` names the run file, the git commit and the ngspice version, and `build/report/unmet.csv` lists every miss with its measured figure. Another run file is chosen with `make run RUN=runs/ci.toml`. `make library` runs the main job, reads every library back with `oglit check` and judges the published ones with `signoff run signoff/library.toml`, and `make results` then writes `doc/results.md` from that run.
+`make run` characterises every cell at every supply and writes an internal library per supply in `build/lib/internal/oglit_CORNER.lib`. It times every path case at every supply on those libraries (`oglit paths`, results in `build/report/paths.csv`), then runs signoff on the internal libraries (`signoff/library-internal.toml`) as a measurement and publishes, in `build/lib/oglit_CORNER.lib`, what passed. The report in `build/report/report.md` names the run file, the git commit and the ngspice version, and `build/report/unmet.csv` lists every miss with its measured figure. Another run file is chosen with `make run RUN=runs/ci.toml`. `make library` runs the main job, reads every library back with `oglit check` and judges the published ones with `signoff run signoff/library.toml`, and `make results` then writes `doc/results.md` from that run.
 
-`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8, o311ai_2 and dfrtp_4 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`, and dlygate4sd3_1 at the first and the last), publishes it through `signoff/internal.toml`, runs `signoff run signoff/oglit.toml` on the published libraries, and checks that every unmet figure of the run stands in `signoff/pending`. Right after the CI sample, the `sweep` stage runs the tests marked `after_run`, which check each flop constraint of dfrtp_4 in the sample's results against a direct time sweep of their own, while the `pytest` stage leaves those tests out.
+`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8, o311ai_2 and dfrtp_4 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`, and dlygate4sd3_1 at the first and the last), times the CI path case (`tests/cases/paths/ci_path.path`) at `tt_025C_1v80` and `tt_025C_0v90`, failing on any arrival more than 10% from ngspice or any case not timed, publishes the sample through `signoff/internal.toml`, runs `signoff run signoff/oglit.toml` on the published libraries, and checks that every unmet figure of the run stands in `signoff/pending`. Right after the CI sample, the `sweep` stage runs the tests marked `after_run`, which check each flop constraint of dfrtp_4 in the sample's results against a direct time sweep of their own and the CI path case's arrivals at `tt_025C_0v90` against an independent path deck of their own, while the `pytest` stage leaves those tests out.
 
 ## Tools
 
@@ -21,7 +21,7 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
 |---|---|
 | Magic | extraction of the kit GDS with its resistor networks, the diffusion under each device left to its model (`make netlists`, `doc/extraction.md`) |
 | ngspice | every simulation, one thread a run |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty and mapping a small design |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty, timing the path cases and mapping a small design |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 with numpy, joblib, liberty-parser and matplotlib | the package itself and its error histograms |
 

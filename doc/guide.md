@@ -80,6 +80,52 @@ A flop is written with its `ff` group and its clock pin marked `clock : true`. T
 
 A cell that the flow cannot characterise at a corner is named in the header of both libraries and in `unmet.csv` as `cell:CELL/CORNER`, while the rest of the corner is written.
 
+## Path timing
+
+A path case is a text file with one instance per line: a launch flop, the combinational stages in any order, a capture flop, and optional wires. Pins are bound as PIN=NET, and 0 and 1 tie a pin low or high.
+
+    # clkinv into o311ai into mux4, captured by a dfrtp
+    clock   CLK
+    launch  FF0  sky130_fd_sc_hd__dfrtp_4      CLK=CLK D=D0 RESET_B=1 Q=N1
+    stage   U1   sky130_fd_sc_hd__clkinv_8     A=N1 Y=N2
+    stage   U2   sky130_fd_sc_hd__o311ai_2     A1=N2 A2=0 A3=0 B1=1 C1=1 Y=N3
+    stage   U3   sky130_fd_sc_hd__mux4_1       A0=N3 A1=0 A2=0 A3=0 S0=0 S1=0 X=N4
+    capture FF1  sky130_fd_sc_hd__dfrtp_4      CLK=CLK D=N4 RESET_B=1 Q=Q1
+    net     N3   cap=5f res=20
+
+A case is one chain from the launch flop's Q to the capture flop's D. Each stage reads exactly one net of the chain and has its other inputs tied, and the ties must let the path input reach the output. An output may drive a net that nothing reads (fa_2's COUT in `tests/cases/paths/adder_sum.path`). The launch flop's D is driven by the testbench, and the flops' RESET_B must be tied to 1. A `net` line gives a wire's capacitance and resistance, with the usual SPICE scale letters. The reader (`oglit/paths.py`) refuses a case with the file and line for an unknown cell, pin or net, an unbound input, a net driven twice, a net read but never driven, a missing or second launch or capture flop, a duplicate instance, a loop, a stage off the chain, a tie that blocks the path, or a garbled `net` value. Each refusal has its own file under `tests/cases/paths/refused/`.
+
+A run file names its cases and, optionally, the corners that time them:
+
+    [paths]
+    cases = ["tests/cases/paths/*.path"]
+    corners = ["tt_025C_1v80", "tt_025C_0v90"]
+
+`oglit paths RUNFILE` (run by `make run` and `make ci-sample` between `oglit run` and the publish step) times every case at every path corner in three steps.
+
+| step | what is done |
+|---|---|
+| STA (`oglit/sta.py`) | A Verilog netlist, an SDC and a SPEF are written under `build/paths/CORNER/CASE/`. The SDC has one clock on CLK whose transition is the corner's smallest index slew, and the tied pins are set with `set_case_analysis` and `set_disable_timing`. OpenSTA reads the internal library and runs `report_checks` to FF1/D for each edge, for max and min paths, as JSON and as text. The period is then set to 1.25 times the setup requirement (max arrival plus FF1's setup time) and the checks are run again. The SDF that `write_sdf` writes is read back in a fresh OpenSTA session. |
+| SPICE (`oglit/pathsim.py`, `oglit/decks/path.sp`) | One deck holds every instance of the case from the extracted netlists, each wire as the SPEF's pi (the resistance between the driving and the reading pin, half the capacitance at each end), CLK as an ideal ramp of the SDC's slew and D0 toggling, so that a first clock edge loads 0, the second launches a rising and the third a falling edge. It measures the arrival (CLK at 50% to FF1/D at 50%) for both edges and every stage's delay and slew. The clock edges are three STA arrivals plus two clock ramps apart, the step is the transient over 2,000 but no more than a tenth of the clock ramp, and the spacing is doubled, at most three times, until every path node has settled within 10% of its rail in each launch window. |
+| compare (`oglit/compare.py`) | For each case, corner and edge at FF1/D, the STA arrival is compared with the SPICE arrival, relative to the SPICE arrival, with a bound of 10%. |
+
+Any warning or error from OpenSTA, a missing figure in the internal library, or a deck that does not finish leaves the case at that corner not timed, with the reason. A figure is missing when the library lacks a stage's arc from its path input, one of that arc's four tables, the launch flop's clock-to-Q arc or the capture flop's setup or hold check, and the reason names the cell, the arc and the figure.
+
+The results go to `build/report/`:
+
+| file | contents |
+|---|---|
+| `paths.json` | every record: the STA and SPICE results, the comparison, and the ramp chain |
+| `paths.csv` | per case, corner and edge, the arrival row and one row per stage with STA and SPICE delay and slew |
+| `path_error_CORNER.png` | histogram of the arrival errors of a corner, with the bound marked |
+| `report.md`, `unmet.csv` | a table of arrivals per supply, and every miss |
+
+The gate is judged on the internal library, before anything is left out. With `--gate`, as `make ci-sample` runs it, any miss or any case that was not timed fails the step, and so does a row of `signoff/pending` that names a gated case and corner, because a timed-path miss is never accepted as a pending row. Without it, as in `make run`, a miss is a finding: it goes into `unmet.csv` as `path:CASE/CORNER/EDGE` (or `path:CASE/CORNER/not-timed`), and the publish step leaves the corner out of the published library with the figure `timed paths`.
+
+Note that OpenSTA 3.1.0 passes on the slew of every arc between a stage's two pins, including the default arc and `when` arcs that case analysis turns off, while it takes the delay from the arc whose condition holds. The next stage therefore sees the largest slew of the pin's arcs in max paths and the smallest in min paths. The delay of a stage that follows fa_2, mux4_1 or o311ai_2 through B1 or C1 can be off by that much, and so min and max arrivals of such a case differ. `tests/test_sta.py` holds this behaviour on a made-up library.
+
+Beside each comparison, the ramp chain gives the arrival from the single-stage arc decks in series. Each stage's arc deck is driven by a ramp of the previous stage's slew as the path deck measured it, and loaded with the next pin's capacitance from the internal library and the wire's capacitance. It starts from the path deck's own clock-to-Q. It is an engineering figure of how far a ramp is from the real waveform, and no gate reads it.
+
 ## Checks
 
 `make test` runs these stages in order and prints the time of each: pytest (spread over `JOBS` workers with pytest-xdist), the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), the flop sweep (`pytest -m after_run`), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA, and `tests/designs/registers.v` is mapped onto the library's flop and timed), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
