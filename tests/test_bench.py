@@ -203,3 +203,39 @@ def test_report_carries_the_constraints_column(flop_beside_inverter):
     assert cells[5] == "150"
     assert "made-up edge" in text and "start from its value" in text
     assert "not written" not in text
+
+
+# Path cases
+
+def write_paths(folder, records):
+    (folder / "report").mkdir(parents=True, exist_ok=True)
+    (folder / "report" / "paths.json").write_text(json.dumps({"records": records}))
+
+
+def test_path_case_not_timed_stops_the_count(tmp_path, monkeypatch):
+    run = SimpleNamespace(path="runs/ci.toml")
+
+    def paths_step(argv):
+        write_paths(tmp_path, [{"case": "ci_path", "corner": "tt_025C_0v90", "status": "not timed",
+                                "reason": "OpenSTA: Warning: unsupported attribute"}])
+        return 0
+
+    monkeypatch.setattr(bench.cli, "main", paths_step)
+    with pytest.raises(bench.BenchError, match="ci_path at tt_025C_0v90: OpenSTA: Warning"):
+        bench.measure_paths(run, tmp_path)
+
+
+def test_failed_path_step_stops_the_count(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.cli, "main", lambda argv: 1)
+    with pytest.raises(bench.BenchError, match="oglit paths runs/ci.toml exited with 1"):
+        bench.measure_paths(SimpleNamespace(path="runs/ci.toml"), tmp_path)
+
+
+def test_path_report_names_the_ratio():
+    path_run = {"records": [{}, {}], "decks": 2, "failed": 0, "cpu": 12.5, "wall": 9.0}
+    costs = [{"title": "ci_path at tt_025C_0v90 clock slew 0.53 ns", "full": 11.0, "bare": 10.0, "ratio": 1.1}]
+    lines = bench.path_report(path_run, costs, 5)
+    print("\n".join(lines))
+    assert "timed 2 cases and corners with 2 path decks" in "\n".join(lines)
+    assert "| ci_path at tt_025C_0v90 clock slew 0.53 ns | 11.000 | 10.000 | 1.100 |" in lines
+    assert bench.path_report(None, [], 5)[-1] == "The run file names no path cases."
