@@ -3,12 +3,20 @@
 from dataclasses import dataclass
 
 from oglit import grid, logic, measure
-from oglit.pool import Deck, DeckError, render, run_jobs
+from oglit.pool import Deck, DeckError, Job, render, run_jobs
 
 SETTLE = 0.1
 PUSHOUT = 0.10
 WINDOW_MARGIN = 3
 STEPS = 2000
+
+# A point's window must lie within these multiples of its measured response
+WINDOW_LEAST = 2
+WINDOW_MOST = 10
+
+# The step is also held to these fractions of the faster output edge and of the input ramp
+EDGE_STEPS = 80
+RAMP_STEPS = 20
 
 
 class CharacteriseError(Exception):
@@ -17,6 +25,18 @@ class CharacteriseError(Exception):
 
 class NonMonotonic(DeckError):
     """An output that glitches through mid-rail."""
+
+
+class WindowTooLong(DeckError):
+    """A point whose window came out longer than WINDOW_MOST times its measured response."""
+
+    def __init__(self, message, response=0.0):
+        super().__init__(message)
+        self.response = response
+
+    # The pool's workers send errors back pickled, and the response must survive that
+    def __reduce__(self):
+        return type(self), (str(self), self.response)
 
 
 # Sources and instances
@@ -107,25 +127,110 @@ def corner_points(slews, loads):
 
 
 def point_window(sizing, slew, load, slews, loads):
-    """Window of one grid point: the response interpolated between the grid's corners, times the margin.
+    """Window of one grid point: its expected response times the margin, for both edges."""
+    return response_window(point_response(sizing, slew, load, slews, loads))
 
-    One window for the whole arc, sized at the largest point, would leave the smallest
-    points with a step near their own delay, so each point gets a window of its own.
+
+def response_time(params, values):
+    """Longest time from an input edge's start to its output passing 90% of the swing."""
+    t1 = 0.02 * params["window"]
+    t2 = t1 + params["window"] / 2
+    return max(values["z1"] - t1, values["z2"] - t2)
+
+
+def corner_interpolation(corners, slew, load, slews, loads, name):
+    """A figure measured at the grid's four corners, interpolated to one point.
+
+    Responses and slews are close to a sum of a ramp term and a load term, so the corners
+    are interpolated on straight lines in slew and load. Outside the grid the figure is held
+    at its least corner, so that an extended line cannot shrink it.
     """
-    responses = sizing["responses"]
     corners_slew = [slews[0], slews[-1]]
     corners_load = [loads[0], loads[-1]]
-    table = [[responses[(s, l)] for l in corners_load] for s in corners_slew]
-    response = grid.bilinear(corners_slew, corners_load, table, slew, load)
-    return WINDOW_MARGIN * 2 * max(response, min(min(row) for row in table))
+    table = []
+    for s in corners_slew:
+        row = []
+        for l in corners_load:
+            if (s, l) not in corners:
+                raise CharacteriseError(f"no corner {name} at slew {s:.4g} ns, load {l:.4g} fF")
+            if not corners[(s, l)] > 0:
+                raise CharacteriseError(f"corner {name} at slew {s:.4g} ns, load {l:.4g} fF is "
+                                        f"{corners[(s, l)]:.4g} s")
+            row.append(corners[(s, l)])
+        table.append(row)
+    value = grid.bilinear(corners_slew, corners_load, table, slew, load)
+    return max(value, min(min(row) for row in table))
+
+
+def point_response(sizing, slew, load, slews, loads):
+    """Expected response of one grid point, from the responses at the grid's corners."""
+    return corner_interpolation(sizing["responses"], slew, load, slews, loads, "response")
+
+
+def point_edge(sizing, slew, load, slews, loads):
+    """Expected output slew of the faster edge at one grid point, from the grid's corners."""
+    return corner_interpolation(sizing["edges"], slew, load, slews, loads, "output slew")
+
+
+def response_window(response):
+    return WINDOW_MARGIN * 2 * response
+
+
+def arc_step(params):
+    """Largest time step of an arc deck.
+
+    The window follows the slower edge, so on a cell whose edges differ tenfold it would
+    step over the faster one. The step is therefore also held to the faster output edge's
+    expected slew (when the deck has one) and to the input ramp.
+    """
+    step = params["window"] / params.get("steps", STEPS)
+    if params.get("edge"):
+        step = min(step, params["edge"] / EDGE_STEPS)
+    ramp = min(ramp_time(params["slew"], params["thresholds"], edge) for edge in ("rise", "fall"))
+    step = min(step, ramp / RAMP_STEPS)
+    return step / params.get("refine", 1)
+
+
+def check_window(params, values):
+    """A point's window must be WINDOW_LEAST to WINDOW_MOST times its measured response.
+
+    A short window raises a measurement error, so the pool doubles it. A long one raises
+    WindowTooLong with the measured response, for run_grid to size it afresh.
+    """
+    response = response_time(params, values)
+    if not response > 0:
+        raise measure.MeasureError(f"response {response:.4g} s is not positive")
+    ratio = params["window"] / response
+    if ratio < WINDOW_LEAST:
+        raise measure.MeasureError(f"window {params['window']:.4g} s is {ratio:.3g} times the response "
+                                   f"{response:.4g} s, under {WINDOW_LEAST}")
+    if ratio > WINDOW_MOST:
+        raise WindowTooLong(f"deck {values.get('_deck', params.get('title'))}: window {params['window']:.4g} s "
+                            f"is {ratio:.3g} times the response {response:.4g} s, over {WINDOW_MOST}", response)
+
+
+def check_point(params, values):
+    check_arc(params, values)
+    check_window(params, values)
 
 
 def run_grid(setup, jobs, stage):
-    """Run keyed jobs; returns results and the failures by key."""
+    """Run keyed jobs; returns results and the failures by key.
+
+    A point whose window came out too long runs once more, on a window sized from its
+    measured response. A second miss stays a failure.
+    """
     keys = list(jobs)
     results = run_jobs([jobs[key] for key in keys], setup.build, stage=f"{setup.corner.name} {stage}")
+    outcome = dict(zip(keys, results))
+    again = {key: Job(jobs[key].builder, dict(jobs[key].params, window=response_window(result.response),
+                                              response=result.response), jobs[key].label)
+             for key, result in outcome.items() if isinstance(result, WindowTooLong)}
+    if again:
+        retried = run_jobs(list(again.values()), setup.build, stage=f"{setup.corner.name} {stage} resized")
+        outcome.update(zip(again, retried))
     done, failed = {}, {}
-    for key, result in zip(keys, results):
+    for key, result in outcome.items():
         if isinstance(result, Exception):
             failed[key] = result
         else:

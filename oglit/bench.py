@@ -335,8 +335,9 @@ def table_point(kit, run, measured, folder):
             raise BenchError(f"sizing or screening {plan.label} failed: {misses}")
         key, sides = next(iter(plan.chosen.items()))
         slew, load = slews[len(slews) // 2], axis[len(axis) // 2]
-        window = arcdeck.point_window(plan.sizing[key], slew, load, slews, axis)
-        params = characterise.arc_params(setup, cell, plan.output, plan.arc, sides, slew, load, window)
+        response = arcdeck.point_response(plan.sizing[key], slew, load, slews, axis)
+        params = characterise.arc_params(setup, cell, plan.output, plan.arc, sides, slew, load,
+                                         arcdeck.response_window(response), response)
         jobs.append(pool.Job(characterise.arc_deck, params, plan.label))
     return jobs
 

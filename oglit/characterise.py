@@ -5,10 +5,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from oglit import flop as sequential
-from oglit import grid, liberty, logic, measure
-from oglit.arcdeck import (SETTLE, STEPS, WINDOW_MARGIN, CharacteriseError, capacitance_deck, check_arc,
-                           corner_points, drive_search, instance_ports, output_edges, pin_capacitance,
-                           point_window, ramp_time, run_grid, side_sources)
+from oglit import grid, liberty, logic, measure, rows
+from oglit.arcdeck import (SETTLE, WINDOW_MARGIN, CharacteriseError, arc_step, capacitance_deck, check_arc,
+                           check_point, corner_points, drive_search, instance_ports, output_edges, pin_capacitance,
+                           point_edge, point_response, ramp_time, response_time, response_window, run_grid,
+                           side_sources)
 from oglit.pool import Deck, Job, render
 
 COVER_TOLERANCE = 0.01
@@ -112,16 +113,18 @@ def arc_deck(params):
                   high=f"{vdd:.6g}", t1=f"{t1:.6g}", t1r=f"{t1 + rise_ramp:.6g}", t2=f"{t2:.6g}",
                   t2r=f"{t2 + fall_ramp:.6g}", sides=side_sources(params["sides"], vdd),
                   ports=instance_ports(params["ports"]), cell=params["cell"], output=out,
-                  load=f"{params['load']:.6g}", step=f"{window / params.get('steps', STEPS):.6g}",
+                  load=f"{params['load']:.6g}", step=f"{arc_step(params):.6g}",
                   stop=f"{window:.6g}", measures="\n".join(lines))
     names = ["d1", "s1", "d2", "s2", "e1", "e2", "f1", "l1", "f2", "l2", "z1", "z2"]
-    return Deck(params["title"], text, names, window, check_arc)
+    # A table point has an expected response, so its window is held to it once it has run
+    check = check_point if params.get("response") else check_arc
+    return Deck(params["title"], text, names, window, check)
 
 
-def arc_params(setup, cell, output, arc, sides, slew_ns, load_ff, window):
+def arc_params(setup, cell, output, arc, sides, slew_ns, load_ff, window, response=None, edge=None):
     when = arc.cube.when() or "always"
     state = " ".join(f"{name}={value}" for name, value in sides.items()) or "-"
-    return {
+    params = {
         "title": f"{cell} {arc.pin}->{output} when {when} sides {state} at {setup.corner.name} "
                  f"slew {slew_ns:.5g} ns load {load_ff:.5g} fF",
         "cell": cell, "models": str(setup.models), "netlist": str(setup.netlist(cell)),
@@ -129,13 +132,11 @@ def arc_params(setup, cell, output, arc, sides, slew_ns, load_ff, window):
         "ports": setup.ports(cell), "pin": arc.pin, "output": output, "sides": dict(sides),
         "sense": arc.sense, "slew": slew_ns * 1e-9, "load": load_ff * 1e-15, "window": window,
     }
-
-
-def response_time(params, values):
-    """Longest time from an input edge's start to its output passing 90% of the swing."""
-    t1 = 0.02 * params["window"]
-    t2 = t1 + params["window"] / 2
-    return max(values["z1"] - t1, values["z2"] - t2)
+    if response is not None:
+        params["response"] = response
+    if edge is not None:
+        params["edge"] = edge
+    return params
 
 
 # Arc plans
@@ -283,12 +284,15 @@ def screen(setup, plans, slews, loads, misses):
             key = state_key(sides)
             sizing = plan.sizing[key]
             sizing["responses"] = {}
+            sizing["edges"] = {}
             for slew, load in points[:3]:
                 params = dict(jobs[(plan.label, key, slew, load)].params)
                 values = done[(plan.label, key, slew, load)]
                 params["window"] = values["_window"]
                 sizing["responses"][(slew, load)] = response_time(params, values)
+                sizing["edges"][(slew, load)] = min(values["s1"], values["s2"])
             sizing["responses"][points[3]] = sizing["window"] / (WINDOW_MARGIN * 2)
+            sizing["edges"][points[3]] = min(sizing["values"]["s1"], sizing["values"]["s2"])
         figures = []
         for point_index, (slew, load) in enumerate(points):
             for delay in ("d1", "d2"):
@@ -344,10 +348,21 @@ def point_jobs(setup, plan, points, slews, cell_loads):
     jobs = {}
     for key, sides in plan.chosen.items():
         for slew, load in points:
-            window = point_window(plan.sizing[key], slew, load, slews, cell_loads)
-            params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load, window)
+            response = point_response(plan.sizing[key], slew, load, slews, cell_loads)
+            edge = point_edge(plan.sizing[key], slew, load, slews, cell_loads)
+            params = arc_params(setup, plan.cell, plan.output, plan.arc, sides, slew, load,
+                                response_window(response), response, edge)
             jobs[(plan.label, key, slew, load)] = Job(arc_deck, params, plan.label)
     return jobs
+
+
+def run_points(setup, jobs, stage):
+    """Run point jobs keyed (label, state, slew, load), one deck for the loads of each row."""
+    grouped = {}
+    for key, job in jobs.items():
+        grouped.setdefault(key[:3], {})[key] = job
+    done, failed, _ = rows.run_rows(grouped, lambda batch, name: run_grid(setup, batch, name), stage)
+    return done, failed
 
 
 def point_values(plan, results):
@@ -369,7 +384,7 @@ def characterise_tables(setup, plans, slews, loads, misses):
         cell_loads = loads[(plan.cell, plan.output)]
         points = [(slew, load) for slew in cell_slews for load in cell_loads]
         jobs.update(point_jobs(setup, plan, points, cell_slews, cell_loads))
-    done, failed = run_grid(setup, jobs, "tables")
+    done, failed = run_points(setup, jobs, "tables")
     kept = []
     for plan in plans:
         broken = [key for key in failed if key[0] == plan.label]
@@ -474,7 +489,7 @@ def interior_points(setup, plans, slews, loads, misses):
         wanted[plan.label] = probe_points(slews, cell_loads)
         points = [(slew, load) for _, _, slew, load in wanted[plan.label]]
         jobs.update(point_jobs(setup, plan, points, slews, cell_loads))
-    done, failed = run_grid(setup, jobs, "interior points")
+    done, failed = run_points(setup, jobs, "interior points")
 
     broken_cells = set()
     cell_slews = {plan.cell: list(slews) for plan in plans}
@@ -532,7 +547,7 @@ def capacitances(setup, plans, slews, loads, misses):
     for plan in plans:
         key = next(iter(plan.chosen))
         cell_loads = loads[(plan.cell, plan.output)]
-        window = point_window(plan.sizing[key], slews[0], cell_loads[0], slews, cell_loads)
+        window = response_window(point_response(plan.sizing[key], slews[0], cell_loads[0], slews, cell_loads))
         params = arc_params(setup, plan.cell, plan.output, plan.arc, plan.chosen[key], slews[0],
                             cell_loads[0], window)
         params["title"] = params["title"].replace("->", " capacitance ->")

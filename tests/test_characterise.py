@@ -479,7 +479,8 @@ def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None):
     plan = characterise.plans_for(setup, INVERTER)[0]
     key, sides = characterise.state_key({}), {}
     corners = arcdeck.corner_points(SLEWS, LOADS)
-    plan.sizing = {key: {"responses": {point: 1e-10 for point in corners}, "window": 1e-9}}
+    plan.sizing = {key: {"responses": {point: 1e-10 for point in corners},
+                         "edges": {point: 5e-11 for point in corners}, "window": 1e-9}}
     plan.chosen = {key: sides}
     plan.tables = {name: [[plane(slew, load) for load in LOADS] for slew in SLEWS]
                    for name in characterise.TABLE_NAMES}

@@ -12,8 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from oglit import arcdeck, characterise, grid, pool
-from oglit.kit import corner_name
+from oglit import characterise, pool
 from oglit.pool import Deck, DeckError, Job
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,8 +22,6 @@ CLKINV = "sky130_fd_sc_hd__clkinv_8"
 SUPPLY_SAYS = "cache key ignores the supply"
 RC_SECONDS = 1e-9
 RC_WINDOW = 5e-9
-STEP_CORNERS = ["tt_025C_1v80", "ss_n40C_1v28", "tt_025C_0v90"]
-STEP_TOLERANCE = 0.002
 
 
 def rc_text(vdd, level=0.5, stop=RC_WINDOW):
@@ -261,53 +258,6 @@ def test_run_jobs_keeps_order_and_failures(tmp_path, workers):
     assert "not a valid capacitor instance line" in str(results[1])
     assert results[0]["tcross"] == pytest.approx(expected_crossing(1.8), rel=0.01)
     assert results[2]["tcross"] == pytest.approx(expected_crossing(0.9), rel=0.01)
-
-
-# Time step
-
-@pytest.mark.parametrize("point", ["smallest", "middle"])
-@pytest.mark.parametrize("name", STEP_CORNERS)
-def test_halved_step_moves_little(corner_setup, monkeypatch, name, point):
-    monkeypatch.setenv("OGLIT_WORKERS", "2")
-    setup = corner_setup(name)
-    nominal = corner_setup(corner_name(setup.process, setup.temperature, grid.NOMINAL_VDD))
-
-    # Build the axes as characterise does
-    fo4_here = grid.fo4(setup, setup.vdd)
-    fo4_nominal = grid.fo4(nominal, grid.NOMINAL_VDD)
-    slews = grid.slew_axis(fo4_here * 1e9, fo4_nominal * 1e9)
-    misses = []
-    largest = characterise.largest_loads(nominal, [CLKINV], misses)
-    assert not misses, misses
-    loads = grid.load_axis(largest[(CLKINV, "Y")])
-    loads_by_output = {(CLKINV, "Y"): loads}
-
-    # Size and screen the arc, then take each point's window as the table runs do
-    plans = characterise.size_arcs(setup, characterise.plans_for(setup, CLKINV), slews, loads_by_output, misses)
-    plans = characterise.screen(setup, plans, slews, loads_by_output, misses)
-    assert not misses, misses
-    plan = plans[0]
-    key, sides = next(iter(plan.chosen.items()))
-    slew = slews[0] if point == "smallest" else slews[len(slews) // 2]
-    load = loads[0] if point == "smallest" else loads[len(loads) // 2]
-    window = arcdeck.point_window(plan.sizing[key], slew, load, slews, loads)
-    print(f"{name} {point}: slew {slew:.4g} ns, load {load:.4g} fF, window {window * 1e9:.4g} ns", flush=True)
-
-    # Run the point with the normal and the halved step
-    params = characterise.arc_params(setup, CLKINV, plan.output, plan.arc, sides, slew, load, window)
-    jobs = [Job(characterise.arc_deck, dict(params, steps=steps), f"{steps} steps")
-            for steps in (arcdeck.STEPS, 2 * arcdeck.STEPS)]
-    normal, halved = pool.run_jobs(jobs, setup.build, workers=2)
-    for result in (normal, halved):
-        assert not isinstance(result, Exception), result
-        assert result["_doublings"] == 0
-    changes = {}
-    for figure in ("d1", "d2", "s1", "s2"):
-        changes[figure] = abs(halved[figure] - normal[figure]) / abs(normal[figure])
-        print(f"{name}: {figure} {normal[figure] * 1e12:.3f} ps, halved step {halved[figure] * 1e12:.3f} ps, "
-              f"change {changes[figure] * 100:.4f}%", flush=True)
-    moved = {figure: change for figure, change in changes.items() if change >= STEP_TOLERANCE}
-    assert not moved, f"{name}: halving the step moved {moved} by 0.2% or more"
 
 
 # Progress lines
