@@ -15,7 +15,7 @@ import time
 from pathlib import Path
 from unittest import mock
 
-from oglit import arcdeck, characterise, cli, flop, grid, paths, pathsim, pool, runfile
+from oglit import arcdeck, characterise, cli, flop, grid, paths, pathsim, pool, rows, runfile
 from oglit.kit import Kit, KitError
 
 REPEATS = 5
@@ -87,6 +87,14 @@ class DryRun:
         self.record(jobs.values())
         return {key: self.response(job, setup.vdd) for key, job in jobs.items()}, {}
 
+    def run_points(self, setup, jobs, stage):
+        """Table points, counted as one deck a row as characterise.run_points runs them."""
+        grouped = {}
+        for key, job in jobs.items():
+            grouped.setdefault(key[:3], []).append(job)
+        self.record(rows.row_job(group) if len(group) > 1 else group[0] for group in grouped.values())
+        return {key: self.response(job, setup.vdd) for key, job in jobs.items()}, {}
+
     def response(self, job, vdd):
         params = job.params
         if job.builder is arcdeck.capacitance_deck:
@@ -147,6 +155,7 @@ class DryRun:
             stack.enter_context(mock.patch.object(grid, "run_jobs", self.run_jobs))
             stack.enter_context(mock.patch.object(arcdeck, "run_grid", self.run_grid))
             stack.enter_context(mock.patch.object(characterise, "run_grid", self.run_grid))
+            stack.enter_context(mock.patch.object(characterise, "run_points", self.run_points))
             stack.enter_context(mock.patch.object(flop, "run_grid", self.run_grid))
             yield
 

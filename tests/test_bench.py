@@ -76,12 +76,13 @@ def flop_beside_inverter(kit, bench_folder):
 def test_dry_run_counts_the_flop_in_every_column(flop_beside_inverter):
     # The inverter's decks are those of test_dry_run_counts_shared_decks_once. The flop adds 3 drive decks,
     # clock-to-Q and both clear data levels at sizing and at 3 screened corners, clock-to-Q and clear at
-    # 35 table points and one capacitance deck for each of its 3 inputs. The 20 interior probes are the
-    # inverter's, 2 for each interval of its 7 slews and 5 loads.
+    # 35 table points and one capacitance deck for each of its 3 inputs. The inverter's 35 table points
+    # run as 7 rows. The 20 interior probes are the inverter's, 2 for each interval of its 7 slews and
+    # 5 loads, in 8 rows.
     _, _, counts, searches = flop_beside_inverter
     counts = dict(counts)
     constraints = counts.pop("constraints")
-    assert counts == {"FO4": 1, "drive": 6, "sizing": 4, "screening": 12, "tables": 105, "interior": 20,
+    assert counts == {"FO4": 1, "drive": 6, "sizing": 4, "screening": 12, "tables": 77, "interior": 8,
                       "capacitance": 4}
     print(f"{len(searches)} searches in {constraints} trial decks, at least {FEWEST_DECKS}")
     assert len(searches) == SEARCHES

@@ -208,16 +208,17 @@ def test_cube_counts(corner_setup):
     assert all(len(plan.assignments) == (1 if plan.arc.pin.startswith("A") else 4) for plan in plans)
 
 
-@pytest.mark.parametrize("spread, tables", [(False, 315), (True, 945)], ids=["ties", "spread"])
+@pytest.mark.parametrize("spread, tables", [(False, 63), (True, 189)], ids=["ties", "spread"])
 def test_dry_run_counts_o311ai_by_hand(corner_setup, spread, tables):
     # Three single-state A cubes and six B1 or C1 cubes of four states: 27 states in 9 cubes.
     # Each cube takes 2 drive loads and one secant step, each state one sizing run and three
-    # screened corners, and each kept state 35 table points; spread keeps all four states. The
-    # made-up tables do not bend, so the first plan (A1, one state) is probed at its 20 midpoints.
+    # screened corners, and each kept state 7 rows of 5 table points; spread keeps all four states.
+    # The made-up tables do not bend, so the first plan (A1, one state) is probed at its 20 midpoints
+    # in 8 rows (6 slew midpoints of 2 loads, 2 slews of 4 load midpoints).
     counts = bench.DryRun(spread).corner(corner_setup("tt_025C_1v80"), [O311AI])
     print(f"o311ai_2: {counts}")
     assert counts == {"FO4": 1, "drive": 27, "sizing": 27, "screening": 81, "constraints": 0, "tables": tables,
-                      "interior": 20, "capacitance": 9}
+                      "interior": 8, "capacitance": 9}
 
 
 def test_dry_run_counts_shared_decks_once(corner_setup):
@@ -225,10 +226,10 @@ def test_dry_run_counts_shared_decks_once(corner_setup):
     first = dry.corner(corner_setup("tt_025C_1v80"), [INVERTER])
     second = dry.corner(corner_setup("tt_025C_0v90"), [INVERTER])
     print(f"1.80 V: {first}; then 0.90 V: {second}")
-    assert first == {"FO4": 1, "drive": 3, "sizing": 1, "screening": 3, "constraints": 0, "tables": 35,
-                     "interior": 20, "capacitance": 1}
-    assert second == {"FO4": 9, "drive": 0, "sizing": 1, "screening": 3, "constraints": 0, "tables": 35,
-                      "interior": 20, "capacitance": 1}
+    assert first == {"FO4": 1, "drive": 3, "sizing": 1, "screening": 3, "constraints": 0, "tables": 7,
+                     "interior": 8, "capacitance": 1}
+    assert second == {"FO4": 9, "drive": 0, "sizing": 1, "screening": 3, "constraints": 0, "tables": 7,
+                      "interior": 8, "capacitance": 1}
 
 
 def made_up_plan(name, rise, fall, rise_slew, fall_slew):
@@ -498,7 +499,7 @@ def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None):
             done[job_key] = {"d1": value, "d2": value, "s1": value, "s2": value}
         return done, failed
 
-    monkeypatch.setattr(characterise, "run_grid", run_grid)
+    monkeypatch.setattr(characterise, "run_points", run_grid)
     misses = []
     result = characterise.interior_points(setup, [plan], SLEWS, {(INVERTER, "Y"): LOADS}, misses)
     return plan, result, misses
