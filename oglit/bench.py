@@ -262,7 +262,8 @@ def measure_run(run, folder, workers):
             "corner": corner, "wall": wall, "cpu": cpu,
             "decks": cache_entries(folder) - entries, "failed": failed_runs(folder) - failures,
             "misses": len(result["misses"]), "slews": result["slews_ns"], "added": result["added_slews_ns"],
-            "loads": result["loads_ff"], "constraints": result["constraints"],
+            "loads": result["loads_ff"], "cell_slews": result["cell_slews_ns"],
+            "constraints": result["constraints"],
         })
         log(f"{corner.name}: {rows[-1]['decks']} decks, {cpu:.1f} core-s of ngspice in {wall:.1f} s")
     return rows
@@ -304,9 +305,26 @@ def path_points(kit, run, records, folder):
 
 # Cost of a table point
 
+def bare_lines(text):
+    """The deck without its .measure lines and the meas commands of its control block."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered == ".control":
+            inside = True
+        elif lowered == ".endc":
+            inside = False
+
+        # Match meas only inside the control block, where no element line can start with it
+        if lowered.startswith(".meas") or (inside and lowered.split(" ", 1)[0] == "meas"):
+            continue
+        lines.append(line)
+    return lines
+
+
 def bare_transient(text, folder):
-    """Run the deck with its .measure lines removed; returns the wall time."""
-    lines = [line for line in text.splitlines() if not line.lstrip().lower().startswith(".meas")]
+    """Run the deck with its measurements removed; returns the wall time."""
+    lines = bare_lines(text)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -321,13 +339,13 @@ def bare_transient(text, folder):
 
 
 def table_point(kit, run, measured, folder):
-    """A middle table point of each cell at the run's first corner, with the run's window.
+    """A middle table deck of each cell at the run's first corner, as the run built it.
 
-    A combinational cell gives its first plan's point and a flop its clock-to-Q point.
+    A combinational cell gives the row deck of its first plan's middle slew, with every
+    load of the row, and a flop its clock-to-Q point.
     """
     first = measured[0]
     setup = corner_setup(kit, first["corner"], folder)
-    slews = first["slews"]
     jobs = []
     for cell in run.cells_at(first["corner"]):
         if setup.view(cell).ff:
@@ -339,15 +357,18 @@ def table_point(kit, run, measured, folder):
 
         # Size and screen the plan as the run did; its decks come from the run's cache
         misses = []
-        sized = characterise.size_arcs(setup, [plan], slews, loads, misses)
-        if not sized or not characterise.screen(setup, sized, slews, loads, misses):
+        sized = characterise.size_arcs(setup, [plan], first["slews"], loads, misses)
+        if not sized or not characterise.screen(setup, sized, first["slews"], loads, misses):
             raise BenchError(f"sizing or screening {plan.label} failed: {misses}")
-        key, sides = next(iter(plan.chosen.items()))
-        slew, load = slews[len(slews) // 2], axis[len(axis) // 2]
-        response = arcdeck.point_response(plan.sizing[key], slew, load, slews, axis)
-        params = characterise.arc_params(setup, cell, plan.output, plan.arc, sides, slew, load,
-                                         arcdeck.response_window(response), response)
-        jobs.append(pool.Job(characterise.arc_deck, params, plan.label))
+
+        # Build the middle slew's row of the first chosen state, on the cell's own slews where
+        # the run added interior points to them, as the run's second table step did
+        slews = first.get("cell_slews", {}).get(cell, first["slews"])
+        key = next(iter(plan.chosen))
+        slew = slews[len(slews) // 2]
+        points = characterise.point_jobs(setup, plan, [(slew, load) for load in axis], slews, axis)
+        row = [job for (_, state, _, _), job in points.items() if state == key]
+        jobs.append(rows.row_job(row) if len(row) > 1 else row[0])
     return jobs
 
 
@@ -383,9 +404,28 @@ def check_cached(jobs, build):
                              f"in {build}, so the run never ran this deck as it stands")
 
 
+def points_of(job):
+    """Table points in a job's deck: those of a row, or one."""
+    if "points" not in job.params:
+        return 1
+    count = len(job.params["points"])
+    if count < 1:
+        raise BenchError(f"{job.label}: the row {job.params.get('title')!r} has no points")
+    return count
+
+
+def per_point(seconds, points):
+    if points < 1:
+        raise BenchError(f"cannot share {seconds:.3f} s among {points} points")
+    return seconds / points
+
+
 def point_cost(jobs, folder, repeats):
-    """Median ratio of a characterised point (fresh cache) to a bare transient of the same deck."""
-    rows = []
+    """Median ratio of a characterised deck (fresh cache) to a bare transient of the same deck.
+
+    A row deck's time is also given per point.
+    """
+    costs = []
     for number, job in enumerate(jobs):
         text = job.builder(job.params).text
         ratios, full_times, bare_times = [], [], []
@@ -400,11 +440,14 @@ def point_cost(jobs, folder, repeats):
             ratios.append(full / bare)
             full_times.append(full)
             bare_times.append(bare)
-        rows.append({"label": job.label, "title": job.params["title"], "ratio": statistics.median(ratios),
-                     "full": statistics.median(full_times), "bare": statistics.median(bare_times)})
-        log(f"{job.label}: point {rows[-1]['full']:.3f} s, bare {rows[-1]['bare']:.3f} s, "
-            f"ratio {rows[-1]['ratio']:.3f}")
-    return rows
+        points = points_of(job)
+        full = statistics.median(full_times)
+        costs.append({"label": job.label, "title": job.params["title"], "ratio": statistics.median(ratios),
+                      "full": full, "bare": statistics.median(bare_times), "points": points,
+                      "per_point": per_point(full, points)})
+        log(f"{job.label}: {points} point deck {full:.3f} s, bare {costs[-1]['bare']:.3f} s, "
+            f"ratio {costs[-1]['ratio']:.3f}, {costs[-1]['per_point']:.3f} s a point")
+    return costs
 
 
 # Report
@@ -470,14 +513,16 @@ def report(run, sample, full, measured, points, workers, repeats):
                     "added slews (ns)", "misses"], rows)
 
     lines += ["", "## Cost of a table point", "",
-              "A table point is one deck of the middle slew and load, run through the pool with an empty "
-              "cache. A combinational cell gives its first arc's deck and a flop its clock-to-Q deck, each "
-              "rebuilt from the run's own sizing and screening and found in the run's cache. It is timed "
-              f"against a bare transient of the same deck without its .measure lines, {repeats} times each, "
-              "and the median of the paired ratios is given.", ""]
-    lines += table(["arc", "point (s)", "bare transient (s)", "ratio"],
-                   [[entry["title"], f"{entry['full']:.3f}", f"{entry['bare']:.3f}", f"{entry['ratio']:.3f}"]
-                    for entry in points])
+              "A combinational cell's table points run a row to a deck, every load of one slew in one "
+              "ngspice process. The deck timed here is the row of the middle slew of the cell's first arc. "
+              "A flop's table point is its clock-to-Q deck at the middle slew and load. Each deck is rebuilt "
+              "from the run's own sizing and screening, found in the run's cache and run through the pool "
+              "with an empty cache. It is timed against a bare transient of the same deck without its "
+              f"measurements, {repeats} times each, and the median of the paired ratios is given. The cost "
+              "of a point is the deck's median time divided by its points.", ""]
+    lines += table(["deck", "points", "deck (s)", "bare transient (s)", "ratio", "per point (s)"],
+                   [[entry["title"], entry["points"], f"{entry['full']:.3f}", f"{entry['bare']:.3f}",
+                     f"{entry['ratio']:.3f}", f"{entry['per_point']:.3f}"] for entry in points])
     return lines
 
 

@@ -1,5 +1,6 @@
 """Bench dry run and report tests."""
 
+import functools
 import json
 import math
 import shutil
@@ -7,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from oglit import bench, flop, pool
+from oglit import bench, characterise, flop, pool, rows
 from oglit.runfile import Corner
 
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
@@ -143,12 +144,43 @@ def test_flop_table_point_is_one_of_the_run_s_table_decks(kit, flop_beside_inver
                  "constraints": json.loads(json.dumps(result["constraints"]))}]
     run = SimpleNamespace(cells=[INVERTER, FLOP], cells_at=lambda corner: [INVERTER, FLOP])
     with dry.answering():
-        jobs = bench.table_point(kit, run, measured, bench_folder)
-    assert [job.builder for job in jobs] == [bench.characterise.arc_deck, flop.clock_deck]
-    for job in jobs:
+        row, point = bench.table_point(kit, run, measured, bench_folder)
+    assert isinstance(row.builder, functools.partial)
+    assert (row.builder.func, row.builder.args) == (rows.row_deck, (characterise.arc_deck,))
+    assert point.builder is flop.clock_deck
+    for job in (row, point):
         text = job.builder(job.params).text
-        print(f"{job.params['title']}: planned by {dry.seen.get(text)}")
+        print(f"{job.params['title']}: {bench.points_of(job)} points, planned by {dry.seen.get(text)}")
         assert dry.seen.get(text) == "tables"
+
+    # Every load of the middle slew is in the row, and the flop's deck is one point
+    slews, loads = result["slews"], result["loads"][f"{INVERTER}/Y"]
+    assert [params["load"] for params in row.params["points"]] == pytest.approx([load * 1e-15 for load in loads])
+    middle = slews[len(slews) // 2] * 1e-9
+    assert [params["slew"] for params in row.params["points"]] == pytest.approx([middle] * len(loads))
+    assert (bench.points_of(row), bench.points_of(point)) == (len(loads), 1)
+
+
+def test_bare_row_deck_keeps_its_transients_without_measurements(kit, flop_beside_inverter, bench_folder):
+    setup, dry, _, _ = flop_beside_inverter
+    measured = [{"corner": setup.corner, "slews": dry.result["slews"], "loads": dry.result["loads"],
+                 "constraints": []}]
+    with dry.answering():
+        row, = bench.table_point(kit, SimpleNamespace(cells_at=lambda corner: [INVERTER]), measured, bench_folder)
+    text = row.builder(row.params).text
+    bare = bench.bare_lines(text)
+    removed = [line for line in text.splitlines() if line not in bare]
+    points = bench.points_of(row)
+    print(f"{len(removed)} of {len(text.splitlines())} lines removed from the row deck of {points} points")
+    assert removed and all(line.strip().lower().startswith("meas tran ") for line in removed)
+    for command in ("tran ", "alter @cload", "alter @vdrive"):
+        assert sum(line.startswith(command) for line in bare) == points
+
+
+def test_bare_deck_keeps_an_element_named_like_a_measurement():
+    text = "* deck\nmeasure1 d g s b nfet\n.meas tran d1 trig v(a) val=0.9 rise=1\n.control\nmeas tran d2 " \
+           "when v(b)=0.9\nrun\n.endc\n.end"
+    assert bench.bare_lines(text) == ["* deck", "measure1 d g s b nfet", ".control", "run", ".endc", ".end"]
 
 
 def test_flop_without_a_table_in_the_run_is_refused(kit, flop_beside_inverter, bench_folder):
@@ -175,6 +207,27 @@ def test_timed_deck_must_be_in_the_run_s_cache(kit, flop_beside_inverter, bench_
     print("taken once the run's result is in the cache")
 
 
+def row_of(count):
+    return pool.Job(rows.row_deck, {"title": "made-up row", "points": [{}] * count}, INVERTER)
+
+
+@pytest.mark.parametrize("seconds, points, expected", [(2.5, 5, 0.5), (0.5, 1, 0.5), (1.0, 7, 1.0 / 7)])
+def test_row_time_is_shared_among_its_points(seconds, points, expected):
+    assert bench.per_point(seconds, bench.points_of(row_of(points))) == pytest.approx(expected, rel=1e-12)
+    print(f"{seconds} s over {points} points: {expected:.4f} s a point")
+
+
+def test_a_lone_deck_is_one_point():
+    assert bench.points_of(pool.Job(flop.clock_deck, {"title": "made-up point"}, FLOP)) == 1
+
+
+def test_a_row_without_points_is_refused():
+    with pytest.raises(bench.BenchError, match="made-up row.* has no points"):
+        bench.points_of(row_of(0))
+    with pytest.raises(bench.BenchError, match="among 0 points"):
+        bench.per_point(1.0, 0)
+
+
 def flop_params(setup, dry):
     found = flop.flops_of(setup, [FLOP], [])[0]
     slews = dry.result["slews"]
@@ -191,7 +244,7 @@ def test_report_carries_the_constraints_column(flop_beside_inverter):
     run = SimpleNamespace(name="ci", path="runs/ci.toml", cells=[INVERTER, FLOP], every_cell=[INVERTER, FLOP])
     measured = [{"corner": setup.corner, "decks": 10, "failed": 0, "cpu": 1.0, "wall": 1.0, "added": [],
                  "misses": 0}]
-    points = [{"title": "made-up point", "full": 1.0, "bare": 1.0, "ratio": 1.0}]
+    points = [{"title": "made-up row", "full": 2.5, "bare": 2.0, "ratio": 1.25, "points": 5, "per_point": 0.5}]
     lines = bench.report(run, rows, rows, measured, points, 2, 5)
     text = "\n".join(lines)
     head = ("| corner | FO4 | drive | sizing | screening | constraints | table points | interior probes "
@@ -204,6 +257,7 @@ def test_report_carries_the_constraints_column(flop_beside_inverter):
     assert cells[5] == "150"
     assert "made-up edge" in text and "start from its value" in text
     assert "not written" not in text
+    assert "| made-up row | 5 | 2.500 | 2.000 | 1.250 | 0.500 |" in lines
 
 
 # Path cases

@@ -8,14 +8,19 @@ from pathlib import Path
 
 import pytest
 
-from oglit import arcdeck, characterise, grid, measure, pool
+from oglit import arcdeck, characterise, grid, measure, pool, runfile
 from oglit.arcdeck import CharacteriseError, WindowTooLong
 from oglit.kit import corner_name
 from oglit.pool import Deck, Job
 
-CASES = Path(__file__).resolve().parent / "cases"
-SAMPLE = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o311ai_2", "sky130_fd_sc_hd__dlygate4sd3_1"]
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CI_RUN = ROOT / "runs" / "ci.toml"
 STEP_CORNERS = ["tt_025C_1v80", "tt_025C_0v90", "ss_n40C_1v28"]
+
+# Only these pins of a cell are ranked. The worst point of every CI corner lies on dlygate4sd3_1 A->X or
+# o311ai_2 A1->Y, and o311ai_2's other arcs and side states cost most of the sizing and screening.
+RANKED_PINS = {"sky130_fd_sc_hd__o311ai_2": {"A1"}}
 STEP_TOLERANCE = 0.002
 PLANTED_RATIO = 200
 FIGURES = ("d1", "d2", "s1", "s2")
@@ -215,64 +220,95 @@ def planted_deck(params):
     return Deck(deck.title, text, deck.names, deck.window)
 
 
-@pytest.fixture(scope="module")
-def worst_points(corner_setup):
-    """Per CI corner, the sample's table point whose window is largest against its faster output edge.
+def ranked_plans(setup, cells):
+    return [plan for cell in cells for plan in characterise.plans_for(setup, cell)
+            if plan.arc.pin in RANKED_PINS.get(cell, {plan.arc.pin})]
+
+
+def find_worst_point(corner_setup, ci_run, name):
+    """The CI sample's table point at one corner whose window is largest against its faster output edge.
 
     The window follows the slower edge, so this is where the step is coarsest against what
     it measures. The ranking uses the corner figures from sizing and screening, so no table
-    deck runs to find it.
+    deck runs to find it. Returns the setup, the point's parameters and those of the same
+    plan's smallest point.
     """
-    found = {}
-    for name in STEP_CORNERS:
-        setup = corner_setup(name)
-        nominal = corner_setup(corner_name(setup.process, setup.temperature, grid.NOMINAL_VDD))
-        slews = grid.slew_axis(grid.fo4(setup, setup.vdd) * 1e9, grid.fo4(nominal, grid.NOMINAL_VDD) * 1e9)
+    setup = corner_setup(name)
+    nominal = corner_setup(corner_name(setup.process, setup.temperature, grid.NOMINAL_VDD))
+    slews = grid.slew_axis(grid.fo4(setup, setup.vdd) * 1e9, grid.fo4(nominal, grid.NOMINAL_VDD) * 1e9)
 
-        # Leave out a cell without a largest load, as characterise_corner does
-        absent = []
-        largest = characterise.largest_loads(nominal, SAMPLE, absent)
-        for miss in absent:
-            print(f"{name}: {miss['cell']} left out: {miss['reason']}", flush=True)
-        loads = {key: grid.load_axis(value) for key, value in largest.items() if value is not None}
-        cells = [cell for cell in SAMPLE if all(loads.get((cell, output)) for output in setup.view(cell).outputs)]
-        assert cells, f"{name}: no cell of the sample has a largest load"
+    # Take the combinational cells that the CI run characterises at this corner
+    corner = next(corner for corner in ci_run.corners if corner.name == name)
+    cells = [cell for cell in ci_run.cells_at(corner) if not setup.view(cell).ff]
+    print(f"{name}: ranking {', '.join(cells)}", flush=True)
 
-        # Size and screen on the slew axis that characterise_corner settles on
-        misses = []
-        plans = [plan for cell in cells for plan in characterise.plans_for(setup, cell)]
-        for _ in range(grid.AXIS_EXTENSIONS + 1):
-            sized = characterise.size_arcs(setup, plans, slews, loads, misses)
-            assert not misses, misses
-            worst = max(entry["slew"] for plan in sized for entry in plan.sizing.values())
-            if worst <= slews[-1] * (1 + characterise.COVER_TOLERANCE):
-                break
-            slews, _ = grid.extend_axis(slews, worst)
-        plans = characterise.screen(setup, sized, slews, loads, misses)
+    # Find every output's largest load over all of its arcs, as characterise_corner does
+    absent = []
+    largest = characterise.largest_loads(nominal, cells, absent)
+    assert not absent, f"{name}: {absent}"
+    loads = {key: grid.load_axis(value) for key, value in largest.items()}
+
+    # Size and screen on the slew axis that characterise_corner settles on
+    misses = []
+    plans = ranked_plans(setup, cells)
+    for _ in range(grid.AXIS_EXTENSIONS + 1):
+        sized = characterise.size_arcs(setup, plans, slews, loads, misses)
         assert not misses, misses
+        worst = max(entry["slew"] for plan in sized for entry in plan.sizing.values())
+        if worst <= slews[-1] * (1 + characterise.COVER_TOLERANCE):
+            break
+        slews, _ = grid.extend_axis(slews, worst)
+    plans = characterise.screen(setup, sized, slews, loads, misses)
+    assert not misses, misses
 
-        # Rank every table point by its window over its faster edge, as sized from the corners
-        ranked = []
-        for plan in plans:
-            cell_loads = loads[(plan.cell, plan.output)]
-            points = [(slew, load) for slew in slews for load in cell_loads]
-            for key, job in characterise.point_jobs(setup, plan, points, slews, cell_loads).items():
-                ranked.append((job.params["window"] / job.params["edge"], key, job))
-        ratio, key, job = max(ranked, key=lambda item: item[0])
-        print(f"{name}: {len(ranked)} points, worst window {ratio:.4g} times the faster edge's slew at "
-              f"{job.params['title']}", flush=True)
-
-        # Keep the same plan's smallest point for the planted deck
-        plan = next(plan for plan in plans if plan.label == key[0])
+    # Rank every table point by its window over its faster edge, as sized from the corners
+    ranked = []
+    for plan in plans:
         cell_loads = loads[(plan.cell, plan.output)]
-        smallest = characterise.point_jobs(setup, plan, [(slews[0], cell_loads[0])], slews, cell_loads)
-        found[name] = (setup, job.params, smallest[(key[0], key[1], slews[0], cell_loads[0])].params)
-    return found
+        points = [(slew, load) for slew in slews for load in cell_loads]
+        for key, job in characterise.point_jobs(setup, plan, points, slews, cell_loads).items():
+            ranked.append((job.params["window"] / job.params["edge"], key, job))
+    ratio, key, job = max(ranked, key=lambda item: item[0])
+    print(f"{name}: {len(ranked)} points of {len(plans)} arcs, worst window {ratio:.4g} times the faster "
+          f"edge's slew at {job.params['title']}", flush=True)
+
+    # Keep the same plan's smallest point for the planted deck
+    plan = next(plan for plan in plans if plan.label == key[0])
+    cell_loads = loads[(plan.cell, plan.output)]
+    smallest = characterise.point_jobs(setup, plan, [(slews[0], cell_loads[0])], slews, cell_loads)
+    return setup, job.params, smallest[(key[0], key[1], slews[0], cell_loads[0])].params
+
+
+@pytest.fixture(scope="module")
+def worst_point(kit, corner_setup):
+    """A function that finds the worst point of a CI corner once and keeps it.
+
+    Each corner is found only when a test asks for it, so a test worker sizes only its own corners.
+    """
+    ci_run = runfile.load(CI_RUN, kit)
+    found = {}
+
+    def find(name):
+        if name not in found:
+            found[name] = find_worst_point(corner_setup, ci_run, name)
+        return found[name]
+
+    return find
+
+
+def test_ranked_pins_hold_every_arc_of_the_other_cells(corner_setup):
+    setup = corner_setup("tt_025C_1v80")
+    cells = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o311ai_2"]
+    pins = [plan.arc.pin for plan in ranked_plans(setup, cells)]
+    every = [plan.arc.pin for plan in characterise.plans_for(setup, cells[1])]
+    print(f"ranked pins {pins} of o311ai_2's {len(every)} arcs", flush=True)
+    assert pins == ["A", "A1"]
+    assert len(every) > 1
 
 
 @pytest.mark.parametrize("name", STEP_CORNERS)
-def test_halving_the_step_at_the_worst_point_moves_little(worst_points, name):
-    setup, params, _ = worst_points[name]
+def test_halving_the_step_at_the_worst_point_moves_little(worst_point, name):
+    setup, params, _ = worst_point(name)
     changes = halving_changes(setup, characterise.arc_deck, params)
     for figure, change in changes.items():
         print(f"{name}: {figure} moved {change * 100:.4f}% under a halved step", flush=True)
@@ -280,8 +316,8 @@ def test_halving_the_step_at_the_worst_point_moves_little(worst_points, name):
     assert not moved, f"{name}: halving the step moved {moved} by 0.2% or more"
 
 
-def test_halving_catches_a_window_of_200_responses(worst_points):
-    setup, _, smallest = worst_points["ss_n40C_1v28"]
+def test_halving_catches_a_window_of_200_responses(worst_point):
+    setup, _, smallest = worst_point("ss_n40C_1v28")
     planted = dict(smallest, window=PLANTED_RATIO * smallest["response"])
     planted.pop("response")
     planted.pop("edge")
