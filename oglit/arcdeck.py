@@ -15,8 +15,8 @@ WINDOW_LEAST = 2
 WINDOW_MOST = 10
 
 # The step is also held to these fractions of the faster output edge and of the input ramp
-EDGE_STEPS = 80
-RAMP_STEPS = 20
+EDGE_STEPS = 40
+RAMP_STEPS = 40
 
 
 class CharacteriseError(Exception):

@@ -31,7 +31,19 @@ An interior point is simulated for every arc of the cell, so the added row or co
 
 Each point's window is three times its expected response, for each of the two edges, where a response is the time from the start of an input edge to the output passing 90% of its swing. The expected response is interpolated on straight lines in slew and load between the responses measured at the grid's four corners, because a response is close to a sum of a ramp term and a load term. Over the 1,225 table points of the CI sample at the three CI corners this gave windows of 5.6 to 6.3 times the measured response, while interpolating in the logarithms of slew, load and response gave 6.0 to 11.7. After a point has run, its window must be between 2 and 10 times its measured response. A shorter window is doubled, at most three times, and then the point fails. A longer one is run once more on six times its measured response, and the point fails with its deck named if that window is still too long.
 
-The step is the window over 2,000, but no more than 1/80 of the faster output edge's slew, interpolated between the grid's corners like the response, and no more than 1/20 of the input ramp. The window follows the slower edge, and on o311ai_2, whose rising output is about ten times slower than its falling one, the window alone over 2,000 moved the falling delay by up to 0.85% against a four times finer step. Over 45 points of the CI sample, drawn at random and where the window was longest against the shorter delay, the bounded step moves no delay or slew by more than 0.09% against a step four times finer. The step-halving test runs at the table point of each CI corner whose window is longest against its faster output slew, as sized from the corners, where the window bound alone moved a figure by up to 0.70% under a halved step. The bounds cost time, because most points at 0.90 V and 1.28 V are held by the faster edge: over the CI sample's grids they take 2.6 times the timepoints of the window bound alone, and on the 45 points a deck took a median of 1.6 times as long. Leaving the step to ngspice with a maximum step of the window over 200 moved figures at the same points by 10% to 31% under a halved step, so it is not used.
+The step is the window over 2,000, but no more than 1/40 of the faster output edge's slew, interpolated between the grid's corners like the response, and no more than 1/40 of the input ramp. The window follows the slower edge, and on o311ai_2, whose rising output is about ten times slower than its falling one, the window alone over 2,000 moved the falling delay by up to 0.85% against a four times finer step. The step-halving test runs at the table point of each CI corner whose window is longest against its faster output slew, as sized from the corners, where the window bound alone moved a figure by up to 0.70% under a halved step. Leaving the step to ngspice with a maximum step of the window over 200 moved figures at the worst points by 10% to 31% under a halved step, so it is not used.
+
+The two fractions were set from step-halving runs at commit f0b113d, with ngspice-45 and the trimmed tt and ss models. At each CI corner, the 12 table points whose window is longest against the faster output slew and the 8 whose window is longest against the input ramp were run at the step and at half of it, ranked as the test ranks them. The table gives the largest change of any delay or slew over those points, and the timepoints over all of the corner's ranked points against fractions of 80 and 20.
+
+| faster edge, input ramp | tt_025C_1v80 | tt_025C_0v90 | ss_n40C_1v28 | timepoints against 1/80, 1/20 |
+|---|---|---|---|---|
+| 1/30, 1/20 | 0.084% | 0.156% | 0.102% | 0.64, 0.48, 0.45 |
+| 1/40, 1/20 | 0.070% | 0.156% | 0.075% | 0.68, 0.57, 0.55 |
+| 1/30, 1/40 | 0.084% | 0.061% | 0.102% | 0.79, 0.67, 0.53 |
+| 1/40, 1/40 | 0.070% | 0.041% | 0.062% | 0.83, 0.75, 0.61 |
+| 1/80, 1/20 | 0.027% | 0.151% | 0.051% | 1 |
+
+With 1/20 of the ramp, the first delay of dlygate4sd3_1 at tt_025C_0v90 and 0.53 ns input slew moves by up to 0.156% under a halved step, and with 1/10 by up to 0.24%. That change falls fourfold or more with each halving below 1/20 of the ramp (0.150%, 0.041% and 0.006% at 1/20, 1/40 and 1/80), so it is a step error and not noise. Fractions of 1/40 are the cheapest measured that keep every change at 0.1% or less. Half the 0.2% limit is kept in hand because, at one pair of fractions, the change differs about twofold between neighbouring points of one corner, and the test measures only one point per corner. Against the window bound alone, the bounds take 1.4 (tt_025C_1v80) to 3.2 (tt_025C_0v90) times the timepoints over the ranked points.
 
 The loads of one row (one arc, side state and input slew) run in one ngspice process, which saves the parse and setup of every point but the first. The row deck alters the input ramp and the load capacitor before each point and runs a transient of its own from its own operating point, with the point's own window, step and measurements, so each figure is the one that the point's own deck gives. The row deck is one cache entry. A point whose crossing is missing in the row is run again alone from its own window, with the same three doublings as any point, and the rest of the row is kept. A value that ngspice printed garbled or did not print fails every point of the row with the row deck's path. At tt_025C_1v80 and tt_025C_0v90, a row of five loads took 0.57 to 0.86 times the time of its five points run one deck each, with the same figures to the last printed digit.
 
