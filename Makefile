@@ -107,8 +107,11 @@ samples: ci-sample
 	rm -f lib/oglit_*.lib
 	cp build/lib/oglit_*.lib lib/
 
+# the bench's base of comparison, the last commit before the row decks
+BEFORE ?= a1bfec3
+
 bench: venv netlists
-	$(PYTHON) -m oglit.bench $(CI)
+	$(PYTHON) -m oglit.bench $(CI) --before $(BEFORE)
 
 clean:
 	rm -rf build

@@ -4,7 +4,9 @@ import argparse
 import contextlib
 import dataclasses
 import json
+import math
 import os
+import re
 import resource
 import shutil
 import statistics
@@ -15,10 +17,12 @@ import time
 from pathlib import Path
 from unittest import mock
 
-from oglit import arcdeck, characterise, cli, flop, grid, paths, pathsim, pool, rows, runfile
+from oglit import arcdeck, characterise, cli, flop, grid, paths, pathsim, pool, rows, runfile, tablewindows
 from oglit.kit import Kit, KitError
 
 REPEATS = 5
+ROOT = Path(__file__).resolve().parent.parent
+CELL_PREFIX = "sky130_fd_sc_hd__"
 
 
 class BenchError(Exception):
@@ -450,6 +454,242 @@ def point_cost(jobs, folder, repeats):
     return costs
 
 
+# Base commit
+
+def git(*args):
+    """Output of a git command in the project root."""
+    try:
+        done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("git is not on PATH, so no base commit can be exported") from None
+    if done.returncode != 0:
+        raise BenchError(f"git {' '.join(args)} in {ROOT} failed: {done.stderr.strip() or done.returncode}")
+    return done.stdout.strip()
+
+
+def commit_name(revision):
+    """Short hash of a commit of the project's repository."""
+    git("rev-parse", "--git-dir")
+    try:
+        return git("rev-parse", "--verify", "--quiet", "--short", f"{revision}^{{commit}}")
+    except BenchError:
+        raise BenchError(f"{revision!r} names no commit of the repository in {ROOT}") from None
+
+
+def head_name():
+    name = commit_name("HEAD")
+    if git("status", "--porcelain", "--untracked-files=no"):
+        name += " with local changes"
+    return name
+
+
+def export_tree(revision, folder):
+    """Unpack the commit's tree into folder with git archive and tar."""
+    with tempfile.TemporaryFile() as stderr:
+        try:
+            archive = subprocess.Popen(["git", "archive", "--format=tar", revision], cwd=ROOT,
+                                       stdout=subprocess.PIPE, stderr=stderr)
+        except FileNotFoundError:
+            raise BenchError("git is not on PATH, so no base commit can be exported") from None
+        try:
+            unpacked = subprocess.run(["tar", "-x", "-C", str(folder)], stdin=archive.stdout,
+                                      capture_output=True, text=True)
+        except FileNotFoundError:
+            archive.kill()
+            raise BenchError("tar is not on PATH, so the base commit cannot be unpacked") from None
+        finally:
+            archive.stdout.close()
+            archive.wait()
+        stderr.seek(0)
+        message = stderr.read().decode(errors="replace").strip()
+    if archive.returncode != 0:
+        raise BenchError(f"git archive {revision} failed: {message or archive.returncode}")
+    if unpacked.returncode != 0:
+        raise BenchError(f"tar could not unpack {revision} into {folder}: {unpacked.stderr.strip()}")
+
+
+def run_before(revision, run_path, repeats, build, workers, keep):
+    """Bench of an older commit on this machine, run through the window watcher as a script.
+
+    The commit's tree is exported to a temporary folder and given copies of the current
+    netlists. Its own bench report is kept as bench_before.md in build/report, and its
+    figures are returned with the watcher's.
+    """
+    name = commit_name(revision)
+    try:
+        relative = Path(run_path).resolve().relative_to(ROOT)
+    except ValueError:
+        raise BenchError(f"run file {run_path} lies outside {ROOT}, so commit {name} has no copy of it") from None
+    folder = Path(tempfile.mkdtemp(prefix="oglit_before_"))
+    try:
+        export_tree(revision, folder)
+        if not (folder / relative).is_file():
+            raise BenchError(f"commit {name} has no run file {relative}")
+        (folder / "build" / "netlists").mkdir(parents=True)
+        for path in cli.netlist_files(Path(build)):
+            shutil.copy(path, folder / "build" / "netlists" / path.name)
+
+        # Run the commit's bench on its own package, with this bench's repeats and workers
+        watched = folder / "tablewindows.json"
+        command = [sys.executable, str(Path(__file__).with_name("tablewindows.py")), str(watched), "--",
+                   str(relative), "--repeats", str(repeats)]
+        search = [str(folder)] + [entry for entry in os.environ.get("PYTHONPATH", "").split(os.pathsep) if entry]
+        env = dict(os.environ, PYTHONPATH=os.pathsep.join(search), OGLIT_WORKERS=str(workers))
+        log(f"bench of {name} in {folder}")
+        done = subprocess.run(command, cwd=folder, env=env, stderr=subprocess.PIPE, text=True)
+        sys.stderr.write(done.stderr)
+        if done.returncode != 0:
+            last = (done.stderr.strip().splitlines() or ["no message"])[-1]
+            raise BenchError(f"the bench of {name} exited with {done.returncode}: {last}")
+
+        # Keep the commit's report beside ours, then read it
+        report_path = folder / "build" / "report" / "bench.md"
+        if not report_path.is_file():
+            raise BenchError(f"the bench of {name} wrote no {report_path}")
+        kept = Path(build) / "report" / "bench_before.md"
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(report_path, kept)
+        figures = report_figures(kept.read_text(), kept)
+        figures["windows"] = watcher_figures(watched, folder / "oglit")
+    finally:
+        if keep:
+            log(f"kept {folder}")
+        else:
+            shutil.rmtree(folder, ignore_errors=True)
+    figures["name"] = name
+    return figures
+
+
+def watcher_figures(path, package):
+    """The watcher's figures, which must come from the package that was meant to run."""
+    try:
+        figures = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read the window watcher's figures {path}: {error}") from None
+    missing = [key for key in ("points", "rerun", "largest", "where", "package") if key not in figures]
+    if missing:
+        raise BenchError(f"{path}: the window watcher wrote no {', '.join(missing)}")
+    if Path(figures["package"]).resolve() != Path(package).resolve():
+        raise BenchError(f"{path}: the window watcher ran {figures['package']}, not {package}")
+    return figures
+
+
+# Report figures read back
+
+SEPARATOR = re.compile(r"^\|(?:\s*:?-+:?\s*\|)+$")
+
+
+def row_cells(line, path, number):
+    stripped = line.strip()
+    if not stripped.endswith("|") or len(stripped) < 2:
+        raise BenchError(f"{path} line {number}: table row does not end with |: {stripped!r}")
+    return [cell.strip() for cell in stripped[1:-1].split("|")]
+
+
+def markdown_tables(text, path):
+    """Every table of a markdown report, with its section, head line, head cells and (line, cells) rows."""
+    lines = text.splitlines()
+    tables = []
+    section = None
+    index = 0
+    while index < len(lines):
+        if lines[index].startswith("## "):
+            section = lines[index][3:].strip()
+        if not (lines[index].startswith("|") and index + 1 < len(lines)
+                and SEPARATOR.match(lines[index + 1].strip())):
+            index += 1
+            continue
+        head_line = index + 1
+        head = row_cells(lines[index], path, head_line)
+        body = []
+        index += 2
+        while index < len(lines) and lines[index].startswith("|"):
+            cells = row_cells(lines[index], path, index + 1)
+            if len(cells) != len(head):
+                raise BenchError(f"{path} line {index + 1}: {len(cells)} cells in a table of {len(head)} columns")
+            body.append((index + 1, cells))
+            index += 1
+        tables.append({"section": section, "line": head_line, "head": head, "rows": body})
+    return tables
+
+
+def find_table(tables, section, columns, path):
+    """The section's first table with these columns."""
+    for found in tables:
+        if found["section"] == section and all(column in found["head"] for column in columns):
+            return found
+    raise BenchError(f"{path}: no table with the columns {', '.join(repr(column) for column in columns)} "
+                     f"under the heading '## {section}'")
+
+
+def cell_value(found, cells, number, column, kind, path):
+    """One cell of a table row by its column name, as an int or a finite float."""
+    text = cells[found["head"].index(column)]
+    try:
+        value = kind(text)
+    except ValueError:
+        raise BenchError(f"{path} line {number}: {column} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{path} line {number}: {column} {text!r} is not a number")
+    return value
+
+
+def report_figures(text, path):
+    """Decks run and core-seconds of each corner and the table point costs of a bench report.
+
+    Older reports time one point a deck, with the columns "point (s)" and no "per point (s)".
+    """
+    tables = markdown_tables(text, path)
+
+    # Fresh run of the CI sample
+    found = find_table(tables, "Fresh run of the CI sample", ("corner", "decks run", "core-seconds"), path)
+    decks, seconds = {}, {}
+    for number, cells in found["rows"]:
+        corner = cells[found["head"].index("corner")]
+        if corner in decks:
+            raise BenchError(f"{path} line {number}: a second row of corner {corner!r}")
+        decks[corner] = cell_value(found, cells, number, "decks run", int, path)
+        seconds[corner] = cell_value(found, cells, number, "core-seconds", float, path)
+    if "total" not in decks:
+        raise BenchError(f"{path} line {found['line']}: the table of decks run has no total row")
+
+    # Cost of a table point
+    found = find_table(tables, "Cost of a table point", ("bare transient (s)", "ratio"), path)
+    timed = next((column for column in ("deck (s)", "point (s)") if column in found["head"]), None)
+    if timed is None:
+        raise BenchError(f"{path} line {found['line']}: the table point costs have no column 'deck (s)' "
+                         "or 'point (s)'")
+    costs = {}
+    for number, cells in found["rows"]:
+        cell = cells[0].split(" ", 1)[0].removeprefix(CELL_PREFIX)
+        if not cell:
+            raise BenchError(f"{path} line {number}: a table point without a deck title")
+        if cell in costs:
+            raise BenchError(f"{path} line {number}: a second table point of {cell}")
+        points = cell_value(found, cells, number, "points", int, path) if "points" in found["head"] else 1
+        if points < 1:
+            raise BenchError(f"{path} line {number}: a deck of {points} points")
+        deck = cell_value(found, cells, number, timed, float, path)
+        each = (cell_value(found, cells, number, "per point (s)", float, path)
+                if "per point (s)" in found["head"] else per_point(deck, points))
+        costs[cell] = {"title": cells[0], "ratio": cell_value(found, cells, number, "ratio", float, path),
+                       "points": points, "per_point": each}
+    if not costs:
+        raise BenchError(f"{path} line {found['line']}: the table point costs have no rows")
+    return {"decks": decks, "core_seconds": seconds, "costs": costs}
+
+
+def run_figures(measured, points, windows):
+    """The same figures for this run, taken from its measurements."""
+    decks = {entry["corner"].name: entry["decks"] for entry in measured}
+    seconds = {entry["corner"].name: entry["cpu"] for entry in measured}
+    decks["total"], seconds["total"] = sum(decks.values()), sum(seconds.values())
+    costs = {entry["title"].split(" ", 1)[0].removeprefix(CELL_PREFIX):
+             {"title": entry["title"], "ratio": entry["ratio"], "points": entry["points"],
+              "per_point": entry["per_point"]} for entry in points}
+    return {"decks": decks, "core_seconds": seconds, "costs": costs, "windows": windows}
+
+
 # Report
 
 def table(head, rows):
@@ -470,27 +710,31 @@ def plan_rows(rows):
     return result
 
 
-def report(run, sample, full, measured, points, workers, repeats):
+def report(run, sample, full, measured, points, workers, repeats, summary=None):
     head = ["corner", "FO4", "drive", "sizing", "screening", "constraints", "table points", "interior probes",
             "capacitance", "total"]
     cells = ", ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in run.every_cell)
     least, most = (sum(sum(counts[bound].values()) for _, counts in sample) for bound in ("least", "most"))
     lines = [f"# Bench of run {run.name}", "",
-             f"Run file `{run.path}` ({cells}), {pool.ngspice_version()}, {workers} workers.", "",
-             "## Planned decks", "",
-             "The counts come from a dry run of the characterisation itself, in which every deck is "
-             "answered by a made-up response instead of ngspice, so they follow the code's own plans. "
-             "The made-up responses add no slew point, double no window and end each largest-load search "
-             "after one secant step, and a real run can need more of each. For the least count every side "
-             "state ties, so the screening keeps one per cube. For the most count a different state is "
-             "slowest at each grid corner and edge.", "",
-             "A flop is dry-run through its own flow with a made-up clock-to-Q and clear delay of "
-             f"{MADE_UP_FLOP_DELAY * 1e9:g} ns. Its constraint trials pass at a made-up edge, a fixed share "
-             "of each search's wide bracket, and the bracket and resolution come from the made-up delay. "
-             "The searches next to a finished one start from its value, so a real run, whose values lie "
-             "closer together, may take fewer trials. The constraints column counts the batched trial "
-             f"decks, {flop.BATCH_TRIALS} trials to a deck.", "",
-             "CI sample, with the decks that an earlier corner already ran left out:", ""]
+             f"Run file `{run.path}` ({cells}), {pool.ngspice_version()}, {workers} workers.", ""]
+    if summary is None:
+        lines += ["No base commit was given with `--before`, so the report has no comparison.", ""]
+    else:
+        lines += summary + [""]
+    lines += ["## Planned decks", "",
+              "The counts come from a dry run of the characterisation itself, in which every deck is "
+              "answered by a made-up response instead of ngspice, so they follow the code's own plans. "
+              "The made-up responses add no slew point, double no window and end each largest-load search "
+              "after one secant step, and a real run can need more of each. For the least count every side "
+              "state ties, so the screening keeps one per cube. For the most count a different state is "
+              "slowest at each grid corner and edge.", "",
+              "A flop is dry-run through its own flow with a made-up clock-to-Q and clear delay of "
+              f"{MADE_UP_FLOP_DELAY * 1e9:g} ns. Its constraint trials pass at a made-up edge, a fixed share "
+              "of each search's wide bracket, and the bracket and resolution come from the made-up delay. "
+              "The searches next to a finished one start from its value, so a real run, whose values lie "
+              "closer together, may take fewer trials. The constraints column counts the batched trial "
+              f"decks, {flop.BATCH_TRIALS} trials to a deck.", "",
+              "CI sample, with the decks that an earlier corner already ran left out:", ""]
     lines += table(head, plan_rows(sample))
     lines += ["", f"The CI sample plans {least} to {most} decks.", "",
               "Every corner alone with all six cells:", ""]
@@ -526,12 +770,71 @@ def report(run, sample, full, measured, points, workers, repeats):
     return lines
 
 
+def window_report(windows):
+    return ["", "## Windows of the table points", "",
+            "Every table and interior point deck of the fresh run is read as it finishes, its reruns "
+            "included. A point's response is the later of its two edges' times from the input's start to "
+            "the output passing 90% of its swing, and the run holds each window to "
+            f"{arcdeck.WINDOW_LEAST} to {arcdeck.WINDOW_MOST} times it. A row point may come out longer "
+            "than that, and it is then run again alone.", "",
+            f"Of {windows['points']} point results, the largest window was {windows['largest']:.2f} times "
+            f"the response, at {windows['where']}. {windows['rerun']} row points had no crossing in their row, "
+            "and only their reruns alone are counted."]
+
+
+def ratio_text(before, after, form):
+    """The two values in a form, and after/before; a figure that one side lacks is none."""
+    shown = [form.format(value) if value is not None else "none" for value in (before, after)]
+    change = f"{after / before:.3f}" if before and after is not None else ""
+    return shown + [change]
+
+
+def comparison_rows(before, after):
+    rows = []
+    corners = list(dict.fromkeys(list(before["decks"]) + list(after["decks"])))
+    corners.sort(key=lambda corner: corner == "total")
+    for corner in corners:
+        rows.append([f"decks run, {corner}"]
+                    + ratio_text(before["decks"].get(corner), after["decks"].get(corner), "{:d}"))
+    for corner in corners:
+        rows.append([f"core-seconds, {corner}"]
+                    + ratio_text(before["core_seconds"].get(corner), after["core_seconds"].get(corner), "{:.1f}"))
+
+    # Table point costs by cell
+    cells = list(dict.fromkeys(list(before["costs"]) + list(after["costs"])))
+    for name, form, figure in (("ratio", "{:.3f}", "table point deck to a bare transient"),
+                               ("per_point", "{:.3f}", "seconds a table point")):
+        for cell in cells:
+            values = [side["costs"][cell][name] if cell in side["costs"] else None for side in (before, after)]
+            rows.append([f"{figure}, {cell}"] + ratio_text(*values, form))
+
+    # Windows of the table points
+    rows.append(["largest window to response"]
+                + ratio_text(before["windows"]["largest"], after["windows"]["largest"], "{:.2f}"))
+    rows.append(["deck of the largest window", before["windows"]["where"], after["windows"]["where"], ""])
+    return rows
+
+
+def comparison_report(before, after, after_name):
+    """Figures of the base commit's bench and this one, both run by this invocation."""
+    lines = ["## Before and after", "",
+             f"The bench of commit {before['name']} ran first in this invocation, on the same machine, "
+             "from an export of the commit with the current netlists, the same repeats and the same workers. "
+             "Its full report is kept as `bench_before.md` beside this one. Each side times its own table "
+             "point decks, so a cell's deck can hold one point on one side and a row on the other, and the "
+             "seconds a table point are the figure to compare.", ""]
+    lines += table(["figure", f"before ({before['name']})", f"after ({after_name})", "after/before"],
+                   comparison_rows(before, after))
+    return lines
+
+
 def path_report(path_run, costs, repeats):
     if path_run is None:
         return ["", "## Path cases", "", "The run file names no path cases."]
     lines = ["", "## Path cases", "",
              f"`oglit paths` on the fresh build timed {len(path_run['records'])} cases and corners with "
-             f"{path_run['decks']} path decks ({path_run['failed']} runs without a result) in "
+             f"{path_run['decks']} decks, the path decks and the ramp chains' arc decks together "
+             f"({path_run['failed']} runs without a result), in "
              f"{path_run['cpu']:.1f} core-seconds of ngspice and {path_run['wall']:.1f} s, OpenSTA included. "
              "Each path deck is then timed against a bare transient of the same deck, as a table point is, "
              f"{repeats} times each.", ""]
@@ -546,7 +849,9 @@ def main(argv=None):
     parser.add_argument("runfile")
     parser.add_argument("--build", default="build", help="build folder with the netlists (default: build)")
     parser.add_argument("--repeats", type=int, default=REPEATS, help=f"timed repeats (default: {REPEATS})")
-    parser.add_argument("--keep", action="store_true", help="keep the temporary build folder")
+    parser.add_argument("--keep", action="store_true", help="keep the temporary build folders")
+    parser.add_argument("--before", metavar="REV",
+                        help="also bench this older commit first, and compare its figures with this run's")
     args = parser.parse_args(argv)
     workers = int(os.environ.get("OGLIT_WORKERS", 0)) or os.cpu_count() or 1
     if args.repeats < 1:
@@ -556,6 +861,12 @@ def main(argv=None):
         kit = Kit.open()
         run = runfile.load(args.runfile, kit)
         build = Path(args.build)
+
+        # Bench the older commit first, so that both sides run on this machine in this invocation
+        before = after_name = None
+        if args.before:
+            after_name = head_name()
+            before = run_before(args.before, args.runfile, args.repeats, build, workers, args.keep)
 
         # Count the planned decks
         sample = planned(kit, run.corners, run.cells_at, build, shared=True)
@@ -569,7 +880,12 @@ def main(argv=None):
         folder = fresh_build(build / "netlists")
         log(f"fresh build in {folder} with {workers} workers")
         try:
-            measured = measure_run(run, folder, workers)
+            watcher = tablewindows.Watcher()
+            with watcher.watching():
+                measured = measure_run(run, folder, workers)
+            windows = watcher.figures()
+            log(f"largest window {windows['largest']:.2f} times the response of {windows['points']} "
+                f"table points, at {windows['where']}")
             jobs = table_point(kit, run, measured, folder)
             check_cached(jobs, folder)
             points = point_cost(jobs, folder / "points", args.repeats)
@@ -585,11 +901,15 @@ def main(argv=None):
             else:
                 shutil.rmtree(folder, ignore_errors=True)
     except (KitError, runfile.RunFileError, arcdeck.CharacteriseError, grid.GridError, pool.DeckError,
-            paths.CaseError, BenchError) as error:
+            paths.CaseError, tablewindows.WindowError, BenchError) as error:
         print(f"oglit.bench: error: {error}", file=sys.stderr)
         return 2
 
-    lines = report(run, sample, full, measured, points, workers, args.repeats)
+    summary = None
+    if before is not None:
+        summary = comparison_report(before, run_figures(measured, points, windows), after_name)
+    lines = report(run, sample, full, measured, points, workers, args.repeats, summary)
+    lines += window_report(windows)
     lines += path_report(path_run, path_costs, args.repeats)
     path = build / "report" / "bench.md"
     path.parent.mkdir(parents=True, exist_ok=True)

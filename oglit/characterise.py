@@ -9,7 +9,7 @@ from oglit import grid, liberty, logic, measure, rows
 from oglit.arcdeck import (SETTLE, WINDOW_MARGIN, CharacteriseError, arc_step, capacitance_deck, check_arc,
                            check_point, corner_points, drive_search, instance_ports, output_edges, pin_capacitance,
                            point_edge, point_response, ramp_time, response_time, response_window, run_grid,
-                           side_sources)
+                           side_sources, WindowTooLong)
 from oglit.pool import Deck, Job, render
 
 COVER_TOLERANCE = 0.01
@@ -361,7 +361,8 @@ def run_points(setup, jobs, stage):
     grouped = {}
     for key, job in jobs.items():
         grouped.setdefault(key[:3], {})[key] = job
-    done, failed, _ = rows.run_rows(grouped, lambda batch, name: run_grid(setup, batch, name), stage)
+    done, failed, _ = rows.run_rows(grouped, lambda batch, name: run_grid(setup, batch, name), stage,
+                                   alone=(WindowTooLong,))
     return done, failed
 
 

@@ -169,21 +169,25 @@ def point_result(job, values, number):
         except measure.MeasureError as error:
             raise Missing(f"{where}: {error}") from None
         except DeckError as error:
-            raise type(error)(f"{where}: {error}") from None
+            # Keep the error's own type and fields (a long window carries its measured response)
+            error.args = (f"{where}: {error}",) + error.args[1:]
+            raise
     result.update(_deck=values.get("_deck"), _window=job.params.get("window", 0.0), _doublings=0, _row=number)
     if values.get("_cached"):
         result["_cached"] = True
     return result
 
 
-def run_rows(rows, run, stage):
+def run_rows(rows, run, stage, alone=()):
     """Run rows of point jobs, one deck a row, and return their results and failures by point key.
 
     rows maps a row key to {point key: Job}; run(jobs, stage) runs keyed jobs and returns
     (done, failed), as arcdeck.run_grid does. A row of one point runs as its own deck.
     A point whose crossing is missing in its row deck is run again alone from its own
     window, through the pool's window doublings, so its windows and their limit are those
-    of a point that never shared a deck. Returns done, failed and the keys run alone.
+    of a point that never shared a deck. So is a point whose check raised one of the error
+    types in alone, so that run handles it as it would a point of its own (run_grid sizes a
+    long window afresh). Returns done, failed and the keys run alone.
     """
     jobs, members = {}, {}
     for row_key, points in rows.items():
@@ -210,6 +214,8 @@ def run_rows(rows, run, stage):
             try:
                 done[point_key] = point_result(job, ran[key], number)
             except Missing:
+                again[point_key] = job
+            except alone:
                 again[point_key] = job
             except DeckError as error:
                 failed[point_key] = error

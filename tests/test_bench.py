@@ -4,6 +4,7 @@ import functools
 import json
 import math
 import shutil
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -13,6 +14,8 @@ from oglit.runfile import Corner
 
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "bench"
 
 # 36 setup and hold, 12 clock pulse and 36 recovery and removal searches, each of the last two kinds
 # with two variants, and 3 clear pulse searches
@@ -291,6 +294,228 @@ def test_path_report_names_the_ratio():
     costs = [{"title": "ci_path at tt_025C_0v90 clock slew 0.53 ns", "full": 11.0, "bare": 10.0, "ratio": 1.1}]
     lines = bench.path_report(path_run, costs, 5)
     print("\n".join(lines))
-    assert "timed 2 cases and corners with 2 path decks" in "\n".join(lines)
+    assert "timed 2 cases and corners with 2 decks, the path decks and the ramp chains' arc decks" in "\n".join(lines)
     assert "| ci_path at tt_025C_0v90 clock slew 0.53 ns | 11.000 | 10.000 | 1.100 |" in lines
     assert bench.path_report(None, [], 5)[-1] == "The run file names no path cases."
+
+
+# Before and after
+
+def read_case(name):
+    path = CASES / name
+    return bench.report_figures(path.read_text(), path)
+
+
+def test_older_report_times_one_point_a_deck():
+    figures = read_case("report_before.md")
+    print(figures)
+    assert figures["decks"] == {"tt_025C_1v80": 1200, "ss_n40C_1v28": 1100, "tt_025C_0v90": 1300, "total": 3600}
+    assert figures["core_seconds"] == pytest.approx({"tt_025C_1v80": 950.2, "ss_n40C_1v28": 1020.5,
+                                                     "tt_025C_0v90": 1400.0, "total": 3370.7})
+    assert list(figures["costs"]) == ["clkinv_8", "dfrtp_4"]
+    assert figures["costs"]["clkinv_8"]["title"].endswith("slew 0.32 ns load 12 fF")
+    for cell, ratio, seconds in (("clkinv_8", 1.171, 0.410), ("dfrtp_4", 1.125, 0.900)):
+        cost = figures["costs"][cell]
+        assert (cost["points"], cost["ratio"], cost["per_point"]) == (1, ratio, seconds)
+
+
+def test_current_report_gives_the_row_and_its_point():
+    figures = read_case("report_after.md")
+    print(figures)
+    assert figures["decks"] == {"tt_025C_1v80": 400, "tt_025C_0v90": 450, "total": 850}
+    cost = figures["costs"]["clkinv_8"]
+    assert (cost["points"], cost["ratio"], cost["per_point"]) == (5, 1.25, 0.25)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("report_garbled.md", r"report_garbled.md line 12: core-seconds '1020.x' is not a number"),
+    ("report_ragged.md", r"report_ragged.md line 13: 5 cells in a table of 7 columns"),
+    ("report_no_costs.md", r"report_no_costs.md: no table with the columns 'bare transient \(s\)', 'ratio' "
+                           r"under the heading '## Cost of a table point'"),
+])
+def test_bad_report_fails_naming_the_file_and_line(name, message):
+    with pytest.raises(bench.BenchError, match=message) as error:
+        read_case(name)
+    print(error.value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| total | 3600 | 5 |", "| all | 3600 | 5 |", "line 9: the table of decks run has no total row"),
+    ("| arc | point (s) |", "| arc | time (s) |", "line 20: the table point costs have no column 'deck \\(s\\)'"),
+    ("| decks run |", "| decks |", "no table with the columns 'corner', 'decks run', 'core-seconds'"),
+    ("| 0.410 | 0.350 | 1.171 |", "| 0.410 | 0.350 | inf |", "line 22: ratio 'inf' is not a number"),
+    ("| 1300 | 2 |", "| 1300.5 | 2 |", "line 13: decks run '1300.5' is not a number"),
+    ("| 0.350 | 1.171 |\n", "| 0.350 | 1.171\n", "line 22: table row does not end with |"),
+    ("dfrtp_4 clock-to-Q", "clkinv_8 clock-to-Q", "line 23: a second table point of clkinv_8"),
+], ids=["no-total", "no-time-column", "no-decks-column", "infinite", "fraction", "unclosed", "cell-twice"])
+def test_edited_report_fails_naming_the_line(tmp_path, old, new, message):
+    text = (CASES / "report_before.md").read_text()
+    assert old in text
+    path = tmp_path / "bench.md"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(bench.BenchError, match=f"{path}.* ?{message}"):
+        bench.report_figures(path.read_text(), path)
+
+
+WINDOWS = {"points": 700, "rerun": 3, "largest": 9.5, "where": "point a"}
+BEFORE = {"name": "a1bfec3", "decks": {"tt_025C_1v80": 1200, "tt_025C_0v90": 1300, "total": 2500},
+          "core_seconds": {"tt_025C_1v80": 950.0, "tt_025C_0v90": 1400.0, "total": 2350.0},
+          "costs": {"clkinv_8": {"title": "one point", "ratio": 1.2, "points": 1, "per_point": 0.4},
+                    "dfrtp_4": {"title": "clock-to-Q", "ratio": 1.125, "points": 1, "per_point": 0.9}},
+          "windows": WINDOWS}
+AFTER = {"decks": {"tt_025C_1v80": 400, "tt_025C_0v90": 500, "total": 900},
+         "core_seconds": {"tt_025C_1v80": 475.0, "tt_025C_0v90": 700.0, "total": 1175.0},
+         "costs": {"clkinv_8": {"title": "row", "ratio": 1.5, "points": 5, "per_point": 0.1}},
+         "windows": dict(WINDOWS, largest=4.75, where="point b")}
+
+
+def test_comparison_table_from_given_figures():
+    lines = bench.comparison_report(BEFORE, AFTER, "fbd0967")
+    print("\n".join(lines))
+    assert lines[0] == "## Before and after"
+    head = lines.index("| figure | before (a1bfec3) | after (fbd0967) | after/before |")
+    assert lines[head + 2:] == [
+        "| decks run, tt_025C_1v80 | 1200 | 400 | 0.333 |",
+        "| decks run, tt_025C_0v90 | 1300 | 500 | 0.385 |",
+        "| decks run, total | 2500 | 900 | 0.360 |",
+        "| core-seconds, tt_025C_1v80 | 950.0 | 475.0 | 0.500 |",
+        "| core-seconds, tt_025C_0v90 | 1400.0 | 700.0 | 0.500 |",
+        "| core-seconds, total | 2350.0 | 1175.0 | 0.500 |",
+        "| table point deck to a bare transient, clkinv_8 | 1.200 | 1.500 | 1.250 |",
+        "| table point deck to a bare transient, dfrtp_4 | 1.125 | none |  |",
+        "| seconds a table point, clkinv_8 | 0.400 | 0.100 | 0.250 |",
+        "| seconds a table point, dfrtp_4 | 0.900 | none |  |",
+        "| largest window to response | 9.50 | 4.75 | 0.500 |",
+        "| deck of the largest window | point a | point b |  |",
+    ]
+
+
+def test_comparison_keeps_a_corner_that_only_one_side_ran():
+    after = dict(AFTER, decks={"ss_n40C_1v28": 10, "total": 10}, core_seconds={"ss_n40C_1v28": 5.0, "total": 5.0})
+    rows = bench.comparison_rows(BEFORE, after)
+    names = [row[0] for row in rows[:4]]
+    assert names == ["decks run, tt_025C_1v80", "decks run, tt_025C_0v90", "decks run, ss_n40C_1v28",
+                     "decks run, total"]
+    assert rows[0][1:] == ["1200", "none", ""] and rows[2][1:] == ["none", "10", ""]
+
+
+def test_report_reads_back_its_own_figures():
+    corners = [Corner("tt", 25, 1.8, extrapolated=False), Corner("tt", 25, 0.9, extrapolated=False)]
+    counts = {column: 1 for column in bench.COLUMNS}
+    sample = [(corner, {"least": counts, "most": counts}) for corner in corners]
+    run = SimpleNamespace(name="ci", path="runs/ci.toml", every_cell=[INVERTER])
+    measured = [{"corner": corner, "decks": 100 + number, "failed": 0, "cpu": 10.5 + number, "wall": 5.0,
+                 "added": [], "misses": 0} for number, corner in enumerate(corners)]
+    points = [{"title": f"{INVERTER} A->Y row", "full": 2.5, "bare": 2.0, "ratio": 1.25, "points": 5,
+               "per_point": 0.5}]
+    expected = bench.run_figures(measured, points, WINDOWS)
+
+    # Without a base commit the report says so and has no comparison
+    lines = bench.report(run, sample, sample, measured, points, 2, 5)
+    assert "## Before and after" not in lines
+    assert sum("--before" in line for line in lines) == 1
+    figures = bench.report_figures("\n".join(lines), "bench.md")
+    print(figures)
+    assert figures["decks"] == expected["decks"] == {"tt_025C_1v80": 100, "tt_025C_0v90": 101, "total": 201}
+    assert figures["core_seconds"] == expected["core_seconds"]
+    assert expected["core_seconds"] == {"tt_025C_1v80": 10.5, "tt_025C_0v90": 11.5, "total": 22.0}
+    assert figures["costs"] == expected["costs"]
+
+    # With one, the comparison comes before the planned decks
+    summary = bench.comparison_report(BEFORE, expected, "fbd0967")
+    lines = bench.report(run, sample, sample, measured, points, 2, 5, summary)
+    assert lines.count("## Before and after") == 1
+    assert lines.index("## Before and after") < lines.index("## Planned decks")
+    assert not any("--before" in line for line in lines)
+
+
+def test_window_report_names_the_largest():
+    text = "\n".join(bench.window_report(WINDOWS))
+    print(text)
+    assert "Of 700 point results, the largest window was 9.50 times the response, at point a." in text
+    assert "3 row points had no crossing in their row" in text
+
+
+def test_unknown_commit_is_refused():
+    with pytest.raises(bench.BenchError, match="'no-such-commit' names no commit of the repository"):
+        bench.commit_name("no-such-commit")
+
+
+def test_bench_with_an_unknown_commit_stops_before_any_run(monkeypatch, capsys, tmp_path):
+    def never(*args, **kwargs):
+        raise AssertionError("the bench went on past an unknown base commit")
+
+    for name in ("planned", "measure_run", "export_tree"):
+        monkeypatch.setattr(bench, name, never)
+    code = bench.main([str(ROOT / "runs" / "ci.toml"), "--before", "no-such-commit", "--build", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 2
+    assert "oglit.bench: error: 'no-such-commit' names no commit" in error
+
+
+def test_folder_outside_a_repository_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(bench.BenchError, match="git rev-parse --git-dir in .* failed: .*not a git repository"):
+        bench.commit_name("HEAD")
+
+
+def test_missing_git_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="git is not on PATH"):
+        bench.commit_name("HEAD")
+    with pytest.raises(bench.BenchError, match="git is not on PATH"):
+        bench.export_tree("HEAD", tmp_path)
+
+
+def test_run_file_outside_the_project_is_refused(tmp_path):
+    with pytest.raises(bench.BenchError, match="run file .*outside.* has no copy of it"):
+        bench.run_before("HEAD", tmp_path / "ci.toml", 1, tmp_path, 1, keep=False)
+
+
+def test_exported_tree_holds_the_commit_s_package(tmp_path):
+    bench.export_tree("HEAD", tmp_path)
+    exported = sorted(path.name for path in (tmp_path / "oglit").glob("*.py"))
+    print(f"{len(exported)} modules")
+    assert "bench.py" in exported and (tmp_path / "runs" / "ci.toml").is_file()
+
+
+def test_unknown_commit_cannot_be_exported(tmp_path):
+    with pytest.raises(bench.BenchError, match="git archive no-such-commit failed"):
+        bench.export_tree("no-such-commit", tmp_path)
+
+
+def write_watched(path, **changes):
+    figures = dict(WINDOWS, package=str(path.parent / "oglit"))
+    figures.update(changes)
+    path.write_text(json.dumps({key: value for key, value in figures.items() if value is not None}))
+    return path
+
+
+def test_watcher_figures_of_the_meant_package_are_taken(tmp_path):
+    path = write_watched(tmp_path / "windows.json")
+    assert bench.watcher_figures(path, tmp_path / "oglit")["largest"] == 9.5
+
+
+def test_watcher_figures_of_another_package_are_refused(tmp_path):
+    other = tmp_path / "current" / "oglit"
+    path = write_watched(tmp_path / "windows.json", package=str(other))
+    with pytest.raises(bench.BenchError, match=f"the window watcher ran {other}, not {tmp_path / 'oglit'}"):
+        bench.watcher_figures(path, tmp_path / "oglit")
+
+
+@pytest.mark.parametrize("key", ["points", "rerun", "largest", "where", "package"])
+def test_watcher_figures_without_a_key_are_refused(tmp_path, key):
+    path = write_watched(tmp_path / "windows.json", **{key: None})
+    with pytest.raises(bench.BenchError, match=f"the window watcher wrote no {key}$"):
+        bench.watcher_figures(path, tmp_path / "oglit")
+
+
+def test_garbled_watcher_figures_fail(tmp_path):
+    path = tmp_path / "windows.json"
+    path.write_text("{not json")
+    with pytest.raises(bench.BenchError, match="cannot read the window watcher's figures"):
+        bench.watcher_figures(path, tmp_path / "oglit")
+    with pytest.raises(bench.BenchError, match="cannot read the window watcher's figures"):
+        bench.watcher_figures(tmp_path / "absent.json", tmp_path / "oglit")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from oglit import characterise, pool, rows
+from oglit import arcdeck, characterise, pool, rows
 from oglit.pool import DeckError, Job
 
 CASES = Path(__file__).resolve().parent / "cases" / "rows"
@@ -162,6 +162,42 @@ def test_a_failed_measurement_sends_only_its_point_alone():
     assert not failed and alone == [1]
     assert list(calls[1][1]) == [1] and calls[1][1][1] is jobs[1]
     assert [done[number]["d1"] for number in range(3)] == [1e-10, 2e-10, 3e-10]
+
+
+# Long windows
+
+def test_a_point_whose_window_is_long_runs_alone_and_is_resized(corner_setup):
+    setup = corner_setup("tt_025C_1v80")
+    jobs = row_of(setup, INVERTER, (5.0, 20.0))
+    long_job = jobs[(INVERTER, 5.0)]
+    jobs[(INVERTER, 5.0)] = Job(long_job.builder, dict(long_job.params, response=1e-11, window=40e-9),
+                                long_job.label)
+    calls = []
+    done, failed, alone = characterise.rows.run_rows({"row": jobs}, runner(setup, calls), "row",
+                                                      alone=(arcdeck.WindowTooLong,))
+    print([stage for stage, _ in calls], alone, {key: str(error)[-160:] for key, error in failed.items()})
+    assert not failed and alone == [(INVERTER, 5.0)]
+    assert [stage for stage, _ in calls] == ["row", "row alone"]
+
+    # Its window is now sized from its measured response, as for a point of its own
+    resized = done[(INVERTER, 5.0)]
+    ratio = resized["_window"] / arcdeck.response_time({"window": resized["_window"]}, resized)
+    print(f"resized window {resized['_window']:.4g} s, {ratio:.3g} times the response")
+    assert arcdeck.WINDOW_LEAST <= ratio <= arcdeck.WINDOW_MOST
+    assert done[(INVERTER, 20.0)]["_row"] == 1
+
+
+def test_a_long_window_in_a_row_fails_where_no_rerun_is_asked(corner_setup):
+    setup = corner_setup("tt_025C_1v80")
+    jobs = row_of(setup, INVERTER, (5.0, 20.0))
+    long_job = jobs[(INVERTER, 5.0)]
+    jobs[(INVERTER, 5.0)] = Job(long_job.builder, dict(long_job.params, response=1e-11, window=40e-9),
+                                long_job.label)
+    done, failed, alone = rows.run_rows({"row": jobs}, runner(setup), "row")
+    print({key: str(error) for key, error in failed.items()})
+    assert list(failed) == [(INVERTER, 5.0)] and not alone
+    assert isinstance(failed[(INVERTER, 5.0)], arcdeck.WindowTooLong)
+    assert "point 0" in str(failed[(INVERTER, 5.0)]) and failed[(INVERTER, 5.0)].response > 0
 
 
 # Garbled and missing values

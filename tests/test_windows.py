@@ -18,12 +18,21 @@ CASES = ROOT / "tests" / "cases"
 CI_RUN = ROOT / "runs" / "ci.toml"
 STEP_CORNERS = ["tt_025C_1v80", "tt_025C_0v90", "ss_n40C_1v28"]
 
-# Only these pins of a cell are ranked. The worst point of every CI corner lies on dlygate4sd3_1 A->X or
-# o311ai_2 A1->Y, and o311ai_2's other arcs and side states cost most of the sizing and screening.
+# Only these pins of a cell are ranked, because o311ai_2's other arcs and side states cost most of the
+# sizing and screening. The worst point by the faster edge at every CI corner lies on dlygate4sd3_1 A->X
+# or o311ai_2 A1->Y. By the input ramp, o311ai_2's A2 and A3 are left out although their windows are close
+# to A1's, so the ramp ranking's point may not be the corner's worst.
 RANKED_PINS = {"sky130_fd_sc_hd__o311ai_2": {"A1"}}
 STEP_TOLERANCE = 0.002
 PLANTED_RATIO = 200
 FIGURES = ("d1", "d2", "s1", "s2")
+
+# Times the window is ranked against: the faster output edge's slew and the input ramp
+RANKINGS = {
+    "faster edge's slew": lambda params: params["edge"],
+    "input ramp": lambda params: min(arcdeck.ramp_time(params["slew"], params["thresholds"], edge)
+                                     for edge in ("rise", "fall")),
+}
 
 
 def window_values(window, ratio):
@@ -226,12 +235,12 @@ def ranked_plans(setup, cells):
 
 
 def find_worst_point(corner_setup, ci_run, name):
-    """The CI sample's table point at one corner whose window is largest against its faster output edge.
+    """The CI sample's table points at one corner whose window is largest against each ranking's time.
 
-    The window follows the slower edge, so this is where the step is coarsest against what
-    it measures. The ranking uses the corner figures from sizing and screening, so no table
-    deck runs to find it. Returns the setup, the point's parameters and those of the same
-    plan's smallest point.
+    The window follows the slower edge, so the step is coarsest against the faster edge or a
+    fast input ramp at these points. The ranking uses the corner figures from sizing and
+    screening, so no table deck runs to find it. Returns the setup, each ranking's point
+    parameters and those of the edge ranking's plan's smallest point.
     """
     setup = corner_setup(name)
     nominal = corner_setup(corner_name(setup.process, setup.temperature, grid.NOMINAL_VDD))
@@ -261,22 +270,26 @@ def find_worst_point(corner_setup, ci_run, name):
     plans = characterise.screen(setup, sized, slews, loads, misses)
     assert not misses, misses
 
-    # Rank every table point by its window over its faster edge, as sized from the corners
-    ranked = []
+    # Rank every table point by its window over its faster edge and over its input ramp
+    jobs = []
     for plan in plans:
         cell_loads = loads[(plan.cell, plan.output)]
         points = [(slew, load) for slew in slews for load in cell_loads]
-        for key, job in characterise.point_jobs(setup, plan, points, slews, cell_loads).items():
-            ranked.append((job.params["window"] / job.params["edge"], key, job))
-    ratio, key, job = max(ranked, key=lambda item: item[0])
-    print(f"{name}: {len(ranked)} points of {len(plans)} arcs, worst window {ratio:.4g} times the faster "
-          f"edge's slew at {job.params['title']}", flush=True)
+        jobs += list(characterise.point_jobs(setup, plan, points, slews, cell_loads).items())
+    worst = {}
+    for ranking, measure_of in RANKINGS.items():
+        key, job = max(jobs, key=lambda item: item[1].params["window"] / measure_of(item[1].params))
+        ratio = job.params["window"] / measure_of(job.params)
+        print(f"{name}: {len(jobs)} points of {len(plans)} arcs, worst window {ratio:.4g} times the "
+              f"{ranking} at {job.params['title']}", flush=True)
+        worst[ranking] = job.params
 
-    # Keep the same plan's smallest point for the planted deck
+    # Keep the edge ranking's plan's smallest point for the planted deck
+    key = max(jobs, key=lambda item: item[1].params["window"] / item[1].params["edge"])[0]
     plan = next(plan for plan in plans if plan.label == key[0])
     cell_loads = loads[(plan.cell, plan.output)]
     smallest = characterise.point_jobs(setup, plan, [(slews[0], cell_loads[0])], slews, cell_loads)
-    return setup, job.params, smallest[(key[0], key[1], slews[0], cell_loads[0])].params
+    return setup, worst, smallest[(key[0], key[1], slews[0], cell_loads[0])].params
 
 
 @pytest.fixture(scope="module")
@@ -306,14 +319,15 @@ def test_ranked_pins_hold_every_arc_of_the_other_cells(corner_setup):
     assert len(every) > 1
 
 
+@pytest.mark.parametrize("ranking", RANKINGS)
 @pytest.mark.parametrize("name", STEP_CORNERS)
-def test_halving_the_step_at_the_worst_point_moves_little(worst_point, name):
-    setup, params, _ = worst_point(name)
-    changes = halving_changes(setup, characterise.arc_deck, params)
+def test_halving_the_step_at_the_worst_point_moves_little(worst_point, name, ranking):
+    setup, worst, _ = worst_point(name)
+    changes = halving_changes(setup, characterise.arc_deck, worst[ranking])
     for figure, change in changes.items():
-        print(f"{name}: {figure} moved {change * 100:.4f}% under a halved step", flush=True)
+        print(f"{name}, worst by {ranking}: {figure} moved {change * 100:.4f}% under a halved step", flush=True)
     moved = {figure: change for figure, change in changes.items() if change >= STEP_TOLERANCE}
-    assert not moved, f"{name}: halving the step moved {moved} by 0.2% or more"
+    assert not moved, f"{name}, worst by {ranking}: halving the step moved {moved} by 0.2% or more"
 
 
 def test_halving_catches_a_window_of_200_responses(worst_point):

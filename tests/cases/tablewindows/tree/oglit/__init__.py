@@ -1,0 +1,1 @@
+"""Stand-in for an older oglit tree, for the window watcher's script mode."""

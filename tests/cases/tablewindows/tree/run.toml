@@ -1,0 +1,1 @@
+# stand-in run file, only its presence is read
