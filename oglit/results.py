@@ -446,7 +446,7 @@ def path_lines(paths):
     if paths is None:
         return []
     label = f"`oglit paths {paths['runfile']}` at OGLIT commit {paths.get('commit', 'unknown')}"
-    lines = ["## Path timing", "",
+    lines = ["", "## Path timing", "",
              "Each path case is timed by OpenSTA on the corner's internal library and simulated as a whole in "
              "one ngspice deck. The error is the STA arrival at the capture flop's D against the SPICE arrival, "
              "relative to the SPICE arrival, and the bound is 10%. `build/report/paths.csv` holds every stage's "
