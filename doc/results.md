@@ -1,7 +1,7 @@
 <!-- Written by `oglit results runs/default.toml`; edit its generator, oglit/results.py, rather than this file. -->
 # Results of the default run
 
-These are the results of run file `runs/default.toml` at OGLIT commit 087802713a69, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
+These are the results of run file `runs/default.toml` at OGLIT commit 18bc7efd2182, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
 
 ## Supplies
 
@@ -175,11 +175,205 @@ These corners were not compared with the kit:
 
 ![tt_025C_0v70: table against ngspice](arc_error.png)
 
-Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit 087802713a69.
+Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit 18bc7efd2182.
 
 ![tt_025C_1v80: tables against the kit](kit_error.png)
 
-Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit 087802713a69.
+Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit 18bc7efd2182.
+
+## Path timing
+
+Each path case is timed by OpenSTA on the corner's internal library and simulated as a whole in one ngspice deck. The error is the STA arrival at the capture flop's D against the SPICE arrival, relative to the SPICE arrival, and the bound is 10%. `build/report/paths.csv` holds every stage's delay and slew beside the arrivals.
+
+### tt_025C_1v80
+
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 18bc7efd2182.
+
+| case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
+|---|---|---|---|---|---|---|
+| adder_carry | rise | 1.263 | 1.253 | +0.81% | yes | 1.255 |
+| adder_carry | fall | 1.577 | 1.556 | +1.37% | yes | 1.562 |
+| adder_sum | rise | 1.219 | 1.183 | +3.06% | yes | 1.204 |
+| adder_sum | fall | 0.8395 | 0.8176 | +2.67% | yes | 0.817 |
+| ci_path | rise | 1.531 | 1.524 | +0.46% | yes | 1.526 |
+| ci_path | fall | 1.407 | 1.399 | +0.58% | yes | 1.394 |
+| example | rise | 1.166 | 1.151 | +1.30% | yes | 1.16 |
+| example | fall | 1.327 | 1.312 | +1.15% | yes | 1.314 |
+| hold_short | rise | 0.6347 | 0.6159 | +3.06% | yes | 0.6175 |
+| hold_short | fall | 0.5281 | 0.5156 | +2.42% | yes | 0.5168 |
+| inverter_chain | rise | 0.7606 | 0.7492 | +1.52% | yes | 0.7499 |
+| inverter_chain | fall | 0.6563 | 0.6505 | +0.89% | yes | 0.6521 |
+| mux_select | rise | 1.158 | 1.105 | +4.75% | yes | 1.118 |
+| mux_select | fall | 0.7782 | 0.7626 | +2.04% | yes | 0.767 |
+
+### tt_025C_1v60
+
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 18bc7efd2182.
+
+| case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
+|---|---|---|---|---|---|---|
+| adder_carry | rise | 1.675 | 1.663 | +0.72% | yes | 1.664 |
+| adder_carry | fall | 2.109 | 2.084 | +1.22% | yes | 2.091 |
+| adder_sum | rise | 1.594 | 1.553 | +2.61% | yes | 1.578 |
+| adder_sum | fall | 1.07 | 1.05 | +1.98% | yes | 1.048 |
+| ci_path | rise | 2.049 | 2.041 | +0.40% | yes | 2.046 |
+| ci_path | fall | 1.853 | 1.85 | +0.17% | yes | 1.84 |
+| example | rise | 1.518 | 1.515 | +0.17% | yes | 1.514 |
+| example | fall | 1.773 | 1.762 | +0.61% | yes | 1.761 |
+| hold_short | rise | 0.8176 | 0.7978 | +2.49% | yes | 0.7995 |
+| hold_short | fall | 0.6732 | 0.6595 | +2.07% | yes | 0.6612 |
+| inverter_chain | rise | 0.9691 | 0.9631 | +0.63% | yes | 0.9591 |
+| inverter_chain | fall | 0.8311 | 0.8286 | +0.30% | yes | 0.8278 |
+| mux_select | rise | 1.552 | 1.488 | +4.27% | yes | 1.501 |
+| mux_select | fall | 0.9913 | 0.9817 | +0.97% | yes | 0.9782 |
+
+### tt_025C_1v40
+
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 18bc7efd2182.
+
+| case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
+|---|---|---|---|---|---|---|
+| adder_carry | rise | 2.549 | 2.535 | +0.56% | yes | 2.536 |
+| adder_carry | fall | 3.234 | 3.201 | +1.03% | yes | 3.208 |
+| adder_sum | rise | 2.346 | 2.301 | +1.97% | yes | 2.33 |
+| adder_sum | fall | 1.537 | 1.495 | +2.85% | yes | 1.505 |
+| ci_path | rise | 3.155 | 3.148 | +0.25% | yes | 3.154 |
+| ci_path | fall | 2.788 | 2.797 | -0.30% | yes | 2.776 |
+| example | rise | 2.229 | 2.209 | +0.91% | yes | 2.223 |
+| example | fall | 2.649 | 2.649 | +0.01% | yes | 2.64 |
+| hold_short | rise | 1.182 | 1.162 | +1.76% | yes | 1.162 |
+| hold_short | fall | 0.9625 | 0.9408 | +2.31% | yes | 0.9421 |
+| inverter_chain | rise | 1.383 | 1.388 | -0.36% | yes | 1.371 |
+| inverter_chain | fall | 1.177 | 1.178 | -0.07% | yes | 1.171 |
+| mux_select | rise | 2.351 | 2.276 | +3.31% | yes | 2.281 |
+| mux_select | fall | 1.405 | 1.383 | +1.55% | yes | 1.384 |
+
+### tt_025C_1v20
+
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 18bc7efd2182.
+
+| case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
+|---|---|---|---|---|---|---|
+| adder_carry | rise | 5.245 | 5.228 | +0.32% | yes | 5.223 |
+| adder_carry | fall | 6.544 | 6.49 | +0.84% | yes | 6.499 |
+| adder_sum | rise | 4.282 | 4.235 | +1.11% | yes | 4.267 |
+| adder_sum | fall | 2.717 | 2.646 | +2.69% | yes | 2.671 |
+| ci_path | rise | 6.525 | 6.52 | +0.07% | yes | 6.513 |
+| ci_path | fall | 5.569 | 5.603 | -0.60% | yes | 5.556 |
+| example | rise | 4.11 | 4.085 | +0.61% | yes | 4.09 |
+| example | fall | 4.915 | 4.942 | -0.54% | yes | 4.906 |
+| hold_short | rise | 2.115 | 2.095 | +0.91% | yes | 2.087 |
+| hold_short | fall | 1.691 | 1.656 | +2.09% | yes | 1.65 |
+| inverter_chain | rise | 2.437 | 2.469 | -1.27% | yes | 2.421 |
+| inverter_chain | fall | 2.054 | 2.067 | -0.64% | yes | 2.038 |
+| mux_select | rise | 4.475 | 4.334 | +3.25% | yes | 4.34 |
+| mux_select | fall | 2.428 | 2.403 | +1.06% | yes | 2.394 |
+
+### tt_025C_1v10
+
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 18bc7efd2182.
+
+| case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
+|---|---|---|---|---|---|---|
+| adder_carry | rise | 9.713 | 9.695 | +0.19% | yes | 9.682 |
+| adder_carry | fall | 11.64 | 11.56 | +0.73% | yes | 11.57 |
+| adder_sum | rise | 6.709 | 6.664 | +0.68% | yes | 6.696 |
+| adder_sum | fall | 4.202 | 4.099 | +2.52% | yes | 4.129 |
+| ci_path | rise | 11.92 | 11.92 | -0.04% | yes | 11.89 |
+| ci_path | fall | 9.961 | 10.02 | -0.59% | yes | 9.942 |
+| example | rise | 6.548 | 6.545 | +0.05% | yes | 6.513 |
+| example | fall | 7.786 | 7.846 | -0.76% | yes | 7.775 |
+| hold_short | rise | 3.279 | 3.263 | +0.50% | yes | 3.241 |
+| hold_short | fall | 2.598 | 2.547 | +1.98% | yes | 2.527 |
+| inverter_chain | rise | 3.753 | 3.814 | -1.62% | yes | 3.733 |
+| inverter_chain | fall | 3.152 | 3.181 | -0.92% | yes | 3.121 |
+| mux_select | rise | 7.205 | 6.974 | +3.31% | yes | 6.982 |
+| mux_select | fall | 3.677 | 3.652 | +0.69% | yes | 3.624 |
+
+### tt_025C_1v00
+
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 18bc7efd2182.
+
+| case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
+|---|---|---|---|---|---|---|
+| adder_carry | rise | 25.09 | 25.02 | +0.29% | yes | 25.05 |
+| adder_carry | fall | 27.81 | 27.65 | +0.59% | yes | 27.66 |
+| adder_sum | rise | 12.55 | 12.51 | +0.32% | yes | 12.54 |
+| adder_sum | fall | 7.844 | 7.683 | +2.10% | yes | 7.694 |
+| ci_path | rise | 29.62 | 29.66 | -0.12% | yes | 29.55 |
+| ci_path | fall | 24.37 | 24.48 | -0.43% | yes | 24.34 |
+| example | rise | 12.68 | 12.83 | -1.12% | yes | 12.6 |
+| example | fall | 14.77 | 14.9 | -0.90% | yes | 14.75 |
+| hold_short | rise | 6.1 | 6.092 | +0.13% | yes | 6.039 |
+| hold_short | fall | 4.795 | 4.706 | +1.89% | yes | 4.639 |
+| inverter_chain | rise | 6.94 | 7.071 | -1.85% | yes | 6.914 |
+| inverter_chain | fall | 5.838 | 5.91 | -1.22% | yes | 5.762 |
+| mux_select | rise | 13.91 | 13.45 | +3.43% | yes | 13.47 |
+| mux_select | fall | 6.637 | 6.664 | -0.40% | yes | 6.547 |
+
+### tt_025C_0v90
+
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 18bc7efd2182.
+
+| case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
+|---|---|---|---|---|---|---|
+| adder_carry | rise | 97.42 | 95.22 | +2.31% | yes | 96.97 |
+| adder_carry | fall | 98.04 | 97.5 | +0.56% | yes | 97.51 |
+| adder_sum | rise | 31.11 | 31.06 | +0.14% | yes | 31.05 |
+| adder_sum | fall | 19.92 | 19.6 | +1.62% | yes | 19.46 |
+| ci_path | rise | 107.8 | 108 | -0.22% | yes | 107.6 |
+| ci_path | fall | 88.83 | 89.04 | -0.24% | yes | 88.8 |
+| example | rise | 33.12 | 33.66 | -1.60% | yes | 32.89 |
+| example | fall | 37.26 | 37.58 | -0.85% | yes | 37.2 |
+| hold_short | rise | 15.34 | 15.35 | -0.03% | yes | 15.2 |
+| hold_short | fall | 11.9 | 11.71 | +1.58% | yes | 11.45 |
+| inverter_chain | rise | 17.4 | 17.73 | -1.87% | yes | 17.34 |
+| inverter_chain | fall | 14.65 | 14.92 | -1.82% | yes | 14.43 |
+| mux_select | rise | 35.71 | 34.48 | +3.55% | yes | 34.52 |
+| mux_select | fall | 15.99 | 16.22 | -1.38% | yes | 15.79 |
+
+### tt_025C_0v80
+
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 18bc7efd2182.
+
+| case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
+|---|---|---|---|---|---|---|
+| adder_carry | rise | 492.7 | 481.3 | +2.35% | yes | 488 |
+| adder_carry | fall | 478.4 | 476.1 | +0.50% | yes | 478.9 |
+| adder_sum | rise | 109.4 | 109.1 | +0.25% | yes | 109 |
+| adder_sum | fall | 72.34 | 71.77 | +0.79% | yes | 70.59 |
+| ci_path | rise | 527 | 528.2 | -0.23% | yes | 526.2 |
+| ci_path | fall | 448.3 | 445.7 | +0.59% | yes | 444.3 |
+| example | rise | 120.3 | 122.8 | -2.03% | yes | 119.4 |
+| example | fall | 133.2 | 134.3 | -0.81% | yes | 133 |
+| hold_short | rise | 56.56 | 56.63 | -0.11% | yes | 56.09 |
+| hold_short | fall | 42.39 | 41.87 | +1.25% | yes | 40.57 |
+| inverter_chain | rise | 63.92 | 65.16 | -1.91% | yes | 63.81 |
+| inverter_chain | fall | 52.85 | 54.22 | -2.53% | yes | 51.95 |
+| mux_select | rise | 129 | 124.4 | +3.72% | yes | 124.6 |
+| mux_select | fall | 56.12 | 57.08 | -1.68% | yes | 55.05 |
+
+### tt_025C_0v70
+
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 18bc7efd2182.
+
+| case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
+|---|---|---|---|---|---|---|
+| adder_carry | rise | 3359 | 3164 | +6.16% | yes | 3269 |
+| adder_carry | fall | 3054 | 3067 | -0.45% | yes | 3074 |
+| adder_sum | rise | 477.3 | 475.3 | +0.40% | yes | 475 |
+| adder_sum | fall | 327.8 | 327.4 | +0.14% | yes | 318.9 |
+| ci_path | rise | 3337 | 3343 | -0.18% | yes | 3338 |
+| ci_path | fall | 2931 | 2940 | -0.32% | yes | 2985 |
+| example | rise | 531.1 | 545.4 | -2.64% | yes | 527.9 |
+| example | fall | 588 | 591.9 | -0.67% | yes | 587 |
+| hold_short | rise | 259.9 | 259.5 | +0.17% | yes | 257.5 |
+| hold_short | fall | 190.1 | 189.1 | +0.54% | yes | 182.1 |
+| inverter_chain | rise | 293 | 298.3 | -1.79% | yes | 292.4 |
+| inverter_chain | fall | 237.9 | 245.8 | -3.24% | yes | 234 |
+| mux_select | rise | 569 | 547.3 | +3.97% | yes | 548.6 |
+| mux_select | fall | 252.9 | 258.9 | -2.32% | yes | 248.7 |
+
 
 ## Signoff gate
 
