@@ -476,7 +476,8 @@ def path_report(path_run, costs, repeats):
         return ["", "## Path cases", "", "The run file names no path cases."]
     lines = ["", "## Path cases", "",
              f"`oglit paths` on the fresh build timed {len(path_run['records'])} cases and corners with "
-             f"{path_run['decks']} path decks ({path_run['failed']} runs without a result) in "
+             f"{path_run['decks']} decks, the path decks and the ramp chains' arc decks together "
+             f"({path_run['failed']} runs without a result), in "
              f"{path_run['cpu']:.1f} core-seconds of ngspice and {path_run['wall']:.1f} s, OpenSTA included. "
              "Each path deck is then timed against a bare transient of the same deck, as a table point is, "
              f"{repeats} times each.", ""]

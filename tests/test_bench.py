@@ -236,6 +236,6 @@ def test_path_report_names_the_ratio():
     costs = [{"title": "ci_path at tt_025C_0v90 clock slew 0.53 ns", "full": 11.0, "bare": 10.0, "ratio": 1.1}]
     lines = bench.path_report(path_run, costs, 5)
     print("\n".join(lines))
-    assert "timed 2 cases and corners with 2 path decks" in "\n".join(lines)
+    assert "timed 2 cases and corners with 2 decks, the path decks and the ramp chains' arc decks" in "\n".join(lines)
     assert "| ci_path at tt_025C_0v90 clock slew 0.53 ns | 11.000 | 10.000 | 1.100 |" in lines
     assert bench.path_report(None, [], 5)[-1] == "The run file names no path cases."

@@ -124,6 +124,8 @@ The gate is judged on the internal library, before anything is left out. With `-
 
 Note that OpenSTA 3.1.0 passes on the slew of every arc between a stage's two pins, including the default arc and `when` arcs that case analysis turns off, while it takes the delay from the arc whose condition holds. The next stage therefore sees the largest slew of the pin's arcs in max paths and the smallest in min paths. The delay of a stage that follows fa_2, mux4_1 or o311ai_2 through B1 or C1 can be off by that much, and so min and max arrivals of such a case differ. `tests/test_sta.py` holds this behaviour on a made-up library.
 
+`make bench` times each path deck of the CI case on its fresh build against a bare transient of the same deck, as it does a table point. At commit 18bc7ef on 2 cores, the deck took 3.87 s at tt_025C_1v80 and 10.3 s at tt_025C_0v90, 0.93 and 0.96 times its bare transient, while a clkinv_8 table point took 0.57 s (`make bench` on a clean clone, `build/report/bench.md`). The 0.90 V deck is long because dlygate4sd3_1 alone takes about 85 ns of the 108 ns arrival there.
+
 Beside each comparison, the ramp chain gives the arrival from the single-stage arc decks in series. Each stage's arc deck is driven by a ramp of the previous stage's slew as the path deck measured it, and loaded with the next pin's capacitance from the internal library and the wire's capacitance. It starts from the path deck's own clock-to-Q. It is an engineering figure of how far a ramp is from the real waveform, and no gate reads it.
 
 ## Checks
