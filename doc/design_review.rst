@@ -200,11 +200,15 @@ The third reading followed the move that leaves the diffusion resistance of each
      - The CI budget does not close once the path case joins it.
      - medium
      - The CI path case (arrivals at two corners) joined CI with its cost measured: ``make bench`` times
-       the path decks of the fresh CI sample against a bare transient of the same deck. Cutting the deck
-       cost by ngspice's own step control and one ngspice process for a row of table points is not built
-       yet.
-     - ``make bench`` (section Path cases of ``build/report/bench.md``); ``bench:deck-cost`` in the pending
-       list; ``.ci/run`` under ``taskset -c 0,1`` prints its wall time.
+       the path decks of the fresh CI sample against a bare transient of the same deck. The loads of one
+       row of table points run in one ngspice process. ngspice's own step control is not used, because a
+       halved step moved figures by 0.49% to 31.5% at the worst points of each CI corner. The step is
+       bounded by the faster output edge and the input ramp instead, which holds the 0.2% step-halving
+       limit but takes more timepoints than the window alone, so the deck cost is not cut by as much as the
+       rows save. mux4_1 and fa_2 stay outside the CI sample for time.
+     - ``make bench`` (section Before and after of ``build/report/bench.md``); ``tests/test_windows.py``;
+       ``.ci/run`` under ``taskset -c 0,1`` prints its wall time; the four ``present`` rows of mux4_1 and
+       fa_2 in the pending list.
    * - R20
      - A path that cannot be timed at a CI corner, or a sum of stage sigmas in place of a root-sum-square,
        never fails CI.

@@ -29,9 +29,9 @@ The screening's 0.5% share keeps mux4_1 from carrying two or three nearly equal 
 
 An interior point is simulated for every arc of the cell, so the added row or column is as exact as the rest of the table. Every added point is listed with the probe that asked for it, its table value and its ngspice value in `build/report/report.md` and in the corner's results file. The flop's clock-to-Q and clear tables are not probed.
 
-Each point's window is three times its expected response, for each of the two edges, where a response is the time from the start of an input edge to the output passing 90% of its swing. The expected response is interpolated on straight lines in slew and load between the responses measured at the grid's four corners, because a response is close to a sum of a ramp term and a load term. Over the 1,225 table points of the CI sample at the three CI corners this gave windows of 5.6 to 6.3 times the measured response, while interpolating in the logarithms of slew, load and response gave 6.0 to 11.7. After a point has run, its window must be between 2 and 10 times its measured response. A shorter window is doubled, at most three times, and then the point fails. A longer one is run once more on six times its measured response, and the point fails with its deck named if that window is still too long.
+Each point's window is three times its expected response, for each of the two edges, where a response is the time from the start of an input edge to the output passing 90% of its swing. The expected response is interpolated on straight lines in slew and load between the responses measured at the grid's four corners, because a response is close to a sum of a ramp term and a load term. After a point has run, its window must be between 2 and 10 times its measured response. A shorter window is doubled, at most three times, and then the point fails. A longer one is run once more on six times its measured response, and the point fails with its deck named if that window is still too long. A point of a row deck whose window comes out too long is run alone and resized in the same way. `make bench` reports the largest ratio of window to measured response over the table points of its fresh CI sample run.
 
-The step is the window over 2,000, but no more than 1/40 of the faster output edge's slew, interpolated between the grid's corners like the response, and no more than 1/40 of the input ramp. The window follows the slower edge, and on o311ai_2, whose rising output is about ten times slower than its falling one, the window alone over 2,000 moved the falling delay by up to 0.85% against a four times finer step. The step-halving test runs at the table point of each CI corner whose window is longest against its faster output slew, as sized from the corners, where the window bound alone moved a figure by up to 0.70% under a halved step. Leaving the step to ngspice with a maximum step of the window over 200 moved figures at the worst points by 10% to 31% under a halved step, so it is not used.
+The step is the window over 2,000, but no more than 1/40 of the faster output edge's slew, interpolated between the grid's corners like the response, and no more than 1/40 of the input ramp. The window follows the slower edge, and on o311ai_2 the rising output is about ten times slower than the falling one, so the window alone would step coarsely over the falling edge. The step-halving test (`tests/test_windows.py`) runs at two table points of each CI corner, the one whose window is longest against its faster output slew and the one whose window is longest against its input ramp, as sized from the corners. A halved step must move no delay or slew there by 0.2% or more. In the step-halving runs at commit f0b113d described below, the window bound alone moved a figure at the worst point of each CI corner by 0.39% (tt_025C_1v80), 0.70% (tt_025C_0v90) and 0.34% (ss_n40C_1v28).
 
 The two fractions were set from step-halving runs at commit f0b113d, with ngspice-45 and the trimmed tt and ss models. At each CI corner, the 12 table points whose window is longest against the faster output slew and the 8 whose window is longest against the input ramp were run at the step and at half of it, ranked as the test ranks them. The table gives the largest change of any delay or slew over those points, and the timepoints over all of the corner's ranked points against fractions of 80 and 20.
 
@@ -43,7 +43,9 @@ The two fractions were set from step-halving runs at commit f0b113d, with ngspic
 | 1/40, 1/40 | 0.070% | 0.041% | 0.062% | 0.83, 0.75, 0.61 |
 | 1/80, 1/20 | 0.027% | 0.151% | 0.051% | 1 |
 
-With 1/20 of the ramp, the first delay of dlygate4sd3_1 at tt_025C_0v90 and 0.53 ns input slew moves by up to 0.156% under a halved step, and with 1/10 by up to 0.24%. That change falls fourfold or more with each halving below 1/20 of the ramp (0.150%, 0.041% and 0.006% at 1/20, 1/40 and 1/80), so it is a step error and not noise. Fractions of 1/40 are the cheapest measured that keep every change at 0.1% or less. Half the 0.2% limit is kept in hand because, at one pair of fractions, the change differs about twofold between neighbouring points of one corner, and the test measures only one point per corner. Against the window bound alone, the bounds take 1.4 (tt_025C_1v80) to 3.2 (tt_025C_0v90) times the timepoints over the ranked points.
+With 1/20 of the ramp, the first delay of dlygate4sd3_1 at tt_025C_0v90 and 0.53 ns input slew moves by up to 0.156% under a halved step, and with 1/10 by up to 0.24%. That change falls fourfold or more with each halving below 1/20 of the ramp (0.150%, 0.041% and 0.006% at 1/20, 1/40 and 1/80), so it is a step error and not noise. Fractions of 1/40 are the cheapest measured that keep every change at 0.1% or less. Half the 0.2% limit is kept in hand because, at one pair of fractions, the change differs about twofold between neighbouring points of one corner, and the test measures only one point per ranking and corner.
+
+Both bounds are needed, and ngspice's own step control does not hold the limit. The probes below used ngspice-45 and the CI sample's table points, sized and screened as the run does. At commit fbd0967, leaving out the ramp bound moved the first delay of dlygate4sd3_1 at tt_025C_0v90, 0.53 ns input slew and 81 fF by 0.79% under a halved step. At commit 4e5cd54, a maximum step of the window over 200 with no other bound, left to ngspice's own error control, moved a delay or slew by 0.49% to 31.5% under a halved step at the four points of each CI corner ranked worst by each of the two rankings, and by up to 71% against the bounded step. Over every table point of the CI sample at commit fbd0967, the bounds take 1.19 (tt_025C_1v80), 2.02 (tt_025C_0v90) and 1.67 (ss_n40C_1v28) times the timepoints of the window over 2,000 alone. Without the ramp bound they would take 0.87, 0.81 and 0.93 times as many as they do, and without the edge bound 0.97, 0.76 and 0.73 times.
 
 The loads of one row (one arc, side state and input slew) run in one ngspice process, which saves the parse and setup of every point but the first. The row deck alters the input ramp and the load capacitor before each point and runs a transient of its own from its own operating point, with the point's own window, step and measurements, so each figure is the one that the point's own deck gives. The row deck is one cache entry. A point whose crossing is missing in the row is run again alone from its own window, with the same three doublings as any point, and the rest of the row is kept. A value that ngspice printed garbled or did not print fails every point of the row with the row deck's path. At tt_025C_1v80 and tt_025C_0v90, a row of five loads took 0.57 to 0.86 times the time of its five points run one deck each, with the same figures to the last printed digit.
 
@@ -139,6 +141,8 @@ The results go to `build/report/`:
 The gate is judged on the internal library, before anything is left out. With `--gate`, as `make ci-sample` runs it, any miss or any case that was not timed fails the step, and so does a row of `signoff/pending` that names a gated case and corner, because a timed-path miss is never accepted as a pending row. Without it, as in `make run`, a miss is a finding: it goes into `unmet.csv` as `path:CASE/CORNER/EDGE` (or `path:CASE/CORNER/not-timed`), and the publish step leaves the corner out of the published library with the figure `timed paths`.
 
 Note that OpenSTA 3.1.0 passes on the slew of every arc between a stage's two pins, including the default arc and `when` arcs that case analysis turns off, while it takes the delay from the arc whose condition holds. The next stage therefore sees the largest slew of the pin's arcs in max paths and the smallest in min paths. The delay of a stage that follows fa_2, mux4_1 or o311ai_2 through B1 or C1 can be off by that much, and so min and max arrivals of such a case differ. `tests/test_sta.py` holds this behaviour on a made-up library.
+
+`make bench` first runs the bench of an earlier commit (`BEFORE`, by default a1bfec3, the last commit before the row decks) from a copy of that commit's tree, and then its own, on the same machine. Each side runs the CI sample fresh and times its own table point deck, and `build/report/bench.md` sets the decks, core-seconds, cost of a table point and largest ratio of window to measured response of both side by side. The earlier commit's full report is kept as `build/report/bench_before.md`.
 
 `make bench` times each path deck of the CI case on its fresh build against a bare transient of the same deck, as it does a table point. At commit 18bc7ef on 2 cores, the deck took 3.87 s at tt_025C_1v80 and 10.3 s at tt_025C_0v90, 0.93 and 0.96 times its bare transient, while a clkinv_8 table point took 0.57 s (`make bench` on a clean clone, `build/report/bench.md`). The 0.90 V deck is long because dlygate4sd3_1 alone takes about 85 ns of the 108 ns arrival there.
 
