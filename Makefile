@@ -59,7 +59,7 @@ test:
 	done
 
 pytest: venv netlists
-	$(PYTHON) -m pytest -m "not after_run" -n $(JOBS) --durations=25 tests
+	$(PYTHON) -m pytest -m "not after_run" -n $(JOBS) --dist loadgroup --durations=25 tests
 
 # the path gate fails CI on any miss or path not timed at a CI corner
 ci-sample: venv netlists

@@ -319,8 +319,12 @@ def test_ranked_pins_hold_every_arc_of_the_other_cells(corner_setup):
     assert len(every) > 1
 
 
+# Keep each corner's tests on one test worker, so that its worst points are found once
+CORNER_GROUPS = [pytest.param(name, marks=pytest.mark.xdist_group(name)) for name in STEP_CORNERS]
+
+
 @pytest.mark.parametrize("ranking", RANKINGS)
-@pytest.mark.parametrize("name", STEP_CORNERS)
+@pytest.mark.parametrize("name", CORNER_GROUPS)
 def test_halving_the_step_at_the_worst_point_moves_little(worst_point, name, ranking):
     setup, worst, _ = worst_point(name)
     changes = halving_changes(setup, characterise.arc_deck, worst[ranking])
@@ -330,6 +334,7 @@ def test_halving_the_step_at_the_worst_point_moves_little(worst_point, name, ran
     assert not moved, f"{name}, worst by {ranking}: halving the step moved {moved} by 0.2% or more"
 
 
+@pytest.mark.xdist_group("ss_n40C_1v28")
 def test_halving_catches_a_window_of_200_responses(worst_point):
     setup, _, smallest = worst_point("ss_n40C_1v28")
     planted = dict(smallest, window=PLANTED_RATIO * smallest["response"])
