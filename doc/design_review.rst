@@ -204,8 +204,9 @@ The third reading followed the move that leaves the diffusion resistance of each
        row of table points run in one ngspice process. ngspice's own step control is not used, because a
        halved step moved figures by 0.49% to 31.5% at the worst points of each CI corner. The step is
        bounded by the faster output edge and the input ramp instead, which holds the 0.2% step-halving
-       limit but takes more timepoints than the window alone, so the deck cost is not cut by as much as the
-       rows save. mux4_1 and fa_2 stay outside the CI sample for time.
+       limit but takes more timepoints than the window alone. In ``make bench`` at commit f124e49 against
+       a1bfec3 the CI sample ran 0.58 times as many decks in 1.18 times the ngspice core-seconds, so the
+       deck cost was not cut. mux4_1 and fa_2 stay outside the CI sample for time.
      - ``make bench`` (section Before and after of ``build/report/bench.md``); ``tests/test_windows.py``;
        ``.ci/run`` under ``taskset -c 0,1`` prints its wall time; the four ``present`` rows of mux4_1 and
        fa_2 in the pending list.
