@@ -166,12 +166,18 @@ def test_a_failed_measurement_sends_only_its_point_alone():
 
 # Long windows
 
-def test_a_point_whose_window_is_long_runs_alone_and_is_resized(corner_setup):
-    setup = corner_setup("tt_025C_1v80")
+def row_with_a_long_window(setup):
+    """A row of two loads whose first point's window is far longer than its response."""
     jobs = row_of(setup, INVERTER, (5.0, 20.0))
     long_job = jobs[(INVERTER, 5.0)]
     jobs[(INVERTER, 5.0)] = Job(long_job.builder, dict(long_job.params, response=1e-11, window=40e-9),
                                 long_job.label)
+    return jobs
+
+
+def test_a_point_whose_window_is_long_runs_alone_and_is_resized(corner_setup):
+    setup = corner_setup("tt_025C_1v80")
+    jobs = row_with_a_long_window(setup)
     calls = []
     done, failed, alone = characterise.rows.run_rows({"row": jobs}, runner(setup, calls), "row",
                                                       alone=(arcdeck.WindowTooLong,))
@@ -189,10 +195,7 @@ def test_a_point_whose_window_is_long_runs_alone_and_is_resized(corner_setup):
 
 def test_a_long_window_in_a_row_fails_where_no_rerun_is_asked(corner_setup):
     setup = corner_setup("tt_025C_1v80")
-    jobs = row_of(setup, INVERTER, (5.0, 20.0))
-    long_job = jobs[(INVERTER, 5.0)]
-    jobs[(INVERTER, 5.0)] = Job(long_job.builder, dict(long_job.params, response=1e-11, window=40e-9),
-                                long_job.label)
+    jobs = row_with_a_long_window(setup)
     done, failed, alone = rows.run_rows({"row": jobs}, runner(setup), "row")
     print({key: str(error) for key, error in failed.items()})
     assert list(failed) == [(INVERTER, 5.0)] and not alone
