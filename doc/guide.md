@@ -45,7 +45,7 @@ The two fractions were set from step-halving runs at commit f0b113d, with ngspic
 
 With 1/20 of the ramp, the first delay of dlygate4sd3_1 at tt_025C_0v90 and 0.53 ns input slew moves by up to 0.156% under a halved step, and with 1/10 by up to 0.24%. That change falls fourfold or more with each halving below 1/20 of the ramp (0.150%, 0.041% and 0.006% at 1/20, 1/40 and 1/80), so it is a step error and not noise. Fractions of 1/40 are the cheapest measured that keep every change at 0.1% or less. Half the 0.2% limit is kept in hand because, at one pair of fractions, the change differs about twofold between neighbouring points of one corner, and the test measures only one point per ranking and corner.
 
-Both bounds are needed, and ngspice's own step control does not hold the limit. The probes below used ngspice-45 and the CI sample's table points, sized and screened as the run does. At commit fbd0967, leaving out the ramp bound moved the first delay of dlygate4sd3_1 at tt_025C_0v90, 0.53 ns input slew and 81 fF by 0.79% under a halved step. At commit 4e5cd54, a maximum step of the window over 200 with no other bound, left to ngspice's own error control, moved a delay or slew by 0.49% to 31.5% under a halved step at the four points of each CI corner ranked worst by each of the two rankings, and by up to 71% against the bounded step. Over every table point of the CI sample at commit fbd0967, the bounds take 1.19 (tt_025C_1v80), 2.02 (tt_025C_0v90) and 1.67 (ss_n40C_1v28) times the timepoints of the window over 2,000 alone. Without the ramp bound they would take 0.87, 0.81 and 0.93 times as many as they do, and without the edge bound 0.97, 0.76 and 0.73 times. Ten breakpoints along each input ramp in place of the ramp bound (a probe at commit 0321562) took 0.23 to 0.39 times the time at the worst points, but moved the first delay of dlygate4sd3_1 at tt_025C_0v90 and 0.53 ns input slew by up to 0.26% under a halved step, because the cell's internal stage still switches after the input ramp has ended, so they are not used.
+Both bounds are needed, and ngspice's own step control does not hold the limit. The probes below used ngspice-45 and the CI sample's table points, sized and screened as the run does. At commit fbd0967, leaving out the ramp bound moved the first delay of dlygate4sd3_1 at tt_025C_0v90, 0.53 ns input slew and 81 fF by 0.79% under a halved step. At commit 4e5cd54, a maximum step of the window over 200 with no other bound, left to ngspice's own error control, moved a delay or slew by 0.49% to 31.5% under a halved step at the four points of each CI corner ranked worst by each of the two rankings, and by up to 71% against the bounded step. Over every table point of the CI sample at commit fbd0967, the bounds take 1.19 (tt_025C_1v80), 2.02 (tt_025C_0v90) and 1.67 (ss_n40C_1v28) times the timepoints of the window over 2,000 alone. Without the ramp bound they would take 0.87, 0.81 and 0.93 times as many as they do, and without the edge bound 0.97, 0.76 and 0.73 times. Ten breakpoints along each input ramp in place of the ramp bound (a probe at commit 0321562) took 0.23 to 0.39 times the time at the worst points, but moved the first delay of dlygate4sd3_1 at tt_025C_0v90 and 0.53 ns input slew by up to 0.26% under a halved step, so they are not used. The cause was not isolated. The likely one is the cell's internal stage, which neither the ramp's breakpoints nor the output edge's bound follows.
 
 The loads of one row (one arc, side state and input slew) run in one ngspice process, which saves the parse and setup of every point but the first. The row deck alters the input ramp and the load capacitor before each point and runs a transient of its own from its own operating point, with the point's own window, step and measurements, so each figure is the one that the point's own deck gives. The row deck is one cache entry. A point whose crossing is missing in the row is run again alone from its own window, with the same three doublings as any point, and the rest of the row is kept. A value that ngspice printed garbled or did not print fails every point of the row with the row deck's path. `tests/test_rows.py` holds each point of a row to within 1e-6 relative of the same point run alone. In `make bench` at commit f124e49 against a1bfec3 (4 workers, on a machine shared with other runs), a table point in a row of five loads took 0.75 to 0.94 times the time of a point run in a deck of its own. The CI sample ran 0.58 times as many decks but took 1.18 times the ngspice core-seconds (1.05 at tt_025C_1v80, 1.34 at ss_n40C_1v28 and 1.14 at tt_025C_0v90), because the step bounds add more timepoints than the rows save. The largest window of a table point was 6.47 times its measured response on both sides.
 
