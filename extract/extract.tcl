@@ -28,14 +28,15 @@ if {[catch {
     readspice $::env(CDL)
     load $cell
 
-    # RESISTANCE=no gives the C-only netlist of the extraction study
+    # RESISTANCE=no gives the C-only netlist of the extraction study, and lumped the C-only
+    # netlist of the same extraction as yes, with no resistor networks
     set resistance [expr {[info exists ::env(RESISTANCE)] ? $::env(RESISTANCE) : "yes"}]
-    if {$resistance ni {yes no}} {
-        error "RESISTANCE must be yes or no, not $resistance"
+    if {$resistance ni {yes no lumped}} {
+        error "RESISTANCE must be yes, no or lumped, not $resistance"
     }
 
     # extract devices, capacitance and lumped resistance
-    if {$resistance eq "yes"} {
+    if {$resistance ne "no"} {
         extract do resistance
     } else {
         extract no resistance

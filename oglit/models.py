@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import ast
 import os
 import re
 from dataclasses import dataclass, field
@@ -268,3 +269,131 @@ def write_models(process: str, netlists, out_dir) -> tuple[Path, Path]:
     nominal = write_section(process, False, devices, out_dir / f"{process}.spice")
     mismatch = write_section(process, True, devices, out_dir / f"{process}_mm.spice")
     return nominal, mismatch
+
+
+ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)")
+ARITHMETIC = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Constant, ast.Name, ast.Load,
+              ast.Add, ast.Sub, ast.Mult, ast.Div, ast.Pow, ast.USub, ast.UAdd)
+
+
+def evaluate(expression, names):
+    """Value of a model parameter expression of numbers, names and arithmetic, or None."""
+    text = expression.strip().strip("{}'").strip()
+    try:
+        tree = ast.parse(text.replace("^", "**"), mode="eval")
+    except SyntaxError:
+        return None
+    if not all(isinstance(node, ARITHMETIC) for node in ast.walk(tree)):
+        return None
+    if any(isinstance(node, ast.Name) and node.id not in names for node in ast.walk(tree)):
+        return None
+    try:
+        value = eval(compile(tree, "<model>", "eval"), {"__builtins__": {}}, dict(names))
+    except (ArithmeticError, TypeError):
+        return None
+    return float(value)
+
+
+@dataclass
+class Extrinsic:
+    """A device's extrinsic terminal resistance as its model gives it.
+
+    sheet is the expression of the model's rsh (None for a model with no extrinsic term),
+    defaults the subcircuit's instance parameters and polarity 'n' or 'p'.
+    """
+
+    device: str
+    polarity: str
+    defaults: dict
+    sheet: str | None
+    source: str
+
+    def values(self, instance):
+        """Evaluate the defaults with the instance's own parameters; None where one cannot be."""
+        names = {key: value for key, value in instance.items() if value is not None}
+        values = {}
+        for key, expression in self.defaults.items():
+            if key in names:
+                values[key] = names[key]
+                continue
+            value = evaluate(expression, {**values, **names})
+            values[key] = value
+        return values
+
+    def resistances(self, instance):
+        """Return (rsh, nrd, nrs) of the model's default for one instance; raise when they cannot be evaluated."""
+        values = self.values(instance)
+        known = {key: value for key, value in values.items() if value is not None}
+        terms = []
+        for name in ("nrd", "nrs"):
+            if values.get(name) is None:
+                raise ModelError(f"{self.source}: default {name} of {self.device} cannot be evaluated")
+            terms.append(values[name])
+        if self.sheet is None:
+            return None, *terms
+        rsh = evaluate(self.sheet, known)
+        if rsh is None or rsh <= 0:
+            raise ModelError(f"{self.source}: rsh = {self.sheet} of {self.device} cannot be evaluated"
+                             f" for {' '.join(f'{key}={value:g}' for key, value in sorted(instance.items()))}")
+        return rsh, *terms
+
+
+def model_cards(subckt, statements):
+    """The .model cards that the device line of a subcircuit names, in the subcircuit or at the top level."""
+    lines = subckt.text.splitlines()
+    devices = [line for line in lines if line[:1].upper() == "M"]
+    if len(devices) != 1:
+        raise ModelError(f"{subckt.source}:{subckt.line}: .subckt {subckt.name} holds {len(devices)} device lines, not one")
+    fields = re.sub(r"\s*=\s*", "=", devices[0]).split()
+    positional = [word for word in fields if "=" not in word]
+    if len(positional) < 6:
+        raise ModelError(f"{subckt.source}:{subckt.line}: device line of {subckt.name} names no model")
+    name = positional[5]
+    cards = [line for line in lines if line.split()[:1] == [".model"] and BIN_SUFFIX.sub("", line.split()[1]) == name]
+    cards += [statement.text for statement in statements if statement.kind == "model" and statement.name == name]
+    if not cards:
+        raise ModelError(f"{subckt.source}:{subckt.line}: model {name} of {subckt.name} is not defined")
+    return cards
+
+
+def extrinsic_terms(devices, library=None, section="tt"):
+    """Map each device of {name: first use} to its Extrinsic, from one section of the kit library.
+
+    A device is of the combined kind when its model's rsh is the subcircuit's swx_nrds, or
+    of the legacy kind when its default nrd and nrs are 0. Any other device is refused.
+    """
+    library = Path(library) if library else combined_library()
+    lines, first = read_section(library, section)
+    statements = []
+    collect(lines, library, first, statements)
+    subckts = {statement.name: statement for statement in statements if statement.kind == "subckt"}
+    found = {}
+    for name, use in devices.items():
+        if name not in subckts:
+            raise ModelError(f"{use}: device {name} is not a subcircuit of section {section} of {library}")
+        subckt = subckts[name]
+        source = f"{subckt.source}:{subckt.line}"
+        defaults = {}
+        for line in subckt.text.splitlines():
+            if line.split()[:1] == [".param"]:
+                defaults.update((key.lower(), value) for key, value in ASSIGNMENT.findall(line[len(".param"):]))
+        cards = model_cards(subckt, statements)
+
+        # one polarity and one rsh over every bin
+        polarities = {card.split()[2].lower() for card in cards if len(card.split()) > 2}
+        if len(polarities) != 1 or not polarities <= {"nmos", "pmos"}:
+            raise ModelError(f"{use}: model of {name} is neither nmos nor pmos ({', '.join(sorted(polarities))})")
+        sheets = {value.replace(" ", "") for card in cards
+                  for key, value in ASSIGNMENT.findall(card) if key.lower() == "rsh"}
+        polarity = polarities.pop()[0]
+        if sheets == {"{swx_nrds}"} and "swx_nrds" in defaults:
+            found[name] = Extrinsic(name, polarity, defaults, defaults["swx_nrds"], source)
+            continue
+        legacy = Extrinsic(name, polarity, defaults, None, source)
+        values = legacy.values({})
+        if "swx_nrds" not in defaults and values.get("nrd") == 0 and values.get("nrs") == 0:
+            found[name] = legacy
+            continue
+        raise ModelError(f"{use}: device {name} has neither the combined models' swx_nrds extrinsic"
+                         f" resistance nor the legacy default nrd = nrs = 0 ({source})")
+    return found

@@ -8,6 +8,10 @@ from pathlib import Path
 
 import numpy
 
+from oglit import models
+
+# relative rounding of the capacitances that Magic writes, five significant digits each
+ROUNDING = 1e-3
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 
@@ -97,18 +101,12 @@ def element_nodes(fields, path, number):
     raise NetlistError(f"{path}:{number}: element {fields[0]} is not handled by the shorting")
 
 
-def short_cards(cards, path, cell, below):
-    """Merge the two nodes of every resistor below `below` ohms; return the new cards and the counts.
+def subckt_body(cards, path, cell, number):
+    """Return (start, end, body) of the subcircuit whose card is at line `number`.
 
-    Resistors and capacitors whose two ends land on one node are dropped. A merged node
-    takes the port name when it holds a port, otherwise the name seen first.
+    body holds (line, (fields, node positions), trailing comment) for each element card
+    and (line, None, text) for each comment line between the .subckt card and .ends.
     """
-    if below < 0:
-        raise NetlistError(f"{path}: shorting threshold {below} ohms is negative")
-    number, ports = subckt_ports(path, cell)
-    ports = set(ports)
-
-    # find the body of the subcircuit
     start = next(index for index, (line, _) in enumerate(cards) if line == number)
     end = next((index for index in range(start + 1, len(cards))
                 if cards[index][1].split()[:1] and cards[index][1].split()[0].lower() == ".ends"), None)
@@ -124,8 +122,22 @@ def short_cards(cards, path, cell, below):
             body.append((line, None, text))
             continue
         if fields[0].startswith("."):
-            raise NetlistError(f"{path}:{line}: {fields[0]} inside .subckt {cell} is not handled by the shorting")
+            raise NetlistError(f"{path}:{line}: {fields[0]} inside .subckt {cell} is not handled")
         body.append((line, (fields, element_nodes(fields, path, line)), dollar + comment))
+    return start, end, body
+
+
+def short_cards(cards, path, cell, below):
+    """Merge the two nodes of every resistor below `below` ohms; return the new cards and the counts.
+
+    Resistors and capacitors whose two ends land on one node are dropped. A merged node
+    takes the port name when it holds a port, otherwise the name seen first.
+    """
+    if below < 0:
+        raise NetlistError(f"{path}: shorting threshold {below} ohms is negative")
+    number, ports = subckt_ports(path, cell)
+    ports = set(ports)
+    start, end, body = subckt_body(cards, path, cell, number)
 
     # rank each node: ports first, then by first appearance
     order = {}
@@ -201,10 +213,217 @@ def short_netlist(raw, cell, below, out):
     return counts
 
 
-def order_ports(raw, cdl, cell, out, short_below=0):
-    """Write raw to out with the .subckt port order of the CDL; return the order and any shorting counts.
+def nets_of(body):
+    """Map each node to its net, the nodes that resistors join; return it and the nets that hold a resistor.
 
-    With short_below above zero, every resistor below that many ohms is shorted first.
+    A net is named by its member without a Magic suffix (A for A.t3 and A.n1).
+    """
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    networks = set()
+    for _, element, _ in body:
+        if element is None:
+            continue
+        fields, nodes = element
+        for index in nodes:
+            root(fields[index])
+        if fields[0][0].upper() == "R":
+            first, second = root(fields[1]), root(fields[2])
+            parent[second] = first
+    # name each net
+    members = {}
+    for node in parent:
+        members.setdefault(root(node), []).append(node)
+    name = {top: min(nodes, key=lambda node: ("." in node, len(node), node)) for top, nodes in members.items()}
+    net = {node: name[root(node)] for node in parent}
+    for _, element, _ in body:
+        if element is not None and element[0][0][0].upper() == "R":
+            networks.add(net[element[0][1]])
+    return net, networks
+
+
+@dataclass
+class Coupling:
+    """Substrate capacitance taken off each net with a network, in farads."""
+
+    removed: dict
+
+
+def count_coupling_once(cards, path, cell, substrate):
+    """Remove from each net with a resistor network the substrate capacitance that repeats its coupling.
+
+    Magic's extresist gives the nodes of every network it builds substrate capacitors that add
+    up to the net's coupling capacitance, while ext2spice still writes the coupling
+    capacitors. Every substrate capacitor of such a net is scaled by one factor, so that
+    the net's substrate capacitance falls by its coupling and each node keeps the share
+    that Magic gave it. Returns the new cards and a Coupling.
+    """
+    number, _ = subckt_ports(path, cell)
+    start, end, body = subckt_body(cards, path, cell, number)
+    net, networks = nets_of(body)
+    if substrate not in net:
+        raise NetlistError(f"{path}: .subckt {cell} has no substrate node {substrate}")
+    ground = net[substrate]
+
+    # substrate and coupling capacitance of each net
+    to_substrate, coupling = {}, {}
+    for line, element, _ in body:
+        if element is None or element[0][0][0].upper() != "C":
+            continue
+        fields = element[0]
+        value = spice_number(fields[3])
+        if value is None or value < 0:
+            raise NetlistError(f"{path}:{line}: capacitor {fields[0]} has no value in farads ({fields[3]!r})")
+        first, second = net[fields[1]], net[fields[2]]
+        if first == second:
+            continue
+        if ground in (first, second):
+            other = second if first == ground else first
+            to_substrate[other] = to_substrate.get(other, 0.0) + value
+            continue
+        for one in (first, second):
+            coupling[one] = coupling.get(one, 0.0) + value
+
+    # one factor a net, refused when the substrate capacitance cannot hold the coupling
+    factors, removed = {}, {}
+    for name in sorted(networks - {ground}):
+        repeated = coupling.get(name, 0.0)
+        if repeated == 0:
+            continue
+        held = to_substrate.get(name, 0.0)
+        if held < repeated * (1 - ROUNDING) - 1e-18:
+            raise NetlistError(f"{path}: net {name} of {cell} has {held * 1e15:.5g} fF to {substrate},"
+                               f" less than its coupling of {repeated * 1e15:.5g} fF")
+        factors[name] = max(held - repeated, 0.0) / held
+        removed[name] = held - held * factors[name]
+
+    # rewrite the substrate capacitors of those nets
+    out = list(cards[:start + 1])
+    for line, element, comment in body:
+        if element is None:
+            out.append((line, comment))
+            continue
+        fields = list(element[0])
+        if fields[0][0].upper() == "C":
+            first, second = net[fields[1]], net[fields[2]]
+            other = second if first == ground else first if second == ground else None
+            if other in factors and first != second:
+                fields[3] = f"{spice_number(fields[3]) * factors[other] * 1e15:.6g}f"
+        out.append((line, " ".join(fields) + comment))
+    out.extend(cards[end:])
+    return out, Coupling(removed)
+
+
+def diffusion_sheets(path):
+    """Sheet resistance in ohms a square of n and p device diffusion, from the first extract style of a Magic tech file.
+
+    Magic gives resist values in milliohms a square. The first resist line that names
+    *ndiff or *pdiff belongs to the nominal variant.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read ({error.strerror})") from error
+    sheets, inside = {}, False
+    for number, line in enumerate(lines, start=1):
+        fields = line.split("#")[0].split()
+        if fields == ["extract"]:
+            inside = True
+        elif inside and fields == ["end"]:
+            break
+        found = RESIST.match(line) if inside else None
+        if found is None:
+            continue
+        types = found.group(2).split(",")
+        for polarity, name in (("n", "*ndiff"), ("p", "*pdiff")):
+            if name in types and polarity not in sheets:
+                value = int(found.group(4)) / 1000
+                if value <= 0:
+                    raise NetlistError(f"{path}:{number}: {name} has no sheet resistance")
+                sheets[polarity] = value
+    missing = [name for polarity, name in (("n", "*ndiff"), ("p", "*pdiff")) if polarity not in sheets]
+    if missing:
+        raise NetlistError(f"{path}: no resist line of the extract section names {' or '.join(missing)}")
+    return sheets
+
+
+def set_diffusion_squares(cards, path, cell, terms, sheets):
+    """Give every device of the combined kind nrd and nrs such that its model's rsh times them is its diffusion alone.
+
+    The diffusion is the tech file's sheet times the model's own default squares (0.14/w),
+    so that the contacts, which the network holds, are not counted again in the model.
+    A device whose model has no extrinsic term keeps its default. Returns the new cards
+    and the number of devices given squares.
+    """
+    number, _ = subckt_ports(path, cell)
+    start, end, body = subckt_body(cards, path, cell, number)
+    out, count = list(cards[:start + 1]), 0
+    for line, element, comment in body:
+        if element is None:
+            out.append((line, comment))
+            continue
+        fields = element[0]
+        if fields[0][0].upper() != "X" or len(element[1]) != 4:
+            out.append((line, " ".join(fields) + comment))
+            continue
+        positional = [word for word in fields if "=" not in word]
+        device = positional[-1]
+        if device not in terms:
+            raise NetlistError(f"{path}:{line}: device {device} has no extrinsic resistance from the models")
+        instance = {}
+        for word in fields[len(positional):]:
+            key, _, value = word.partition("=")
+            instance[key.lower()] = spice_number(value)
+        if "nrd" in instance or "nrs" in instance:
+            raise NetlistError(f"{path}:{line}: {fields[0]} sets nrd or nrs already")
+        try:
+            rsh, drain, source = terms[device].resistances(instance)
+        except ValueError as error:
+            raise NetlistError(f"{path}:{line}: {fields[0]}: {error}") from error
+        if rsh is not None:
+            sheet = sheets[terms[device].polarity]
+            fields = [*fields, f"nrd={sheet * drain / rsh:.6g}", f"nrs={sheet * source / rsh:.6g}"]
+            count += 1
+        out.append((line, " ".join(fields) + comment))
+    out.extend(cards[end:])
+    return out, count
+
+
+@dataclass
+class Repairs:
+    """How each resistance and capacitance is counted once.
+
+    substrate names the node whose capacitors repeat the coupling (None keeps them), and
+    terms and sheets set each device's diffusion squares (None keeps the model's default).
+    """
+
+    substrate: str | None = None
+    terms: dict | None = None
+    sheets: dict | None = None
+
+
+@dataclass
+class Written:
+    """What order_ports did to a netlist."""
+
+    ports: list
+    shorting: Shorting | None = None
+    coupling: Coupling | None = None
+    squares: int | None = None
+
+
+def order_ports(raw, cdl, cell, out, short_below=0, repairs=None):
+    """Write raw to out with the .subckt port order of the CDL; return a Written.
+
+    The repairs come first, on Magic's own node names. With short_below above zero,
+    every resistor below that many ohms is then shorted.
     """
     _, wanted = subckt_ports(cdl, cell)
     number, extracted = subckt_ports(raw, cell)
@@ -223,15 +442,22 @@ def order_ports(raw, cdl, cell, out, short_below=0):
     index = next(index for index, (line, _) in enumerate(cards) if line == number)
     if not any(text.lower().startswith(".ends") for _, text in cards[index:]):
         raise NetlistError(f"{raw}: .subckt {cell} at line {number} has no .ends")
+    written = Written(wanted)
+
+    # count the coupling and the contacts once
+    repairs = repairs or Repairs()
+    if repairs.substrate is not None:
+        cards, written.coupling = count_coupling_once(cards, raw, cell, repairs.substrate)
+    if repairs.terms is not None:
+        cards, written.squares = set_diffusion_squares(cards, raw, cell, repairs.terms, repairs.sheets)
 
     # short the small resistors, then rewrite the .subckt card
-    counts = None
     if short_below > 0:
-        cards, counts = short_cards(cards, raw, cell, short_below)
+        cards, written.shorting = short_cards(cards, raw, cell, short_below)
     card = f".subckt {cell} " + " ".join(wanted)
     text = "\n".join(card if line == number else text for line, text in cards) + "\n"
     Path(out).write_text(text)
-    return wanted, counts
+    return written
 
 
 @dataclass
@@ -338,36 +564,49 @@ def terminal_resistances(path, cell):
 # Sheet resistances of the diffusion under device terminals, which the device models carry
 DEVICE_DIFFUSION = ("*ndiff", "*pdiff", "*mvndiff", "*mvpdiff")
 RESIST = re.compile(r"^(\s*resist\s+)\(([^)]*)\)(/\S+\s+)(\d+)(.*)$")
+# Contacts to device diffusion, in milliohms a cut
+DEVICE_CONTACTS = ("ndc", "pdc", "mvndc", "mvpdc")
+CONTACT = re.compile(r"^(\s*contact\s+)([\w,]+)(\s+)(\d+)(.*)$")
 
 
-def model_diffusion_tech(source, out):
+def model_diffusion_tech(source, out, contacts=False):
     """Write a copy of a Magic tech file whose device diffusion has no sheet resistance; return the lines changed.
 
-    Tap diffusion listed on the same line keeps its value on a line of its own. The
-    contact resistances are left as they are.
+    Tap diffusion listed on the same line keeps its value on a line of its own. With
+    contacts, the device diffusion contacts get no resistance either, which leaves them to
+    the models' default extrinsic resistance; tap contacts keep theirs.
     """
     try:
         lines = Path(source).read_text().splitlines()
     except OSError as error:
         raise NetlistError(f"{source}: cannot read ({error.strerror})") from error
-    changed, text = [], []
+    changed, text, cuts = [], [], []
     for number, line in enumerate(lines, start=1):
         found = RESIST.match(line)
+        pattern, names = RESIST, DEVICE_DIFFUSION
+        if found is None and contacts:
+            found, pattern, names = CONTACT.match(line), CONTACT, DEVICE_CONTACTS
         types = found.group(2).split(",") if found else []
-        device = [name for name in types if name in DEVICE_DIFFUSION]
+        device = [name for name in types if name in names]
         if not device:
             text.append(line)
             continue
         head, tail, value = found.group(1), found.group(3), found.group(4)
-        text.append(f"{head}({','.join(device)}){tail}0{found.group(5)}")
-        others = [name for name in types if name not in DEVICE_DIFFUSION]
+        opening, closing = ("(", ")") if pattern is RESIST else ("", "")
+        text.append(f"{head}{opening}{','.join(device)}{closing}{tail}0{found.group(5)}")
+        others = [name for name in types if name not in names]
         if others:
-            text.append(f"{head}({','.join(others)}){tail}{value}{found.group(5)}")
+            text.append(f"{head}{opening}{','.join(others)}{closing}{tail}{value}{found.group(5)}")
         changed.append(number)
-    named = {name for number in changed for name in RESIST.match(lines[number - 1]).group(2).split(",")}
+        if pattern is CONTACT:
+            cuts.extend(device)
+    named = {name for number in changed if RESIST.match(lines[number - 1])
+             for name in RESIST.match(lines[number - 1]).group(2).split(",")}
     missing = [name for name in ("*ndiff", "*pdiff") if name not in named]
+    if contacts:
+        missing += [name for name in ("ndc", "pdc") if name not in cuts]
     if missing:
-        raise NetlistError(f"{source}: no resist line names {' or '.join(missing)}")
+        raise NetlistError(f"{source}: no resist or contact line names {' or '.join(missing)}")
     Path(out).write_text("\n".join(text) + "\n")
     return changed
 
@@ -447,20 +686,42 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["tech"]:
         return tech_main(argv[1:])
-    parser = argparse.ArgumentParser(description="Put an extracted netlist's ports in CDL order.")
+    parser = argparse.ArgumentParser(description="Put an extracted netlist's ports in CDL order and count each element once.")
     parser.add_argument("--cdl", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--short-below", type=float, default=0.0, metavar="OHMS",
                         help="short every resistor below this many ohms (default 0, no shorting)")
+    parser.add_argument("--squares", choices=("diffusion", "default"), default="diffusion",
+                        help="diffusion: nrd and nrs give the model's rsh the diffusion alone (needs --tech and"
+                             " --models); default: keep the model's own, which includes a contact")
+    parser.add_argument("--tech", help="the kit's Magic tech file, for the diffusion sheet resistances")
+    parser.add_argument("--models", help="the kit's combined model library, for each device's rsh")
+    parser.add_argument("--coupling", choices=("once", "twice"), default="once",
+                        help="twice keeps the substrate capacitors that repeat the coupling of a network")
+    parser.add_argument("--substrate", default="VNB", help="substrate node (default VNB)")
     parser.add_argument("raw")
     parser.add_argument("out")
     args = parser.parse_args(argv)
+    if args.squares == "diffusion" and not (args.tech and args.models):
+        parser.error("--squares diffusion needs --tech and --models")
     try:
-        ports, counts = order_ports(args.raw, args.cdl, args.cell, args.out, args.short_below)
-    except NetlistError as error:
+        repairs = Repairs(args.substrate if args.coupling == "once" else None)
+        if args.squares == "diffusion":
+            repairs.sheets = diffusion_sheets(args.tech)
+            repairs.terms = models.extrinsic_terms(models.device_uses([args.raw]), args.models)
+        written = order_ports(args.raw, args.cdl, args.cell, args.out, args.short_below, repairs)
+    except (NetlistError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{args.out}: {args.cell} {' '.join(ports)}")
+    print(f"{args.out}: {args.cell} {' '.join(written.ports)}")
+    if written.coupling is not None:
+        removed = written.coupling.removed
+        print(f"{args.out}: {sum(removed.values()) * 1e15:.4g} fF of substrate capacitance repeating the coupling"
+              f" taken off {len(removed)} nets ({', '.join(sorted(removed)) or 'none'})")
+    if written.squares is not None:
+        print(f"{args.out}: diffusion squares set on {written.squares} devices"
+              f" (n {repairs.sheets['n']:g}, p {repairs.sheets['p']:g} ohms a square)")
+    counts = written.shorting
     if counts is not None:
         print(f"{args.out}: shorted {counts.shorted} of {counts.resistors} resistors below {args.short_below:g} ohms,"
               f" kept {counts.kept_resistors} resistors, {counts.kept_capacitors} of {counts.capacitors} capacitors"
@@ -471,15 +732,18 @@ def main(argv=None):
 def tech_main(argv):
     parser = argparse.ArgumentParser(prog="oglit.netlists tech",
                                      description="Copy a Magic tech file with no device diffusion resistance.")
+    parser.add_argument("--contacts", action="store_true",
+                        help="give the device diffusion contacts no resistance either")
     parser.add_argument("source")
     parser.add_argument("out")
     args = parser.parse_args(argv)
     try:
-        changed = model_diffusion_tech(args.source, args.out)
+        changed = model_diffusion_tech(args.source, args.out, args.contacts)
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{args.out}: device diffusion resistance set to 0 on {len(changed)} lines of {args.source}")
+    what = "device diffusion and contact resistance" if args.contacts else "device diffusion resistance"
+    print(f"{args.out}: {what} set to 0 on {len(changed)} lines of {args.source}")
     return 0
 
 

@@ -195,8 +195,8 @@ def test_negative_threshold_is_refused(tmp_path):
 
 def test_short_below_option_orders_and_shorts(tmp_path, capsys):
     out = tmp_path / "clkinv_8.spice"
-    status = main(["--cdl", str(cdl()), "--cell", CLKINV, "--short-below", "10",
-                   str(CASES / "clkinv_8_rc.spice"), str(out)])
+    status = main(["--cdl", str(cdl()), "--cell", CLKINV, "--short-below", "10", "--squares", "default",
+                   "--coupling", "twice", str(CASES / "clkinv_8_rc.spice"), str(out)])
     printed = capsys.readouterr().out
     print(printed)
     assert status == 0
