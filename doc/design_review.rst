@@ -240,3 +240,57 @@ The third reading followed the move that leaves the diffusion resistance of each
        The ramp chain is reported beside it as a figure. SPICE slack waits for the slack step.
      - ``test_path_check.py`` (marked ``after_run``, run in the ``sweep`` stage); ``paths:spice`` and
        ``paths:timed`` in the pending list for the slack half.
+
+Fourth review
+-------------
+
+The fourth reading followed the repair that counts each contact and each coupling capacitance once, and
+the plans for CI's room, the sigma tables and the sigma gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R23
+     - Sigma tables that missed, or were never compared, are published, because publish ran before the
+       paths, Monte Carlo and the comparison, and a corner where no path is timed has no comparison.
+     - high
+     - Not built yet. Publish runs last and reads the comparison verdicts, and a corner's sigma tables
+       are left out, its NLDM tables kept, when its comparison missed, was undecided or did not run.
+     - A publish test per verdict (missed, undecided and not run leave the sigma tables out, met keeps
+       them), with the sigma tables; ``arc:lvf`` and ``montecarlo:estimate`` in the pending list.
+   * - R24
+     - The step rule's cost was never measured on path sample decks, whose clock ramp at 0.70 V bounds the
+       step far below the window over 2,000.
+     - medium
+     - Not built yet. A path sample deck and a nine-point sigma deck are measured by ``make bench`` under
+       the step rule before their counts join CI.
+     - ``make bench`` ratios of both decks, in the closing note of the issue that adds them to CI;
+       ``montecarlo:samples`` and ``arc:lvf`` in the pending list.
+   * - R25
+     - Extra sigma samples drawn in nine-point decks cost nine points each, and take the CI arcs' sigma
+       tables past CI's room.
+     - medium
+     - Not built yet. Tables use nine-point decks at the run file's count, and the samples beyond it are
+       drawn in decks that hold only the path's points, for the direct estimate.
+     - ``make bench`` core-seconds of both kinds of deck at the CI corner; ``arc:lvf`` in the pending list.
+   * - R26
+     - The CI sigma gate picks its sample count by its own verdict, which is optional stopping.
+     - high
+     - Not built yet. The gate judges the direct estimate, its counts are fixed in the run file from a 10%
+       half-width measured on seeds the gate never uses, and undecided fails CI.
+     - A test that the gate's seeds and the bench's seeds do not overlap, and the bench's half-width
+       beside the counts; ``montecarlo:estimate`` in the pending list.
+   * - R27
+     - The CI room rule lets a gate stay out of CI for time.
+     - high
+     - Only a part that adds coverage beyond the fixed gated set may stay out for time: today mux4_1 and
+       fa_2. The gated set (kit median at tt_025C_1v80, arcs, timed paths at both CI corners, the faults)
+       stays in CI, and the slacks, the shared-draw test and the sigma comparison join it when built.
+     - ``.ci/run`` under ``taskset -c 0,1`` with the gated set whole, its wall time in the closing note;
+       the four ``present`` rows of mux4_1 and fa_2 in the pending list.

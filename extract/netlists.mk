@@ -107,13 +107,17 @@ STUDY_DIR := build/study
 STUDY_CELLS := clkinv_8 o311ai_2 dfrtp_4 mux4_1 dlygate4sd3_1
 STUDY_MAKE = $(MAKE) -f $(EXTRACT_DIR)/netlists.mk PYTHON=$(PYTHON) NETLIST_CELLS="$(STUDY_CELLS)" SHORT_BELOW=0
 STUDY_SKIP := ndiff pdiff ndiffc pdiffc
+STUDY_NETLISTS := $(STUDY_DIR)/netlists
 
 .PHONY: rc-study
 rc-study:
-	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/network DIFFUSION_RESISTANCE=network netlists
-	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/skip DIFFUSION_RESISTANCE=network EXTRESIST_SKIP="$(STUDY_SKIP)" netlists
-	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/model DIFFUSION_RESISTANCE=model netlists
-	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_DIR)/netlists/c EXTRACT_RESISTANCE=no netlists
-	$(OGLIT_PYTHON) $(EXTRACT_DIR)/rc_study.py --network $(STUDY_DIR)/netlists/network \
-	  --skip $(STUDY_DIR)/netlists/skip --model $(STUDY_DIR)/netlists/model --c $(STUDY_DIR)/netlists/c \
-	  --build $(STUDY_DIR)
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_NETLISTS)/network DIFFUSION_RESISTANCE=network CONTACTS=twice COUPLING=twice netlists
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_NETLISTS)/skip DIFFUSION_RESISTANCE=network CONTACTS=twice COUPLING=twice \
+	  EXTRESIST_SKIP="$(STUDY_SKIP)" netlists
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_NETLISTS)/twice DIFFUSION_RESISTANCE=model CONTACTS=twice COUPLING=twice netlists
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_NETLISTS)/contacts DIFFUSION_RESISTANCE=model CONTACTS=model COUPLING=once netlists
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_NETLISTS)/once DIFFUSION_RESISTANCE=model CONTACTS=network COUPLING=once netlists
+	$(STUDY_MAKE) NETLIST_DIR=$(STUDY_NETLISTS)/c EXTRACT_RESISTANCE=no netlists
+	$(OGLIT_PYTHON) $(EXTRACT_DIR)/rc_study.py --network $(STUDY_NETLISTS)/network --skip $(STUDY_NETLISTS)/skip \
+	  --twice $(STUDY_NETLISTS)/twice --contacts $(STUDY_NETLISTS)/contacts --once $(STUDY_NETLISTS)/once \
+	  --c $(STUDY_NETLISTS)/c --build $(STUDY_DIR)

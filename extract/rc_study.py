@@ -52,12 +52,17 @@ TERMINAL_CELLS = {"sky130_fd_sc_hd__mux4_1": "X", "sky130_fd_sc_hd__dlygate4sd3_
                   "sky130_fd_sc_hd__clkinv_8": "Y"}
 TERMINAL_BOUND = 0.30
 
-# Network families: Magic's tech file with its diffusion sheet resistance, the same with
-# extresist skip of the diffusion types, and the diffusion left to the device models.
+# Network families. The first three count a resistance twice: the diffusion (Magic's own tech file,
+# with and without extresist skip of the diffusion types) or the diffusion contacts (the netlists
+# before nrd and nrs were set). Only the last two may be chosen.
 NETWORK = "diffusion in network"
 SKIP = "extresist skip"
-MODEL = "diffusion to model"
+TWICE = "contacts twice"
+CONTACTS = "contacts to model"
+ONCE = "each element once"
 C_ONLY = "C-only"
+FAMILIES = (NETWORK, SKIP, TWICE, CONTACTS, ONCE)
+COUNTED_ONCE = (CONTACTS, ONCE)
 OLD_THRESHOLD = 10.0
 EDGES = ("rise", "fall")
 QUANTITIES = ("delay", "slew")
@@ -166,14 +171,15 @@ def count_elements(path):
     return resistors, capacitors
 
 
-def make_networks(folders, build):
+def make_networks(folders, build, chosen_family):
     """Folders of every network: the extracted families, their reductions, and C-only."""
-    networks = {NETWORK: Path(folders[NETWORK])}
-    networks.update(reduced(networks[NETWORK], build, f"{NETWORK}, ", [OLD_THRESHOLD]))
-    networks[SKIP] = Path(folders[SKIP])
-    networks[MODEL] = Path(folders[MODEL])
-    networks.update(reduced(networks[MODEL], build, f"{MODEL}, ", THRESHOLDS))
-    networks[C_ONLY] = Path(folders[C_ONLY])
+    networks = {}
+    for name, folder in folders.items():
+        networks[name] = Path(folder)
+        if name == NETWORK:
+            networks.update(reduced(networks[name], build, f"{name}, ", [OLD_THRESHOLD]))
+        if name == chosen_family:
+            networks.update(reduced(networks[name], build, f"{name}, ", THRESHOLDS))
     return networks
 
 
@@ -414,7 +420,7 @@ def worst(errors):
     return max(errors, key=abs)
 
 
-def report(facts, networks, counts, measured, fine, times, kit, fo4, table, choice, path):
+def report(facts, networks, counts, measured, fine, times, kit, fo4, table, chosen_family, choice, path):
     names = list(networks)
     reductions = [name for name in names if family(name) != name]
     cells = list(POINTS)
@@ -424,7 +430,10 @@ def report(facts, networks, counts, measured, fine, times, kit, fo4, table, choi
         f"Run: commit {facts['commit']}, {facts['ngspice']}, `{facts['command']}` "
         f"with OGLIT_WORKERS={facts['workers'] or 'unset'}.",
         "",
-        f"FO4 of clkinv_8 on the unreduced network with the diffusion left to the models: "
+        f"Family chosen by the output terminals among {' and '.join(COUNTED_ONCE)}, the families that "
+        f"count each resistance once: {chosen_family}.",
+        "",
+        f"FO4 of clkinv_8 on the unreduced {chosen_family} network: "
         f"{fo4[1.8] * 1e12:.2f} ps at 1.80 V, {fo4[0.9] * 1e12:.2f} ps at 0.90 V; input slews at 0.90 V are "
         f"scaled by {fo4[0.9] / fo4[1.8]:.3f}.",
         "",
@@ -462,20 +471,20 @@ def report(facts, networks, counts, measured, fine, times, kit, fo4, table, choi
                                           for quantity in QUANTITIES))
                 lines.append("| " + " | ".join(row) + " |")
 
-    # errors against the model network and the kit
-    lines += ["", f"Largest delay / slew error against the unreduced network with the diffusion left to the models "
+    # errors against the chosen family and the kit
+    others = [name for name in names if name != chosen_family]
+    lines += ["", f"Largest delay / slew error against the unreduced {chosen_family} network "
               "over the three points, in %:", "",
-              "| cell | edge | supply | " + " | ".join(name for name in names if name != MODEL) + " |",
-              "|---|---|---|" + "---|" * (len(names) - 1)]
+              "| cell | edge | supply | " + " | ".join(others) + " |",
+              "|---|---|---|" + "---|" * len(others)]
     for cell in cells:
         for edge in EDGES:
             for vdd in SUPPLIES:
                 row = [short(cell), edge, f"{vdd:.2f} V"]
-                for name in names:
-                    if name != MODEL:
-                        row.append(" / ".join(percent(worst(errors_against(measured, name, MODEL, vdd, cell,
-                                                                           edge, quantity)))
-                                              for quantity in QUANTITIES))
+                for name in others:
+                    row.append(" / ".join(percent(worst(errors_against(measured, name, chosen_family, vdd, cell,
+                                                                       edge, quantity)))
+                                          for quantity in QUANTITIES))
                 lines.append("| " + " | ".join(row) + " |")
     lines += ["", f"Largest delay / slew error against the kit's {REFERENCE_CORNER} tables over the three points, "
               "in %:", "",
@@ -506,8 +515,8 @@ def report(facts, networks, counts, measured, fine, times, kit, fo4, table, choi
                 for key in fine for edge in EDGES for quantity in QUANTITIES)
     lines += ["", f"Delays and slews come from decks whose largest time step is the window over {COMPARE_STEPS}, "
               f"and the run times from the same decks on the product's window over {arcdeck.STEPS}. "
-              f"With the window over {CHECK_STEPS}, the unreduced networks' delays and slews move by at most "
-              f"{100 * noise:.3f}%.", "", f"Chosen: {choice}."]
+              f"With the window over {CHECK_STEPS}, the delays and slews of the unreduced {NETWORK} and "
+              f"{chosen_family} networks move by at most {100 * noise:.3f}%.", "", f"Chosen: {choice}."]
     Path(path).write_text("\n".join(lines) + "\n")
     return lines
 
@@ -533,21 +542,28 @@ def summed_time(times, name, vdd, cell):
 
 
 def choose_family(table):
-    """The extracted family whose largest output terminal error against the hand calculation is least.
+    """The family counting each resistance once whose largest output terminal error is least.
 
-    Its every terminal must lie within TERMINAL_BOUND of the hand calculation.
+    Its every terminal must lie within TERMINAL_BOUND of the hand calculation. The other families
+    are logged for comparison and never chosen.
     """
     largest = {}
-    for name in (NETWORK, SKIP, MODEL):
-        largest[name] = max((row[name] / row["hand"] - 1 for row in table.values()), key=abs)
-        log(f"{name}: largest terminal error against the hand calculation {100 * largest[name]:+.1f}%")
-    best = min(largest, key=lambda name: abs(largest[name]))
+    for name in FAMILIES:
+        errors = [row[name] / row["hand"] - 1 for row in table.values() if name in row]
+        if errors:
+            largest[name] = max(errors, key=abs)
+            log(f"{name}: largest terminal error against the hand calculation {100 * largest[name]:+.1f}%")
+    missing = [name for name in COUNTED_ONCE if name not in largest]
+    if missing:
+        raise SystemExit(f"error: no output terminals of {', '.join(missing)}")
+    best = min(COUNTED_ONCE, key=lambda name: abs(largest[name]))
     if abs(largest[best]) > TERMINAL_BOUND:
-        raise SystemExit("error: no extracted network matches the hand calculation of the output terminals")
+        raise SystemExit("error: no family that counts each resistance once matches the hand calculation "
+                         "of the output terminals")
     return best
 
 
-def choose(networks, measured, chosen_family=MODEL):
+def choose(networks, measured, chosen_family):
     """The smallest reduction of a family within LIMIT of its unreduced network everywhere, else the unreduced one."""
     passing = []
     for name in networks:
@@ -574,8 +590,12 @@ def main(argv=None):
     parser.add_argument("--network", required=True,
                         help="folder of unreduced RC netlists extracted with Magic's own tech file")
     parser.add_argument("--skip", required=True, help="the same with extresist skip of the diffusion types")
-    parser.add_argument("--model", required=True,
-                        help="folder of unreduced RC netlists with the device diffusion left to the models")
+    parser.add_argument("--twice", required=True,
+                        help="folder of unreduced RC netlists with the diffusion contacts in both network and models")
+    parser.add_argument("--contacts", required=True,
+                        help="folder of unreduced RC netlists with the diffusion contacts left to the models")
+    parser.add_argument("--once", required=True,
+                        help="folder of unreduced RC netlists with the models given the diffusion alone")
     parser.add_argument("--c", required=True, help="folder of the C-only netlists")
     parser.add_argument("--build", default="build/study")
     arguments = sys.argv[1:] if argv is None else argv
@@ -586,8 +606,18 @@ def main(argv=None):
     facts = run_facts(arguments)
     log(f"commit {facts['commit']}, {facts['ngspice']}, {workers} workers")
 
+    families = {NETWORK: args.network, SKIP: args.skip, TWICE: args.twice, CONTACTS: args.contacts,
+                ONCE: args.once, C_ONLY: args.c}
+    families = {name: Path(folder) for name, folder in families.items()}
+
+    # choose the family by the output terminals' hand calculation
+    kit_root = models.kit_root()
+    chosen_family = choose_family(terminal_table(families, kit_root))
+    log(f"family chosen by the hand calculation: {chosen_family}")
+
     # make the reduced networks and count their elements
-    folders = make_networks({NETWORK: args.network, SKIP: args.skip, MODEL: args.model, C_ONLY: args.c}, build)
+    folders = make_networks(families, build, chosen_family)
+    table = terminal_table(folders, kit_root)
     counts = {name: {cell: count_elements(folder / f"{cell}.spice") for cell in POINTS}
               for name, folder in folders.items()}
     devices = {name: models.device_names([folder / f"{cell}.spice" for cell in POINTS])
@@ -595,22 +625,16 @@ def main(argv=None):
     if len({tuple(names) for names in devices.values()}) != 1:
         raise SystemExit(f"error: the networks name different devices: {devices}")
 
-    # choose the family by the output terminals' hand calculation
-    kit_root = models.kit_root()
-    table = terminal_table(folders, kit_root)
-    chosen_family = choose_family(table)
-    log(f"family chosen by the hand calculation: {chosen_family}")
-
     # trim the models to the devices of the netlists
-    model, _ = models.write_models(PROCESS, [folders[MODEL] / f"{cell}.spice" for cell in POINTS],
+    model, _ = models.write_models(PROCESS, [folders[chosen_family] / f"{cell}.spice" for cell in POINTS],
                                    build / "models")
     kit = Kit.open()
 
-    # scale the input slews at 0.90 V by the FO4 ratio of the model network
+    # scale the input slews at 0.90 V by the FO4 ratio of the chosen family
     fo4 = {}
     for vdd in SUPPLIES:
         log(f"FO4 at {vdd:.2f} V")
-        fo4[vdd] = grid.fo4(setup_for(vdd, folders[MODEL], model, kit, build), vdd)
+        fo4[vdd] = grid.fo4(setup_for(vdd, folders[chosen_family], model, kit, build), vdd)
     scale = {vdd: fo4[vdd] / fo4[SUPPLIES[0]] for vdd in SUPPLIES}
     setups = {name: {vdd: (setup_for(vdd, folder, model, kit, build), scale[vdd]) for vdd in SUPPLIES}
               for name, folder in folders.items()}
@@ -620,7 +644,7 @@ def main(argv=None):
     log("running the decks")
     results = run_points(setups, folders, build, COMPARE_STEPS)
     log("running the unreduced decks on a finer step")
-    fine_results = run_points(setups, folders, build, CHECK_STEPS, [NETWORK, MODEL])
+    fine_results = run_points(setups, folders, build, CHECK_STEPS, [NETWORK, chosen_family])
     measured, fine = {}, {}
     for key, values in results.items():
         measured[key] = edge_values(setups[key[0]][key[1]][0], key[2], values)
@@ -639,7 +663,8 @@ def main(argv=None):
 
     # write the figures and the generated tables
     dump = {
-        "facts": facts, "fo4": {f"{vdd:.2f}": value for vdd, value in fo4.items()},
+        "facts": facts, "family": chosen_family, "choice": choice,
+        "fo4": {f"{vdd:.2f}": value for vdd, value in fo4.items()},
         "counts": counts,
         "terminals": [{"cell": cell, "device": polarity, "port": port, **row}
                       for (cell, polarity, port), row in table.items()],
@@ -650,7 +675,7 @@ def main(argv=None):
                    for key in results],
     }
     (build / "rc_study.json").write_text(json.dumps(dump, indent=1))
-    lines = report(facts, folders, counts, measured, fine, times, tables, fo4, table, choice,
+    lines = report(facts, folders, counts, measured, fine, times, tables, fo4, table, chosen_family, choice,
                    build / "rc_study.md")
     print("\n".join(lines))
     log(f"wrote {build / 'rc_study.md'} and {build / 'rc_study.json'}")

@@ -10,8 +10,9 @@ import numpy
 
 from oglit import models
 
-# relative rounding of the capacitances that Magic writes, five significant digits each
+# rounding of the capacitances that Magic writes, relative and in farads
 ROUNDING = 1e-3
+STEP = 1e-20
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 
@@ -127,6 +128,22 @@ def subckt_body(cards, path, cell, number):
     return start, end, body
 
 
+ELEMENTS = {"R": ("resistor", "ohms"), "C": ("capacitor", "farads")}
+
+
+def valued(body, kind, path):
+    """Yield (line, fields, value) of every resistor (kind R) or capacitor (kind C) of a subcircuit body."""
+    noun, unit = ELEMENTS[kind]
+    for line, element, _ in body:
+        if element is None or element[0][0][0].upper() != kind:
+            continue
+        fields = element[0]
+        value = spice_number(fields[3])
+        if value is None or value < 0:
+            raise NetlistError(f"{path}:{line}: {noun} {fields[0]} has no value in {unit} ({fields[3]!r})")
+        yield line, fields, value
+
+
 def short_cards(cards, path, cell, below):
     """Merge the two nodes of every resistor below `below` ohms; return the new cards and the counts.
 
@@ -159,13 +176,7 @@ def short_cards(cards, path, cell, below):
         return node
 
     # merge the ends of every resistor below the threshold
-    for line, element, _ in body:
-        if element is None or element[0][0][0].upper() != "R":
-            continue
-        fields = element[0]
-        value = spice_number(fields[3])
-        if value is None or value < 0:
-            raise NetlistError(f"{path}:{line}: resistor {fields[0]} has no value in ohms ({fields[3]!r})")
+    for line, fields, value in valued(body, "R", path):
         counts.resistors += 1
         if value >= below:
             continue
@@ -274,13 +285,7 @@ def count_coupling_once(cards, path, cell, substrate):
 
     # substrate and coupling capacitance of each net
     to_substrate, coupling = {}, {}
-    for line, element, _ in body:
-        if element is None or element[0][0][0].upper() != "C":
-            continue
-        fields = element[0]
-        value = spice_number(fields[3])
-        if value is None or value < 0:
-            raise NetlistError(f"{path}:{line}: capacitor {fields[0]} has no value in farads ({fields[3]!r})")
+    for line, fields, value in valued(body, "C", path):
         first, second = net[fields[1]], net[fields[2]]
         if first == second:
             continue
@@ -298,7 +303,7 @@ def count_coupling_once(cards, path, cell, substrate):
         if repeated == 0:
             continue
         held = to_substrate.get(name, 0.0)
-        if held < repeated * (1 - ROUNDING) - 1e-18:
+        if held < repeated * (1 - ROUNDING) - STEP:
             raise NetlistError(f"{path}: net {name} of {cell} has {held * 1e15:.5g} fF to {substrate},"
                                f" less than its coupling of {repeated * 1e15:.5g} fF")
         factors[name] = max(held - repeated, 0.0) / held
@@ -606,7 +611,8 @@ def model_diffusion_tech(source, out, contacts=False):
     if contacts:
         missing += [name for name in ("ndc", "pdc") if name not in cuts]
     if missing:
-        raise NetlistError(f"{source}: no resist or contact line names {' or '.join(missing)}")
+        kinds = "resist or contact" if contacts else "resist"
+        raise NetlistError(f"{source}: no {kinds} line names {' or '.join(missing)}")
     Path(out).write_text("\n".join(text) + "\n")
     return changed
 

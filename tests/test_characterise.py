@@ -308,8 +308,8 @@ def series_charging(setup, load_ff):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: on the RC netlist the series-charging estimate of "
-                   "clkinv_8's fall capacitance lies 24% below the charge over the swing (18.4 fF against "
-                   "24.2 fF, an error of 31.8% of the estimate), past the 25% bound; the two definitions "
+                   "clkinv_8's fall capacitance lies 26% below the charge over the swing (16.3 fF against "
+                   "22.1 fF, an error of 35.8% of the estimate), past the 25% bound; the two definitions "
                    "differ by the Miller charge of the output; see capacitance:series-charging in "
                    "signoff/pending")
 def test_capacitance_deck_matches_series_charging(corner_setup):

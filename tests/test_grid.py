@@ -247,8 +247,8 @@ def test_fo4_matches_the_loaded_inverter(fo4_against_arcs):
     assert error < 0.15
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with RC netlists the FO4 output rise (159.9 ps) lies "
-                   "15.7% above the arc deck loaded by four lumped input capacitances (138.3 ps), past "
+@pytest.mark.xfail(strict=True, reason="listed miss: with RC netlists the FO4 output rise (137.6 ps) lies "
+                   "15.4% above the arc deck loaded by four lumped input capacitances (119.3 ps), past "
                    "the 15% bound; see fo4:edges in signoff/pending")
 def test_fo4_edges_match_the_lumped_loads(fo4_against_arcs):
     _, _, edges, out_rise, out_fall = fo4_against_arcs
@@ -277,8 +277,8 @@ def loaded_by_inverters(setup, slew, delay):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a ramp of the shaping stage's 20-80% slew into four "
-                   "clkinv_8 loads gives output rise 135.4 ps and fall 114.9 ps, 18.1% and 10.8% below the FO4 "
-                   "deck's 159.9 ps and 127.3 ps, past the 5% bound, because the shaping stage's waveform is "
+                   "clkinv_8 loads gives output rise 116.4 ps and fall 97.1 ps, 18.3% and 11.6% below the FO4 "
+                   "deck's 137.6 ps and 108.3 ps, past the 5% bound, because the shaping stage's waveform is "
                    "no ramp; see fo4:edges in signoff/pending")
 def test_fo4_edges_match_four_inverter_loads(fo4_against_arcs):
     setup, _, edges, _, _ = fo4_against_arcs

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from oglit.models import device_names, kit_root
-from oglit.netlists import NetlistError, main, order_ports, short_netlist, subckt_ports
+from oglit.netlists import NetlistError, Repairs, main, order_ports, short_netlist, subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -205,3 +205,150 @@ def test_short_below_option_orders_and_shorts(tmp_path, capsys):
     assert f".subckt {CLKINV} A VGND VNB VPB VPWR Y" in lines
     assert "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
     assert "R1 Y.t1 Y 20" in lines
+
+
+# Each capacitance counted once, against a C-only extraction of the same Magic
+
+def net_capacitance(path, cell):
+    """Capacitance in farads between each pair of nets, the nodes that resistors join making one net."""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            node = parent[node]
+        return node
+
+    cards, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            break
+        elif inside and fields and fields[0][0] in "RC":
+            cards.append(fields)
+    assert cards, f"{path}: no resistors or capacitors in {cell}"
+    for fields in cards:
+        if fields[0][0] == "R":
+            parent[find(fields[1])] = find(fields[2])
+
+    # name each net by its node without a Magic suffix
+    names = {}
+    for fields in cards:
+        for node in fields[1:3]:
+            top = find(node)
+            if top not in names or "." in names[top]:
+                names[top] = node if "." not in node else names.get(top, node)
+    found = {}
+    for fields in cards:
+        if fields[0][0] != "C":
+            continue
+        first, second = names[find(fields[1])], names[find(fields[2])]
+        if first != second:
+            scale = 1e-15 if fields[3].endswith("f") else 1.0
+            key = tuple(sorted((first, second)))
+            found[key] = found.get(key, 0.0) + float(fields[3].rstrip("f")) * scale
+    return found
+
+
+def coupling_misses(netlist, reference, cell):
+    """Pairs of a port net and another net whose capacitance is beyond 1% or 0.01 fF of the reference."""
+    _, ports = subckt_ports(reference, cell)
+    written, wanted = net_capacitance(netlist, cell), net_capacitance(reference, cell)
+    misses = []
+    for pair in sorted(set(written) | set(wanted)):
+        if not set(pair) & set(ports):
+            continue
+        have, want = written.get(pair, 0.0), wanted.get(pair, 0.0)
+        if abs(have - want) > max(0.01 * want, 0.01e-15):
+            misses.append((pair, have * 1e15, want * 1e15))
+    return misses
+
+
+def extract_c_only(folder, mode):
+    result = make_netlists(f"NETLIST_DIR={folder}", f"EXTRACT_RESISTANCE={mode}", "-j2", "netlists")
+    assert result.returncode == 0, f"make netlists EXTRACT_RESISTANCE={mode} failed:\n{result.stdout}\n{result.stderr}"
+    return Path(folder)
+
+
+@pytest.fixture(scope="module")
+def lumped(tmp_path_factory):
+    """C-only netlists of the same extraction as the RC ones (extract do resistance), without extresist."""
+    return extract_c_only(tmp_path_factory.mktemp("lumped"), "lumped")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_each_port_net_counts_its_coupling_once(netlists, lumped, cell):
+    misses = coupling_misses(netlists / f"{cell}.spice", lumped / f"{cell}.spice", cell)
+    for pair, have, want in misses:
+        print(f"{cell} {pair[0]} to {pair[1]}: {have:.4f} fF written, {want:.4f} fF C-only")
+    assert not misses
+
+
+def test_coupling_counted_twice_fails(lumped):
+    misses = coupling_misses(CASES / "clkinv_8_coupling_twice.spice", lumped / f"{CLKINV}.spice", CLKINV)
+    for pair, have, want in misses:
+        print(f"{pair[0]} to {pair[1]}: {have:.4f} fF written, {want:.4f} fF C-only")
+    assert (("A", "VNB"), pytest.approx(2.911, abs=0.001), pytest.approx(0.821, abs=0.001)) in misses
+
+
+@pytest.mark.xfail(strict=True, reason="capacitance:resistance-mode in signoff/pending: Magic's extract do resistance"
+                                       " gives some nets more substrate capacitance than extract no resistance")
+def test_each_port_net_matches_the_extraction_without_resistance(netlists, tmp_path):
+    c_only = extract_c_only(tmp_path / "c", "no")
+    misses = {}
+    for cell in CELLS:
+        misses[cell] = coupling_misses(netlists / f"{cell}.spice", c_only / f"{cell}.spice", cell)
+        for pair, have, want in misses[cell]:
+            print(f"{cell} {pair[0]} to {pair[1]}: {have:.4f} fF written, {want:.4f} fF C-only")
+    assert not any(misses.values())
+
+
+def repaired(case, tmp_path, substrate="VNB"):
+    out = tmp_path / "out.spice"
+    order_ports(case, case, "coupling_case", out, repairs=Repairs(substrate))
+    return {fields[0]: fields[3] for fields in (line.split() for line in out.read_text().splitlines())
+            if fields and fields[0][0] == "C"}
+
+
+def with_substrate(tmp_path, held):
+    """The network case with its three substrate capacitors scaled to `held` femtofarads in all."""
+    text = (CASES / "coupling" / "network.spice").read_text()
+    for name, share in (("C2 A VNB 1f", 1.0), ("C3 A.t1 VNB 0.9f", 0.9), ("C4 A.n1 VNB 0.6f", 0.6)):
+        text = text.replace(name, f"{name.rsplit(' ', 1)[0]} {held * share / 2.5!r}f")
+    case = tmp_path / "case.spice"
+    case.write_text(text)
+    return case
+
+
+def test_each_node_keeps_its_share(tmp_path):
+    values = repaired(CASES / "coupling" / "network.spice", tmp_path)
+    print(values)
+    # 1.5 fF of coupling taken off 2.5 fF, so every substrate capacitor of A keeps 0.4 of its value
+    assert values["C2"] == "0.4f"
+    assert values["C3"] == "0.36f"
+    assert values["C4"] == "0.24f"
+    assert values["C0"] == "1f" and values["C1"] == "0.5f"
+    assert values["C5"] == "0.3f"
+
+
+def test_substrate_just_within_rounding_is_emptied(tmp_path):
+    values = repaired(with_substrate(tmp_path, 1.5 * (1 - 0.9e-3)), tmp_path)
+    print(values)
+    assert [values[name] for name in ("C2", "C3", "C4")] == ["0f", "0f", "0f"]
+
+
+def test_substrate_just_below_the_coupling_is_refused(tmp_path):
+    with pytest.raises(NetlistError, match=r"net A of coupling_case has 1\.4984 fF to VNB, less than its coupling of 1\.5 fF"):
+        repaired(with_substrate(tmp_path, 1.5 * (1 - 1.1e-3)), tmp_path)
+
+
+def test_missing_substrate_node_is_refused(tmp_path):
+    with pytest.raises(NetlistError, match="no_substrate.spice: .subckt coupling_case has no substrate node VNB"):
+        repaired(CASES / "coupling" / "no_substrate.spice", tmp_path)
+
+
+def test_garbled_capacitor_is_refused(tmp_path):
+    with pytest.raises(NetlistError, match=r"garbled\.spice:5: capacitor C1 has no value in farads \('many'\)"):
+        repaired(CASES / "coupling" / "garbled.spice", tmp_path)

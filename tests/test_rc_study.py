@@ -11,23 +11,24 @@ import rc_study  # noqa: E402
 from oglit import arcdeck, measure  # noqa: E402
 
 
-MODEL = rc_study.MODEL
+ONCE = rc_study.ONCE
+CONTACTS = rc_study.CONTACTS
 
 
 def short(threshold):
-    return f"{MODEL}, short {threshold} ohm"
+    return f"{ONCE}, short {threshold} ohm"
 
 
 def measured(errors):
     """Made-up figures: every network at 1 ns, moved by its error in one delay of one point."""
     figures = {}
-    for name in (MODEL, *errors):
+    for name in (ONCE, *errors):
         for vdd in rc_study.SUPPLIES:
             for cell, points in rc_study.POINTS.items():
                 for slew, load in points:
                     values = {edge: {quantity: 1.0 for quantity in rc_study.QUANTITIES} for edge in rc_study.EDGES}
                     figures[(name, vdd, cell, slew, load)] = values
-        if name != MODEL:
+        if name != ONCE:
             cell = next(iter(rc_study.POINTS))
             slew, load = rc_study.POINTS[cell][-1]
             figures[(name, rc_study.SUPPLIES[-1], cell, slew, load)]["fall"]["delay"] = 1.0 + errors[name]
@@ -36,16 +37,24 @@ def measured(errors):
 
 def test_largest_threshold_inside_the_limit_is_chosen():
     figures = measured({short(2): 0.0, short(10): 0.0099, short(50): 0.0101})
-    chosen = rc_study.choose([MODEL, short(2), short(10), short(50), "C-only"], figures)
+    chosen = rc_study.choose([ONCE, short(2), short(10), short(50), "C-only"], figures, ONCE)
     print("chosen:", chosen)
     assert chosen == (short(10), 10.0)
 
 
 def test_unreduced_is_chosen_when_every_reduction_misses():
     figures = measured({short(2): -0.0101, short(10): 0.02})
-    chosen = rc_study.choose([MODEL, short(2), short(10), "C-only"], figures)
+    chosen = rc_study.choose([ONCE, short(2), short(10), "C-only"], figures, ONCE)
     print("chosen:", chosen)
-    assert chosen == (MODEL, 0.0)
+    assert chosen == (ONCE, 0.0)
+
+
+def test_reductions_of_another_family_are_not_chosen():
+    other = f"{rc_study.NETWORK}, short 10 ohm"
+    figures = measured({short(2): 0.0, other: 0.0})
+    chosen = rc_study.choose([ONCE, short(2), rc_study.NETWORK, other], figures, ONCE)
+    print("chosen:", chosen)
+    assert chosen == (short(2), 2.0)
 
 
 def terminal_rows(errors):
@@ -53,22 +62,55 @@ def terminal_rows(errors):
     return {("cell", "p", "X"): {"hand": 100.0, **{name: 100.0 * (1 + error) for name, error in errors.items()}}}
 
 
+def family_errors(**chosen):
+    """Every family 31% off the hand value, but the families given."""
+    errors = {name: 0.31 for name in rc_study.FAMILIES}
+    errors.update({getattr(rc_study, name.upper()): error for name, error in chosen.items()})
+    return errors
+
+
 def test_family_within_the_terminal_bound_is_chosen():
-    rows = terminal_rows({rc_study.NETWORK: 0.31, rc_study.SKIP: 0.31, MODEL: 0.29})
-    assert rc_study.choose_family(rows) == MODEL
+    rows = terminal_rows(family_errors(once=0.29))
+    print("chosen:", rc_study.choose_family(rows))
+    assert rc_study.choose_family(rows) == ONCE
+    rows = terminal_rows(family_errors(contacts=-0.29))
+    assert rc_study.choose_family(rows) == CONTACTS
 
 
 def test_closest_family_is_chosen_in_both_orders():
-    rows = terminal_rows({rc_study.NETWORK: -0.05, rc_study.SKIP: 0.31, MODEL: 0.06})
-    assert rc_study.choose_family(rows) == rc_study.NETWORK
-    rows = terminal_rows({rc_study.NETWORK: 0.06, rc_study.SKIP: 0.31, MODEL: -0.05})
-    assert rc_study.choose_family(rows) == MODEL
+    rows = terminal_rows(family_errors(contacts=-0.05, once=0.06))
+    assert rc_study.choose_family(rows) == CONTACTS
+    rows = terminal_rows(family_errors(contacts=0.06, once=-0.05))
+    assert rc_study.choose_family(rows) == ONCE
+
+
+@pytest.mark.parametrize("family", ["network", "skip", "twice"])
+def test_family_counting_a_resistance_twice_is_never_chosen(family):
+    rows = terminal_rows(family_errors(**{family: 0.0, "contacts": 0.20, "once": -0.25}))
+    chosen = rc_study.choose_family(rows)
+    print(f"{family} exact, chosen:", chosen)
+    assert chosen == CONTACTS
 
 
 def test_no_family_within_the_bound_stops_the_study():
-    rows = terminal_rows({rc_study.NETWORK: 0.31, rc_study.SKIP: -0.31, MODEL: 0.40})
-    with pytest.raises(SystemExit, match="no extracted network"):
+    rows = terminal_rows(family_errors(network=0.0, skip=0.0, twice=0.0, contacts=0.31, once=-0.31))
+    with pytest.raises(SystemExit, match="no family that counts each resistance once"):
         rc_study.choose_family(rows)
+
+
+def test_largest_terminal_error_decides_the_family():
+    rows = terminal_rows(family_errors(contacts=0.01, once=0.10))
+    rows[("cell", "n", "X")] = {"hand": 100.0, **{name: 100.0 for name in rc_study.FAMILIES}, CONTACTS: 60.0}
+    assert rc_study.choose_family(rows) == ONCE
+
+
+def test_family_without_terminals_stops_the_study():
+    errors = family_errors(once=0.0)
+    del errors[CONTACTS]
+    with pytest.raises(SystemExit, match="no output terminals of contacts to model"):
+        rc_study.choose_family(terminal_rows(errors))
+    with pytest.raises(SystemExit, match="no output terminals"):
+        rc_study.choose_family({})
 
 
 def flop_values(vdd, e1, e2):

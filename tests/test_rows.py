@@ -121,7 +121,7 @@ def test_a_point_that_misses_its_crossing_runs_alone_with_its_doublings(corner_s
     setup = corner_setup("tt_025C_1v80")
     jobs = {
         "fits": point_job(setup, INVERTER, 5.0, 1e-9),
-        "short": point_job(setup, INVERTER, 20.0, 0.4e-9),
+        "short": point_job(setup, INVERTER, 40.0, 0.4e-9),
         "never": point_job(setup, INVERTER, 20000.0, 0.4e-9),
     }
     calls = []

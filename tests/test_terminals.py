@@ -202,3 +202,22 @@ def test_tech_without_diffusion_resistance_is_refused(tmp_path):
     source.write_text(" resist (*ndiff,nsd)/active 120000\n")
     with pytest.raises(network.NetlistError, match=r"nokit\.tech: no resist line names \*pdiff"):
         network.model_diffusion_tech(source, tmp_path / "out.tech")
+
+
+def test_contacts_tech_leaves_the_device_contacts_to_the_models(tmp_path):
+    source = tmp_path / "nokit.tech"
+    source.write_text(" resist (*ndiff,nsd)/active 	 120000\n resist (*pdiff,*psd)/active	 197000\n"
+                      " contact ndc,nsc		185000\n contact pdc,psc		585000\n contact mcon 9300\n")
+    out = tmp_path / "out.tech"
+    assert network.model_diffusion_tech(source, out, contacts=True) == [1, 2, 3, 4]
+    lines = out.read_text().split("\n")
+    print(lines)
+    assert lines[4:9] == [" contact ndc		0", " contact nsc		185000", " contact pdc		0",
+                          " contact psc		585000", " contact mcon 9300"]
+
+
+def test_contacts_tech_without_a_device_contact_is_refused(tmp_path):
+    source = tmp_path / "nokit.tech"
+    source.write_text(" resist (*ndiff,nsd)/active 120000\n resist (*pdiff,*psd)/active 197000\n contact ndc,nsc 185000\n")
+    with pytest.raises(network.NetlistError, match=r"nokit\.tech: no resist or contact line names pdc"):
+        network.model_diffusion_tech(source, tmp_path / "out.tech", contacts=True)

@@ -19,7 +19,7 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
 
 | tool | used for |
 |---|---|
-| Magic | extraction of the kit GDS with its resistor networks, the diffusion under each device left to its model (`make netlists`, `doc/extraction.md`) |
+| Magic | extraction of the kit GDS with its resistor networks, which hold the contacts, while each device's model holds only the diffusion under it, and each coupling capacitance counted once (`make netlists`, `doc/extraction.md`) |
 | ngspice | every simulation, one thread a run |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty, timing the path cases and mapping a small design |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |

@@ -1,6 +1,6 @@
 # Extraction
 
-OGLIT simulates netlists that Magic extracts from the kit's GDS, one cell per Magic run. Each netlist holds the cell's devices, every coupling capacitor (`ext2spice cthresh 0`) and the resistor network of each port net (`extract do resistance`, `extresist all`, `ext2spice extresist on`). The diffusion under each device's drain and source has no resistance in that network, because the device model carries it. `python -m oglit.netlists` then puts the ports in the order of the kit's CDL and shorts every resistor below 10 Ω. A shorted resistor merges its two nodes into one, which keeps the port name when it holds a port. Resistors and capacitors whose two ends land on one node are dropped.
+OGLIT simulates netlists that Magic extracts from the kit's GDS, one cell per Magic run. Each netlist holds the cell's devices, every coupling capacitor (`ext2spice cthresh 0`) and the resistor network of each port net (`extract do resistance`, `extresist all`, `ext2spice extresist on`). The network holds the diffusion contacts, the local interconnect, mcon and metal. The diffusion between each contact and its gate has no resistance in the network, because the device model carries it through its `nrd` and `nrs`, and the models' own contact is taken out of them. `python -m oglit.netlists` then takes off the substrate capacitance that Magic's `extresist` adds for each network's coupling, sets `nrd` and `nrs` on every device line, puts the ports in the order of the kit's CDL and shorts every resistor below 10 Ω. A shorted resistor merges its two nodes into one, which keeps the port name when it holds a port. Resistors and capacitors whose two ends land on one node are dropped.
 
 ## Running
 
@@ -12,21 +12,45 @@ You build the netlists with `make netlists`. Each cell is written to `build/netl
 | `DIFFUSION_RESISTANCE` | model | `model` leaves the device diffusion to the device models; `network` extracts with the kit's own tech file, which also puts it in the network |
 | `EXTRESIST_SKIP` | empty | Magic types given to `extresist skip`, one command each |
 | `EXTRESIST_TOLERANCE` | 1 | Magic's `extresist tolerance`, kept at Magic's own value |
-| `EXTRACT_RESISTANCE` | yes | `no` gives the C-only netlist (`extract no resistance`, no `extresist`) |
+| `EXTRACT_RESISTANCE` | yes | `no` gives the C-only netlist (`extract no resistance`, no `extresist`), `lumped` the C-only netlist of the same `extract do resistance` run |
+| `CONTACTS` | network | `network` keeps the diffusion contacts in the network and gives each device the diffusion alone; `model` gives the contacts no resistance in the network and leaves the models' default, which holds one; `twice` keeps both, as the netlists were before the repair. The default is `model` for a C-only netlist |
+| `COUPLING` | once | `twice` keeps the substrate capacitors that repeat each network's coupling |
 
 The current settings are recorded in `build/netlists/settings`, so every netlist is extracted again when you change one of them. `python -m oglit.netlists` prints how many resistors, capacitors and nodes it kept. At 10 Ω it keeps 105 of the 189 resistors of clkinv_8, 72 of 135 for o311ai_2, 72 of 199 for dfrtp_4, 65 of 147 for mux4_1, 88 of 188 for fa_2 and 17 of 29 for dlygate4sd3_1, and every capacitor.
 
 A netlist that the shorting cannot read is refused with its file and line. This covers a resistor without a value in ohms, an element other than X, M, D, R or C inside the subcircuit, and a resistor below the threshold that would join two ports.
 
+`CONTACTS=twice` and `COUPLING=twice` exist for the extraction study, which compares the repaired netlists with those of before. Never characterise a library with them.
+
 ## Diffusion resistance
 
-With the kit's own tech file, Magic's `extresist` puts the diffusion between each contact and its gate into the network, at 197 Ω per square for p diffusion and 120 Ω for n diffusion. The single output pfet of mux4_1 (W = 1 µm) has one contact at the top of each terminal, so the network routes its current along the device's width through 0.26 µm of diffusion and gives it 849 Ω from X to its drain and 877 Ω from VPWR to its source. The combined models add the diffusion a second time through their default `nrd = nrs = 0.14/w` squares of a sheet of 361·nf/w + 1489 Ω, which is 259 Ω on each terminal of that pfet.
+With the kit's own tech file, Magic's `extresist` puts the diffusion between each contact and its gate into the network, at 197 Ω per square for p diffusion and 120 Ω for n diffusion. The single output pfet of mux4_1 (W = 1 µm) has one contact at the top of each terminal, so the network routes its current along the device's width through 0.26 µm of diffusion and gives it 849 Ω from X to its drain and 877 Ω from VPWR to its source. The combined models add the diffusion a second time through their default extrinsic resistance (section Contacts).
 
-The diffusion is therefore left to the model. `make netlists` writes a copy of the kit's tech file, `build/netlists/tech/sky130A.tech`, in which the sheet resistance of the device diffusion types (`*ndiff`, `*pdiff` and their 5 V twins) is 0, and Magic reads it in place of the kit's. Tap diffusion and every contact keep the kit's values (585 Ω a cut on p diffusion, 185 Ω on n diffusion, 9.3 Ω an mcon). The same copy gives the diffusion no area or perimeter capacitance to the substrate or a well, as the kit's own file does, so each device's junction capacitance comes only from its `ad`, `as`, `pd` and `ps`.
+The diffusion is therefore left to the model. `make netlists` writes a copy of the kit's tech file, `build/netlists/tech/sky130A.tech`, in which the sheet resistance of the device diffusion types (`*ndiff`, `*pdiff` and their 5 V twins) is 0, and Magic reads it in place of the kit's. Tap diffusion and every contact keep the kit's values unless `CONTACTS=model` (585 Ω a cut on p diffusion, 185 Ω on n diffusion, 9.3 Ω an mcon). The same copy gives the diffusion no area or perimeter capacitance to the substrate or a well, as the kit's own file does, so each device's junction capacitance comes only from its `ad`, `as`, `pd` and `ps`.
 
 Each terminal resistance of the output devices of mux4_1 and dlygate4sd3_1, and of the clkinv_8 finger nearest its output label, is compared with a hand calculation from the kit's layout (`extract/terminals.py`). The diffusion contacts of the terminal count in parallel, and the local interconnect, mcon and metal1 from them to the port's label count by their squares along a straight run. `tests/test_terminals.py` requires every extracted value within 30% of that calculation, and expects the earlier network (a mux4_1 extraction with the kit's tech file, under `tests/cases/`) to miss it.
 
 `extresist skip` of `ndiff`, `pdiff`, `ndiffc` and `pdiffc` leaves the network of Magic 8.3.629 unchanged (849.028 Ω from X to the drain of mux4_1's output pfet, before and after), so it is no way to leave the diffusion out here.
+
+## Contacts
+
+The combined models give each device an extrinsic resistance of `rsh` times `nrd` on its drain and `rsh` times `nrs` on its source. `rsh` is the subcircuit's `swx_nrds` (361·nf/w + 1489 Ω a square for `sky130_fd_pr__pfet_01v8_hvt`, 89.1·nf/w + 443.5 Ω for `sky130_fd_pr__nfet_01v8`, w in µm), and the default `nrd = nrs = 0.14/w` squares. That is 259 Ω on each terminal of a 1 µm pfet, 9.4 times the 0.14 squares of p diffusion and close to a standard terminal of contacts and diffusion. Its p to n ratio (3.36) follows the per-cut contact ratio of the tech file (585/185 = 3.16), not the diffusion sheet ratio (197/120 = 1.64). The default term therefore already holds a contact, and with Magic's contacts in the network every terminal counted its contact twice (mux4_1's output pfet had 585 Ω of network contact and 259 Ω of model).
+
+The contacts stay in the network, because there they follow the layout: a terminal with one cut, or a contact strip shared by two fingers, gets the resistance it has. Each device line then gets
+
+    nrd = sheet × nrd0 / rsh,   nrs = sheet × nrs0 / rsh
+
+where `sheet` is the diffusion's sheet resistance in the first extract style of the kit's tech file (197 Ω for p, 120 Ω for n), `nrd0` and `nrs0` are the model's own default squares and `rsh` is evaluated from the model's `swx_nrds` for the device's width and finger count. So `rsh` times `nrd` is the diffusion alone (27.58 Ω on a 1 µm pfet). Every expression is read from the kit's model library when the netlist is written, never typed in. `sky130_fd_pr__special_nfet_01v8`, which dfrtp_4 uses, is a legacy model with `rsh = 1` and `nrd = nrs = 0`, so it has no extrinsic term and keeps its default, and its contacts stay in the network alone. A device whose model is of neither kind, or whose expression cannot be evaluated, is refused with the netlist's file and line.
+
+`tests/test_squares.py` reads the terminal resistance of mux4_1's output pfet back from ngspice: the device is biased fully on with its terminals held by sources, and the drop between the applied and the internal terminal voltages at its own current gives 27.58 Ω on each side against 197 × 0.14/1 = 27.58 Ω by hand (bound 1%). The same pfet with the default squares reads back 259.0 Ω and fails, and a special_nfet_01v8 of dfrtp_4 reads back 0 Ω.
+
+## Coupling capacitance
+
+Magic's `extresist` gives the nodes of every network it builds substrate capacitors (to VNB) that add up to the net's coupling capacitance, while `ext2spice` still writes the coupling capacitors. On clkinv_8 A the network's nodes held 2.090 fF to VNB, the sum of A's coupling to Y, VPB, VPWR and VGND, on top of the net's own 0.821 fF, so every pin and every output was heavier than its layout. `oglit.netlists` finds each net as the nodes its resistors join, sums the net's coupling to every other net, and scales every substrate capacitor of the net by one factor, so that its substrate capacitance falls by exactly the coupling. Each node keeps the share of the net's substrate capacitance that Magic gave it, so the network's resistance still lies between the pin and the load as in the layout. A net whose substrate capacitance is less than its coupling (beyond the rounding of Magic's five digits) is refused, because its netlist is not of the form the repair expects.
+
+The reference is a C-only netlist of the same Magic run, `extract do resistance` without `extresist` (`EXTRACT_RESISTANCE=lumped`). `tests/test_netlists.py` compares the capacitance of every port net to every other net of the six cells with it, within 1% or 0.01 fF, and the largest difference is 0.002 fF. A copy of clkinv_8's netlist from before the repair (`tests/cases/clkinv_8_coupling_twice.spice`) fails it with 2.911 fF from A to VNB against 0.821 fF.
+
+Note that `extract no resistance` gives some nets less substrate capacitance than `extract do resistance` with the same geometry and the same coupling capacitors: 16.6 aF less on dfrtp_4's VGND and 17.1 aF less on o311ai_2's internal net `a_55_47#`. Which of the two is right is not known. The difference stands in `signoff/pending` as `capacitance:resistance-mode`.
 
 ## Magic's own settings
 
