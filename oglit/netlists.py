@@ -585,11 +585,16 @@ def model_diffusion_tech(source, out, contacts=False):
         lines = Path(source).read_text().splitlines()
     except OSError as error:
         raise NetlistError(f"{source}: cannot read ({error.strerror})") from error
-    changed, text, cuts = [], [], []
+    changed, text, cuts, section = [], [], [], None
     for number, line in enumerate(lines, start=1):
+        fields = line.split("#")[0].split()
+        if len(fields) == 1 and fields[0] != "end" and not line[:1].isspace():
+            section = fields[0]
+
+        # the wiring section has contact lines of another meaning
         found = RESIST.match(line)
         pattern, names = RESIST, DEVICE_DIFFUSION
-        if found is None and contacts:
+        if found is None and contacts and section == "extract":
             found, pattern, names = CONTACT.match(line), CONTACT, DEVICE_CONTACTS
         types = found.group(2).split(",") if found else []
         device = [name for name in types if name in names]

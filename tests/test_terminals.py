@@ -206,18 +206,21 @@ def test_tech_without_diffusion_resistance_is_refused(tmp_path):
 
 def test_contacts_tech_leaves_the_device_contacts_to_the_models(tmp_path):
     source = tmp_path / "nokit.tech"
-    source.write_text(" resist (*ndiff,nsd)/active 	 120000\n resist (*pdiff,*psd)/active	 197000\n"
-                      " contact ndc,nsc		185000\n contact pdc,psc		585000\n contact mcon 9300\n")
+    source.write_text("extract\n resist (*ndiff,nsd)/active 	 120000\n resist (*pdiff,*psd)/active	 197000\n"
+                      " contact ndc,nsc		185000\n contact pdc,psc		585000\n contact mcon 9300\nend\n"
+                      "wiring\n contact pdc 170 pdiff 40 60 li 0 80\nend\n")
     out = tmp_path / "out.tech"
-    assert network.model_diffusion_tech(source, out, contacts=True) == [1, 2, 3, 4]
+    assert network.model_diffusion_tech(source, out, contacts=True) == [2, 3, 4, 5]
     lines = out.read_text().split("\n")
     print(lines)
-    assert lines[4:9] == [" contact ndc		0", " contact nsc		185000", " contact pdc		0",
-                          " contact psc		585000", " contact mcon 9300"]
+    assert lines[5:14] == [" contact ndc		0", " contact nsc		185000", " contact pdc		0",
+                           " contact psc		585000", " contact mcon 9300", "end", "wiring",
+                           " contact pdc 170 pdiff 40 60 li 0 80", "end"]
 
 
 def test_contacts_tech_without_a_device_contact_is_refused(tmp_path):
     source = tmp_path / "nokit.tech"
-    source.write_text(" resist (*ndiff,nsd)/active 120000\n resist (*pdiff,*psd)/active 197000\n contact ndc,nsc 185000\n")
+    source.write_text("extract\n resist (*ndiff,nsd)/active 120000\n resist (*pdiff,*psd)/active 197000\n"
+                      " contact ndc,nsc 185000\nend\nwiring\n contact pdc 170 pdiff 40 60 li 0 80\nend\n")
     with pytest.raises(network.NetlistError, match=r"nokit\.tech: no resist or contact line names pdc"):
         network.model_diffusion_tech(source, tmp_path / "out.tech", contacts=True)
