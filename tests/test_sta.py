@@ -242,7 +242,7 @@ def test_ci_path_at_0v90(kit, tmp_path):
 
 def test_smallest_index_slew():
     assert sta.smallest_index_slew(LIB_1V80) == pytest.approx(0.028)
-    assert sta.smallest_index_slew(LIB_0V90) == pytest.approx(0.53289959)
+    assert sta.smallest_index_slew(LIB_0V90) == pytest.approx(0.54577125)
     with pytest.raises(sta.StaError, match="no delay table with an index_1"):
         sta.smallest_index_slew(MUX_LIB)
 

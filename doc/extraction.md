@@ -219,7 +219,29 @@ Chosen: each element once, short 10 ohm (SHORT_BELOW=10).
 
 ### Kit medians
 
-KIT_MEDIANS
+The kit medians of the three netlist families were measured by signoff's `reference` check on the internal libraries of `oglit run`: all six cells at `tt_025C_1v80` and clkinv_8, o311ai_2 and dfrtp_4 at `ss_n40C_1v28`, with the combined models. Each family was extracted in a clone of its own with `make netlists` and the settings of the table above.
+
+| family | tt_025C_1v80, six cells | ss_n40C_1v28, three cells | run |
+|---|---|---|---|
+| contacts twice | 10.53% | 12.69% | `oglit run runs/study.toml` at commit 51e0c38 |
+| contacts to model | 4.69% | 14.12% | `oglit run runs/study.toml` at commit c25ee82 with `CONTACTS=model` |
+| each element once | 5.32% | 13.56% | `make run` on `runs/default.toml` at commit 41b91be (tt), `make samples` at commit 0baa3b2 (ss) |
+
+The signed medians against the kit by table, in %, are below (cell_fall, cell_rise, fall_transition, rise_transition):
+
+| cell | corner | contacts twice | contacts to model | each element once |
+|---|---|---|---|---|
+| clkinv_8 | tt_025C_1v80 | -1.6, -0.8, -1.0, +0.3 | -8.7, -10.1, -11.5, -12.9 | -5.8, -5.3, -7.1, -5.5 |
+| o311ai_2 | tt_025C_1v80 | -0.1, +7.4, +0.3, +8.6 | -8.6, -1.2, -11.2, -5.1 | -8.4, -1.0, -11.0, -2.9 |
+| dfrtp_4 | tt_025C_1v80 | +8.2, +7.2, +8.8, +12.0 | +2.4, +1.2, -0.5, +0.0 | +2.4, -0.3, +1.4, +3.6 |
+| mux4_1 | tt_025C_1v80 | +10.8, +17.5, +12.2, +32.5 | +7.2, +9.3, +5.2, +14.5 | +4.1, +10.4, +2.8, +23.3 |
+| fa_2 | tt_025C_1v80 | +3.9, +9.6, +8.7, +17.2 | +0.3, +3.9, +0.5, +3.7 | -2.2, +3.4, +2.0, +9.4 |
+| dlygate4sd3_1 | tt_025C_1v80 | +12.3, +15.2, +10.5, +28.7 | +8.9, +10.3, +1.8, +10.4 | +7.6, +10.5, +4.3, +20.3 |
+| clkinv_8 | ss_n40C_1v28 | -7.8, -8.7, -10.3, -16.1 | -11.8, -14.2, -18.8, -22.2 | -10.5, -12.1, -16.1, -19.6 |
+| o311ai_2 | ss_n40C_1v28 | -18.4, +7.4, -19.8, +10.3 | -22.7, +0.4, -30.2, -2.0 | -22.9, +1.1, -31.4, +1.4 |
+| dfrtp_4 | ss_n40C_1v28 | -7.5, -4.5, -11.5, +5.7 | -8.6, -7.3, -12.5, -0.4 | -9.3, -7.9, -15.0, +1.1 |
+
+The repair brings `tt_025C_1v80` within the 10% bound, and the contacts-to-model family has a slightly smaller median there. The choice does not follow from these figures. At `ss_n40C_1v28` every family misses, because the kit's ss tables follow the binned models while OGLIT simulates with the combined ones, which run faster there (the ss row of `signoff/pending`), and the faster repaired cells miss by more.
 
 ### Choice
 
