@@ -250,3 +250,9 @@ The family that counts each element once is chosen. It is within 30% of the hand
 The 10 Ω reduction of the chosen family is kept (`SHORT_BELOW ?= 10` in `extract/netlists.mk`). Its delays and slews stay within 0.42% of its unreduced network at both supplies, while the 50 Ω reduction moves the clkinv_8 rise slew by 4.3% at 1.80 V.
 
 The repair speeds every cell up. At 1.80 V the netlists of before are 4.4% to 14.8% slower in delay and 6.5% to 25.5% in slew than the repaired ones, and at 0.90 V 0.2% to 9.3% and 0.5% to 18.8%. No family changes the contacts alone or the coupling alone, so the study does not split that change between the two repairs. Leaving the contacts to the models' default term instead moves the cells both ways, by -5.3% to +4.7% in delay and -8.6% to +5.8% in slew at 1.80 V, so the models' standard contact and Magic's cuts disagree in both directions. mux4_1 stays 16% above the kit's table in rise delay and 25% in rise slew, and dlygate4sd3_1 13% and 21%, while clkinv_8 and o311ai_2 are now 3% to 14% below it.
+
+### Pins and paths
+
+Every input pin got lighter. At `tt_025C_1v80` the pin capacitance of the internal library fell by 8% to 31% (clkinv_8 A from 24.24 fF to 22.15 fF, mux4_1 A0 from 2.15 fF to 1.66 fF, dfrtp_4 D from 2.93 fF to 2.15 fF, dlygate4sd3_1 A from 2.33 fF to 1.92 fF), and at `tt_025C_0v90` by 9% to 33%. The runs were `make run` on `runs/default.toml` at commit 51e0c38 and at commit 41b91be.
+
+The same two runs timed every path case at the seven supplies from 1.80 V to 0.90 V (`oglit paths` on those supplies of `runs/default.toml`). The SPICE arrivals of the repaired netlists are 1.2% to 11.5% earlier. STA's arrival error against SPICE moved from -1.87% to +4.75% (median magnitude 0.91%) to -1.80% to +5.67% (median magnitude 1.23%) over the 98 edges. It moved by at most 0.92 points, on mux_select's rise at 1.80 V, and by +0.16 to +0.43 points on average at each supply, so STA reads the repaired cells a little slower than SPICE does. Its magnitude grew on 73 of the 98 edges. Every edge is within the 10% bound in both runs.
