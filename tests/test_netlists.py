@@ -352,3 +352,15 @@ def test_missing_substrate_node_is_refused(tmp_path):
 def test_garbled_capacitor_is_refused(tmp_path):
     with pytest.raises(NetlistError, match=r"garbled\.spice:5: capacitor C1 has no value in farads \('many'\)"):
         repaired(CASES / "coupling" / "garbled.spice", tmp_path)
+
+
+@pytest.mark.parametrize("setting, message", [
+    ("CONTACTS=nokit", "CONTACTS must be network, model or twice, not nokit"),
+    ("COUPLING=thrice", "COUPLING must be once or twice, not thrice"),
+    ("EXTRACT_RESISTANCE=yes CONTACTS=model DIFFUSION_RESISTANCE=network", "CONTACTS=model needs DIFFUSION_RESISTANCE=model"),
+])
+def test_unknown_netlist_setting_is_refused(tmp_path, setting, message):
+    result = make_netlists(f"NETLIST_DIR={tmp_path}", *setting.split(), "netlists")
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert message in result.stderr
