@@ -26,7 +26,7 @@ A netlist that the shorting cannot read is refused with its file and line. This 
 
 With the kit's own tech file, Magic's `extresist` puts the diffusion between each contact and its gate into the network, at 197 Ω per square for p diffusion and 120 Ω for n diffusion. The single output pfet of mux4_1 (W = 1 µm) has one contact at the top of each terminal, so the network routes its current along the device's width through 0.26 µm of diffusion and gives it 849 Ω from X to its drain and 877 Ω from VPWR to its source. The combined models add the diffusion a second time through their default extrinsic resistance (section Contacts).
 
-The diffusion is therefore left to the model. `make netlists` writes a copy of the kit's tech file, `build/netlists/tech/sky130A.tech`, in which the sheet resistance of the device diffusion types (`*ndiff`, `*pdiff` and their 5 V twins) is 0, and Magic reads it in place of the kit's. Tap diffusion and every contact keep the kit's values unless `CONTACTS=model` (585 Ω a cut on p diffusion, 185 Ω on n diffusion, 9.3 Ω an mcon). The same copy gives the diffusion no area or perimeter capacitance to the substrate or a well, as the kit's own file does, so each device's junction capacitance comes only from its `ad`, `as`, `pd` and `ps`.
+The diffusion is therefore left to the model. `make netlists` writes a copy of the kit's tech file, `build/netlists/tech/sky130A.tech`, in which the sheet resistance of the device diffusion types (`*ndiff`, `*pdiff` and their 5 V twins) is 0, and Magic reads it in place of the kit's. Tap diffusion and every contact keep the kit's values (585 Ω a cut on p diffusion, 185 Ω on n diffusion, 9.3 Ω an mcon), except that `CONTACTS=model` gives the device diffusion contacts 0 Ω. The same copy gives the diffusion no area or perimeter capacitance to the substrate or a well, as the kit's own file does, so each device's junction capacitance comes only from its `ad`, `as`, `pd` and `ps`.
 
 Each terminal resistance of the output devices of mux4_1 and dlygate4sd3_1, and of the clkinv_8 finger nearest its output label, is compared with a hand calculation from the kit's layout (`extract/terminals.py`). The diffusion contacts of the terminal count in parallel, and the local interconnect, mcon and metal1 from them to the port's label count by their squares along a straight run. `tests/test_terminals.py` requires every extracted value within 30% of that calculation, and expects the earlier network (a mux4_1 extraction with the kit's tech file, under `tests/cases/`) to miss it.
 
