@@ -6,6 +6,8 @@ from oglit import grid, logic, measure
 from oglit.pool import Deck, DeckError, Job, render, run_jobs
 
 SETTLE = 0.1
+# Output load of every pin capacitance deck, in fF; the input ramp is the corner's smallest index slew
+CAPACITANCE_LOAD_FF = 5.0
 PUSHOUT = 0.10
 WINDOW_MARGIN = 3
 STEPS = 2000
@@ -86,38 +88,73 @@ def check_arc(params, values):
 
 
 def capacitance_deck(params):
-    """Charge into a pin over its rising and falling swing."""
+    """Charge into a pin while its input ramp moves, on a rising and then a falling ramp.
+
+    Each charge is integrated from the start of its ramp to the time the ramp reaches its
+    rail. The charge that flows after that (Miller and inner-stage charge while the output
+    and inner stages still switch) comes after a driver's 50% point and is left out.
+    """
     vdd = params["vdd"]
     window = params["window"]
     half = window / 2
     t1 = 0.02 * window
     t2 = t1 + half
-    ramp = ramp_time(params["slew"], params["thresholds"], "rise")
+    rise = ramp_time(params["slew"], params["thresholds"], "rise")
+    fall = ramp_time(params["slew"], params["thresholds"], "fall")
+    if t1 + rise > t2 or t2 + fall > window:
+        raise DeckError(f"{params['title']}: the input ramp ({rise:.4g} s rising, {fall:.4g} s falling) does "
+                        f"not reach its rail inside its half of the window {window:.4g} s")
+    output = params["output"].lower()
     lines = [
-        measure.charge("qrise", "vdrive", 0, t2),
-        measure.charge("qfall", "vdrive", t2, window),
+        measure.charge("qrise", "vdrive", t1, t1 + rise),
+        measure.charge("qfall", "vdrive", t2, t2 + fall),
+        measure.value_at("e1", output, t2),
+        measure.value_at("e2", output, 0.999 * window),
     ]
     text = render("capacitance.sp", title=params["title"], models=params["models"],
                   netlist=params["netlist"], temperature=params["temperature"], vdd=f"{vdd:.6g}",
-                  pin=params["pin"].lower(), t1=f"{t1:.6g}", t1r=f"{t1 + ramp:.6g}", t2=f"{t2:.6g}",
-                  t2r=f"{t2 + ramp:.6g}", sides=side_sources(params["sides"], vdd),
+                  pin=params["pin"].lower(), t1=f"{t1:.6g}", t1r=f"{t1 + rise:.6g}", t2=f"{t2:.6g}",
+                  t2r=f"{t2 + fall:.6g}", sides=side_sources(params["sides"], vdd),
                   ports=instance_ports(params["ports"]), cell=params["cell"],
-                  output=params["output"].lower(), load=f"{params['load']:.6g}",
+                  output=output, load=f"{params['load']:.6g}",
                   step=f"{window / STEPS:.6g}", stop=f"{window:.6g}", measures="\n".join(lines))
-    return Deck(params["title"], text, ["qrise", "qfall"], window)
+    return Deck(params["title"], text, ["qrise", "qfall", "e1", "e2"], window, check_settled)
+
+
+def check_settled(params, values):
+    """The output must rest on a rail before the falling ramp starts and at the window's end."""
+    vdd = params["vdd"]
+    for name, where in (("e1", "before the falling ramp"), ("e2", "at the end of the window")):
+        value = values[name]
+        if SETTLE * vdd < value < (1 - SETTLE) * vdd:
+            raise measure.MeasureError(f"output at {value:.4g} V {where} is not within 10% of a rail")
 
 
 def pin_capacitance(values, vdd):
     """Rise and fall capacitance in farads from the charges of a capacitance deck.
 
     The source's current is positive when it flows out of the circuit, so the rising
-    swing's charge comes back negative.
+    ramp's charge comes back negative.
     """
     rise = -values["qrise"] / vdd
     fall = values["qfall"] / vdd
-    if rise <= 0 or fall <= 0:
+    if not (rise > 0 and fall > 0):
         raise CharacteriseError(f"pin charge has the wrong sign: rise {rise:.4g} F, fall {fall:.4g} F")
     return rise, fall
+
+
+def largest_capacitances(measured):
+    """Each pin's largest rise and largest fall capacitance over its side states.
+
+    measured is a sequence of (pin key, rise, fall); the rise and the fall are each the
+    largest of their own edge, so they may come from different states.
+    """
+    pins = {}
+    for key, rise, fall in measured:
+        if key in pins:
+            rise, fall = max(pins[key][0], rise), max(pins[key][1], fall)
+        pins[key] = (rise, fall)
+    return pins
 
 
 # Grid points and windows
@@ -180,14 +217,16 @@ def arc_step(params):
     """Largest time step of an arc deck.
 
     The window follows the slower edge, so on a cell whose edges differ tenfold it would
-    step over the faster one. The step is therefore also held to the faster output edge's
-    expected slew (when the deck has one) and to the input ramp.
+    step over the faster one. A deck with an expected faster output edge (a table point)
+    is therefore stepped by that edge's slew and by the input ramp alone: both edges and
+    the input move inside those bounds, and the window over STEPS is not needed there.
+    A deck without one (sizing, screening) is stepped by its window and its input ramp.
     """
-    step = params["window"] / params.get("steps", STEPS)
-    if params.get("edge"):
-        step = min(step, params["edge"] / EDGE_STEPS)
     ramp = min(ramp_time(params["slew"], params["thresholds"], edge) for edge in ("rise", "fall"))
-    step = min(step, ramp / RAMP_STEPS)
+    if params.get("edge"):
+        step = min(params["edge"] / EDGE_STEPS, ramp / RAMP_STEPS)
+    else:
+        step = min(params["window"] / params.get("steps", STEPS), ramp / RAMP_STEPS)
     return step / params.get("refine", 1)
 
 

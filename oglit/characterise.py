@@ -6,10 +6,10 @@ from pathlib import Path
 
 from oglit import flop as sequential
 from oglit import grid, liberty, logic, measure, rows
-from oglit.arcdeck import (SETTLE, WINDOW_MARGIN, CharacteriseError, arc_step, capacitance_deck, check_arc,
-                           check_point, corner_points, drive_search, instance_ports, output_edges, pin_capacitance,
-                           point_edge, point_response, ramp_time, response_time, response_window, run_grid,
-                           side_sources, WindowTooLong)
+from oglit.arcdeck import (CAPACITANCE_LOAD_FF, SETTLE, WINDOW_MARGIN, CharacteriseError, arc_step,
+                           capacitance_deck, check_arc, check_point, corner_points, drive_search, instance_ports,
+                           largest_capacitances, output_edges, pin_capacitance, point_edge, point_response,
+                           ramp_time, response_time, response_window, run_grid, side_sources, WindowTooLong)
 from oglit.pool import Deck, Job, render
 
 COVER_TOLERANCE = 0.01
@@ -543,30 +543,40 @@ def state_dependent(arcs):
 
 
 def capacitances(setup, plans, slews, loads, misses):
-    """Rise and fall capacitance of each input pin, the largest over its arcs' states, in pF."""
+    """Rise and fall capacitance of each input pin, the largest over its arcs' states, in pF.
+
+    Every pin is driven by a ramp of the corner's smallest index slew, with
+    CAPACITANCE_LOAD_FF on the output, and its charge is taken while that ramp moves.
+    """
     jobs = {}
     for plan in plans:
         key = next(iter(plan.chosen))
         cell_loads = loads[(plan.cell, plan.output)]
-        window = response_window(point_response(plan.sizing[key], slews[0], cell_loads[0], slews, cell_loads))
+        sized_at = max(CAPACITANCE_LOAD_FF, cell_loads[0])
+        window = response_window(point_response(plan.sizing[key], slews[0], sized_at, slews, cell_loads))
         params = arc_params(setup, plan.cell, plan.output, plan.arc, plan.chosen[key], slews[0],
-                            cell_loads[0], window)
+                            CAPACITANCE_LOAD_FF, window)
         params["title"] = params["title"].replace("->", " capacitance ->")
         jobs[plan.label] = Job(capacitance_deck, params, plan.label)
     done, failed = run_grid(setup, jobs, "pin capacitance")
-    pins = {}
+    measured, broken = [], set()
     for plan in plans:
         key = (plan.cell, plan.arc.pin)
-        if plan.label in failed:
-            misses.append({"cell": plan.cell, "reason": f"pin capacitance of {plan.arc.pin} failed: "
-                                                        f"{failed[plan.label]}"})
-            pins[key] = None
+        if key in broken:
             continue
-        if key in pins and pins[key] is None:
+        reason = failed.get(plan.label)
+        if reason is None:
+            try:
+                rise, fall = pin_capacitance(done[plan.label], setup.vdd)
+            except CharacteriseError as error:
+                reason = error
+        if reason is not None:
+            misses.append({"cell": plan.cell, "reason": f"pin capacitance of {plan.arc.pin} failed: {reason}"})
+            broken.add(key)
             continue
-        rise, fall = pin_capacitance(done[plan.label], setup.vdd)
-        old = pins.get(key, (0.0, 0.0))
-        pins[key] = (max(old[0], rise * 1e12), max(old[1], fall * 1e12))
+        measured.append((key, rise * 1e12, fall * 1e12))
+    pins = largest_capacitances(entry for entry in measured if entry[0] not in broken)
+    pins.update({key: None for key in broken})
     return pins
 
 
@@ -643,7 +653,7 @@ def assemble(setup, cells, plans, caps, slews, loads, misses):
                 cap = caps.get((cell, pin.name))
                 if cap is None:
                     continue
-                pins.append({"name": pin.name, "direction": "input", "capacitance": max(cap),
+                pins.append({"name": pin.name, "direction": "input", "capacitance": (cap[0] + cap[1]) / 2,
                              "rise_capacitance": cap[0], "fall_capacitance": cap[1]})
                 continue
             cell_loads = loads[(cell, pin.name)]

@@ -5,9 +5,9 @@ import re
 from dataclasses import dataclass, field
 
 from oglit import grid, logic, measure
-from oglit.arcdeck import (SETTLE, STEPS, WINDOW_MARGIN, CharacteriseError, capacitance_deck, check_arc,
-                           corner_points, drive_search, instance_ports, judge, pin_capacitance, point_window,
-                           ramp_time, run_grid)
+from oglit.arcdeck import (CAPACITANCE_LOAD_FF, SETTLE, STEPS, WINDOW_MARGIN, CharacteriseError,
+                           capacitance_deck, check_arc, corner_points, drive_search, instance_ports, judge,
+                           pin_capacitance, point_window, ramp_time, run_grid)
 from oglit.pool import Deck, Job, render
 
 LEAD = 3
@@ -979,32 +979,45 @@ def characterise_tables(setup, flops, slews, misses):
 
 
 def capacitances(setup, flops, slews, misses):
-    """Rise and fall capacitance of each input in pF, with the other inputs holding the flop still."""
+    """Rise and fall capacitance of each input in pF, with the other inputs holding the flop still.
+
+    As for the combinational cells, each pin is driven by a ramp of the corner's smallest
+    index slew with CAPACITANCE_LOAD_FF on the output, and its charge is taken while the
+    ramp moves.
+    """
     jobs = {}
     for flop in flops:
         pins = flop.pins
+        sized_at = max(CAPACITANCE_LOAD_FF, flop.loads[0])
         for pin in [pins.clock, pins.data] + ([pins.clear] if pins.clear else []):
             sides = {pins.clock: 0, pins.data: 0}
             if pins.clear:
                 sides[pins.clear] = 1 - pins.clear_level if pin != pins.clear else None
             sides.pop(pin)
-            window = 2 * table_window(flop, flop.sizing, slews[0], flop.loads[0], slews, 0.0)
-            params = base_params(setup, flop.cell, pins, f"{pin} capacitance", flop.loads[0])
+            window = 2 * table_window(flop, flop.sizing, slews[0], sized_at, slews, 0.0)
+            params = base_params(setup, flop.cell, pins, f"{pin} capacitance", CAPACITANCE_LOAD_FF)
             params.update(pin=pin, sides=sides, slew=slews[0] * 1e-9, window=window)
             jobs[(flop.cell, pin)] = Job(capacitance_deck, params, flop.cell)
     done, failed = run_grid(setup, jobs, "flop pin capacitance")
     kept = []
     for flop in flops:
+        capacitance, reason = {}, None
+        for (cell, pin), values in sorted(done.items()):
+            if cell != flop.cell:
+                continue
+            try:
+                rise, fall = pin_capacitance(values, setup.vdd)
+            except CharacteriseError as error:
+                reason = reason or (pin, error)
+                continue
+            capacitance[pin] = (rise * 1e12, fall * 1e12)
         broken = [key for key in failed if key[0] == flop.cell]
         if broken:
-            misses.append({"cell": flop.cell, "reason": f"pin capacitance of {broken[0][1]} failed: "
-                                                        f"{failed[broken[0]]}"})
+            reason = (broken[0][1], failed[broken[0]])
+        if reason is not None:
+            misses.append({"cell": flop.cell, "reason": f"pin capacitance of {reason[0]} failed: {reason[1]}"})
             continue
-        flop.capacitance = {}
-        for (cell, pin), values in done.items():
-            if cell == flop.cell:
-                rise, fall = pin_capacitance(values, setup.vdd)
-                flop.capacitance[pin] = (rise * 1e12, fall * 1e12)
+        flop.capacitance = capacitance
         kept.append(flop)
     return kept
 
@@ -1022,7 +1035,7 @@ def assemble(setup, flop, slews, groups):
     for pin in view.pins:
         if pin.direction == "input":
             rise, fall = flop.capacitance[pin.name]
-            entry = {"name": pin.name, "direction": "input", "capacitance": max(rise, fall),
+            entry = {"name": pin.name, "direction": "input", "capacitance": (rise + fall) / 2,
                      "rise_capacitance": rise, "fall_capacitance": fall}
             if pin.name == pins.clock:
                 entry["clock"] = True

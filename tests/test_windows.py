@@ -150,10 +150,16 @@ def step_params(window, edge, slew):
 
 
 @pytest.mark.parametrize("window, edge, slew, bound", [
-    (1e-9, 1e-9, 1e-9, "window"),
+    # A deck without an expected faster edge is stepped by its window and its ramp
+    (1e-9, None, 1e-9, "window"),
+    (1e-6, None, 1e-9, "ramp"),
+    # A table point is stepped by its faster edge and its ramp, even where the window over STEPS is less
+    (1e-9, 1e-9, 1e-9, "edge"),
     (1e-6, 1e-10, 1e-9, "edge"),
     (1e-6, 1e-9, 1e-11, "ramp"),
-    (1e-6, None, 1e-9, "ramp"),
+    # Just past each side of the tie of the edge and the ramp (1e-9 / 0.6), where the window's term is least
+    (1e-9, 1e-9 / 0.6 * 1.001, 1e-9, "ramp"),
+    (1e-9, 1e-9 / 0.6 * 0.999, 1e-9, "edge"),
 ])
 def test_the_step_takes_the_least_bound(window, edge, slew, bound):
     params = step_params(window, edge, slew)
