@@ -67,9 +67,10 @@ ci-sample: venv netlists
 	$(OGLIT) paths $(CI) --gate
 	$(call publish,$(CI))
 
-# flop constraints of the CI sample against a direct time sweep, one ngspice process a worker
+# checks on the CI sample's own results and decks: flop constraints against a direct time sweep, the path
+# against an independent deck, pin capacitance against a real driver, the added slews and the step halving
 sweep: venv netlists
-	$(PYTHON) -m pytest -m after_run -n $(JOBS) -rA tests
+	$(PYTHON) -m pytest -m after_run -n $(JOBS) --dist loadgroup -rA --durations=15 tests
 
 check: venv
 	$(OGLIT) check build/lib/oglit_*.lib build/lib/internal/oglit_*.lib

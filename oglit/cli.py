@@ -16,6 +16,9 @@ NETLIST_GLOB = "sky130_fd_sc_hd__*.spice"
 DESIGN = Path(__file__).resolve().parent.parent / "tests" / "designs" / "and_or.v"
 DESIGN_TOP = "and_or"
 REGISTER_DESIGN = DESIGN.with_name("registers.v")
+# A top module that instantiates a submodule twice
+NESTED_DESIGN = DESIGN.with_name("nested.v")
+NESTED_TOP = "nested"
 REGISTER_TOP = "registers"
 
 
@@ -556,10 +559,12 @@ def command_check(args):
             liberty.read(path)
             liberty.check_liberty_sta(path)
             liberty.check_liberty_yosys(path)
-            netlist = mapped / f"{path.stem}.{DESIGN_TOP}.v"
-            yosys.map_design(DESIGN, path, DESIGN_TOP, netlist)
-            yosys.check_mapped_sta(netlist, path, DESIGN_TOP)
-            log(f"{path}: liberty-parser, OpenSTA and Yosys read it; {DESIGN.name} mapped and read back")
+            for design, top in ((DESIGN, DESIGN_TOP), (NESTED_DESIGN, NESTED_TOP)):
+                netlist = mapped / f"{path.stem}.{top}.v"
+                yosys.map_design(design, path, top, netlist)
+                yosys.check_mapped_sta(netlist, path, top)
+            log(f"{path}: liberty-parser, OpenSTA and Yosys read it; {DESIGN.name} and {NESTED_DESIGN.name} "
+                f"mapped and read back")
 
             # Map the register design only where the library has a flop to map it onto
             if not yosys.flop_pins(path):

@@ -31,6 +31,9 @@ GATES = {
 # Yosys fine-grained storage cells, which only a library flop or latch can implement
 REGISTER_TYPE = re.compile(r"\$_(?:DFF|DFFE|DFFSR|DFFSRE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DLATCH|DLATCHSR|SR|FF)_")
 
+# Yosys fine-grained latches, which no OGLIT library holds
+LATCH_TYPE = re.compile(r"\$_(?:DLATCH|DLATCHSR|SR)_")
+
 REGISTER_PERIOD = 10.0
 REGISTER_PATHS = 100
 
@@ -143,6 +146,7 @@ def map_design(verilog, liberty_path, top, out_netlist):
         (work / "gates.v").write_text(rules)
         netlist = work / "mapped.v"
         report = work / "mapped.json"
+        synthesised = work / "synthesised.json"
 
         # Map with ABC to internal gates and tie cell inputs in techmap, because ABC's read_lib
         # refuses a library of fewer than three functions and never ties inputs together
@@ -150,6 +154,9 @@ def map_design(verilog, liberty_path, top, out_netlist):
             f'read_liberty -lib "{liberty_path}"',
             f'read_verilog "{verilog}"',
             f"synth -flatten -top {top}",
+            # Flattening leaves a $scopeinfo cell for each submodule instance; it holds no logic
+            "delete t:$scopeinfo",
+            f'write_json "{synthesised}"',
         ]
         if has_flops:
             lines.append(f'dfflibmap -liberty "{liberty_path}"')
@@ -162,11 +169,36 @@ def map_design(verilog, liberty_path, top, out_netlist):
             f'write_verilog -noattr "{netlist}"',
             f'write_json "{report}"',
         ]
-        log = run_yosys("\n".join(lines) + "\n", work, f"Yosys mapping {verilog}")
+        try:
+            log = run_yosys("\n".join(lines) + "\n", work, f"Yosys mapping {verilog}")
+        finally:
+            # A latch is refused by name, whether or not a later pass failed on it
+            if synthesised.is_file():
+                refuse_latches(json.loads(synthesised.read_text()), verilog, top, liberty_path)
 
         check_netlist(json.loads(report.read_text()), names, liberty_path, top, has_flops)
         out_netlist.write_text(netlist.read_text())
     return log
+
+
+def refuse_latches(design, verilog, top, liberty_path):
+    """Refuse a synthesised design that holds a latch, naming each latch and the signal it holds."""
+    module = design.get("modules", {}).get(top)
+    if module is None:
+        raise MappingError(f"synthesised netlist of {verilog} has no module {top}")
+    names = {}
+    for name, net in module.get("netnames", {}).items():
+        for bit in net["bits"]:
+            names.setdefault(bit, name)
+    latches = []
+    for instance, cell in sorted(module["cells"].items()):
+        if LATCH_TYPE.match(cell["type"]):
+            held = cell["connections"].get("Q", [])
+            signal = ", ".join(names.get(bit, str(bit)) for bit in held) or "no signal"
+            latches.append(f"{instance} ({cell['type']}, holding {signal})")
+    if latches:
+        raise MappingError(f"{verilog}: module {top} infers {len(latches)} latch{'es' if len(latches) > 1 else ''}, "
+                           f"and no OGLIT library, {liberty_path} among them, holds a latch: {'; '.join(latches)}")
 
 
 def check_netlist(design, names, liberty_path, top, has_flops=False):

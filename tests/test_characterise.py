@@ -1,9 +1,11 @@
 """Characterisation tests."""
 
 import dataclasses
+import json
 import math
 import shutil
 import string
+import types
 from pathlib import Path
 
 import pytest
@@ -279,6 +281,91 @@ def test_pin_capacitance_needs_both_charges():
     print("refused")
 
 
+RAMP_THRESHOLDS = {"lower_rise": 0.3, "upper_rise": 0.7, "lower_fall": 0.1, "upper_fall": 0.9, "derate": 1.0}
+# The same with the edges swapped: a falling ramp of slew / 0.4 and a rising one of slew / 0.8
+SWAPPED_THRESHOLDS = {"lower_rise": 0.1, "upper_rise": 0.9, "lower_fall": 0.3, "upper_fall": 0.7, "derate": 1.0}
+
+
+def ramp_params(window, slew, thresholds=RAMP_THRESHOLDS):
+    """Capacitance deck parameters, by default with a rising ramp of slew / 0.4 and a falling one of slew / 0.8."""
+    return {"title": "ramp case", "models": "m.spice", "netlist": "n.spice", "temperature": "25", "vdd": 1.8,
+            "thresholds": thresholds, "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "pin": "A",
+            "output": "Y", "sides": {}, "cell": "cell", "load": 5e-15, "slew": slew, "window": window}
+
+
+@pytest.mark.parametrize("edge, share, thresholds", [("rise", 0.5, RAMP_THRESHOLDS), ("fall", 0.48, SWAPPED_THRESHOLDS)])
+def test_a_ramp_that_does_not_reach_its_rail_in_the_window_fails(edge, share, thresholds):
+    # The rising ramp must end before the falling one starts (half the window after a 2% lead), and
+    # the falling ramp before the window ends (0.48 of it); each case's longer ramp is the edge tested
+    window = 1e-9
+    inside = ramp_params(window, share * window * 0.4 * (1 - 1e-6), thresholds)
+    deck = arcdeck.capacitance_deck(inside)
+    assert "qrise" in deck.names and "qfall" in deck.names
+    past = ramp_params(window, share * window * 0.4 * (1 + 1e-6), thresholds)
+    with pytest.raises(pool.DeckError, match="ramp case: the input ramp .* does not reach its rail"):
+        arcdeck.capacitance_deck(past)
+    print(f"{edge}: a ramp of {share} of the window builds, one just past it fails")
+
+
+def test_the_charge_is_taken_from_each_ramp_start_to_its_rail():
+    deck = arcdeck.capacitance_deck(ramp_params(1e-9, 100e-12))
+    lines = [line for line in deck.text.splitlines() if "INTEG" in line]
+    print("\n".join(lines))
+    # 2% lead, rising ramp 100 ps / 0.4, falling ramp from half the window after the lead, 100 ps / 0.8
+    assert lines == [".measure tran qrise INTEG i(vdrive) FROM=2e-11 TO=2.7e-10",
+                     ".measure tran qfall INTEG i(vdrive) FROM=5.2e-10 TO=6.45e-10"]
+
+
+@pytest.mark.parametrize("value, settled", [(0.1799, True), (0.1801, False), (1.6201, True), (1.6199, False)])
+@pytest.mark.parametrize("name", ["e1", "e2"])
+def test_the_output_must_rest_on_a_rail(name, value, settled):
+    values = {"e1": 0.0, "e2": 1.8, name: value}
+    if settled:
+        arcdeck.check_settled({"vdd": 1.8}, values)
+        return
+    with pytest.raises(pool.measure.MeasureError, match="is not within 10% of a rail"):
+        arcdeck.check_settled({"vdd": 1.8}, values)
+    print(f"{name} at {value} V refused")
+
+
+@pytest.mark.parametrize("order", ["first-second", "second-first"])
+def test_the_largest_capacitance_of_each_edge_is_taken_over_the_side_states(order):
+    # One state has the larger rise, the other the larger fall, and a second pin has one state
+    states = [(("cell", "A"), 2.0, 3.5), (("cell", "A"), 2.5, 3.0)]
+    if order == "second-first":
+        states.reverse()
+    pins = arcdeck.largest_capacitances(states + [(("cell", "B"), 1.0, 1.25)])
+    print(f"{order}: {pins}")
+    assert pins == {("cell", "A"): (2.5, 3.5), ("cell", "B"): (1.0, 1.25)}
+
+
+def test_a_pin_whose_state_fails_is_missed_even_when_another_state_passed(monkeypatch):
+    # Two plans of pin A: the first gives a value, the second's charge has the wrong sign
+    plans = [types.SimpleNamespace(label=label, cell="cell", output="Y", arc=types.SimpleNamespace(pin="A"),
+                                   chosen={"s": {}}, sizing={"s": None}) for label in ("one", "two")]
+    results = {"one": {"qrise": -2e-15 * 1.8, "qfall": 3e-15 * 1.8}, "two": {"qrise": 1e-15, "qfall": 1e-15}}
+    monkeypatch.setattr(characterise, "point_response", lambda *args: 1e-9)
+    monkeypatch.setattr(characterise, "arc_params", lambda *args: {"title": "cell A->Y"})
+    monkeypatch.setattr(characterise, "run_grid", lambda setup, jobs, stage: (results, {}))
+    setup = types.SimpleNamespace(vdd=1.8)
+    misses = []
+    pins = characterise.capacitances(setup, plans, [0.028], {("cell", "Y"): [2.0, 10.0]}, misses)
+    print(f"pins {pins}, misses {misses}")
+    assert pins == {("cell", "A"): None}
+    assert misses and "wrong sign" in misses[0]["reason"]
+
+
+def test_capacitance_is_the_mean_of_rise_and_fall():
+    view = CellView(INVERTER, 1.0, [PinView("A", "input", None), PinView("Y", "output", "(!A)")], [], ["A", "Y"])
+    setup = types.SimpleNamespace(view=lambda cell: view)
+    cells = characterise.assemble(setup, [INVERTER], [], {(INVERTER, "A"): (0.020, 0.018)}, [0.1],
+                                  {(INVERTER, "Y"): [1.0]}, [])
+    pin = cells[0]["pins"][0]
+    print(pin)
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (0.020, 0.018)
+    assert pin["capacitance"] == pytest.approx(0.019, rel=1e-12)
+
+
 def test_capacitance_deck_reads_a_known_capacitor(corner_setup, tmp_path):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
@@ -307,15 +394,20 @@ def series_charging(setup, load_ff):
     return pool.run_deck(pool.Deck("series charging", text, ["trise", "tfall"]), setup.build)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the RC netlist the series-charging estimate of "
-                   "clkinv_8's fall capacitance lies 26% below the charge over the swing (16.3 fF against "
-                   "22.1 fF, an error of 35.8% of the estimate), past the 25% bound; the two definitions "
-                   "differ by the Miller charge of the output; see capacitance:series-charging in "
-                   "signoff/pending")
-def test_capacitance_deck_matches_series_charging(corner_setup):
+SLOW_RAMP_MISS = ("listed miss: with a 138 ps input ramp, slow against the 1.80 V inverter, the charge while the "
+                  "ramp moves takes in the output's Miller charge, so the fall capacitance (21.8 fF) lies 33.8% above "
+                  "the series-charging estimate (16.3 fF), past the 25% bound; one capacitance cannot follow every "
+                  "driver's ramp; see capacitance:series-charging in signoff/pending")
+
+
+@pytest.mark.parametrize("slew_ns", [grid.THESIS_SLEWS_NS[0],
+                                     pytest.param(0.138, marks=pytest.mark.xfail(strict=True, reason=SLOW_RAMP_MISS))],
+                         ids=["smallest index slew", "138 ps"])
+def test_capacitance_deck_matches_series_charging(corner_setup, slew_ns):
+    # The product's conditions at 1.80 V are a ramp of the smallest index slew and the fixed output load
     setup = corner_setup("tt_025C_1v80")
-    rise, fall = capacitance_of(setup, 0.138, 10.0)
-    times = series_charging(setup, 10.0)
+    rise, fall = capacitance_of(setup, slew_ns, arcdeck.CAPACITANCE_LOAD_FF)
+    times = series_charging(setup, arcdeck.CAPACITANCE_LOAD_FF)
     rc_rise = times["trise"] / (SERIES_OHMS * math.log(2))
     rc_fall = times["tfall"] / (SERIES_OHMS * math.log(2))
     print(f"capacitance deck: rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF")
@@ -343,65 +435,69 @@ def test_largest_load_reaches_the_top_slew(corner_setup):
 
 # Added slew points
 
-@pytest.fixture(scope="module")
-def sized_at_0v90(corner_setup, monkeypatch_module):
-    """Run characterise_corner at tt 0.90 V through its sizing loop, with the table stages left out."""
-    setup = corner_setup("tt_025C_0v90")
-    nominal = corner_setup("tt_025C_1v80")
-    fo4_nominal = grid.fo4(nominal, grid.NOMINAL_VDD)
-    fo4_here = grid.fo4(setup, setup.vdd)
-    print(f"FO4 {fo4_here * 1e12:.2f} ps at 0.90 V, {fo4_nominal * 1e12:.2f} ps at 1.80 V")
-    kept = []
+# Added slew points, on the CI sample's own results at 0.90 V
 
-    def screen(setup, plans, slews, loads, misses):
-        kept.extend(plans)
-        return []
-
-    monkeypatch_module.setattr(characterise, "screen", screen)
-    monkeypatch_module.setattr(characterise, "characterise_tables", lambda setup, plans, *rest: [])
-    monkeypatch_module.setattr(characterise, "capacitances", lambda *args: {})
-    monkeypatch_module.setattr(characterise, "assemble", lambda *args: [])
-    result = characterise.characterise_corner(setup, nominal, [INVERTER, O311AI], fo4_here * 1e9,
-                                              fo4_nominal * 1e9)
-    monkeypatch_module.undo()
-    return result, kept
+RESULTS = Path(__file__).resolve().parent.parent / "build" / "results"
+ADDED_CORNER = "tt_025C_0v90"
 
 
 @pytest.fixture(scope="module")
-def monkeypatch_module():
-    patch = pytest.MonkeyPatch()
-    yield patch
-    patch.undo()
+def results_at_0v90():
+    """The CI sample's results file at 0.90 V, where o311ai_2's rising output needs points above the axis."""
+    path = RESULTS / f"{ADDED_CORNER}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no results; make ci-sample writes them")
+    data = json.loads(path.read_text())
+    for key in ("slews_ns", "added_slews_ns", "misses", "library"):
+        if key not in data:
+            raise KeyError(f"{path}: no {key}")
+    return path, data
 
 
-def test_added_slews_cover_every_output_slew(sized_at_0v90):
-    result, plans = sized_at_0v90
-    slews = result["slews"]
-    print(f"slew axis {[round(slew, 5) for slew in slews]} ns, added {result['added_slews']}")
-    assert not result["misses"]
-    assert {plan.cell for plan in plans} == {INVERTER, O311AI} and len(plans) == 10
-    for plan in plans:
-        for state, entry in plan.sizing.items():
-            print(f"{plan.label} {state}: output slew {entry['slew']:.4f} ns")
-            assert entry["slew"] <= slews[-1] * (1 + characterise.COVER_TOLERANCE)
+def output_slews(data):
+    """Every output transition of the combinational cells' tables, as (cell, arc, table, largest value)."""
+    found = []
+    for cell in data["library"]["cells"]:
+        for pin in cell["pins"]:
+            for arc in pin.get("timing", []):
+                if arc.get("timing_type") not in (None, "combinational"):
+                    continue
+                for name in ("rise_transition", "fall_transition"):
+                    found.append((cell["name"], f"{arc['related_pin']}->{pin['name']} when {arc.get('when')}",
+                                  name, max(max(row) for row in arc[name])))
+    return found
 
 
-def test_added_slews_follow_the_top_ratio(sized_at_0v90):
-    result, plans = sized_at_0v90
-    base, slews, added = result["base_slews"], result["slews"], result["added_slews"]
+@pytest.mark.after_run
+def test_added_slews_cover_every_output_slew(results_at_0v90):
+    path, data = results_at_0v90
+    slews = data["slews_ns"]
+    print(f"{path}: slew axis {[round(slew, 5) for slew in slews]} ns, added {data['added_slews_ns']}")
+    assert not [miss for miss in data["misses"] if "arc" not in miss], data["misses"]
+    found = output_slews(data)
+    cells = {cell for cell, *_ in found}
+    assert {INVERTER, O311AI} <= cells, cells
+    for cell, arc, name, largest in found:
+        print(f"{cell} {arc} {name}: largest {largest:.4f} ns")
+        assert largest <= slews[-1] * (1 + characterise.COVER_TOLERANCE), (cell, arc, name)
+
+
+@pytest.mark.after_run
+def test_added_slews_follow_the_top_ratio(results_at_0v90):
+    path, data = results_at_0v90
+    slews, added = data["slews_ns"], data["added_slews_ns"]
+    base = slews[:len(slews) - len(added)]
+    assert len(base) == len(grid.THESIS_SLEWS_NS) and slews[len(base):] == added, path
     ratio = base[-1] / base[-2]
-    assert slews[:len(base)] == base and slews[len(base):] == added
     for lower, upper in zip(slews[len(base) - 1:], added):
         print(f"{lower:.5f} ns -> {upper:.5f} ns, ratio {upper / lower:.5f} against {ratio:.5f}")
         assert upper == pytest.approx(lower * ratio, rel=1e-12)
 
     # The point below the top must not have covered the slowest output on its own
-    worst = max(entry["slew"] for plan in plans for entry in plan.sizing.values())
+    worst = max(largest for *_, largest in output_slews(data))
     print(f"slowest output slew {worst:.4f} ns, {len(added)} points added")
-    if added:
-        assert worst > slews[-2]
-    else:
-        assert worst <= base[-1] * (1 + characterise.COVER_TOLERANCE)
+    assert added, f"{path}: no point was added above the axis at {ADDED_CORNER}"
+    assert worst > slews[-2]
 
 
 # Assembled arcs

@@ -94,6 +94,10 @@ def test_check_maps_registers_only_where_a_flop_is(tmp_path, capsys):
     )
     assert (tmp_path / "build" / "mapped" / "oglit_with_flop.registers.rpt").is_file()
     assert not (tmp_path / "build" / "mapped" / "oglit_without_flop.registers.v").exists()
+    # The two-module design is mapped with every library, flop or not
+    for path in (with_flop, without_flop):
+        assert f"{path}: liberty-parser, OpenSTA and Yosys read it; and_or.v and nested.v mapped and read back" in out
+        assert (tmp_path / "build" / "mapped" / f"{path.stem}.nested.v").is_file()
 
 
 def test_check_counts_a_library_whose_flop_does_not_map(tmp_path, capsys):

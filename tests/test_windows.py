@@ -1,5 +1,6 @@
 """Point windows, time steps and the step-halving check."""
 
+import dataclasses
 import pickle
 import re
 import string
@@ -10,12 +11,15 @@ import pytest
 
 from oglit import arcdeck, characterise, grid, measure, pool, runfile
 from oglit.arcdeck import CharacteriseError, WindowTooLong
-from oglit.kit import corner_name
+from oglit.kit import parse_corner_name
+from oglit.runfile import TEMPERATURE_RANGE, Corner
 from oglit.pool import Deck, Job
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CI_RUN = ROOT / "runs" / "ci.toml"
+# The CI sample's build folder, which make ci-sample fills before the after_run tests
+BUILD = ROOT / "build"
 STEP_CORNERS = ["tt_025C_1v80", "tt_025C_0v90", "ss_n40C_1v28"]
 
 # Only these pins of a cell are ranked, because o311ai_2's other arcs and side states cost most of the
@@ -249,7 +253,8 @@ def find_worst_point(corner_setup, ci_run, name):
     parameters and those of the edge ranking's plan's smallest point.
     """
     setup = corner_setup(name)
-    nominal = corner_setup(corner_name(setup.process, setup.temperature, grid.NOMINAL_VDD))
+    # The nominal corner keeps the corner's own header, as oglit run builds it
+    nominal = dataclasses.replace(setup, corner=dataclasses.replace(setup.corner, vdd=grid.NOMINAL_VDD))
     slews = grid.slew_axis(grid.fo4(setup, setup.vdd) * 1e9, grid.fo4(nominal, grid.NOMINAL_VDD) * 1e9)
 
     # Take the combinational cells that the CI run characterises at this corner
@@ -298,18 +303,38 @@ def find_worst_point(corner_setup, ci_run, name):
     return setup, worst, smallest[(key[0], key[1], slews[0], cell_loads[0])].params
 
 
+def ci_sample_setup(kit):
+    """A function that gives the Setup of a CI corner as oglit run built it, on the CI sample's build folder.
+
+    Its decks are the CI sample's own, so the FO4, sizing and screening decks that rank the
+    table points come from the sample's cache, and only the halved steps run afresh.
+    """
+    def make(name, build=None):
+        process, temperature, vdd = parse_corner_name(name)
+        models = (BUILD / "models" / f"{process}.spice").resolve()
+        if not models.is_file():
+            raise FileNotFoundError(f"{models}: no trimmed models; make ci-sample writes them")
+        low, high = TEMPERATURE_RANGE
+        corner = Corner(process, temperature, vdd, extrapolated=not low <= temperature <= high)
+        header = kit.header(kit.nearest_shipped(process, temperature, vdd))
+        return characterise.Setup(corner, models, BUILD / "netlists", BUILD, kit, header)
+
+    return make
+
+
 @pytest.fixture(scope="module")
-def worst_point(kit, corner_setup):
+def worst_point(kit):
     """A function that finds the worst point of a CI corner once and keeps it.
 
-    Each corner is found only when a test asks for it, so a test worker sizes only its own corners.
+    Each corner is found only when a test asks for it, so a test worker ranks only its own corners.
     """
     ci_run = runfile.load(CI_RUN, kit)
+    setups = ci_sample_setup(kit)
     found = {}
 
     def find(name):
         if name not in found:
-            found[name] = find_worst_point(corner_setup, ci_run, name)
+            found[name] = find_worst_point(setups, ci_run, name)
         return found[name]
 
     return find
@@ -329,6 +354,7 @@ def test_ranked_pins_hold_every_arc_of_the_other_cells(corner_setup):
 CORNER_GROUPS = [pytest.param(name, marks=pytest.mark.xdist_group(name)) for name in STEP_CORNERS]
 
 
+@pytest.mark.after_run
 @pytest.mark.parametrize("ranking", RANKINGS)
 @pytest.mark.parametrize("name", CORNER_GROUPS)
 def test_halving_the_step_at_the_worst_point_moves_little(worst_point, name, ranking):
@@ -340,6 +366,7 @@ def test_halving_the_step_at_the_worst_point_moves_little(worst_point, name, ran
     assert not moved, f"{name}, worst by {ranking}: halving the step moved {moved} by 0.2% or more"
 
 
+@pytest.mark.after_run
 @pytest.mark.xdist_group("ss_n40C_1v28")
 def test_halving_catches_a_window_of_200_responses(worst_point):
     setup, _, smallest = worst_point("ss_n40C_1v28")

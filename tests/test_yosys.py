@@ -370,3 +370,69 @@ def test_netlist_check_refuses_unmapped_registers():
         with pytest.raises(MappingError, match=re.escape(message)):
             yosys.check_netlist(design, {cases.INVERTER}, Path("lib.lib"), "top", has_flops)
         print(f"library {'with' if has_flops else 'without'} a flop: refused")
+
+
+# Hierarchical designs and latches
+
+NESTED = Path(__file__).parent / "designs" / "nested.v"
+LATCH = Path(__file__).parent / "designs" / "latch.v"
+
+
+def nested_reference(a, b, c, d):
+    def majority(x, y, z):
+        return (x & y) | (y & z) | (x & z)
+    m = majority(a, b, c)
+    return {"y": majority(m, c, d), "z": 1 - (m ^ d)}
+
+
+@pytest.mark.parametrize("which", ["two-cell library", "library with a flop"])
+def test_a_design_with_a_submodule_maps_and_computes_its_function(which, library_path, flop_library_path, tmp_path):
+    path = library_path if which == "two-cell library" else flop_library_path
+    netlist = tmp_path / "nested_mapped.v"
+    yosys.map_design(NESTED, path, "nested", netlist)
+    text = netlist.read_text()
+    assert "$scopeinfo" not in text and "$_" not in text
+    print(f"{which}: compare with the design for all 16 inputs")
+    for a, b, c, d in itertools.product((0, 1), repeat=4):
+        assert simulate(netlist, path, "nested", dict(a=a, b=b, c=c, d=d)) == nested_reference(a, b, c, d), (a, b, c, d)
+    yosys.check_mapped_sta(netlist, path, "nested")
+
+
+def test_flattening_leaves_scopeinfo_cells_that_the_check_refuses(library_path, tmp_path):
+    # Without the delete, the flattened netlist holds a $scopeinfo cell per submodule instance
+    report = tmp_path / "flat.json"
+    subprocess.run(["yosys", "-q", "-p", f'read_verilog "{NESTED}"; synth -flatten -top nested; write_json "{report}"'],
+                   check=True)
+    cells = json.loads(report.read_text())["modules"]["nested"]["cells"]
+    scopes = sorted(name for name, cell in cells.items() if cell["type"] == "$scopeinfo")
+    print(f"$scopeinfo cells after synth -flatten: {scopes}")
+    assert scopes == ["first", "second"]
+    with pytest.raises(MappingError, match=re.escape("is the unmapped internal cell $scopeinfo")):
+        yosys.check_netlist({"modules": {"nested": {"ports": {}, "cells": {"first": cells["first"]}}}},
+                            {cases.INVERTER}, library_path, "nested")
+
+
+@pytest.mark.parametrize("which", ["two-cell library", "library with a flop"])
+def test_a_design_that_infers_a_latch_is_refused_by_name(which, library_path, flop_library_path, tmp_path):
+    path = library_path if which == "two-cell library" else flop_library_path
+    with pytest.raises(MappingError) as caught:
+        yosys.map_design(LATCH, path, "latch", tmp_path / "latch_mapped.v")
+    print(f"{which}: refused: {caught.value}")
+    message = str(caught.value)
+    assert message.startswith(f"{LATCH}: module latch infers 1 latch, and no OGLIT library")
+    assert "($_DLATCH_P_, holding q)" in message
+    assert not (tmp_path / "latch_mapped.v").exists()
+
+
+def test_latch_refusal_needs_the_module():
+    with pytest.raises(MappingError, match="has no module latch"):
+        yosys.refuse_latches({"modules": {}}, Path("latch.v"), "latch", Path("lib.lib"))
+    design = {"modules": {"latch": {"netnames": {"q": {"bits": [5]}, "r": {"bits": [6]}},
+                                    "cells": {"l2": {"type": "$_DLATCH_N_", "connections": {"Q": [6]}},
+                                              "l1": {"type": "$_DLATCH_P_", "connections": {"Q": [5]}},
+                                              "g": {"type": "$_AND_", "connections": {"Y": [7]}}}}}}
+    with pytest.raises(MappingError) as caught:
+        yosys.refuse_latches(design, Path("latch.v"), "latch", Path("lib.lib"))
+    print(f"refused: {caught.value}")
+    assert str(caught.value).endswith("l1 ($_DLATCH_P_, holding q); l2 ($_DLATCH_N_, holding r)")
+    assert "infers 2 latches" in str(caught.value)

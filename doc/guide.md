@@ -21,17 +21,23 @@ Each deck runs in a run folder of its own with one ngspice thread. Results are c
 | interior points | for each output, the arc whose grid bends most is run at the midpoint of every interval of both axes, on the grid's first and last row and column; where the bilinear value there is off by more than half the arc bound (2.5% or 1 ps), the midpoint is added to that axis for the cell's tables at that corner |
 | arcs with when | one arc per smallest sensitising cube of a pin with `when` and `sdf_cond`, written whenever the cube fixes a side input (mux4_1 A0: `!S0&!S1`), and a default arc without `when` |
 | default arc | at each point and output edge, the slowest of the pin's cubes |
-| pin capacitance | charge into the pin over its rising and falling swing, at the smallest slew and load, the largest over the pin's cubes |
+| pin capacitance | charge into the pin while its input ramp moves (from the ramp's start to its rail), over the swing, rise and fall each on its own edge; every pin is driven by a ramp of the corner's smallest index slew with 5 fF on its output; each edge takes the largest over the pin's cubes, and `capacitance` is the mean of rise and fall |
 
 Delay is taken at 50% of the swing and slew between 20% and 80% with a derate of 1.0. These thresholds and the units are read from the kit's Liberty header of the nearest shipped corner at run time.
 
 The screening's 0.5% share keeps mux4_1 from carrying two or three nearly equal side states per cube through the whole grid. In the default run at commit 8ebb44b, side states of one mux4_1 cube differed by a median of 0.02% in delay, and keeping every state that was slowest at some corner had cost 2.7 states per cube. With the share, a table point can be at most 0.5% faster than the slowest state at the grid's corners.
 
+### Pin capacitance
+
+A delay calculator adds an input pin's capacitance to the net that drives it, and the driver's delay to 50% has ended before the charge that flows after the input has reached its rail. That later charge is Miller and inner-stage charge while the output and inner stages are still switching. OGLIT therefore integrates the current into the pin only while its input ramp moves, from the start of the ramp to the time it reaches its rail, and divides the charge by the supply. Each edge gives its own value (`rise_capacitance` on the rising ramp, `fall_capacitance` on the falling one), and `capacitance` is their mean. The ramp is the corner's smallest index slew (28 ps from 20% to 80% at 1.80 V, scaled with FO4 at the other corners, so that the ramp keeps its ratio to an inverter's delay), and the output carries 5 fF, for every pin of every cell. The flop's pins are measured the same way, with the other inputs holding the flop still. The deck (`oglit/decks/capacitance.sp`) fails when a ramp does not reach its rail inside its half of the window, and the output must rest within 10% of a rail before the falling ramp starts and at the end of the window, or the window is doubled as for any deck. No cell of the six has a three-state or bidirectional pin; such a pin would need its capacitance measured with its driver off, which OGLIT does not do.
+
+The written value is a property of that ramp. At 1.80 V, clkinv_8 A driven by a 138 ps ramp gives 21.8 fF on the falling edge, against 18.2 fF at 28 ps, because a slow ramp lets the output switch, and its Miller charge flow, while the input still moves. No single number fits every driver. The second simulation (`tests/test_pin_load.py`) measures how well the written value fits one real driver (see the closing figures in `doc/results.md` and the note of the issue that introduced it).
+
 An interior point is simulated for every arc of the cell, so the added row or column is as exact as the rest of the table. Every added point is listed with the probe that asked for it, its table value and its ngspice value in `build/report/report.md` and in the corner's results file. The flop's clock-to-Q and clear tables are not probed.
 
 Each point's window is three times its expected response, for each of the two edges, where a response is the time from the start of an input edge to the output passing 90% of its swing. The expected response is interpolated on straight lines in slew and load between the responses measured at the grid's four corners, because a response is close to a sum of a ramp term and a load term. After a point has run, its window must be between 2 and 10 times its measured response. A shorter window is doubled, at most three times, and then the point fails. A longer one is run once more on six times its measured response, and the point fails with its deck named if that window is still too long. A point of a row deck whose window comes out too long is run alone and resized in the same way. `make bench` reports the largest ratio of window to measured response over the table points of its fresh CI sample run.
 
-The step is the window over 2,000, but no more than 1/40 of the faster output edge's slew, interpolated between the grid's corners like the response, and no more than 1/40 of the input ramp. The window follows the slower edge, and on o311ai_2 the rising output is about ten times slower than the falling one, so the window alone would step coarsely over the falling edge. The step-halving test (`tests/test_windows.py`) runs at two table points of each CI corner, the one whose window is longest against its faster output slew and the one whose window is longest against its input ramp, as sized from the corners. A halved step must move no delay or slew there by 0.2% or more. In the step-halving runs at commit f0b113d described below, the window bound alone moved a figure at the worst point of each CI corner by 0.39% (tt_025C_1v80), 0.70% (tt_025C_0v90) and 0.34% (ss_n40C_1v28).
+A table point's step is the smaller of 1/40 of the faster output edge's slew, interpolated between the grid's corners like the response, and 1/40 of the input ramp. A deck without an expected faster edge (sizing, screening, pin capacitance) is stepped by the window over 2,000 and, but for pin capacitance, 1/40 of the input ramp. Up to the issue that measured it, a table point was also held to the window over 2,000; both of its edges and its input move inside the two bounds, so that term only added timepoints where the window is long against both, and it was dropped (CI times and the step-halving figures after the cut are in the closing note of that issue). The window follows the slower edge, and on o311ai_2 the rising output is about ten times slower than the falling one, so the window alone would step coarsely over the falling edge. The step-halving test (`tests/test_windows.py`) runs at two table points of each CI corner, the one whose window is longest against its faster output slew and the one whose window is longest against its input ramp, as sized from the corners. A halved step must move no delay or slew there by 0.2% or more. In the step-halving runs at commit f0b113d described below, the window bound alone moved a figure at the worst point of each CI corner by 0.39% (tt_025C_1v80), 0.70% (tt_025C_0v90) and 0.34% (ss_n40C_1v28).
 
 The two fractions were set from step-halving runs at commit f0b113d, with ngspice-45 and the trimmed tt and ss models. At each CI corner, the 12 table points whose window is longest against the faster output slew and the 8 whose window is longest against the input ramp were run at the step and at half of it, ranked as the test ranks them. The table gives the largest change of any delay or slew over those points, and the timepoints over all of the corner's ranked points against fractions of 80 and 20.
 
@@ -60,7 +66,7 @@ A flop's pins are read from the kit's `ff` group: the clock from `clocked_on`, t
 | setup and hold | bisection on the data edge's time against the clock edge, for D rising and falling | `setup_rising`, `hold_rising` |
 | recovery and removal | bisection on the clear's release against the clock edge | `recovery_rising`, `removal_rising` |
 | pulse width | bisection on the width of a high and a low clock pulse and of a clear pulse | `min_pulse_width` |
-| pin capacitance | as for the combinational cells, with the other inputs holding the flop still | `capacitance` |
+| pin capacitance | as for the combinational cells, while the input ramp moves, with the other inputs holding the flop still | `rise_capacitance`, `fall_capacitance`, `capacitance` |
 
 The Q load axis is found as for a combinational output, from clock-to-Q at 1.80 V. The constraints are searched on a 3 by 3 sub-grid of the corner's slew axis (its first, middle and last slew), with the clock slew on the rows and the constrained pin's slew on the columns, and at the smallest Q load. A trial passes when Q ends within 10% of its rail, crosses mid-rail once, and its delay from the clock edge is less than 1.10 times that of the same trial with the constrained edge far away (the reference). A removal trial passes when Q, which must stay cleared, never moves more than 10% of the swing. The constraint is the smallest passing time, so it is conservative by at most one bisection step.
 
@@ -150,9 +156,11 @@ Beside each comparison, the ramp chain gives the arrival from the single-stage a
 
 ## Checks
 
-`make test` runs these stages in order and prints the time of each: pytest (spread over `JOBS` workers with pytest-xdist), the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), the flop sweep (`pytest -m after_run`), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, `tests/designs/and_or.v` is mapped with only its cells and read back in OpenSTA, and `tests/designs/registers.v` is mapped onto the library's flop and timed), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
+`make test` runs these stages in order and prints the time of each: pytest (spread over `JOBS` workers with pytest-xdist), the CI sample (characterisation, the twin `signoff run signoff/internal.toml` and the publish step), the checks on the sample's own output (`pytest -m after_run`), `oglit check` (liberty-parser, OpenSTA and Yosys read each written library, `tests/designs/and_or.v` and `tests/designs/nested.v`, a top module that instantiates a submodule twice, are mapped with only its cells and read back in OpenSTA, and `tests/designs/registers.v` is mapped onto the library's flop and timed), `signoff run signoff/oglit.toml` on the published libraries as the gate, and `oglit unmet`, which fails when a row of `unmet.csv` has no matching row in `signoff/pending` or when the published corners differ from the configuration.
 
 The flop sweep takes, for each constraint kind of dfrtp_4 in `build/results/CORNER.json` at `tt_025C_1v80` and `tt_025C_0v90`, the table point at the middle related slew, the first constrained slew and the first load, and finds that constraint again in one ngspice process of its own, the comparisons spread over `JOBS` workers. The deck `tests/cases/flop_sweep.sp` steps the constrained edge through a coarse pass and finer passes, over a span that is set by the unconstrained delay to Q at that point and by the ramps, rather than by the value under test. A test fails when the two values differ by more than a third of the value or one bisection step, whichever is larger, and when the results file, its `constraints` list or the kind is missing.
+
+The mapping (`oglit/yosys.py`) flattens the design with `synth -flatten`, which in Yosys 0.69 leaves a `$scopeinfo` cell for each submodule instance. Those cells hold no logic and are deleted before ABC, so a design with submodules maps. A design that infers a latch is refused before any later pass, with the latch's instance, type and the signal it holds, because no OGLIT library holds a latch (`tests/designs/latch.v`). Any other internal cell that is left after mapping is still refused by name.
 
 For a library with a flop, `oglit check` maps `tests/designs/registers.v` (two input registers, a NAND and a NOR, and two output registers, all with an asynchronous active-low reset) with Yosys `dfflibmap`, and OpenSTA times it with a 10 ns clock on `clk`. The check fails unless at least one reported path starts at a flop's clock pin and ends at a flop's data pin, and the text report is kept in `build/mapped/LIBRARY.registers.rpt`. A library without a flop is named in the log as one for which the register design was not mapped, and the closing line counts such libraries.
 
