@@ -375,7 +375,7 @@ def test_netlist_check_refuses_unmapped_registers():
 # Hierarchical designs and latches
 
 NESTED = Path(__file__).parent / "designs" / "nested.v"
-LATCH = Path(__file__).parent / "designs" / "latch.v"
+LATCH = CASES / "latch.v"
 
 
 def nested_reference(a, b, c, d):

@@ -160,7 +160,7 @@ Beside each comparison, the ramp chain gives the arrival from the single-stage a
 
 The flop sweep takes, for each constraint kind of dfrtp_4 in `build/results/CORNER.json` at `tt_025C_1v80` and `tt_025C_0v90`, the table point at the middle related slew, the first constrained slew and the first load, and finds that constraint again in one ngspice process of its own, the comparisons spread over `JOBS` workers. The deck `tests/cases/flop_sweep.sp` steps the constrained edge through a coarse pass and finer passes, over a span that is set by the unconstrained delay to Q at that point and by the ramps, rather than by the value under test. A test fails when the two values differ by more than a third of the value or one bisection step, whichever is larger, and when the results file, its `constraints` list or the kind is missing.
 
-The mapping (`oglit/yosys.py`) flattens the design with `synth -flatten`, which in Yosys 0.69 leaves a `$scopeinfo` cell for each submodule instance. Those cells hold no logic and are deleted before ABC, so a design with submodules maps. A design that infers a latch is refused before any later pass, with the latch's instance, type and the signal it holds, because no OGLIT library holds a latch (`tests/designs/latch.v`). Any other internal cell that is left after mapping is still refused by name.
+The mapping (`oglit/yosys.py`) flattens the design with `synth -flatten`, which in Yosys 0.69 leaves a `$scopeinfo` cell for each submodule instance. Those cells hold no logic and are deleted before ABC, so a design with submodules maps. A design that infers a latch is refused before any later pass, with the latch's instance, type and the signal it holds, because no OGLIT library holds a latch (`tests/cases/latch.v`). Any other internal cell that is left after mapping is still refused by name.
 
 For a library with a flop, `oglit check` maps `tests/designs/registers.v` (two input registers, a NAND and a NOR, and two output registers, all with an asynchronous active-low reset) with Yosys `dfflibmap`, and OpenSTA times it with a 10 ns clock on `clk`. The check fails unless at least one reported path starts at a flop's clock pin and ends at a flop's data pin, and the text report is kept in `build/mapped/LIBRARY.registers.rpt`. A library without a flop is named in the log as one for which the register design was not mapped, and the closing line counts such libraries.
 
