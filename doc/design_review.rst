@@ -294,3 +294,16 @@ the plans for CI's room, the sigma tables and the sigma gate.
        stays in CI, and the slacks, the shared-draw test and the sigma comparison join it when built.
      - ``.ci/run`` under ``taskset -c 0,1`` with the gated set whole, its wall time in the closing note;
        the four ``present`` rows of mux4_1 and fa_2 in the pending list.
+   * - R28
+     - Pin capacitance was the charge over the whole swing, so each pin carried Miller and inner-stage
+       charge that flows after its input has reached the rail and after a driver's 50% point; and any
+       single capacitance depends on the ramp it is measured with.
+     - medium
+     - The charge is taken only while the input ramp moves, each edge on its own, with one ramp (the
+       corner's smallest index slew) and one output load (5 fF) for every pin; ``capacitance`` is the
+       mean of rise and fall. A slow driver still sees more charge than is written, which stands as a
+       listed miss.
+     - ``test_pin_load.py::test_clkinv_8_a_loads_a_clkinv_8_driver_as_its_written_capacitance`` (a
+       clkinv_8 driver in a deck of the test code, on the CI sample's library);
+       ``test_characterise.py::test_capacitance_deck_matches_series_charging`` at the written ramp, and
+       at 138 ps as a strict xfail; ``capacitance:series-charging`` in the pending list.

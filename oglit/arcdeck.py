@@ -105,6 +105,15 @@ def capacitance_deck(params):
         raise DeckError(f"{params['title']}: the input ramp ({rise:.4g} s rising, {fall:.4g} s falling) does "
                         f"not reach its rail inside its half of the window {window:.4g} s")
     output = params["output"].lower()
+    # A pin in release starts at its given level and leaves it before the first ramp, as a flop's
+    # clear does, so that the cell starts from a known state rather than from whatever the DC
+    # solution finds (a flop that is never cleared can start between its rails)
+    sources = [side_sources(params["sides"], vdd)] if params["sides"] else []
+    for name, level in params.get("release", {}).items():
+        start, end = level * vdd, (1 - level) * vdd
+        sources.append(f"V{name.lower()} {name.lower()} 0 PWL(0 {start:.6g} {t1 / 4:.6g} {start:.6g} "
+                       f"{t1 / 2:.6g} {end:.6g})")
+    step = min(window / STEPS, min(rise, fall) / RAMP_STEPS)
     lines = [
         measure.charge("qrise", "vdrive", t1, t1 + rise),
         measure.charge("qfall", "vdrive", t2, t2 + fall),
@@ -114,10 +123,10 @@ def capacitance_deck(params):
     text = render("capacitance.sp", title=params["title"], models=params["models"],
                   netlist=params["netlist"], temperature=params["temperature"], vdd=f"{vdd:.6g}",
                   pin=params["pin"].lower(), t1=f"{t1:.6g}", t1r=f"{t1 + rise:.6g}", t2=f"{t2:.6g}",
-                  t2r=f"{t2 + fall:.6g}", sides=side_sources(params["sides"], vdd),
+                  t2r=f"{t2 + fall:.6g}", sides="\n".join(sources),
                   ports=instance_ports(params["ports"]), cell=params["cell"],
                   output=output, load=f"{params['load']:.6g}",
-                  step=f"{window / STEPS:.6g}", stop=f"{window:.6g}", measures="\n".join(lines))
+                  step=f"{step:.6g}", stop=f"{window:.6g}", measures="\n".join(lines))
     return Deck(params["title"], text, ["qrise", "qfall", "e1", "e2"], window, check_settled)
 
 

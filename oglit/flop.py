@@ -991,12 +991,13 @@ def capacitances(setup, flops, slews, misses):
         sized_at = max(CAPACITANCE_LOAD_FF, flop.loads[0])
         for pin in [pins.clock, pins.data] + ([pins.clear] if pins.clear else []):
             sides = {pins.clock: 0, pins.data: 0}
-            if pins.clear:
-                sides[pins.clear] = 1 - pins.clear_level if pin != pins.clear else None
-            sides.pop(pin)
+            sides.pop(pin, None)
+            # The clear holds the flop at the start and is released before the ramp; the clear's own
+            # ramp starts from the asserted level, so the flop starts cleared in every deck
+            release = {pins.clear: pins.clear_level} if pins.clear and pin != pins.clear else {}
             window = 2 * table_window(flop, flop.sizing, slews[0], sized_at, slews, 0.0)
             params = base_params(setup, flop.cell, pins, f"{pin} capacitance", CAPACITANCE_LOAD_FF)
-            params.update(pin=pin, sides=sides, slew=slews[0] * 1e-9, window=window)
+            params.update(pin=pin, sides=sides, release=release, slew=slews[0] * 1e-9, window=window)
             jobs[(flop.cell, pin)] = Job(capacitance_deck, params, flop.cell)
     done, failed = run_grid(setup, jobs, "flop pin capacitance")
     kept = []

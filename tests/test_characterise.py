@@ -316,6 +316,24 @@ def test_the_charge_is_taken_from_each_ramp_start_to_its_rail():
                      ".measure tran qfall INTEG i(vdrive) FROM=5.2e-10 TO=6.45e-10"]
 
 
+def test_a_released_pin_starts_at_its_level_and_leaves_it_before_the_ramp():
+    params = dict(ramp_params(1e-9, 100e-12), sides={"CLK": 0}, release={"RESET_B": 0})
+    text = arcdeck.capacitance_deck(params).text
+    print(text)
+    # The first ramp starts at 2% of the window; the clear leaves its level between a quarter and a half of that
+    assert "Vreset_b reset_b 0 PWL(0 0 5e-12 0 1e-11 1.8)" in text.splitlines()
+    assert "Vclk clk 0 0" in text.splitlines()
+
+
+def test_the_capacitance_step_is_held_to_the_ramp():
+    # A window of 1 us over 2,000 is 500 ps; the falling ramp of 100 ps / 0.8 over 40 is less
+    long = arcdeck.capacitance_deck(ramp_params(1e-6, 100e-12)).text
+    assert ".tran 3.125e-12 1e-06 0 3.125e-12" in long.splitlines()
+    # On a short window its own term is the least
+    short = arcdeck.capacitance_deck(ramp_params(1e-9, 100e-12)).text
+    assert ".tran 5e-13 1e-09 0 5e-13" in short.splitlines()
+
+
 @pytest.mark.parametrize("value, settled", [(0.1799, True), (0.1801, False), (1.6201, True), (1.6199, False)])
 @pytest.mark.parametrize("name", ["e1", "e2"])
 def test_the_output_must_rest_on_a_rail(name, value, settled):

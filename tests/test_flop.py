@@ -669,3 +669,23 @@ def test_halving_the_step_moves_a_setup_by_less_than_one_bisection_step(corner_s
 ])
 def test_clear_takes_the_slower_data_level_in_either_order(delays, expected):
     assert flop.slowest_level(delays) == expected
+
+
+# Pin capacitance starts from a cleared flop
+
+@pytest.mark.parametrize("pin", ["D", "CLK", "RESET_B"])
+def test_flop_pin_capacitance_starts_cleared_and_q_rests_on_its_rail(corner_setup, pin):
+    # At 0.90 V the DC solution of a flop that is never cleared has put Q between its rails (0.38 V
+    # in the CI sample at commit 45b0e35); the clear is asserted at the start and released before the ramp
+    setup = corner_setup("tt_025C_0v90")
+    sides = {PINS.clock: 0, PINS.data: 0}
+    sides.pop(pin, None)
+    release = {PINS.clear: PINS.clear_level} if pin != PINS.clear else {}
+    params = flop.base_params(setup, FLOP, PINS, f"{pin} capacitance", arcdeck.CAPACITANCE_LOAD_FF)
+    params.update(pin=pin, sides=sides, release=release, slew=0.5458e-9, window=89e-9)
+    values = pool.run_job(pool.Job(arcdeck.capacitance_deck, params), setup.build)
+    rise, fall = arcdeck.pin_capacitance(values, setup.vdd)
+    print(f"{pin}: rise {rise * 1e15:.4f} fF, fall {fall * 1e15:.4f} fF, Q {values['e1']:.4f} V before the falling "
+          f"ramp and {values['e2']:.4f} V at the end, {values['_doublings']} doublings")
+    assert abs(values["e1"]) < 0.01 * setup.vdd and abs(values["e2"]) < 0.01 * setup.vdd
+    assert values["_doublings"] == 0
