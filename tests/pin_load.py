@@ -144,6 +144,7 @@ class Bench:
     slew: float
     thresholds: tuple
     folder: Path
+    half_window: float = HALF_WINDOW
 
     def ramp(self):
         low, high = self.thresholds
@@ -152,8 +153,8 @@ class Bench:
     def times(self):
         ramp = self.ramp()
         t1 = START
-        t2 = t1 + HALF_WINDOW
-        return {"t1": t1, "t1r": t1 + ramp, "t2": t2, "t2r": t2 + ramp, "stop": t2 + HALF_WINDOW,
+        t2 = t1 + self.half_window
+        return {"t1": t1, "t1r": t1 + ramp, "t2": t2, "t2r": t2 + ramp, "stop": t2 + self.half_window,
                 "step": ramp / STEPS_A_RAMP}
 
     def common(self, title):

@@ -248,7 +248,7 @@ def test_fo4_matches_the_loaded_inverter(fo4_against_arcs):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with RC netlists the FO4 output rise (137.6 ps) lies "
-                   "15.4% above the arc deck loaded by four lumped input capacitances (119.3 ps), past "
+                   "15.8% above the arc deck loaded by four lumped input capacitances (118.9 ps), past "
                    "the 15% bound; see fo4:edges in signoff/pending")
 def test_fo4_edges_match_the_lumped_loads(fo4_against_arcs):
     _, _, edges, out_rise, out_fall = fo4_against_arcs

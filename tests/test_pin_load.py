@@ -67,6 +67,28 @@ def test_clkinv_8_a_loads_a_clkinv_8_driver_as_its_written_capacitance(netlists,
     assert not misses, f"written capacitance against the lumped match of delay and slew: {', '.join(misses)}"
 
 
+# The written charge while the ramp moves, against the test deck's own, where signoff's whole-swing
+# comparison cannot judge it: dlygate4sd3_1's slow inner stage keeps charge flowing after the ramp
+
+DELAY_GATE = "sky130_fd_sc_hd__dlygate4sd3_1"
+
+
+@pytest.mark.after_run
+@pytest.mark.parametrize("corner, vdd, half_window", [("tt_025C_1v80", 1.8, 20e-9), ("tt_025C_0v90", 0.9, 400e-9)])
+def test_dlygate4sd3_1_a_is_the_charge_while_its_ramp_moves(netlists, tmp_path, corner, vdd, half_window):
+    library = Library.read(ROOT / "build" / "lib" / "internal" / f"oglit_{corner}.lib")
+    rise, fall, _ = library.pin_capacitance(DELAY_GATE, "A")
+    bench = pin_load.Bench(DELAY_GATE, "A", "X", MODELS, netlists / f"{DELAY_GATE}.spice", vdd, 25.0,
+                           library.smallest_slew(DELAY_GATE), library.slew_thresholds(), tmp_path, half_window)
+    charges = bench.charges()
+    for edge, written in (("rise", rise), ("fall", fall)):
+        ramp, whole = charges["ramp"][edge], charges["whole"][edge]
+        print(f"{corner} {edge}: written {written * 1e15:.4f} fF, the test deck's charge while the ramp moves "
+              f"{ramp * 1e15:.4f} fF ({relative(written, ramp):+.2%}), over the whole swing {whole * 1e15:.4f} fF "
+              f"({whole / written:.3f} times the written)", flush=True)
+        assert ramp == pytest.approx(written, rel=0.01), f"{corner} {edge}: test deck {ramp:.4g} F, written {written:.4g} F"
+
+
 # The check's own parts
 
 LINEAR = 2e-11 / 1e-14

@@ -29,15 +29,17 @@ The screening's 0.5% share keeps mux4_1 from carrying two or three nearly equal 
 
 ### Pin capacitance
 
-A delay calculator adds an input pin's capacitance to the net that drives it, and the driver's delay to 50% has ended before the charge that flows after the input has reached its rail. That later charge is Miller and inner-stage charge while the output and inner stages are still switching. OGLIT therefore integrates the current into the pin only while its input ramp moves, from the start of the ramp to the time it reaches its rail, and divides the charge by the supply. Each edge gives its own value (`rise_capacitance` on the rising ramp, `fall_capacitance` on the falling one), and `capacitance` is their mean. The ramp is the corner's smallest index slew (28 ps from 20% to 80% at 1.80 V, scaled with FO4 at the other corners, so that the ramp keeps its ratio to an inverter's delay), and the output carries 5 fF, for every pin of every cell. The flop's pins are measured the same way, with the other inputs holding the flop still. The deck (`oglit/decks/capacitance.sp`) fails when a ramp does not reach its rail inside its half of the window, and the output must rest within 10% of a rail before the falling ramp starts and at the end of the window, or the window is doubled as for any deck. No cell of the six has a three-state or bidirectional pin; such a pin would need its capacitance measured with its driver off, which OGLIT does not do.
+A delay calculator adds an input pin's capacitance to the net that drives it, and the driver's delay to 50% has ended before the charge that flows after the input has reached its rail. That later charge is Miller and inner-stage charge while the output and inner stages are still switching. OGLIT therefore integrates the current into the pin only while its input ramp moves, from the start of the ramp to the time it reaches its rail, and divides the charge by the supply. Each edge gives its own value (`rise_capacitance` on the rising ramp, `fall_capacitance` on the falling one), and `capacitance` is their mean. The ramp is the corner's smallest index slew (28 ps from 20% to 80% at 1.80 V, scaled with FO4 at the other corners, so that the ramp keeps its ratio to an inverter's delay), and the output carries 5 fF, for every pin of every cell. The flop's pins are measured the same way, with the other inputs holding the flop still. Its clear is asserted at the start of each deck and released before the first ramp, because at 0.90 V the DC solution of a dfrtp_4 that is never cleared put Q at 0.38 V, between its rails (the CI sample of `.ci/run` at commit 45b0e35). The deck's step is the window over 2,000, but no more than 1/40 of the input ramp; a quarter of the window's step moved a dfrtp_4 pin's capacitance by at most 0.13% at 1.80 V (a probe at commit 6d379b0). The deck (`oglit/decks/capacitance.sp`) fails when a ramp does not reach its rail inside its half of the window, and the output must rest within 10% of a rail before the falling ramp starts and at the end of the window, or the window is doubled as for any deck. No cell of the six has a three-state or bidirectional pin; such a pin would need its capacitance measured with its driver off, which OGLIT does not do.
 
-The written value is a property of that ramp. At 1.80 V, clkinv_8 A driven by a 138 ps ramp gives 21.8 fF on the falling edge, against 18.2 fF at 28 ps, because a slow ramp lets the output switch, and its Miller charge flow, while the input still moves. No single number fits every driver. The second simulation (`tests/test_pin_load.py`) measures how well the written value fits one real driver (see the closing figures in `doc/results.md` and the note of the issue that introduced it).
+The written value is a property of that ramp. At 1.80 V, clkinv_8 A driven by a 138 ps ramp gives 21.8 fF on the falling edge, against 18.2 fF at 28 ps, because a slow ramp lets the output switch, and its Miller charge flow, while the input still moves. No single number fits every driver. `tests/test_pin_load.py` measures how well the written value fits one real driver. In a deck of the test code, a clkinv_8 driven by a ramp of the same slew drives clkinv_8 A, and the test finds the lumped capacitance that gives that driver the same 50% delay, the same slew, and the two together (least squared relative error). In the CI sample of `.ci/run` on a clean clone at commit ce7cb2e, the written rise capacitance, 19.77 fF, was 7.7% below the match of both (21.42 fF; 18.65 fF by delay alone, 22.39 fF by slew alone), and the fall capacitance, 18.15 fF, 0.1% below it (18.18 fF; 14.44 fF by delay, 19.62 fF by slew). The whole-swing charge, 22.15 fF and 22.14 fF, was 3.4% and 21.8% above it. The test holds the written value within 10% of the match of both. No single lumped capacitance gives a clkinv_8 driver both its delay and its slew: at the match of both, the driver's delay was 5.3% (rise) and 8.3% (fall) off in a probe with the same decks at commit 6d379b0.
+
+Signoff's own capacitance check takes the charge over the whole swing and allows a factor of 1.35. dlygate4sd3_1's slow inner stage keeps charge flowing into A through its input stage after the ramp has reached its rail, so its falling-edge capacitance lies 1.339 times below the whole-swing charge at 1.80 V and 1.357 to 1.399 times below at 1.40 V and below. Signoff therefore fails that item, and the publish step leaves dlygate4sd3_1 out of the published libraries there (the CI sample's 0.90 V and the default run's 1.40 V to 0.70 V). Each stands in `signoff/pending` with a reason that starts with 'tool:', and `tests/test_pin_load.py` checks the written value against the charge while the ramp moves in its own deck (within 0.1%) at 1.80 V and 0.90 V.
 
 An interior point is simulated for every arc of the cell, so the added row or column is as exact as the rest of the table. Every added point is listed with the probe that asked for it, its table value and its ngspice value in `build/report/report.md` and in the corner's results file. The flop's clock-to-Q and clear tables are not probed.
 
 Each point's window is three times its expected response, for each of the two edges, where a response is the time from the start of an input edge to the output passing 90% of its swing. The expected response is interpolated on straight lines in slew and load between the responses measured at the grid's four corners, because a response is close to a sum of a ramp term and a load term. After a point has run, its window must be between 2 and 10 times its measured response. A shorter window is doubled, at most three times, and then the point fails. A longer one is run once more on six times its measured response, and the point fails with its deck named if that window is still too long. A point of a row deck whose window comes out too long is run alone and resized in the same way. `make bench` reports the largest ratio of window to measured response over the table points of its fresh CI sample run.
 
-A table point's step is the smaller of 1/40 of the faster output edge's slew, interpolated between the grid's corners like the response, and 1/40 of the input ramp. A deck without an expected faster edge (sizing, screening, pin capacitance) is stepped by the window over 2,000 and, but for pin capacitance, 1/40 of the input ramp. Up to the issue that measured it, a table point was also held to the window over 2,000; both of its edges and its input move inside the two bounds, so that term only added timepoints where the window is long against both, and it was dropped (CI times and the step-halving figures after the cut are in the closing note of that issue). The window follows the slower edge, and on o311ai_2 the rising output is about ten times slower than the falling one, so the window alone would step coarsely over the falling edge. The step-halving test (`tests/test_windows.py`) runs at two table points of each CI corner, the one whose window is longest against its faster output slew and the one whose window is longest against its input ramp, as sized from the corners. A halved step must move no delay or slew there by 0.2% or more. In the step-halving runs at commit f0b113d described below, the window bound alone moved a figure at the worst point of each CI corner by 0.39% (tt_025C_1v80), 0.70% (tt_025C_0v90) and 0.34% (ss_n40C_1v28).
+A table point's step is the smaller of 1/40 of the faster output edge's slew, interpolated between the grid's corners like the response, and 1/40 of the input ramp. A deck without an expected faster edge (sizing, screening, pin capacitance) is stepped by the window over 2,000 and, but for pin capacitance, 1/40 of the input ramp. Up to the issue that measured it, a table point was also held to the window over 2,000; both of its edges and its input move inside the two bounds, so that term only added timepoints where the window is long against both, and it was dropped. In the CI sample of `.ci/run` on a clean clone at commit ce7cb2e, a halved step moved no delay or slew at the ranked worst points by more than 0.049% at tt_025C_1v80, 0.035% at tt_025C_0v90 and 0.040% at ss_n40C_1v28. The step-halving test now runs in the `sweep` stage on the CI sample's own build folder, so its FO4, sizing and screening decks come from the sample's cache and only the halved steps run. The window follows the slower edge, and on o311ai_2 the rising output is about ten times slower than the falling one, so the window alone would step coarsely over the falling edge. The step-halving test (`tests/test_windows.py`) runs at two table points of each CI corner, the one whose window is longest against its faster output slew and the one whose window is longest against its input ramp, as sized from the corners. A halved step must move no delay or slew there by 0.2% or more. In the step-halving runs at commit f0b113d described below, the window bound alone moved a figure at the worst point of each CI corner by 0.39% (tt_025C_1v80), 0.70% (tt_025C_0v90) and 0.34% (ss_n40C_1v28).
 
 The two fractions were set from step-halving runs at commit f0b113d, with ngspice-45 and the trimmed tt and ss models. At each CI corner, the 12 table points whose window is longest against the faster output slew and the 8 whose window is longest against the input ramp were run at the step and at half of it, ranked as the test ranks them. The table gives the largest change of any delay or slew over those points, and the timepoints over all of the corner's ranked points against fractions of 80 and 20.
 
