@@ -1,7 +1,7 @@
 <!-- Written by `oglit results runs/default.toml`; edit its generator, oglit/results.py, rather than this file. -->
 # Results of the default run
 
-These are the results of run file `runs/default.toml` at OGLIT commit 41b91beb6088, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
+These are the results of run file `runs/default.toml` at OGLIT commit ce7cb2e7816c, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
 
 ## Supplies
 
@@ -25,7 +25,7 @@ An interior point was added where the bilinear value between two points missed n
 
 | corner | cell | axis | point | between | probe arc | table | at slew (ns), load (fF) | table (ns) | ngspice (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | o311ai_2 | slew | 0.768 ns | 0.516 to 1.02 | Y: C1->Y when A3&B1 | cell_fall | 0.768, 2.086 | 0.1029 | 0.1056 | -2.59% |
+| tt_025C_1v80 | o311ai_2 | slew | 0.768 ns | 0.516 to 1.02 | Y: C1->Y when A3&B1 | cell_fall | 0.768, 2.086 | 0.1029 | 0.1056 | -2.60% |
 | tt_025C_1v80 | mux4_1 | slew | 0.39 ns | 0.264 to 0.516 | X: S1->X when !A1&A3&S0 | fall_transition | 0.39, 3.268 | 0.07564 | 0.07322 | +3.31% |
 | tt_025C_1v80 | clkinv_8 | load | 68.02 fF | 37.79 to 98.24 | Y: A->Y when always | cell_fall | 1.02, 68.02 | 0.2396 | 0.2463 | -2.70% |
 | tt_025C_1v60 | o311ai_2 | slew | 1.863 ns | 1.252 to 2.474 | Y: C1->Y when A3&B1 | cell_fall | 1.863, 2.086 | 0.2046 | 0.211 | -3.02% |
@@ -33,7 +33,7 @@ An interior point was added where the bilinear value between two points missed n
 | tt_025C_1v60 | clkinv_8 | load | 68.02 fF | 37.79 to 98.24 | Y: A->Y when always | cell_fall | 2.474, 68.02 | 0.4884 | 0.5026 | -2.83% |
 | tt_025C_1v40 | mux4_1 | slew | 1.282 ns | 0.8611 to 1.702 | X: S1->X when !A1&A3&S0 | fall_transition | 1.282, 3.268 | 0.1419 | 0.1349 | +5.20% |
 | tt_025C_1v20 | fa_2 | slew | 4.222 ns | 2.837 to 5.607 | COUT: CIN->COUT when A&!B | fall_transition | 4.222, 6.752 | 0.2438 | 0.231 | +5.53% |
-| tt_025C_1v10 | clkinv_8 | load | 355.2 fF | 226.7 to 483.7 | Y: A->Y when always | rise_transition | 8.425, 355.2 | 2.327 | 2.27 | +2.54% |
+| tt_025C_1v10 | clkinv_8 | load | 355.2 fF | 226.7 to 483.7 | Y: A->Y when always | rise_transition | 8.425, 355.2 | 2.327 | 2.27 | +2.53% |
 | tt_025C_1v00 | o311ai_2 | slew | 2.986 ns | 2.021 to 3.95 | Y: B1->Y when A3&C1 | rise_transition | 2.986, 2.086 | 0.5958 | 0.5769 | +3.28% |
 | tt_025C_1v00 | clkinv_8 | load | 355.2 fF | 226.7 to 483.7 | Y: A->Y when always | rise_transition | 15.44, 355.2 | 4.346 | 4.238 | +2.55% |
 | tt_025C_1v00 | clkinv_8 | slew | 2.986 ns | 2.021 to 3.95 | Y: A->Y when always | rise_transition | 2.986, 37.79 | 0.6465 | 0.6279 | +2.96% |
@@ -78,19 +78,19 @@ These cells have a slew axis of their own:
 
 | corner | cell | figures | worst arc error | item |
 |---|---|---|---|---|
-| tt_025C_1v80 | clkinv_8 | 8 | +0.88% | slew/A-Y/rise/between |
+| tt_025C_1v80 | clkinv_8 | 8 | +0.91% | slew/A-Y/rise/between |
 | tt_025C_1v80 | dfrtp_4 | 12 | -0.86% | delay/CLK-Q/rise/between |
 | tt_025C_1v80 | dlygate4sd3_1 | 8 | -0.48% | delay/A-X/rise/between |
 | tt_025C_1v80 | fa_2 | 204 | -4.08% | delay/CIN-SUM@A&B/fall/between |
 | tt_025C_1v80 | mux4_1 | 144 | +1.91% | delay/S0-X/rise/between |
 | tt_025C_1v80 | o311ai_2 | 112 | -2.51% | delay/A1-Y@!A2&!A3&B1&C1/rise |
-| tt_025C_1v60 | clkinv_8 | 8 | +1.61% | slew/A-Y/fall/between |
+| tt_025C_1v60 | clkinv_8 | 8 | +1.65% | slew/A-Y/fall/between |
 | tt_025C_1v60 | dfrtp_4 | 12 | -1.98% | delay/RESET_B-Q/fall/between |
 | tt_025C_1v60 | dlygate4sd3_1 | 8 | -0.57% | slew/A-X/fall/between |
 | tt_025C_1v60 | fa_2 | 192 | -4.52% | delay/CIN-SUM@A&B/fall |
 | tt_025C_1v60 | mux4_1 | 144 | -1.61% | delay/A2-X@!S0&S1/fall/between |
-| tt_025C_1v60 | o311ai_2 | 112 | -4.13% | delay/A1-Y@!A2&!A3&B1&C1/rise/between |
-| tt_025C_1v40 | clkinv_8 | 8 | +1.99% | slew/A-Y/fall/between |
+| tt_025C_1v60 | o311ai_2 | 112 | -4.14% | delay/A1-Y@!A2&!A3&B1&C1/rise/between |
+| tt_025C_1v40 | clkinv_8 | 8 | +2.03% | slew/A-Y/fall/between |
 | tt_025C_1v40 | dfrtp_4 | 12 | -1.43% | slew/RESET_B-Q/fall/between |
 | tt_025C_1v40 | dlygate4sd3_1 | 8 | -0.90% | slew/A-X/fall/between |
 | tt_025C_1v40 | fa_2 | 192 | +3.67% | delay/B-SUM@!A&CIN/rise |
@@ -108,13 +108,13 @@ These cells have a slew axis of their own:
 | tt_025C_1v10 | fa_2 | 192 | -4.68% | delay/CIN-SUM@A&B/fall/between |
 | tt_025C_1v10 | mux4_1 | 144 | -1.43% | slew/S0-X@!A2&A3&S1/fall/between |
 | tt_025C_1v10 | o311ai_2 | 112 | -3.45% | delay/A1-Y@!A2&!A3&B1&C1/rise |
-| tt_025C_1v00 | clkinv_8 | 8 | +2.28% | slew/A-Y/fall/between |
+| tt_025C_1v00 | clkinv_8 | 8 | +2.29% | slew/A-Y/fall/between |
 | tt_025C_1v00 | dfrtp_4 | 12 | +0.97% | delay/CLK-Q/rise |
 | tt_025C_1v00 | dlygate4sd3_1 | 8 | -1.18% | slew/A-X/fall |
 | tt_025C_1v00 | fa_2 | 192 | -3.96% | slew/CIN-COUT@A&!B/fall/between |
 | tt_025C_1v00 | mux4_1 | 144 | -1.42% | slew/S0-X@!A2&A3&S1/fall/between |
 | tt_025C_1v00 | o311ai_2 | 112 | +2.38% | slew/A3-Y@!A1&!A2&B1&C1/rise/between |
-| tt_025C_0v90 | clkinv_8 | 8 | +0.85% | slew/A-Y/fall/between |
+| tt_025C_0v90 | clkinv_8 | 8 | +0.86% | slew/A-Y/fall/between |
 | tt_025C_0v90 | dfrtp_4 | 12 | +1.88% | delay/CLK-Q/rise |
 | tt_025C_0v90 | dlygate4sd3_1 | 8 | -1.43% | slew/A-X/fall/between |
 | tt_025C_0v90 | fa_2 | 192 | -4.72% | slew/CIN-COUT@A&!B/fall/between |
@@ -143,7 +143,14 @@ These cells were left out of a published corner:
 
 | corner | cell | figure | measured (%) | bound | reason |
 |---|---|---|---|---|---|
-| tt_025C_0v70 | dfrtp_4 | slew/RESET_B-Q/fall/bend3 | 6.492 | 5% or 2 ps | 1 of 30 arcs items failed; worst slew/RESET_B-Q/fall/bend3: the table gives 5.332e+04 ps at slew 9164 ps (a straight ramp), load 357.7 fF; ngspice 5.007e+04 ps (+6.5%, allowed 2.5e+03 ps) from CLK=0 D=0 RESET_B=1 |
+| tt_025C_1v40 | dlygate4sd3_1 | capacitance/A |  | 5% or 2 ps | 1 of 9 arcs items failed; worst capacitance/A: fall_capacitance is 1.366 fF; charge over swing in ngspice is 1.853 to 1.854 fF |
+| tt_025C_1v20 | dlygate4sd3_1 | capacitance/A |  | 5% or 2 ps | 1 of 9 arcs items failed; worst capacitance/A: fall_capacitance is 1.321 fF; charge over swing in ngspice is 1.804 fF |
+| tt_025C_1v10 | dlygate4sd3_1 | capacitance/A |  | 5% or 2 ps | 1 of 9 arcs items failed; worst capacitance/A: fall_capacitance is 1.294 fF; charge over swing in ngspice is 1.773 to 1.774 fF |
+| tt_025C_1v00 | dlygate4sd3_1 | capacitance/A |  | 5% or 2 ps | 1 of 9 arcs items failed; worst capacitance/A: fall_capacitance is 1.261 fF; charge over swing in ngspice is 1.74 fF |
+| tt_025C_0v90 | dlygate4sd3_1 | capacitance/A |  | 5% or 2 ps | 1 of 9 arcs items failed; worst capacitance/A: fall_capacitance is 1.23 fF; charge over swing in ngspice is 1.703 fF |
+| tt_025C_0v80 | dlygate4sd3_1 | capacitance/A |  | 5% or 2 ps | 1 of 9 arcs items failed; worst capacitance/A: fall_capacitance is 1.196 fF; charge over swing in ngspice is 1.665 fF |
+| tt_025C_0v70 | dfrtp_4 | slew/RESET_B-Q/fall/bend3 | 6.49 | 5% or 2 ps | 1 of 30 arcs items failed; worst slew/RESET_B-Q/fall/bend3: the table gives 5.332e+04 ps at slew 9164 ps (a straight ramp), load 357.7 fF; ngspice 5.007e+04 ps (+6.5%, allowed 2.5e+03 ps) from CLK=0 D=0 RESET_B=1 |
+| tt_025C_0v70 | dlygate4sd3_1 | capacitance/A |  | 5% or 2 ps | 1 of 9 arcs items failed; worst capacitance/A: fall_capacitance is 1.165 fF; charge over swing in ngspice is 1.629 to 1.63 fF |
 
 Every cell and arc of the run was characterised.
 
@@ -168,11 +175,11 @@ These corners were not compared with the kit:
 
 ![tt_025C_0v70: table against ngspice](arc_error.png)
 
-Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit 41b91beb6088.
+Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit ce7cb2e7816c.
 
 ![tt_025C_1v80: tables against the kit](kit_error.png)
 
-Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit 41b91beb6088.
+Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit ce7cb2e7816c.
 
 ## Path timing
 
@@ -180,192 +187,192 @@ Each path case is timed by OpenSTA on the corner's internal library and simulate
 
 ### tt_025C_1v80
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 41b91beb6088.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
-| adder_carry | rise | 1.169 | 1.153 | +1.36% | yes | 1.156 |
-| adder_carry | fall | 1.47 | 1.44 | +2.09% | yes | 1.446 |
-| adder_sum | rise | 1.119 | 1.08 | +3.60% | yes | 1.099 |
-| adder_sum | fall | 0.7535 | 0.7336 | +2.71% | yes | 0.7297 |
-| ci_path | rise | 1.397 | 1.389 | +0.61% | yes | 1.391 |
-| ci_path | fall | 1.3 | 1.289 | +0.90% | yes | 1.285 |
-| example | rise | 1.034 | 1.019 | +1.47% | yes | 1.027 |
-| example | fall | 1.205 | 1.185 | +1.69% | yes | 1.188 |
-| hold_short | rise | 0.5857 | 0.5669 | +3.32% | yes | 0.5683 |
-| hold_short | fall | 0.4782 | 0.4666 | +2.49% | yes | 0.467 |
-| inverter_chain | rise | 0.6946 | 0.6817 | +1.89% | yes | 0.6836 |
-| inverter_chain | fall | 0.5886 | 0.5815 | +1.22% | yes | 0.5841 |
-| mux_select | rise | 1.057 | 1.001 | +5.67% | yes | 1.017 |
-| mux_select | fall | 0.6957 | 0.6848 | +1.59% | yes | 0.684 |
+| adder_carry | rise | 1.162 | 1.153 | +0.76% | yes | 1.15 |
+| adder_carry | fall | 1.462 | 1.44 | +1.58% | yes | 1.439 |
+| adder_sum | rise | 1.102 | 1.08 | +2.03% | yes | 1.09 |
+| adder_sum | fall | 0.7391 | 0.7336 | +0.76% | yes | 0.7161 |
+| ci_path | rise | 1.381 | 1.389 | -0.56% | yes | 1.382 |
+| ci_path | fall | 1.284 | 1.288 | -0.36% | yes | 1.279 |
+| example | rise | 1.022 | 1.019 | +0.22% | yes | 1.021 |
+| example | fall | 1.189 | 1.185 | +0.38% | yes | 1.181 |
+| hold_short | rise | 0.5757 | 0.5669 | +1.55% | yes | 0.5678 |
+| hold_short | fall | 0.4707 | 0.4666 | +0.88% | yes | 0.4665 |
+| inverter_chain | rise | 0.6768 | 0.6817 | -0.71% | yes | 0.678 |
+| inverter_chain | fall | 0.5731 | 0.5815 | -1.45% | yes | 0.5782 |
+| mux_select | rise | 1.045 | 1.001 | +4.47% | yes | 1.007 |
+| mux_select | fall | 0.6834 | 0.6848 | -0.19% | yes | 0.675 |
 
 ### tt_025C_1v60
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 41b91beb6088.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
-| adder_carry | rise | 1.561 | 1.542 | +1.23% | yes | 1.545 |
-| adder_carry | fall | 1.981 | 1.944 | +1.91% | yes | 1.951 |
-| adder_sum | rise | 1.477 | 1.431 | +3.22% | yes | 1.455 |
-| adder_sum | fall | 0.9691 | 0.9424 | +2.83% | yes | 0.9409 |
-| ci_path | rise | 1.884 | 1.873 | +0.55% | yes | 1.878 |
-| ci_path | fall | 1.725 | 1.716 | +0.49% | yes | 1.709 |
-| example | rise | 1.354 | 1.35 | +0.33% | yes | 1.347 |
-| example | fall | 1.624 | 1.607 | +1.02% | yes | 1.607 |
-| hold_short | rise | 0.7594 | 0.7389 | +2.78% | yes | 0.7406 |
-| hold_short | fall | 0.6148 | 0.6006 | +2.36% | yes | 0.6014 |
-| inverter_chain | rise | 0.8901 | 0.8813 | +1.00% | yes | 0.8795 |
-| inverter_chain | fall | 0.7505 | 0.7453 | +0.69% | yes | 0.7461 |
-| mux_select | rise | 1.429 | 1.365 | +4.72% | yes | 1.378 |
-| mux_select | fall | 0.8922 | 0.8794 | +1.45% | yes | 0.877 |
+| adder_carry | rise | 1.552 | 1.542 | +0.66% | yes | 1.538 |
+| adder_carry | fall | 1.972 | 1.944 | +1.45% | yes | 1.943 |
+| adder_sum | rise | 1.455 | 1.43 | +1.69% | yes | 1.443 |
+| adder_sum | fall | 0.9498 | 0.9424 | +0.79% | yes | 0.9237 |
+| ci_path | rise | 1.862 | 1.873 | -0.61% | yes | 1.866 |
+| ci_path | fall | 1.705 | 1.716 | -0.68% | yes | 1.702 |
+| example | rise | 1.338 | 1.35 | -0.90% | yes | 1.339 |
+| example | fall | 1.605 | 1.607 | -0.13% | yes | 1.601 |
+| hold_short | rise | 0.747 | 0.7389 | +1.11% | yes | 0.74 |
+| hold_short | fall | 0.6048 | 0.6006 | +0.69% | yes | 0.6009 |
+| inverter_chain | rise | 0.8685 | 0.8812 | -1.44% | yes | 0.8731 |
+| inverter_chain | fall | 0.7306 | 0.7453 | -1.97% | yes | 0.7392 |
+| mux_select | rise | 1.416 | 1.365 | +3.73% | yes | 1.368 |
+| mux_select | fall | 0.877 | 0.8794 | -0.28% | yes | 0.8663 |
 
 ### tt_025C_1v40
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 41b91beb6088.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
-| adder_carry | rise | 2.403 | 2.379 | +1.01% | yes | 2.382 |
-| adder_carry | fall | 3.072 | 3.021 | +1.66% | yes | 3.029 |
-| adder_sum | rise | 2.199 | 2.146 | +2.45% | yes | 2.176 |
-| adder_sum | fall | 1.403 | 1.353 | +3.72% | yes | 1.362 |
-| ci_path | rise | 2.93 | 2.92 | +0.34% | yes | 2.925 |
-| ci_path | fall | 2.626 | 2.625 | +0.04% | yes | 2.609 |
-| example | rise | 2.004 | 1.983 | +1.07% | yes | 1.995 |
-| example | fall | 2.458 | 2.45 | +0.35% | yes | 2.442 |
-| hold_short | rise | 1.109 | 1.087 | +2.01% | yes | 1.087 |
-| hold_short | fall | 0.8875 | 0.8654 | +2.55% | yes | 0.8666 |
-| inverter_chain | rise | 1.282 | 1.283 | -0.02% | yes | 1.27 |
-| inverter_chain | fall | 1.073 | 1.07 | +0.31% | yes | 1.065 |
-| mux_select | rise | 2.194 | 2.115 | +3.71% | yes | 2.121 |
-| mux_select | fall | 1.277 | 1.252 | +2.04% | yes | 1.254 |
+| adder_carry | rise | 2.39 | 2.379 | +0.47% | yes | 2.371 |
+| adder_carry | fall | 3.06 | 3.021 | +1.27% | yes | 3.018 |
+| adder_sum | rise | 2.169 | 2.146 | +1.05% | yes | 2.161 |
+| adder_sum | fall | 1.373 | 1.353 | +1.50% | yes | 1.338 |
+| ci_path | rise | 2.896 | 2.92 | -0.80% | yes | 2.908 |
+| ci_path | fall | 2.599 | 2.625 | -0.98% | yes | 2.6 |
+| example | rise | 1.979 | 1.983 | -0.18% | yes | 1.984 |
+| example | fall | 2.435 | 2.45 | -0.63% | yes | 2.434 |
+| hold_short | rise | 1.093 | 1.087 | +0.52% | yes | 1.087 |
+| hold_short | fall | 0.8722 | 0.8654 | +0.79% | yes | 0.8658 |
+| inverter_chain | rise | 1.254 | 1.283 | -2.26% | yes | 1.262 |
+| inverter_chain | fall | 1.045 | 1.07 | -2.34% | yes | 1.056 |
+| mux_select | rise | 2.176 | 2.115 | +2.90% | yes | 2.108 |
+| mux_select | fall | 1.256 | 1.252 | +0.35% | yes | 1.24 |
 
 ### tt_025C_1v20
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 41b91beb6088.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
-| adder_carry | rise | 5.027 | 4.992 | +0.71% | yes | 4.995 |
-| adder_carry | fall | 6.315 | 6.225 | +1.44% | yes | 6.235 |
-| adder_sum | rise | 4.078 | 4.019 | +1.48% | yes | 4.052 |
-| adder_sum | fall | 2.506 | 2.422 | +3.49% | yes | 2.448 |
-| ci_path | rise | 6.152 | 6.143 | +0.14% | yes | 6.136 |
-| ci_path | fall | 5.334 | 5.345 | -0.21% | yes | 5.307 |
-| example | rise | 3.733 | 3.706 | +0.73% | yes | 3.71 |
-| example | fall | 4.644 | 4.654 | -0.21% | yes | 4.623 |
-| hold_short | rise | 2.013 | 1.99 | +1.11% | yes | 1.982 |
-| hold_short | fall | 1.581 | 1.545 | +2.31% | yes | 1.541 |
-| inverter_chain | rise | 2.292 | 2.315 | -0.98% | yes | 2.273 |
-| inverter_chain | fall | 1.898 | 1.904 | -0.30% | yes | 1.88 |
-| mux_select | rise | 4.25 | 4.101 | +3.62% | yes | 4.106 |
-| mux_select | fall | 2.239 | 2.207 | +1.49% | yes | 2.201 |
+| adder_carry | rise | 5.005 | 4.992 | +0.25% | yes | 4.977 |
+| adder_carry | fall | 6.295 | 6.225 | +1.13% | yes | 6.214 |
+| adder_sum | rise | 4.033 | 4.019 | +0.35% | yes | 4.029 |
+| adder_sum | fall | 2.447 | 2.422 | +1.05% | yes | 2.404 |
+| ci_path | rise | 6.086 | 6.143 | -0.93% | yes | 6.103 |
+| ci_path | fall | 5.292 | 5.345 | -1.00% | yes | 5.29 |
+| example | rise | 3.687 | 3.706 | -0.51% | yes | 3.693 |
+| example | fall | 4.608 | 4.654 | -0.99% | yes | 4.611 |
+| hold_short | rise | 1.988 | 1.991 | -0.14% | yes | 1.981 |
+| hold_short | fall | 1.552 | 1.545 | +0.46% | yes | 1.54 |
+| inverter_chain | rise | 2.247 | 2.315 | -2.92% | yes | 2.26 |
+| inverter_chain | fall | 1.848 | 1.904 | -2.92% | yes | 1.866 |
+| mux_select | rise | 4.224 | 4.101 | +2.99% | yes | 4.086 |
+| mux_select | fall | 2.203 | 2.207 | -0.15% | yes | 2.178 |
 
 ### tt_025C_1v10
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 41b91beb6088.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
-| adder_carry | rise | 9.425 | 9.369 | +0.60% | yes | 9.381 |
-| adder_carry | fall | 11.34 | 11.19 | +1.36% | yes | 11.2 |
-| adder_sum | rise | 6.455 | 6.389 | +1.03% | yes | 6.422 |
-| adder_sum | fall | 3.901 | 3.792 | +2.88% | yes | 3.823 |
-| ci_path | rise | 11.37 | 11.36 | +0.03% | yes | 11.33 |
-| ci_path | fall | 9.645 | 9.658 | -0.14% | yes | 9.597 |
-| example | rise | 5.982 | 6.031 | -0.83% | yes | 5.945 |
-| example | fall | 7.437 | 7.468 | -0.42% | yes | 7.405 |
-| hold_short | rise | 3.149 | 3.128 | +0.66% | yes | 3.106 |
-| hold_short | fall | 2.45 | 2.401 | +2.03% | yes | 2.384 |
-| inverter_chain | rise | 3.559 | 3.609 | -1.37% | yes | 3.534 |
-| inverter_chain | fall | 2.938 | 2.958 | -0.71% | yes | 2.906 |
-| mux_select | rise | 6.911 | 6.663 | +3.72% | yes | 6.672 |
-| mux_select | fall | 3.42 | 3.406 | +0.41% | yes | 3.369 |
+| adder_carry | rise | 9.391 | 9.369 | +0.23% | yes | 9.354 |
+| adder_carry | fall | 11.31 | 11.19 | +1.08% | yes | 11.17 |
+| adder_sum | rise | 6.394 | 6.388 | +0.08% | yes | 6.389 |
+| adder_sum | fall | 3.803 | 3.792 | +0.29% | yes | 3.752 |
+| ci_path | rise | 11.26 | 11.36 | -0.92% | yes | 11.27 |
+| ci_path | fall | 9.581 | 9.658 | -0.80% | yes | 9.568 |
+| example | rise | 5.908 | 6.031 | -2.05% | yes | 5.918 |
+| example | fall | 7.386 | 7.468 | -1.11% | yes | 7.387 |
+| hold_short | rise | 3.114 | 3.128 | -0.45% | yes | 3.105 |
+| hold_short | fall | 2.403 | 2.401 | +0.11% | yes | 2.383 |
+| inverter_chain | rise | 3.496 | 3.609 | -3.14% | yes | 3.515 |
+| inverter_chain | fall | 2.86 | 2.959 | -3.34% | yes | 2.886 |
+| mux_select | rise | 6.875 | 6.663 | +3.18% | yes | 6.642 |
+| mux_select | fall | 3.364 | 3.406 | -1.23% | yes | 3.336 |
 
 ### tt_025C_1v00
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 41b91beb6088.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
-| adder_carry | rise | 24.65 | 24.49 | +0.64% | yes | 24.58 |
-| adder_carry | fall | 27.36 | 27.01 | +1.28% | yes | 27.06 |
-| adder_sum | rise | 12.2 | 12.12 | +0.68% | yes | 12.15 |
-| adder_sum | fall | 7.333 | 7.119 | +3.00% | yes | 7.177 |
-| ci_path | rise | 28.65 | 28.65 | -0.01% | yes | 28.55 |
-| ci_path | fall | 23.88 | 23.85 | +0.13% | yes | 23.76 |
-| example | rise | 11.64 | 11.78 | -1.14% | yes | 11.56 |
-| example | fall | 14.27 | 14.35 | -0.55% | yes | 14.21 |
-| hold_short | rise | 5.916 | 5.899 | +0.28% | yes | 5.841 |
-| hold_short | fall | 4.561 | 4.466 | +2.13% | yes | 4.406 |
-| inverter_chain | rise | 6.644 | 6.755 | -1.64% | yes | 6.606 |
-| inverter_chain | fall | 5.486 | 5.535 | -0.89% | yes | 5.403 |
-| mux_select | rise | 13.49 | 13 | +3.78% | yes | 13 |
-| mux_select | fall | 6.225 | 6.226 | -0.02% | yes | 6.127 |
+| adder_carry | rise | 24.59 | 24.49 | +0.41% | yes | 24.53 |
+| adder_carry | fall | 27.29 | 27.01 | +1.03% | yes | 26.97 |
+| adder_sum | rise | 12.11 | 12.12 | -0.09% | yes | 12.1 |
+| adder_sum | fall | 7.135 | 7.119 | +0.22% | yes | 7.04 |
+| ci_path | rise | 28.44 | 28.65 | -0.74% | yes | 28.44 |
+| ci_path | fall | 23.76 | 23.85 | -0.38% | yes | 23.69 |
+| example | rise | 11.5 | 11.78 | -2.37% | yes | 11.5 |
+| example | fall | 14.19 | 14.35 | -1.13% | yes | 14.18 |
+| hold_short | rise | 5.858 | 5.899 | -0.70% | yes | 5.839 |
+| hold_short | fall | 4.469 | 4.466 | +0.09% | yes | 4.404 |
+| inverter_chain | rise | 6.536 | 6.755 | -3.24% | yes | 6.572 |
+| inverter_chain | fall | 5.339 | 5.536 | -3.55% | yes | 5.367 |
+| mux_select | rise | 13.43 | 13 | +3.33% | yes | 12.95 |
+| mux_select | fall | 6.118 | 6.226 | -1.74% | yes | 6.067 |
 
 ### tt_025C_0v90
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 41b91beb6088.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
-| adder_carry | rise | 94.82 | 94.06 | +0.81% | yes | 94.69 |
-| adder_carry | fall | 97.07 | 95.84 | +1.29% | yes | 96.06 |
-| adder_sum | rise | 30.56 | 30.38 | +0.56% | yes | 30.36 |
-| adder_sum | fall | 18.66 | 18.22 | +2.42% | yes | 18.25 |
-| ci_path | rise | 105.4 | 105.5 | -0.13% | yes | 105.1 |
-| ci_path | fall | 87.84 | 87.36 | +0.54% | yes | 87.31 |
-| example | rise | 30.45 | 31 | -1.77% | yes | 30.25 |
-| example | fall | 36.41 | 36.58 | -0.45% | yes | 36.23 |
-| hold_short | rise | 15.04 | 15.01 | +0.21% | yes | 14.83 |
-| hold_short | fall | 11.35 | 11.19 | +1.45% | yes | 10.95 |
-| inverter_chain | rise | 16.82 | 17.09 | -1.62% | yes | 16.71 |
-| inverter_chain | fall | 13.81 | 14.07 | -1.80% | yes | 13.61 |
-| mux_select | rise | 34.96 | 33.63 | +3.96% | yes | 33.63 |
-| mux_select | fall | 15.06 | 15.24 | -1.21% | yes | 14.88 |
+| adder_carry | rise | 94.71 | 94.06 | +0.68% | yes | 94.54 |
+| adder_carry | fall | 96.85 | 95.84 | +1.06% | yes | 95.76 |
+| adder_sum | rise | 30.36 | 30.38 | -0.06% | yes | 30.26 |
+| adder_sum | fall | 18.15 | 18.22 | -0.37% | yes | 17.89 |
+| ci_path | rise | 104.9 | 105.5 | -0.54% | yes | 104.8 |
+| ci_path | fall | 87.51 | 87.36 | +0.16% | yes | 87.05 |
+| example | rise | 30.08 | 31 | -2.97% | yes | 30.12 |
+| example | fall | 36.23 | 36.58 | -0.96% | yes | 36.15 |
+| hold_short | rise | 14.91 | 15.01 | -0.64% | yes | 14.83 |
+| hold_short | fall | 11.11 | 11.19 | -0.67% | yes | 10.94 |
+| inverter_chain | rise | 16.57 | 17.09 | -3.04% | yes | 16.63 |
+| inverter_chain | fall | 13.44 | 14.07 | -4.42% | yes | 13.53 |
+| mux_select | rise | 34.83 | 33.63 | +3.58% | yes | 33.51 |
+| mux_select | fall | 14.78 | 15.24 | -3.04% | yes | 14.73 |
 
 ### tt_025C_0v80
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 41b91beb6088.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
-| adder_carry | rise | 481.9 | 477 | +1.03% | yes | 481.6 |
-| adder_carry | fall | 475 | 468.7 | +1.36% | yes | 470.2 |
-| adder_sum | rise | 108.1 | 107.3 | +0.73% | yes | 107.2 |
-| adder_sum | fall | 67.69 | 66.78 | +1.36% | yes | 66.33 |
-| ci_path | rise | 518.7 | 518.8 | -0.02% | yes | 517.3 |
-| ci_path | fall | 442 | 438.2 | +0.87% | yes | 439 |
-| example | rise | 110.5 | 113.1 | -2.31% | yes | 109.9 |
-| example | fall | 131.2 | 131.6 | -0.36% | yes | 130.5 |
-| hold_short | rise | 55.89 | 55.75 | +0.24% | yes | 55.11 |
-| hold_short | fall | 40.46 | 40.14 | +0.80% | yes | 38.97 |
-| inverter_chain | rise | 62.23 | 63.22 | -1.57% | yes | 61.88 |
-| inverter_chain | fall | 49.85 | 51.25 | -2.72% | yes | 49.15 |
-| mux_select | rise | 127.1 | 122 | +4.22% | yes | 122 |
-| mux_select | fall | 52.89 | 53.75 | -1.62% | yes | 52.04 |
+| adder_carry | rise | 481.5 | 477 | +0.96% | yes | 480.9 |
+| adder_carry | fall | 473.9 | 468.7 | +1.13% | yes | 468.7 |
+| adder_sum | rise | 107.5 | 107.3 | +0.18% | yes | 106.8 |
+| adder_sum | fall | 65.83 | 66.78 | -1.42% | yes | 65.02 |
+| ci_path | rise | 517.3 | 518.8 | -0.30% | yes | 516 |
+| ci_path | fall | 440.5 | 438.2 | +0.53% | yes | 437.6 |
+| example | rise | 109.2 | 113.1 | -3.47% | yes | 109.4 |
+| example | fall | 130.5 | 131.6 | -0.83% | yes | 130.2 |
+| hold_short | rise | 55.46 | 55.75 | -0.51% | yes | 55.09 |
+| hold_short | fall | 39.63 | 40.14 | -1.26% | yes | 38.96 |
+| inverter_chain | rise | 61.41 | 63.21 | -2.85% | yes | 61.6 |
+| inverter_chain | fall | 48.57 | 51.27 | -5.25% | yes | 48.87 |
+| mux_select | rise | 126.7 | 122 | +3.85% | yes | 121.6 |
+| mux_select | fall | 51.67 | 53.75 | -3.86% | yes | 51.5 |
 
 ### tt_025C_0v70
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 41b91beb6088.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
-| adder_carry | rise | 3182 | 3141 | +1.30% | yes | 3178 |
-| adder_carry | fall | 3061 | 3015 | +1.54% | yes | 3030 |
-| adder_sum | rise | 472.1 | 468.4 | +0.81% | yes | 467.9 |
-| adder_sum | fall | 308.5 | 304.4 | +1.34% | yes | 299.5 |
-| ci_path | rise | 3304 | 3298 | +0.19% | yes | 3293 |
-| ci_path | fall | 2922 | 2887 | +1.22% | yes | 2899 |
-| example | rise | 489.6 | 502.6 | -2.58% | yes | 485.9 |
-| example | fall | 579.4 | 581.3 | -0.32% | yes | 576.9 |
-| hold_short | rise | 256.7 | 256 | +0.27% | yes | 253.7 |
-| hold_short | fall | 183.2 | 181.2 | +1.08% | yes | 174.7 |
-| inverter_chain | rise | 285.2 | 290 | -1.64% | yes | 284.2 |
-| inverter_chain | fall | 226 | 232.2 | -2.70% | yes | 221.3 |
-| mux_select | rise | 561.1 | 537.4 | +4.40% | yes | 538.3 |
-| mux_select | fall | 240.1 | 244.1 | -1.63% | yes | 235.5 |
+| adder_carry | rise | 3181 | 3141 | +1.25% | yes | 3174 |
+| adder_carry | fall | 3054 | 3015 | +1.28% | yes | 3018 |
+| adder_sum | rise | 469.7 | 468.4 | +0.30% | yes | 466.5 |
+| adder_sum | fall | 299.3 | 304.4 | -1.67% | yes | 293.6 |
+| ci_path | rise | 3297 | 3298 | -0.03% | yes | 3286 |
+| ci_path | fall | 2913 | 2887 | +0.89% | yes | 2888 |
+| example | rise | 483.3 | 502.6 | -3.85% | yes | 483.9 |
+| example | fall | 576.8 | 581.3 | -0.78% | yes | 575.9 |
+| hold_short | rise | 254.9 | 256 | -0.44% | yes | 253.6 |
+| hold_short | fall | 178.9 | 181.2 | -1.26% | yes | 174.7 |
+| inverter_chain | rise | 281.5 | 290 | -2.92% | yes | 282.9 |
+| inverter_chain | fall | 219.6 | 232.3 | -5.45% | yes | 220 |
+| mux_select | rise | 559.2 | 537.4 | +4.06% | yes | 536.5 |
+| mux_select | fall | 234.7 | 244.1 | -3.86% | yes | 233.2 |
 
 
 ## Signoff gate
