@@ -16,7 +16,12 @@ PATH_CASES = ROOT / "tests" / "cases" / "paths"
 STA_CASES = ROOT / "tests" / "cases" / "sta"
 LIB_1V80 = ROOT / "lib" / "oglit_tt_025C_1v80.lib"
 LIB_0V90 = ROOT / "lib" / "oglit_tt_025C_0v90.lib"
-LIB_0V70 = ROOT / "lib" / "default" / "oglit_tt_025C_0v70.lib"
+# Paths are timed on internal libraries, which hold every cell that was characterised: the published
+# 0.90 V sample leaves dlygate4sd3_1 out and the default run's 0.70 V one also dfrtp_4 (signoff/pending).
+# These copies of the internal libraries of the CI sample and of the default run at commit ce7cb2e were
+# written by oglit run, as their headers say.
+INTERNAL_0V90 = STA_CASES / "oglit_internal_tt_025C_0v90.lib"
+LIB_0V70 = STA_CASES / "oglit_internal_tt_025C_0v70.lib"
 MUX_LIB = STA_CASES / "mux_when.lib"
 CLOCK_SLEW = 0.028
 SUM_TOLERANCE = 1e-5
@@ -233,7 +238,8 @@ def test_edge_at_the_capture_flop(kit, tmp_path, name, inverting):
 
 def test_ci_path_at_0v90(kit, tmp_path):
     slew = sta.smallest_index_slew(LIB_0V90)
-    case, result = timed(kit, "ci_path", LIB_0V90, tmp_path, "tt_025C_0v90", slew)
+    assert sta.smallest_index_slew(INTERNAL_0V90) == slew
+    case, result = timed(kit, "ci_path", INTERNAL_0V90, tmp_path, "tt_025C_0v90", slew)
     assert result["clock_slew_ns"] == slew
     rise, fall = (result["edges"][edge]["max"]["arrival_ns"] for edge in sta.EDGES)
     print(f"tt_025C_0v90: rise {rise} ns, fall {fall} ns, clock slew {slew} ns")
