@@ -186,16 +186,19 @@ def refuse_latches(design, verilog, top, liberty_path):
     module = design.get("modules", {}).get(top)
     if module is None:
         raise MappingError(f"synthesised netlist of {verilog} has no module {top}")
-    names = {}
-    for name, net in module.get("netnames", {}).items():
-        for bit in net["bits"]:
-            names.setdefault(bit, name)
-    latches = []
-    for instance, cell in sorted(module["cells"].items()):
-        if LATCH_TYPE.match(cell["type"]):
-            held = cell["connections"].get("Q", [])
-            signal = ", ".join(names.get(bit, str(bit)) for bit in held) or "no signal"
-            latches.append(f"{instance} ({cell['type']}, holding {signal})")
+    names, latches = {}, []
+    try:
+        for name, net in module.get("netnames", {}).items():
+            for bit in net["bits"]:
+                names.setdefault(bit, name)
+        for instance, cell in sorted(module["cells"].items()):
+            if LATCH_TYPE.match(cell["type"]):
+                held = cell["connections"].get("Q", [])
+                signal = ", ".join(names.get(bit, str(bit)) for bit in held) or "no signal"
+                latches.append(f"{instance} ({cell['type']}, holding {signal})")
+    except (KeyError, TypeError, AttributeError) as error:
+        raise MappingError(f"synthesised netlist of {verilog}, module {top}, is garbled "
+                           f"({type(error).__name__}: {error})") from error
     if latches:
         raise MappingError(f"{verilog}: module {top} infers {len(latches)} latch{'es' if len(latches) > 1 else ''}, "
                            f"and no OGLIT library, {liberty_path} among them, holds a latch: {'; '.join(latches)}")

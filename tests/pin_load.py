@@ -228,3 +228,11 @@ def joint_match(figures, reference, by_delay, by_slew):
         raise CheckError(f"the driver's delay or slew does not grow with the load between {by_delay:.4g} F "
                          f"and {by_slew:.4g} F")
     return (alpha ** 2 * by_delay + beta ** 2 * by_slew) / (alpha ** 2 + beta ** 2)
+
+
+def outside(written, reference, bound):
+    """The written value's error against the reference when it lies at or past the bound, else None."""
+    if not (written > 0 and reference > 0):
+        raise CheckError(f"capacitances must be positive: written {written!r} F, reference {reference!r} F")
+    error = (written - reference) / reference
+    return error if abs(error) >= bound else None

@@ -62,8 +62,9 @@ def test_clkinv_8_a_loads_a_clkinv_8_driver_as_its_written_capacitance(netlists,
               flush=True)
         # The product's deck and the test's deck take the same charge over the same ramp
         assert ramp == pytest.approx(written, rel=0.01), f"{edge}: test deck {ramp:.4g} F, written {written:.4g} F"
-        if abs(relative(written, joint)) >= BOUND:
-            misses.append(f"{edge} {relative(written, joint):+.1%}")
+        error = pin_load.outside(written, joint, BOUND)
+        if error is not None:
+            misses.append(f"{edge} {error:+.1%}")
     assert not misses, f"written capacitance against the lumped match of delay and slew: {', '.join(misses)}"
 
 
@@ -118,6 +119,19 @@ def test_the_joint_match_weights_each_figure_by_its_relative_slope(order):
     expected = (4 * pair[0] + 1 * pair[1]) / 5
     print(f"{order}: matches {pair}, joint {joint}")
     assert joint == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("written, verdict", [(1.0999, None), (1.1001, "past"), (0.9001, None), (0.8999, "past")])
+def test_the_bound_holds_just_inside_and_fails_just_past_on_either_side(written, verdict):
+    error = pin_load.outside(written, 1.0, BOUND)
+    print(f"written {written} against 1.0: {error}")
+    assert (error is None) == (verdict is None)
+
+
+def test_the_bound_refuses_a_capacitance_that_is_not_positive():
+    for written, reference in ((0.0, 1.0), (1.0, -1.0), (float("nan"), 1.0)):
+        with pytest.raises(CheckError, match="must be positive"):
+            pin_load.outside(written, reference, BOUND)
 
 
 def test_the_library_reader_fails_on_a_missing_or_garbled_library(tmp_path):

@@ -427,6 +427,9 @@ def test_a_design_that_infers_a_latch_is_refused_by_name(which, library_path, fl
 def test_latch_refusal_needs_the_module():
     with pytest.raises(MappingError, match="has no module latch"):
         yosys.refuse_latches({"modules": {}}, Path("latch.v"), "latch", Path("lib.lib"))
+    for garbled in ({"netnames": {}}, {"cells": {"l1": {"connections": {}}}}, {"cells": {"l1": "x"}}):
+        with pytest.raises(MappingError, match="module latch, is garbled"):
+            yosys.refuse_latches({"modules": {"latch": garbled}}, Path("latch.v"), "latch", Path("lib.lib"))
     design = {"modules": {"latch": {"netnames": {"q": {"bits": [5]}, "r": {"bits": [6]}},
                                     "cells": {"l2": {"type": "$_DLATCH_N_", "connections": {"Q": [6]}},
                                               "l1": {"type": "$_DLATCH_P_", "connections": {"Q": [5]}},
