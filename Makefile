@@ -88,14 +88,16 @@ histograms: venv
 # results document of the run file with its two histograms, after make library
 ARC_FIGURE := build/report/arc_error_tt_025C_0v70.png
 KIT_FIGURE := build/report/kit_error_tt_025C_1v80.png
+SLACK_FIGURE := build/report/slack_error.png
 
 results: venv
-	@for figure in $(ARC_FIGURE) $(KIT_FIGURE); do \
-	  [ -f $$figure ] || { echo "results: $$figure is missing; run make histograms first"; exit 1; }; \
+	@for figure in $(ARC_FIGURE) $(KIT_FIGURE) $(SLACK_FIGURE); do \
+	  [ -f $$figure ] || { echo "results: $$figure is missing; run make histograms and make paths first"; exit 1; }; \
 	done
 	$(OGLIT) results $(RUN) --out doc/results.md
 	cp $(ARC_FIGURE) doc/arc_error.png
 	cp $(KIT_FIGURE) doc/kit_error.png
+	cp $(SLACK_FIGURE) doc/slack_error.png
 
 # whole library outside CI
 library: run check

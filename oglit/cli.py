@@ -194,8 +194,9 @@ def write_report(build, record, summaries, publication=None):
     lines += interior_lines(summaries)
     lines += [""] + publication_lines(record, publication)
     if path_records:
-        lines += ["", "## Path cases", "", "STA arrivals from the internal libraries against ngspice path decks, "
-                  "bound 10% of the SPICE arrival (paths.csv has every stage)."]
+        lines += ["", "## Path cases", "", "STA arrivals and slacks from the internal libraries against ngspice "
+                  "path decks, bound 10% of the SPICE arrival (paths.csv has every stage, slack_error_CORNER.png "
+                  "the slack errors)."]
         lines += compare.tables(path_records, f"oglit paths {record['runfile']} at OGLIT {record['commit']}")
     lines += ["", f"Unmet figures: {len(rows)} (see unmet.csv)."]
     (report / "report.md").write_text("\n".join(lines) + "\n")
@@ -300,7 +301,7 @@ def not_timed(record, reason, figure=""):
 
 def time_paths(run, kit, build, written, model_paths):
     """Time every path case at every path corner in OpenSTA and ngspice."""
-    from oglit import pathsim, paths, sta
+    from oglit import flop, pathsim, paths, slack, sta
     cases = [paths.read(path, kit.cell_view) for path in run.cases]
     records, jobs = [], []
     for corner in run.corners:
@@ -337,6 +338,7 @@ def time_paths(run, kit, build, written, model_paths):
 
     # Simulate every timed case in one pool
     results = pool.run_jobs([job for _, _, _, job in jobs], build, stage="paths") if jobs else []
+    searches = []
     for (record, setup, case, job), values in zip(jobs, results):
         if isinstance(values, Exception):
             not_timed(record, f"SPICE: {values}")
@@ -347,6 +349,12 @@ def time_paths(run, kit, build, written, model_paths):
         except compare.CompareError as error:
             not_timed(record, str(error))
             continue
+        try:
+            searches.append((record, slack.searches_of(setup, case, job.params, record["spice"],
+                                                       record["sta"]["period_ns"])))
+        except (slack.SlackError, flop.BisectionError) as error:
+            record["spice_slack"] = {"error": str(error)}
+            log(f"{record['corner']}: {record['case']} slack not searched: {error}")
         for edge in compare.EDGES:
             entry = record["edges"][edge]
             log(f"{record['corner']}: {record['case']} {edge} at D: STA {entry['sta_arrival_ns']:.4g} ns, "
@@ -360,6 +368,21 @@ def time_paths(run, kit, build, written, model_paths):
         except (pathsim.PathError, pool.DeckError, sta.StaError) as error:
             record["ramp_chain"] = {"error": str(error)}
             log(f"{record['corner']}: {record['case']} ramp chain not run: {error}")
+
+    # Search every slack of every timed case in shared rounds
+    slack.run_searches([search for _, found in searches for search in found], build)
+    for record, found in searches:
+        record["spice_slack"] = slack.slack_figures(found, record["sta"]["period_ns"], record["sta"]["latency_ns"])
+    for record in records:
+        if record["status"] == compare.TIMED:
+            compare.compare_slack(record)
+            for edge, kind, entry in compare.slack_entries(record):
+                if "reason" in entry:
+                    log(f"{record['corner']}: {record['case']} {kind} slack {edge} not found: {entry['reason']}")
+                    continue
+                log(f"{record['corner']}: {record['case']} {kind} slack {edge}: STA {entry['sta_ns']:.4g} ns, "
+                    f"SPICE {entry['spice_ns']:.4g} ns, {100 * entry['error']:+.2f}% of the path delay"
+                    f"{'' if entry['met'] else ' MISSED'}")
     return records
 
 
@@ -381,6 +404,7 @@ def pin_capacitances(liberty_path):
 def pending_path_rows(pending, records):
     """Pending rows that would list a miss of a gated path."""
     keys = [f"path:{record['case']}/{record['corner']}/" for record in records]
+    keys += [f"path:{record['corner']}/" for record in records]
     return [row for row in read_pending(pending) if any(row.startswith(key) for key in keys)]
 
 
@@ -403,7 +427,9 @@ def command_paths(args):
     for image in compare.histograms(records, report):
         log(f"wrote {image}")
 
-    found = compare.misses(records)
+    found = [(entry["corner"], compare.miss_text(entry, item)) for entry, item in compare.misses(records)]
+    found += [(corner, compare.corner_miss_text(kind, figure))
+              for corner, kind, figure in compare.corner_misses_of_slack(records)]
     timed = sum(1 for entry in records if entry["status"] == compare.TIMED)
     log(f"{timed} of {len(records)} path cases timed; {len(found)} misses; report in {report / 'paths.csv'}")
     if not args.gate:
@@ -413,9 +439,8 @@ def command_paths(args):
     listed = pending_path_rows(args.pending, records)
     for row in listed:
         log(f"FAIL: {args.pending} lists a timed-path miss of a gated path, {row}")
-    for entry, edge in found:
-        what = "not timed" if edge is None else f"{edge} arrival {100 * entry['edges'][edge]['error']:+.2f}%"
-        log(f"FAIL: {entry['case']} at {entry['corner']}: {what}")
+    for corner, text in found:
+        log(f"FAIL: at {corner}: {text}")
     return 1 if found or listed else 0
 
 

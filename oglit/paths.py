@@ -70,6 +70,7 @@ class Case:
     instances: list
     drivers: dict = field(default_factory=dict)
     readers: dict = field(default_factory=dict)
+    latency: float = 0.0
 
     @property
     def data(self):
@@ -124,6 +125,7 @@ class _Reader:
         self.clock = None
         self.instances = []
         self.wires = {}
+        self.latency = None
 
     def fail(self, line, problem):
         raise CaseError(f"{self.path}:{line}: {problem}")
@@ -155,8 +157,11 @@ class _Reader:
                 self.instance_line(words, number)
             elif keyword == "net":
                 self.net_line(words, number)
+            elif keyword == "latency":
+                self.latency_line(words, number)
             else:
-                self.fail(number, f"unknown line {keyword!r} (expected clock, launch, stage, capture or net)")
+                self.fail(number, f"unknown line {keyword!r} (expected clock, launch, stage, capture, net "
+                                  f"or latency)")
         return self.finish()
 
     def clock_line(self, words, number):
@@ -222,6 +227,17 @@ class _Reader:
             except ValueError:
                 self.fail(number, f"{key} of net {net} is not a non-negative number: {text!r}")
         self.wires[net] = Wire(net, values.get("cap", 0.0), values.get("res", 0.0), number)
+
+    def latency_line(self, words, number):
+        if len(words) != 3:
+            self.fail(number, "a latency line is 'latency FLOP VALUE'")
+        if self.latency is not None:
+            self.fail(number, f"a second latency line (the first on line {self.latency[2]})")
+        try:
+            value = parse_value(words[2])
+        except ValueError:
+            self.fail(number, f"latency of {words[1]} is not a non-negative time: {words[2]!r}")
+        self.latency = (words[1], value, number)
 
     def finish(self):
         end = self.last_line
@@ -295,10 +311,18 @@ class _Reader:
             if net not in drivers:
                 self.fail(wire.line, f"net {net} has no driving cell, so a wire on it is not modelled")
 
+        # Only the capture clock may arrive late, so that arrivals stay measured from the launch edge
+        latency = 0.0
+        if self.latency is not None:
+            flop, latency, line = self.latency
+            if flop != capture.name:
+                self.fail(line, f"latency is given for {flop}, but only the capture flop {capture.name} may have "
+                                f"a clock latency")
+
         steps = self.chain(launch, capture, drivers, readers)
         name = self.path.stem
         return Case(name, self.path, clock, launch, capture, steps, dict(self.wires), list(self.instances),
-                    drivers, readers)
+                    drivers, readers, latency)
 
     def inactive_value(self, flop, pin):
         ff = self.views[flop.cell].ff

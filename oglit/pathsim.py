@@ -52,6 +52,8 @@ class Nodes:
     net: dict
     far: dict
     open: dict
+    clock: str
+    capture_clock: str
 
 
 def nodes_of(case):
@@ -86,11 +88,15 @@ def nodes_of(case):
     for net, wire in sorted(case.wires.items(), key=lambda item: item[1].line):
         if wire.res > 0:
             far[net] = claim(f"{nets[net]}_far", f"the reading end of wire {net}", wire.line)
-    return Nodes(nets, far, unbound)
+    capture = claim(f"{case.capture.name.lower()}_clock", f"the clock pin of {case.capture.name}", case.capture.line)
+    return Nodes(nets, far, unbound, case.clock, capture)
 
 
-def pin_node(nodes, instance, pin):
+def pin_node(nodes, instance, pin, own_clock=False):
+    """SPICE node of a pin; with own_clock, the capture flop's clock pin is on a node of its own."""
     net = instance.pins.get(pin)
+    if own_clock and instance.role == "capture" and net == nodes.clock:
+        return nodes.capture_clock
     if net is None:
         return nodes.open[(instance.name, pin)]
     if net in TIE_NODES:
@@ -217,8 +223,15 @@ def source_lines(params, times, plan):
     vdd, thresholds, spacing, slew = params["vdd"], params["thresholds"], params["window"], params["clock_slew"]
     clock = sorted(times.edges + [edge + CLOCK_HIGH * spacing for edge in times.edges])
     data = [edge + DATA_TURN * spacing for edge in times.edges[:2]]
-    return "\n".join([f"Vclock {plan.clock} 0 PWL({ramps(clock, 0, slew, vdd, thresholds)})",
-                      f"Vdata {params['data_node']} 0 PWL({ramps(data, 0, slew, vdd, thresholds)})"])
+    lines = [f"Vclock {plan.clock} 0 PWL({ramps(clock, 0, slew, vdd, thresholds)})",
+             f"Vdata {params['data_node']} 0 PWL({ramps(data, 0, slew, vdd, thresholds)})"]
+
+    # A late capture clock is the same clock delayed by the case's latency
+    latency = params["case"].latency
+    if latency > 0:
+        late = [time + latency for time in clock]
+        lines.append(f"Vcapture {params['capture_node']} 0 PWL({ramps(late, 0, slew, vdd, thresholds)})")
+    return "\n".join(lines)
 
 
 # Measurements
@@ -301,9 +314,16 @@ def path_deck(params):
     nodes = nodes_of(case)
     plan = plan_of(case, nodes)
     times = timeline(params)
-    params = dict(params, data_node=nodes.net[case.data])
+    params = dict(params, data_node=nodes.net[case.data], capture_node=nodes.capture_clock)
+    lines, names = measure_lines(params, plan, times) if params.get("measures", True) else ([], [])
+    text = circuit_text(params, nodes, source_lines(params, times, plan), times.step, times.stop, lines,
+                        own_clock=case.latency > 0)
+    return Deck(params["title"], text, names, params["window"], check_path if names else None)
 
-    # Cells, with ties and supplies on their ports
+
+def instance_lines(params, nodes, own_clock):
+    """Cells, with ties and supplies on their ports."""
+    case = params["case"]
     instances = []
     for instance in case.instances:
         ports = []
@@ -311,13 +331,16 @@ def path_deck(params):
             if port in SUPPLIES:
                 ports.append(SUPPLIES[port])
             elif port in instance.inputs or port in instance.outputs:
-                ports.append(pin_node(nodes, instance, port))
+                ports.append(pin_node(nodes, instance, port, own_clock))
             else:
                 raise PathError(f"{case.path}:{instance.line}: port {port} of {instance.cell} is neither a pin "
                                 f"nor a supply")
         instances.append(f"x{instance.name.lower()} {' '.join(ports)} {instance.cell}")
+    return instances
 
-    # Wires as a pi, half the capacitance at each end
+
+def wire_lines(case, nodes):
+    """Wires as a pi, half the capacitance at each end."""
     wires = []
     for net, wire in sorted(case.wires.items(), key=lambda item: item[1].line):
         near = nodes.net[net]
@@ -326,16 +349,22 @@ def path_deck(params):
             wires.append(f"Rwire_{near} {near} {far} {wire.res:.6g}")
         if wire.cap > 0:
             wires += [f"Cwire_{near}_near {near} 0 {wire.cap / 2:.6g}", f"Cwire_{near}_far {far} 0 {wire.cap / 2:.6g}"]
+    return wires
 
+
+def circuit_text(params, nodes, sources, step, stop, measures, own_clock):
+    """A path deck of the case's cells and wires with the given sources and measurements."""
+    case = params["case"]
+    if stop / step > POINTS_LIMIT:
+        raise PathLimit(f"{params['title']}: a {stop:.4g} s transient at a {step:.4g} s step takes "
+                        f"{stop / step:.0f} points, more than the limit of {POINTS_LIMIT}")
     cells = list(dict.fromkeys(instance.cell for instance in case.instances))
     includes = "\n".join(f'.include "{params["netlists"][cell]}"' for cell in cells)
-    lines, names = measure_lines(params, plan, times) if params.get("measures", True) else ([], [])
-    text = render("path.sp", title=params["title"], models=params["models"], netlists=includes,
-                  temperature=params["temperature"], vdd=f"{params['vdd']:.6g}",
-                  sources=source_lines(params, times, plan), instances="\n".join(instances),
-                  wires="\n".join(wires) or "* none", step=f"{times.step:.6g}", stop=f"{times.stop:.6g}",
-                  measures="\n".join(lines))
-    return Deck(params["title"], text, names, params["window"], check_path if names else None)
+    return render("path.sp", title=params["title"], models=params["models"], netlists=includes,
+                  temperature=params["temperature"], vdd=f"{params['vdd']:.6g}", sources=sources,
+                  instances="\n".join(instance_lines(params, nodes, own_clock)),
+                  wires="\n".join(wire_lines(case, nodes)) or "* none", step=f"{step:.6g}", stop=f"{stop:.6g}",
+                  measures="\n".join(measures))
 
 
 def window_for(setup, clock_slew_ns, sta_arrival_ns):

@@ -448,9 +448,13 @@ def path_lines(paths):
     label = f"`oglit paths {paths['runfile']}` at OGLIT commit {paths.get('commit', 'unknown')}"
     lines = ["", "## Path timing", "",
              "Each path case is timed by OpenSTA on the corner's internal library and simulated as a whole in "
-             "one ngspice deck. The error is the STA arrival at the capture flop's D against the SPICE arrival, "
-             "relative to the SPICE arrival, and the bound is 10%. `build/report/paths.csv` holds every stage's "
-             "delay and slew beside the arrivals."]
+             "one ngspice deck. The arrival error is the STA arrival at the capture flop's D against the SPICE "
+             "arrival, relative to the SPICE arrival. The SPICE setup and hold slack are found by bisection on "
+             "the capture flop's clock edge in the path deck, and the slack error is STA's slack less SPICE's, "
+             "divided by the SPICE arrival of that edge. The bound is 10% on both. `build/report/paths.csv` "
+             "holds every stage's delay and slew beside the arrivals and slacks, and "
+             "`build/report/slack_error_CORNER.png` the slack error histogram of each corner.",
+             "", "![Slack error of every case, edge and kind at each supply](slack_error.png)"]
     return lines + compare.tables(paths["records"], label) + [""]
 
 

@@ -139,6 +139,11 @@ def write_sdc(case, path, period_ns, clock_slew_ns):
         f"set_clock_transition {number(clock_slew_ns)} [get_clocks {case.clock}]",
     ]
 
+    # A late capture clock is an ideal network latency on the capture flop's clock pin
+    if case.latency > 0:
+        lines.append(f"set_clock_latency {number(case.latency * 1e9)} "
+                     f"[get_pins {case.capture.name}/{clock_pin(case, case.capture)}]")
+
     # Tie-offs go on the unconnected pins, which OpenSTA takes without a warning
     tied = ties(case)
     lines += [f"set_case_analysis {value} [get_pins {name}/{pin}]" for name, pin, value in tied]
@@ -755,6 +760,7 @@ def time_case(case, liberty_path, folder, corner, clock_slew_ns):
         "period_ns": period,
         "setup_requirement_ns": requirement,
         "clock_slew_ns": clock_slew_ns,
+        "latency_ns": case.latency * 1e9,
         "sta_seconds": seconds,
         "files": {
             "verilog": str(files["verilog"]),

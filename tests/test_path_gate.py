@@ -11,11 +11,14 @@ from oglit import cli, compare
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def timed(corner, error):
+def timed(corner, error, slack_error=0.0):
     edges = {edge: {"sta_arrival_ns": 1.0 + error, "spice_arrival_ns": 1.0, "error": error,
                     "met": abs(error) <= compare.BOUND, "launch_edge": edge, "stages": []}
              for edge in compare.EDGES}
-    return {"case": "ci_path", "corner": corner, "vdd": 1.8, "status": compare.TIMED, "edges": edges}
+    slack = {edge: {kind: compare.judge_slack(0.3 + slack_error, 0.3, 1.0) for kind in compare.KINDS}
+             for edge in compare.EDGES}
+    return {"case": "ci_path", "corner": corner, "vdd": 1.8, "status": compare.TIMED, "edges": edges,
+            "slack": slack}
 
 
 @pytest.fixture
@@ -57,7 +60,7 @@ def test_path_not_timed_fails_the_gate(folder, monkeypatch, capsys):
     record = timed("tt_025C_0v90", 0.0)
     record.update(status=compare.NOT_TIMED, reason="sky130_fd_sc_hd__clkinv_8 A->Y has no cell_rise")
     assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.0), record]) == 1
-    assert "FAIL: ci_path at tt_025C_0v90: not timed" in capsys.readouterr().out
+    assert "FAIL: at tt_025C_0v90: ci_path not timed" in capsys.readouterr().out
 
 
 def test_pending_row_of_a_gated_path_fails(folder, monkeypatch, capsys):
@@ -77,3 +80,29 @@ def test_unreadable_pending_list_fails(folder, monkeypatch, capsys):
     (folder / "signoff" / "pending").unlink()
     assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.0)]) == 2
     assert "signoff/pending" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("error,status", [(0.099, 0), (0.101, 1)])
+def test_slack_just_inside_and_past_the_bound(folder, monkeypatch, capsys, error, status):
+    assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.0), timed("tt_025C_0v90", 0.0, error)]) == status
+    out = capsys.readouterr().out
+    if status:
+        assert "FAIL: at tt_025C_0v90: ci_path setup slack rise +10.10% of the path delay" in out
+        assert "FAIL: at tt_025C_0v90: worst setup slack +10.10% of the path delay" in out
+    assert (folder / "build" / "report" / "slack_error_tt_025C_0v90.png").is_file()
+
+
+def test_search_that_cannot_finish_fails_the_gate(folder, monkeypatch, capsys):
+    record = timed("tt_025C_0v90", 0.0)
+    record["slack"]["rise"]["hold"] = {"reason": "the trial passes at the bracket's low end"}
+    assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.0), record]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL: at tt_025C_0v90: ci_path hold slack rise not found (the trial passes at the bracket's low end)" in out
+    assert "FAIL: at tt_025C_0v90: least hold slack not found" in out
+
+
+def test_pending_row_of_a_gated_corner_figure_fails(folder, monkeypatch, capsys):
+    with open(folder / "signoff" / "pending", "a") as stream:
+        stream.write("path:tt_025C_0v90/worst-setup-slack  a listed miss\n")
+    assert run_gate(monkeypatch, [timed("tt_025C_1v80", 0.0), timed("tt_025C_0v90", 0.0)]) == 1
+    assert "path:tt_025C_0v90/worst-setup-slack" in capsys.readouterr().out

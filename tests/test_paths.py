@@ -36,6 +36,9 @@ REFUSALS = [
     ("pin_twice", 4, "pin A of U1 is bound twice"),
     ("unknown_keyword", 4, "unknown line 'gate'"),
     ("clock_as_data", 4, "U1/A2 reads the clock net CLK as data"),
+    ("latency_launch", 6, "only the capture flop FF1 may have a clock latency"),
+    ("latency_twice", 7, "a second latency line (the first on line 6)"),
+    ("latency_garbled", 6, "latency of FF1 is not a non-negative time: '-100p'"),
 ]
 
 
@@ -98,6 +101,11 @@ def test_own_cases_cover_the_issue(kit):
     ci = read(CASES / "ci_path.path", kit)
     used = {instance.short for instance in ci.instances}
     assert used <= {"dfrtp_4", "clkinv_8", "o311ai_2", "dlygate4sd3_1"}
+
+
+def test_latency_of_the_capture_flop(kit):
+    assert read(CASES / "hold_short.path", kit).latency == pytest.approx(450e-12)
+    assert read(CASES / "ci_path.path", kit).latency == 0.0
 
 
 def test_unused_output_is_accepted(kit):

@@ -129,6 +129,29 @@ def test_clock_and_data_sources_follow_the_toggle(setup):
     assert rises[0] < data_rise[0] < rises[1] < data_fall[0] < rises[2]
 
 
+def test_late_capture_clock_is_the_clock_delayed_by_the_latency(setup):
+    job, deck = deck_of(setup, PATH_CASES / "hold_short.path")
+    assert job.params["case"].latency == pytest.approx(450e-12)
+
+    def points(name):
+        card = element(deck.text, name)
+        numbers = [float(value) for value in " ".join(card[3:]).strip("PWL()").split()]
+        return list(zip(numbers[::2], numbers[1::2]))
+
+    clock, late = points("Vclock"), points("Vcapture")
+    print(f"clock {clock[:3]}, capture clock {late[:3]}")
+    assert element(deck.text, "Vcapture")[1] == "ff1_clock"
+    assert element(deck.text, "xff1")[1] == "ff1_clock" and element(deck.text, "xff0")[1] == "clk"
+    assert len(late) == len(clock)
+    for (time, volts), (later, level) in zip(clock[1:], late[1:]):
+        assert later == pytest.approx(time + 450e-12, abs=1e-15) and level == volts
+
+
+def test_no_latency_keeps_both_flops_on_the_clock(setup):
+    _, deck = deck_of(setup, PATH_CASES / "ci_path.path")
+    assert "Vcapture" not in deck.text and "ff1_clock" not in deck.text
+
+
 # Edges at the capture flop
 
 @pytest.mark.parametrize("name, at_capture", [("ci_path", "rise"), ("inverter_chain", "fall")])
@@ -154,6 +177,7 @@ def test_edge_at_the_capture_flop(setup, name, at_capture):
     ("net_supply_name", 4, "net VGND would be SPICE node vgnd, which is already a supply node"),
     ("instance_case_clash", 5, "instance u1 would be SPICE element xu1, which is already instance U1"),
     ("far_node_clash", 7, "the reading end of wire N2 would be SPICE node n2_far, which is already net N2_far"),
+    ("capture_clock_clash", 5, "the clock pin of FF1 would be SPICE node ff1_clock, which is already net FF1_clock"),
 ])
 def test_names_that_short_in_spice_are_refused(setup, name, line, message):
     path = OWN_CASES / f"{name}.path"

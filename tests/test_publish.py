@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from oglit import cli, liberty, publish, runfile
+from oglit import cli, compare, liberty, publish, runfile
 from oglit.kit import Kit
 from oglit.publish import PublishError
 
@@ -64,13 +64,15 @@ class Project:
         errors = errors or {}
         records = []
         for corner in self.run.path_corners:
-            edges = {}
+            edges, slack = {}, {}
             for edge in ("rise", "fall"):
                 error = errors.get((corner, edge), 0.01)
                 edges[edge] = {"sta_arrival_ns": 1.0 + error, "spice_arrival_ns": 1.0, "error": error,
                                "met": abs(error) <= 0.10, "launch_edge": edge, "stages": []}
+                slack[edge] = {kind: compare.judge_slack(0.3 + errors.get((corner, kind, edge), 0.01), 0.3, 1.0)
+                               for kind in ("setup", "hold")}
             records.append({"case": "ci_path", "corner": corner, "vdd": CORNERS[corner][2], "status": "timed",
-                            "liberty_sha256": self.written[corner]["sha256"], "edges": edges})
+                            "liberty_sha256": self.written[corner]["sha256"], "edges": edges, "slack": slack})
         path = self.build / "report" / "paths.json"
         path.write_text(json.dumps({"runfile": "runs/ci.toml", "records": records}))
         return path
@@ -431,6 +433,22 @@ def test_path_miss_leaves_the_corner_out(project, monkeypatch, capsys):
     assert "ci_path fall arrival -10.10% against SPICE" in corner["error"]
     assert rows["path:ci_path/tt_025C_0v90/fall"]["value"] == "-10.10%"
     assert "path:ci_path/tt_025C_1v80/rise" not in rows
+
+
+def test_slack_miss_leaves_the_corner_out(project, monkeypatch, capsys):
+    project.twin("publish_twin")
+    project.paths({("tt_025C_0v90", "hold", "rise"): 0.101})
+    monkeypatch.setattr(publish, "signoff_reference", project.rerun_with("publish_rerun_pass"))
+    assert cli.main(["publish", "runs/ci.toml", "--twin-exit", "1"]) == 0
+    print(capsys.readouterr().out)
+    assert sorted(path.name for path in (project.build / "lib").glob("oglit_*.lib")) == ["oglit_tt_025C_1v80.lib"]
+    rows = project.unmet()
+    corner = rows["oglit:liberty:tt_025C_0v90/present"]
+    assert "ci_path hold slack rise +10.10% of the path delay against SPICE" in corner["error"]
+    assert rows["path:ci_path/tt_025C_0v90/hold-slack-rise"]["value"] == "+10.10%"
+
+    # The least hold slack is STA's smaller fall slack against SPICE's, so it is met
+    assert "path:tt_025C_0v90/least-hold-slack" not in rows
 
 
 def test_publish_needs_the_path_report(project, capsys):

@@ -108,6 +108,14 @@ def test_sdc_of_ci_path(kit, tmp_path):
     assert len([line for line in lines if line.startswith("create_clock")]) == 1
 
 
+def test_sdc_of_a_late_capture_clock(kit, tmp_path):
+    lines = sta.write_sdc(read_case(kit, "hold_short"), tmp_path / "hold_short.sdc", 0.8, CLOCK_SLEW)
+    lines = lines.read_text().splitlines()
+    assert "set_clock_latency 0.45 [get_pins FF1/CLK]" in lines
+    ci_lines = sta.write_sdc(read_case(kit, "ci_path"), tmp_path / "ci_path.sdc", 2.5, CLOCK_SLEW).read_text()
+    assert "set_clock_latency" not in ci_lines
+
+
 @pytest.mark.parametrize("period, slew", [(0.0, 0.028), (2.5, -0.028), (math.nan, 0.028), (2.5, math.inf)])
 def test_sdc_refuses_a_bad_number(kit, tmp_path, period, slew):
     case = read_case(kit, "ci_path")
@@ -234,6 +242,20 @@ def test_edge_at_the_capture_flop(kit, tmp_path, name, inverting):
             flipped = {"rise": "fall", "fall": "rise"}[edge]
             assert launch == (edge if inverting % 2 == 0 else flipped)
             assert [stage["to_edge"] for stage in path["stages"][1:]] == case.edges(launch)
+
+
+def test_latency_moves_both_slacks_and_not_the_period(kit, tmp_path):
+    case = read_case(kit, "hold_short")
+    late = sta.time_case(case, LIB_1V80, tmp_path / "late", "tt_025C_1v80", CLOCK_SLEW)
+    case.latency = 0.0
+    early = sta.time_case(case, LIB_1V80, tmp_path / "early", "tt_025C_1v80", CLOCK_SLEW)
+    assert late["latency_ns"] == pytest.approx(0.45) and early["latency_ns"] == 0.0
+    assert late["period_ns"] == pytest.approx(early["period_ns"], rel=1e-9)
+    for edge in sta.EDGES:
+        setup = late["edges"][edge]["max"]["slack_ns"] - early["edges"][edge]["max"]["slack_ns"]
+        hold = late["edges"][edge]["min"]["slack_ns"] - early["edges"][edge]["min"]["slack_ns"]
+        print(f"{edge}: setup slack {setup:+.6f} ns, hold slack {hold:+.6f} ns with the latency")
+        assert setup == pytest.approx(0.45, abs=2e-6) and hold == pytest.approx(-0.45, abs=2e-6)
 
 
 def test_ci_path_at_0v90(kit, tmp_path):
