@@ -68,8 +68,13 @@ fails or leaves its budget, and *low* where only a report is affected.
    * - R8
      - The slack comparison cannot fail.
      - high
-     - Not built yet.
-     - ``paths:spice`` in the pending list.
+     - SPICE slack is found by bisection on the capture flop's clock in trial decks of the path's own
+       cells and wires, and each slack error is divided by the SPICE path delay, so a long slack cannot
+       hide it. A search whose bracket does not hold, or that runs past its count limit, fails loudly.
+     - ``test_slack.py`` (pass criterion on both sides of each limit, brackets that do not hold, the
+       count limit), ``test_compare.py`` (bound just inside and past, worst and least in both orders),
+       ``test_path_gate.py::test_slack_just_inside_and_past_the_bound``,
+       ``test_path_gate.py::test_search_that_cannot_finish_fails_the_gate``.
    * - R9
      - Monte Carlo tails overrun the window and extreme quantiles are only extremes.
      - high
@@ -218,8 +223,9 @@ The third reading followed the move that leaves the diffusion resistance of each
        ``make ci-sample``), and so does a pending row that names a gated case and corner. The propagation
        is not built yet.
      - ``test_path_gate.py::test_path_not_timed_fails_the_gate``,
-       ``test_path_gate.py::test_pending_row_of_a_gated_path_fails``; ``montecarlo:estimate`` in the pending
-       list. The slack bisection's own failure waits for the slack step (``paths:spice``).
+       ``test_path_gate.py::test_pending_row_of_a_gated_path_fails``,
+       ``test_path_gate.py::test_search_that_cannot_finish_fails_the_gate``; ``montecarlo:estimate`` in the
+       pending list.
    * - R21
      - A network chosen for tt can push ss further from the kit.
      - high
@@ -237,9 +243,11 @@ The third reading followed the move that leaves the diffusion resistance of each
      - Path arrival is compared with an independent deck written by test code (its own parser, deck and
        crossings of the same netlists) within 2% of the path delay at tt_025C_0v90 for both edges, on the
        CI case ``tests/cases/paths/ci_path.path``, whose rise and fall arrivals differ by more than 4%.
-       The ramp chain is reported beside it as a figure. SPICE slack waits for the slack step.
-     - ``test_path_check.py`` (marked ``after_run``, run in the ``sweep`` stage); ``paths:spice`` and
-       ``paths:timed`` in the pending list for the slack half.
+       The ramp chain is reported beside it as a figure. One setup and one hold slack of the CI case at
+       tt_025C_0v90 are found again by a direct time sweep of the capture flop's clock in a deck of the
+       test code, within one bisection step or 2% of the path delay.
+     - ``test_path_check.py`` and ``test_slack_sweep.py`` (marked ``after_run``, run in the ``sweep``
+       stage).
 
 Fourth review
 -------------

@@ -289,9 +289,26 @@ def measure_paths(run, folder):
     if untimed:
         raise BenchError(f"path cases not timed, so their decks cannot be counted: {'; '.join(untimed)}")
     row = {"records": records, "wall": wall, "cpu": cpu, "decks": cache_entries(folder) - entries,
-           "failed": failed_runs(folder) - failures}
-    log(f"paths: {row['decks']} decks for {len(records)} cases and corners, {cpu:.1f} core-s in {wall:.1f} s")
+           "failed": failed_runs(folder) - failures, "trials": slack_trials(records)}
+    log(f"paths: {row['decks']} decks for {len(records)} cases and corners, {row['trials']} of them slack trials, "
+        f"{cpu:.1f} core-s in {wall:.1f} s")
     return row
+
+
+def slack_trials(records):
+    """Trial decks of every slack search of the records; a search without its count stops the bench."""
+    count = 0
+    for record in records:
+        edges = record.get("spice_slack", {}).get("edges")
+        if not isinstance(edges, dict):
+            raise BenchError(f"{record['case']} at {record['corner']}: no slack searches to count")
+        for edge in edges.values():
+            for search in edge.values():
+                if not isinstance(search.get("trials"), int):
+                    raise BenchError(f"{record['case']} at {record['corner']}: a slack search without its "
+                                     f"trial count ({search.get('error', 'no error given')})")
+                count += search["trials"]
+    return count
 
 
 def path_points(kit, run, records, folder):
@@ -833,8 +850,8 @@ def path_report(path_run, costs, repeats):
         return ["", "## Path cases", "", "The run file names no path cases."]
     lines = ["", "## Path cases", "",
              f"`oglit paths` on the fresh build timed {len(path_run['records'])} cases and corners with "
-             f"{path_run['decks']} decks, the path decks and the ramp chains' arc decks together "
-             f"({path_run['failed']} runs without a result), in "
+             f"{path_run['decks']} decks, the path decks, the ramp chains' arc decks and "
+             f"{path_run['trials']} slack trial decks together ({path_run['failed']} runs without a result), in "
              f"{path_run['cpu']:.1f} core-seconds of ngspice and {path_run['wall']:.1f} s, OpenSTA included. "
              "Each path deck is then timed against a bare transient of the same deck, as a table point is, "
              f"{repeats} times each.", ""]

@@ -283,6 +283,18 @@ def test_path_case_not_timed_stops_the_count(tmp_path, monkeypatch):
         bench.measure_paths(run, tmp_path)
 
 
+def test_slack_trials_are_counted_and_a_failed_search_stops_the_count():
+    search = {"slack_ns": 0.3, "trials": 8}
+    record = {"case": "ci_path", "corner": "tt_025C_0v90",
+              "spice_slack": {"edges": {edge: {"setup": dict(search), "hold": dict(search)} for edge in ("rise", "fall")}}}
+    assert bench.slack_trials([record, record]) == 2 * 4 * 8
+    record["spice_slack"]["edges"]["fall"]["hold"] = {"error": "the trial fails at the bracket's high end"}
+    with pytest.raises(bench.BenchError, match="a slack search without its trial count \\(the trial fails"):
+        bench.slack_trials([record])
+    with pytest.raises(bench.BenchError, match="ci_path at tt_025C_0v90: no slack searches to count"):
+        bench.slack_trials([{"case": "ci_path", "corner": "tt_025C_0v90"}])
+
+
 def test_failed_path_step_stops_the_count(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.cli, "main", lambda argv: 1)
     with pytest.raises(bench.BenchError, match="oglit paths runs/ci.toml exited with 1"):
@@ -290,11 +302,12 @@ def test_failed_path_step_stops_the_count(tmp_path, monkeypatch):
 
 
 def test_path_report_names_the_ratio():
-    path_run = {"records": [{}, {}], "decks": 2, "failed": 0, "cpu": 12.5, "wall": 9.0}
+    path_run = {"records": [{}, {}], "decks": 34, "failed": 0, "cpu": 12.5, "wall": 9.0, "trials": 32}
     costs = [{"title": "ci_path at tt_025C_0v90 clock slew 0.53 ns", "full": 11.0, "bare": 10.0, "ratio": 1.1}]
     lines = bench.path_report(path_run, costs, 5)
     print("\n".join(lines))
-    assert "timed 2 cases and corners with 2 decks, the path decks and the ramp chains' arc decks" in "\n".join(lines)
+    assert ("timed 2 cases and corners with 34 decks, the path decks, the ramp chains' arc decks and 32 slack "
+            "trial decks together") in "\n".join(lines)
     assert "| ci_path at tt_025C_0v90 clock slew 0.53 ns | 11.000 | 10.000 | 1.100 |" in lines
     assert bench.path_report(None, [], 5)[-1] == "The run file names no path cases."
 

@@ -258,6 +258,14 @@ def test_latency_moves_both_slacks_and_not_the_period(kit, tmp_path):
         assert setup == pytest.approx(0.45, abs=2e-6) and hold == pytest.approx(-0.45, abs=2e-6)
 
 
+def test_hold_critical_case_has_little_hold_slack(kit, tmp_path):
+    _, result = timed(kit, "hold_short", LIB_1V80, tmp_path)
+    shares = {edge: result["edges"][edge]["min"]["slack_ns"] / result["edges"][edge]["min"]["arrival_ns"]
+              for edge in sta.EDGES}
+    print(f"hold slack over path delay at 1.80 V: {shares}")
+    assert 0 < min(shares.values()) < 0.2
+
+
 def test_ci_path_at_0v90(kit, tmp_path):
     slew = sta.smallest_index_slew(LIB_0V90)
     assert sta.smallest_index_slew(INTERNAL_0V90) == slew

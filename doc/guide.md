@@ -119,7 +119,9 @@ A path case is a text file with one instance per line: a launch flop, the combin
     capture FF1  sky130_fd_sc_hd__dfrtp_4      CLK=CLK D=N4 RESET_B=1 Q=Q1
     net     N3   cap=5f res=20
 
-A case is one chain from the launch flop's Q to the capture flop's D. Each stage reads exactly one net of the chain and has its other inputs tied, and the ties must let the path input reach the output. An output may drive a net that nothing reads (fa_2's COUT in `tests/cases/paths/adder_sum.path`). The launch flop's D is driven by the testbench, and the flops' RESET_B must be tied to 1. A `net` line gives a wire's capacitance and resistance, with the usual SPICE scale letters. The reader (`oglit/paths.py`) refuses a case with the file and line for an unknown cell, pin or net, an unbound input, a net driven twice, a net read but never driven, a missing or second launch or capture flop, a duplicate instance, a loop, a stage off the chain, a tie that blocks the path, or a garbled `net` value. Each refusal has its own file under `tests/cases/paths/refused/`.
+A case is one chain from the launch flop's Q to the capture flop's D. Each stage reads exactly one net of the chain and has its other inputs tied, and the ties must let the path input reach the output. An output may drive a net that nothing reads (fa_2's COUT in `tests/cases/paths/adder_sum.path`). The launch flop's D is driven by the testbench, and the flops' RESET_B must be tied to 1. A `net` line gives a wire's capacitance and resistance, with the usual SPICE scale letters. A `latency` line delays the capture flop's clock by an ideal network latency (`latency FF1 450p`), which the SDC gives as `set_clock_latency` on FF1's clock pin and the path deck as a second clock source. Only the capture flop may have one, so arrivals stay measured from the launch edge. The reader (`oglit/paths.py`) refuses a case with the file and line for an unknown cell, pin or net, an unbound input, a net driven twice, a net read but never driven, a missing or second launch or capture flop, a duplicate instance, a loop, a stage off the chain, a tie that blocks the path, a garbled `net` value, or a `latency` line that is garbled, repeated or not on the capture flop. Each refusal has its own file under `tests/cases/paths/refused/`.
+
+The hold-critical case `tests/cases/paths/hold_short.path` (the launch flop, one clkinv_8 and the capture flop) has a latency of 450 ps, so that its least hold slack at 1.80 V is a small share of its path delay. Note that an ideal latency moves STA's and SPICE's hold slack by the same amount, so it does not change the hold slack error by itself.
 
 A run file names its cases and, optionally, the corners that time them:
 
@@ -127,13 +129,32 @@ A run file names its cases and, optionally, the corners that time them:
     cases = ["tests/cases/paths/*.path"]
     corners = ["tt_025C_1v80", "tt_025C_0v90"]
 
-`oglit paths RUNFILE` (run by `make run` and `make ci-sample` between `oglit run` and the publish step) times every case at every path corner in three steps.
+`oglit paths RUNFILE` (run by `make run` and `make ci-sample` between `oglit run` and the publish step) times every case at every path corner in four steps.
 
 | step | what is done |
 |---|---|
 | STA (`oglit/sta.py`) | A Verilog netlist, an SDC and a SPEF are written under `build/paths/CORNER/CASE/`. The SDC has one clock on CLK whose transition is the corner's smallest index slew, and the tied pins are set with `set_case_analysis` and `set_disable_timing`. OpenSTA reads the internal library and runs `report_checks` to FF1/D for each edge, for max and min paths, as JSON and as text. The period is then set to 1.25 times the setup requirement (max arrival plus FF1's setup time) and the checks are run again. The SDF that `write_sdf` writes is read back in a fresh OpenSTA session. |
 | SPICE (`oglit/pathsim.py`, `oglit/decks/path.sp`) | One deck holds every instance of the case from the extracted netlists, each wire as the SPEF's pi (the resistance between the driving and the reading pin, half the capacitance at each end), CLK as an ideal ramp of the SDC's slew and D0 toggling, so that a first clock edge loads 0, the second launches a rising and the third a falling edge. It measures the arrival (CLK at 50% to FF1/D at 50%) for both edges and every stage's delay and slew. The clock edges are three STA arrivals plus two clock ramps apart, the step is the transient over 2,000 but no more than a tenth of the clock ramp, and the spacing is doubled, at most three times, until every path node has settled within 10% of its rail in each launch window. |
-| compare (`oglit/compare.py`) | For each case, corner and edge at FF1/D, the STA arrival is compared with the SPICE arrival, relative to the SPICE arrival, with a bound of 10%. |
+| SPICE slack (`oglit/slack.py`) | Setup and hold slack of each edge at FF1/D are found by bisection on the time of FF1's clock edge in trial decks of the same cells and wires, with FF1 on a clock source of its own (see below). |
+| compare (`oglit/compare.py`) | For each case, corner and edge at FF1/D, the STA arrival is compared with the SPICE arrival, relative to the SPICE arrival, and STA's setup slack (from the max report) and hold slack (from the min report) with SPICE's, divided by the SPICE arrival of that edge. At each corner the worst setup slack (the smallest over every case and edge) and the least hold slack are compared in the same way, STA's smallest against SPICE's smallest, divided by the SPICE arrival of the path and edge that SPICE found smallest. The bound is 10% on every figure. |
+
+### SPICE slack
+
+A trial deck first clocks both flops into a known state, because an uncleared dfrtp_4 can start between its rails, then launches the new data at FF0 and clocks FF1 once more at a trial time after the launch edge. Its clock edges are two SPICE arrivals plus two clock ramps apart, and FF1 is given three clock-to-Q delays plus two clock ramps to respond.
+
+| kind | FF1 before the trial edge | passes when | slack |
+|---|---|---|---|
+| setup | holds the old value | Q switches to the new value | period plus latency less the trial time at the boundary |
+| hold | holds the new value, and the path holds the old one | Q switches back to the old value before the new data disturbs it | trial time at the boundary less the latency |
+
+A trial passes by the flop flow's own criterion: FF1's Q ends within 10% of its rail, crosses mid-rail once, and its clock-to-Q stays under 1.1 times the reference, which is the clock-to-Q of the bracket's passing end. Before the trial edge, FF1/D must hold the old value and FF1/Q its prior value within 10% of the rail, or the spacing is doubled, at most three times. The time step is the transient over 2,000 but no more than a fifth of the clock ramp, the flop flow's rule for its constraint trials.
+
+| kind | failing end | passing end |
+|---|---|---|
+| setup | 0.75 path delays after the launch edge | 1.75 path delays |
+| hold | 1.25 path delays | the launch edge itself |
+
+The path delay is the SPICE arrival of the edge. Both ends are run first, and the search fails loudly when the failing end passes or the passing end fails. The bracket is then halved until it is no wider than 2% of the path delay, which takes six halvings, and more than eight is an error. The slack is reported at the failing end of the last bracket, so the capture edge moved earlier by the setup slack, or skewed later by the hold slack, fails. Every open search takes one trial per round, and all searches of all cases and corners share the rounds.
 
 Any warning or error from OpenSTA, a missing figure in the internal library, or a deck that does not finish leaves the case at that corner not timed, with the reason. A figure is missing when the library lacks a stage's arc from its path input, one of that arc's four tables, the launch flop's clock-to-Q arc or the capture flop's setup or hold check, and the reason names the cell, the arc and the figure.
 
@@ -141,12 +162,13 @@ The results go to `build/report/`:
 
 | file | contents |
 |---|---|
-| `paths.json` | every record: the STA and SPICE results, the comparison, and the ramp chain |
-| `paths.csv` | per case, corner and edge, the arrival row and one row per stage with STA and SPICE delay and slew |
+| `paths.json` | every record: the STA and SPICE results, each slack search with its bracket, steps and trial decks, the comparison, and the ramp chain |
+| `paths.csv` | per case, corner and edge, the arrival row, a row each for setup and hold slack, and one row per stage with STA and SPICE delay and slew; per corner, a row each for the worst setup and least hold slack |
 | `path_error_CORNER.png` | histogram of the arrival errors of a corner, with the bound marked |
-| `report.md`, `unmet.csv` | a table of arrivals per supply, and every miss |
+| `slack_error_CORNER.png`, `slack_error.png` | histogram of the setup and hold slack errors of a corner, and of every corner in one figure |
+| `report.md`, `unmet.csv` | a table of arrivals and one of slacks per supply, and every miss |
 
-The gate is judged on the internal library, before anything is left out. With `--gate`, as `make ci-sample` runs it, any miss or any case that was not timed fails the step, and so does a row of `signoff/pending` that names a gated case and corner, because a timed-path miss is never accepted as a pending row. Without it, as in `make run`, a miss is a finding: it goes into `unmet.csv` as `path:CASE/CORNER/EDGE` (or `path:CASE/CORNER/not-timed`), and the publish step leaves the corner out of the published library with the figure `timed paths`.
+The gate is judged on the internal library, before anything is left out. With `--gate`, as `make ci-sample` runs it, any miss, any case that was not timed and any slack search that did not finish fails the step, and so does a row of `signoff/pending` that names a gated case and corner or a gated corner's worst or least slack, because a timed-path miss is never accepted as a pending row. Without it, as in `make run`, a miss is a finding: it goes into `unmet.csv` as `path:CASE/CORNER/EDGE`, `path:CASE/CORNER/KIND-slack-EDGE`, `path:CORNER/worst-setup-slack`, `path:CORNER/least-hold-slack` or `path:CASE/CORNER/not-timed`, and the publish step leaves the corner out of the published library with the figure `timed paths`.
 
 Note that OpenSTA 3.1.0 passes on the slew of every arc between a stage's two pins, including the default arc and `when` arcs that case analysis turns off, while it takes the delay from the arc whose condition holds. The next stage therefore sees the largest slew of the pin's arcs in max paths and the smallest in min paths. The delay of a stage that follows fa_2, mux4_1 or o311ai_2 through B1 or C1 can be off by that much, and so min and max arrivals of such a case differ. `tests/test_sta.py` holds this behaviour on a made-up library.
 
