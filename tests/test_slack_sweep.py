@@ -305,7 +305,7 @@ def test_sources_land_on_the_plan(netlists, tmp_path):
     assert [moment for moment, direction in capture if direction == "rise"] == pytest.approx(
         [first, first + gap, first + 2 * gap + 100e-9])
     assert data == [(pytest.approx(first + gap / 4), "fall"), (pytest.approx(first + 1.25 * gap), "rise")]
-    assert plan.step == pytest.approx(plan.ramp / 10)
+    assert plan.step == pytest.approx(plan.ramp / 5)
     assert plan.stop == pytest.approx(plan.trial + 0.5 * 105e-9)
 
 

@@ -326,6 +326,8 @@ def test_garbled_json_report_fails(kit, tmp_path, monkeypatch):
     ("garbled.json", "not a JSON report"),
     ("no_checks.json", "no path to FF1/D"),
     ("no_slew.json", "garbled check"),
+    ("no_slack.json", r"garbled check \(KeyError: 'slack'\)"),
+    ("garbled_slack.json", "garbled check .*slack is '5.3e-10 \\(MET\\)', not a number"),
     ("absent.json", "OpenSTA wrote no JSON report"),
 ])
 def test_json_report_reader_refuses(name, problem):
