@@ -400,31 +400,45 @@ def draw(corner, records, path):
     return Path(path)
 
 
-def draw_slack(corner, records, path):
-    """Histogram of the setup and hold slack errors of one corner, in percent of the path delay."""
-    values = {kind: [100 * entry["error"] for record in records if record["status"] == TIMED
-                     for edge, other, entry in slack_entries(record) if other == kind and "reason" not in entry]
-              for kind in KINDS}
-    figure = Figure(figsize=(6.4, 4.0), dpi=100, layout="constrained")
-    axis = figure.subplots()
-    count = sum(len(found) for found in values.values())
-    axis.set_title(f"path slack, STA against SPICE, {corner} ({count} slacks)", fontsize=10)
-    axis.set_xlabel("error (% of the SPICE path delay)", fontsize=8)
-    axis.set_ylabel("count", fontsize=8)
+def slack_errors(records):
+    """Slack errors in percent of the path delay, by kind, of every slack found in the records."""
+    return {kind: [100 * entry["error"] for record in records if record["status"] == TIMED
+                   for _, other, entry in slack_entries(record) if other == kind and "reason" not in entry]
+            for kind in KINDS}
+
+
+def slack_histogram(axis, values, bins, size):
+    """Stacked setup and hold histogram on one axis, with the bound marked."""
     every = [value for found in values.values() for value in found]
     if every:
         low, high = min(every + [-100 * BOUND]), max(every + [100 * BOUND])
-        axis.hist([values[kind] for kind in KINDS], bins=20, range=(low - 1, high + 1), stacked=True,
+        axis.hist([values[kind] for kind in KINDS], bins=bins, range=(low - 1, high + 1), stacked=True,
                   color=["tab:blue", "tab:orange"], label=list(KINDS))
-        axis.legend(fontsize=8)
     else:
-        axis.text(0.5, 0.5, "no slack found", ha="center", va="center", transform=axis.transAxes)
+        axis.text(0.5, 0.5, "no slack found", ha="center", va="center", transform=axis.transAxes, fontsize=size)
     for limit in (-100 * BOUND, 100 * BOUND):
         axis.axvline(limit, color="black", linestyle="--", linewidth=0.8)
+    return len(every)
+
+
+def save(figure, path):
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
     Path(path).write_bytes(buffer.getvalue())
     return Path(path)
+
+
+def draw_slack(corner, records, path):
+    """Histogram of the setup and hold slack errors of one corner, in percent of the path delay."""
+    figure = Figure(figsize=(6.4, 4.0), dpi=100, layout="constrained")
+    axis = figure.subplots()
+    count = slack_histogram(axis, slack_errors(records), 20, 10)
+    axis.set_title(f"path slack, STA against SPICE, {corner} ({count} slacks)", fontsize=10)
+    axis.set_xlabel("error (% of the SPICE path delay)", fontsize=8)
+    axis.set_ylabel("count", fontsize=8)
+    if count:
+        axis.legend(fontsize=8)
+    return save(figure, path)
 
 
 def slack_panels(records, path):
@@ -438,28 +452,13 @@ def slack_panels(records, path):
         if index >= len(corners):
             axis.set_axis_off()
             continue
-        corner = corners[index]
-        values = {kind: [100 * entry["error"] for record in records
-                         if record["corner"] == corner and record["status"] == TIMED
-                         for _, other, entry in slack_entries(record) if other == kind and "reason" not in entry]
-                  for kind in KINDS}
-        every = values["setup"] + values["hold"]
-        axis.set_title(f"{corner} ({len(every)} slacks)", fontsize=8)
+        here = [record for record in records if record["corner"] == corners[index]]
+        count = slack_histogram(axis, slack_errors(here), 16, 8)
+        axis.set_title(f"{corners[index]} ({count} slacks)", fontsize=8)
         axis.tick_params(labelsize=7)
-        if every:
-            low, high = min(every + [-100 * BOUND]), max(every + [100 * BOUND])
-            axis.hist([values[kind] for kind in KINDS], bins=16, range=(low - 1, high + 1), stacked=True,
-                      color=["tab:blue", "tab:orange"], label=list(KINDS))
-        else:
-            axis.text(0.5, 0.5, "no slack found", ha="center", va="center", transform=axis.transAxes, fontsize=8)
-        for limit in (-100 * BOUND, 100 * BOUND):
-            axis.axvline(limit, color="black", linestyle="--", linewidth=0.8)
     axes.flat[0].legend(fontsize=7)
     figure.supxlabel("slack error, STA against SPICE (% of the SPICE path delay)", fontsize=8)
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    Path(path).write_bytes(buffer.getvalue())
-    return Path(path)
+    return save(figure, path)
 
 
 def histograms(records, folder):

@@ -227,6 +227,19 @@ def deck(case, vdd, temperature_c, ramp, timeline, netlist_folder, model_file):
               f"Vclock {net_node(case.clock)} 0 PWL({pwl(timeline.clock, ramp, vdd)})",
               f"Vdata {net_node(launch.pins['D'])} 0 PWL({pwl(timeline.data, ramp, vdd)})", ""]
 
+    lines += circuit_lines(case, netlists)
+    vectors = " ".join(f"v({net_node(net)})" for net in watched_nets(case))
+    lines += ["", f".tran {timeline.step:.6e} {timeline.stop:.6e} 0 {timeline.step:.6e}", "",
+              ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {WAVES} {vectors}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def circuit_lines(case, netlists, clocks=None):
+    """Instances and wires of a case; clocks maps an instance name to a clock node of its own."""
+    clocks = clocks or {}
+    lines = []
+
     # Instances in port order, outputs of a wire onto its driver end
     for instance in case.instances:
         ports = subckt_ports(netlists[instance.cell], instance.cell)
@@ -238,6 +251,9 @@ def deck(case, vdd, temperature_c, ramp, timeline, netlist_folder, model_file):
                 continue
             if port not in instance.pins:
                 raise CheckError(f"{case.path} line {instance.line}: pin {port} of {instance.name} is unbound")
+            if port == "CLK" and instance.name in clocks:
+                nodes.append(clocks[instance.name])
+                continue
             net = instance.pins[port]
             wired = port in outputs and net in case.wires and case.wires[net]["res"] > 0
             nodes.append(driver_node(net) if wired else net_node(net))
@@ -252,12 +268,7 @@ def deck(case, vdd, temperature_c, ramp, timeline, netlist_folder, model_file):
             lines.append(f"Cwire_{name}_read {net_node(net)} 0 {values['cap'] / 2:.6e}")
         elif values["cap"] > 0:
             lines.append(f"Cwire_{name} {net_node(net)} 0 {values['cap']:.6e}")
-
-    vectors = " ".join(f"v({net_node(net)})" for net in watched_nets(case))
-    lines += ["", f".tran {timeline.step:.6e} {timeline.stop:.6e} 0 {timeline.step:.6e}", "",
-              ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {WAVES} {vectors}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def watched_nets(case):

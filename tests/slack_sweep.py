@@ -6,8 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import path_check
-from path_check import (MIDDLE, POWER_NODES, SETTLED, CheckError, crossings, driver_node, is_number, net_node,
-                        output_pins, ramp_length, subckt_ports, value_before)
+from path_check import MIDDLE, SETTLED, CheckError, crossings, is_number, net_node, ramp_length, value_before
 
 CHECKS = ("setup", "hold")
 CAPTURE_CLOCK = "clock_ff1"
@@ -218,34 +217,7 @@ def deck(bench, plan):
               f"Vcapture {CAPTURE_CLOCK} 0 PWL({pwl(0, plan.capture_clock, ramp, vdd)})",
               f"Vdata {net_node(launch.pins['D'])} 0 PWL({pwl(plan.levels.first, plan.data, ramp, vdd)})", ""]
 
-    # Bind instances by port order, FF1's clock onto its own source
-    for instance in case.instances:
-        ports = subckt_ports(netlists[instance.cell], instance.cell)
-        outputs = output_pins(ports)
-        nodes = []
-        for port in ports:
-            if port in POWER_NODES:
-                nodes.append(POWER_NODES[port])
-                continue
-            if port not in instance.pins:
-                raise CheckError(f"{case.path} line {instance.line}: pin {port} of {instance.name} is unbound")
-            if instance is capture and port == "CLK":
-                nodes.append(CAPTURE_CLOCK)
-                continue
-            net = instance.pins[port]
-            wired = port in outputs and net in case.wires and case.wires[net]["res"] > 0
-            nodes.append(driver_node(net) if wired else net_node(net))
-        lines.append(f"X{instance.name} {' '.join(nodes)} {instance.cell}")
-
-    # Add wires as a pi
-    for net, values in case.wires.items():
-        name = net.lower()
-        if values["res"] > 0:
-            lines.append(f"Rwire_{name} {driver_node(net)} {net_node(net)} {values['res']:.6g}")
-            lines.append(f"Cwire_{name}_drive {driver_node(net)} 0 {values['cap'] / 2:.6e}")
-            lines.append(f"Cwire_{name}_read {net_node(net)} 0 {values['cap'] / 2:.6e}")
-        elif values["cap"] > 0:
-            lines.append(f"Cwire_{name} {net_node(net)} 0 {values['cap']:.6e}")
+    lines += path_check.circuit_lines(case, netlists, {capture.name: CAPTURE_CLOCK})
 
     vectors = " ".join(column(net) for net in watched(case))
     lines += ["", f".tran {plan.step:.6e} {plan.stop:.6e} 0 {plan.step:.6e}", "",
