@@ -298,8 +298,9 @@ the plans for CI's room, the sigma tables and the sigma gate.
      - The CI room rule lets a gate stay out of CI for time.
      - high
      - Only a part that adds coverage beyond the fixed gated set may stay out for time: today mux4_1 and
-       fa_2. The gated set (kit median at tt_025C_1v80, arcs, timed paths at both CI corners, the faults)
-       stays in CI, and the slacks, the shared-draw test and the sigma comparison join it when built.
+       fa_2. The gated set (kit median at tt_025C_1v80, arcs, timed paths with their arrivals and slacks
+       at both CI corners, the faults) stays in CI, and the shared-draw test and the sigma comparison join
+       it when built.
      - ``.ci/run`` under ``taskset -c 0,1`` with the gated set whole, its wall time in the closing note;
        the four ``present`` rows of mux4_1 and fa_2 in the pending list.
    * - R28

@@ -1,7 +1,7 @@
 <!-- Written by `oglit results runs/default.toml`; edit its generator, oglit/results.py, rather than this file. -->
 # Results of the default run
 
-These are the results of run file `runs/default.toml` at OGLIT commit ce7cb2e7816c, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
+These are the results of run file `runs/default.toml` at OGLIT commit c643b4b99939, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
 
 ## Supplies
 
@@ -175,19 +175,21 @@ These corners were not compared with the kit:
 
 ![tt_025C_0v70: table against ngspice](arc_error.png)
 
-Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit ce7cb2e7816c.
+Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit c643b4b99939.
 
 ![tt_025C_1v80: tables against the kit](kit_error.png)
 
-Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit ce7cb2e7816c.
+Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit c643b4b99939.
 
 ## Path timing
 
-Each path case is timed by OpenSTA on the corner's internal library and simulated as a whole in one ngspice deck. The error is the STA arrival at the capture flop's D against the SPICE arrival, relative to the SPICE arrival, and the bound is 10%. `build/report/paths.csv` holds every stage's delay and slew beside the arrivals.
+Each path case is timed by OpenSTA on the corner's internal library and simulated as a whole in one ngspice deck. The arrival error is the STA arrival at the capture flop's D against the SPICE arrival, relative to the SPICE arrival. The SPICE setup and hold slack are found by bisection on the capture flop's clock edge in the path deck, and the slack error is STA's slack less SPICE's, divided by the SPICE arrival of that edge. The bound is 10% on both. `build/report/paths.csv` holds every stage's delay and slew beside the arrivals and slacks, and `build/report/slack_error_CORNER.png` the slack error histogram of each corner.
+
+![Slack error of every case, edge and kind at each supply](slack_error.png)
 
 ### tt_025C_1v80
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -199,16 +201,40 @@ Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT c
 | ci_path | fall | 1.284 | 1.288 | -0.36% | yes | 1.279 |
 | example | rise | 1.022 | 1.019 | +0.22% | yes | 1.021 |
 | example | fall | 1.189 | 1.185 | +0.38% | yes | 1.181 |
-| hold_short | rise | 0.5757 | 0.5669 | +1.55% | yes | 0.5678 |
+| hold_short | rise | 0.5757 | 0.5668 | +1.57% | yes | 0.5678 |
 | hold_short | fall | 0.4707 | 0.4666 | +0.88% | yes | 0.4665 |
 | inverter_chain | rise | 0.6768 | 0.6817 | -0.71% | yes | 0.678 |
 | inverter_chain | fall | 0.5731 | 0.5815 | -1.45% | yes | 0.5782 |
 | mux_select | rise | 1.045 | 1.001 | +4.47% | yes | 1.007 |
 | mux_select | fall | 0.6834 | 0.6848 | -0.19% | yes | 0.675 |
 
+Setup and hold slack in ns, with the error in percent of the SPICE path delay.
+
+| case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
+|---|---|---|---|---|---|---|---|
+| adder_carry | rise | 0.7387 | 0.7463 | -0.66% | 1.208 | 1.216 | -0.70% |
+| adder_carry | fall | 0.3979 | 0.4372 | -2.73% | 1.499 | 1.49 | +0.62% |
+| adder_sum | rise | 0.2962 | 0.3338 | -3.49% | 1.129 | 1.139 | -0.90% |
+| adder_sum | fall | 0.6182 | 0.6327 | -1.98% | 0.77 | 0.7737 | -0.51% |
+| ci_path | rise | 0.3674 | 0.3617 | +0.41% | 1.427 | 1.437 | -0.75% |
+| ci_path | fall | 0.4243 | 0.4279 | -0.28% | 1.321 | 1.334 | -0.97% |
+| example | rise | 0.5662 | 0.5781 | -1.17% | 1.068 | 1.075 | -0.67% |
+| example | fall | 0.3354 | 0.3626 | -2.29% | 1.25 | 1.25 | +0.03% |
+| hold_short | rise | 0.6138 | 0.6315 | -3.11% | 0.1626 | 0.1699 | -1.29% |
+| hold_short | fall | 0.6854 | 0.6932 | -1.67% | 0.04205 | 0.05121 | -1.96% |
+| inverter_chain | rise | 0.1885 | 0.1863 | +0.32% | 0.7114 | 0.7323 | -3.06% |
+| inverter_chain | fall | 0.2618 | 0.2611 | +0.12% | 0.5891 | 0.6133 | -4.16% |
+| mux_select | rise | 0.2842 | 0.311 | -2.68% | 1.084 | 1.075 | +0.95% |
+| mux_select | fall | 0.6078 | 0.6079 | -0.01% | 0.7122 | 0.7356 | -3.42% |
+
+| corner figure | STA (ns) | from | SPICE (ns) | from | error |
+|---|---|---|---|---|---|
+| worst setup slack | 0.1885 | inverter_chain rise | 0.1863 | inverter_chain rise | +0.32% |
+| least hold slack | 0.04205 | hold_short fall | 0.05121 | hold_short fall | -1.96% |
+
 ### tt_025C_1v60
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -220,16 +246,40 @@ Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT c
 | ci_path | fall | 1.705 | 1.716 | -0.68% | yes | 1.702 |
 | example | rise | 1.338 | 1.35 | -0.90% | yes | 1.339 |
 | example | fall | 1.605 | 1.607 | -0.13% | yes | 1.601 |
-| hold_short | rise | 0.747 | 0.7389 | +1.11% | yes | 0.74 |
-| hold_short | fall | 0.6048 | 0.6006 | +0.69% | yes | 0.6009 |
+| hold_short | rise | 0.747 | 0.7387 | +1.13% | yes | 0.74 |
+| hold_short | fall | 0.6048 | 0.6008 | +0.67% | yes | 0.6009 |
 | inverter_chain | rise | 0.8685 | 0.8812 | -1.44% | yes | 0.8731 |
 | inverter_chain | fall | 0.7306 | 0.7453 | -1.97% | yes | 0.7392 |
 | mux_select | rise | 1.416 | 1.365 | +3.73% | yes | 1.368 |
 | mux_select | fall | 0.877 | 0.8794 | -0.28% | yes | 0.8663 |
 
+Setup and hold slack in ns, with the error in percent of the SPICE path delay.
+
+| case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
+|---|---|---|---|---|---|---|---|
+| adder_carry | rise | 1.013 | 1.023 | -0.66% | 1.612 | 1.627 | -0.97% |
+| adder_carry | fall | 0.5371 | 0.5904 | -2.74% | 2.025 | 2.012 | +0.66% |
+| adder_sum | rise | 0.3907 | 0.4338 | -3.01% | 1.484 | 1.509 | -1.73% |
+| adder_sum | fall | 0.84 | 0.8493 | -0.98% | 0.9895 | 0.9939 | -0.47% |
+| ci_path | rise | 0.4956 | 0.4876 | +0.43% | 1.921 | 1.939 | -0.96% |
+| ci_path | fall | 0.5964 | 0.6007 | -0.25% | 1.758 | 1.777 | -1.08% |
+| example | rise | 0.7936 | 0.7968 | -0.24% | 1.397 | 1.424 | -1.95% |
+| example | fall | 0.4505 | 0.444 | +0.40% | 1.677 | 1.695 | -1.15% |
+| hold_short | rise | 0.6627 | 0.6707 | -1.09% | 0.3416 | 0.3436 | -0.26% |
+| hold_short | fall | 0.7598 | 0.7624 | -0.44% | 0.1825 | 0.1836 | -0.18% |
+| inverter_chain | rise | 0.2425 | 0.2347 | +0.88% | 0.9111 | 0.9466 | -4.03% |
+| inverter_chain | fall | 0.3395 | 0.3156 | +3.20% | 0.7524 | 0.7861 | -4.53% |
+| mux_select | rise | 0.3842 | 0.428 | -3.21% | 1.468 | 1.44 | +2.10% |
+| mux_select | fall | 0.872 | 0.8628 | +1.04% | 0.9152 | 0.9447 | -3.36% |
+
+| corner figure | STA (ns) | from | SPICE (ns) | from | error |
+|---|---|---|---|---|---|
+| worst setup slack | 0.2425 | inverter_chain rise | 0.2347 | inverter_chain rise | +0.88% |
+| least hold slack | 0.1825 | hold_short fall | 0.1836 | hold_short fall | -0.18% |
+
 ### tt_025C_1v40
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -242,15 +292,39 @@ Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT c
 | example | rise | 1.979 | 1.983 | -0.18% | yes | 1.984 |
 | example | fall | 2.435 | 2.45 | -0.63% | yes | 2.434 |
 | hold_short | rise | 1.093 | 1.087 | +0.52% | yes | 1.087 |
-| hold_short | fall | 0.8722 | 0.8654 | +0.79% | yes | 0.8658 |
+| hold_short | fall | 0.8722 | 0.8655 | +0.77% | yes | 0.8657 |
 | inverter_chain | rise | 1.254 | 1.283 | -2.26% | yes | 1.262 |
 | inverter_chain | fall | 1.045 | 1.07 | -2.34% | yes | 1.056 |
 | mux_select | rise | 2.176 | 2.115 | +2.90% | yes | 2.108 |
 | mux_select | fall | 1.256 | 1.252 | +0.35% | yes | 1.24 |
 
+Setup and hold slack in ns, with the error in percent of the SPICE path delay.
+
+| case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
+|---|---|---|---|---|---|---|---|
+| adder_carry | rise | 1.662 | 1.663 | -0.04% | 2.461 | 2.509 | -2.02% |
+| adder_carry | fall | 0.8455 | 0.9229 | -2.56% | 3.134 | 3.128 | +0.20% |
+| adder_sum | rise | 0.5793 | 0.5827 | -0.16% | 2.183 | 2.222 | -1.81% |
+| adder_sum | fall | 1.232 | 1.269 | -2.78% | 1.411 | 1.426 | -1.15% |
+| ci_path | rise | 0.768 | 0.7377 | +1.04% | 2.967 | 3.023 | -1.89% |
+| ci_path | fall | 0.9183 | 0.9278 | -0.36% | 2.674 | 2.717 | -1.65% |
+| example | rise | 1.305 | 1.29 | +0.71% | 2.05 | 2.091 | -2.08% |
+| example | fall | 0.6918 | 0.7028 | -0.45% | 2.52 | 2.584 | -2.59% |
+| hold_short | rise | 0.7593 | 0.7562 | +0.28% | 0.6824 | 0.7179 | -3.26% |
+| hold_short | fall | 0.8521 | 0.8603 | -0.95% | 0.442 | 0.4629 | -2.41% |
+| inverter_chain | rise | 0.3492 | 0.3231 | +2.04% | 1.292 | 1.353 | -4.72% |
+| inverter_chain | fall | 0.4355 | 0.4257 | +0.92% | 1.058 | 1.128 | -6.58% |
+| mux_select | rise | 0.5873 | 0.6231 | -1.69% | 2.239 | 2.231 | +0.38% |
+| mux_select | fall | 1.379 | 1.372 | +0.55% | 1.295 | 1.345 | -3.99% |
+
+| corner figure | STA (ns) | from | SPICE (ns) | from | error |
+|---|---|---|---|---|---|
+| worst setup slack | 0.3492 | inverter_chain rise | 0.3231 | inverter_chain rise | +2.04% |
+| least hold slack | 0.442 | hold_short fall | 0.4629 | hold_short fall | -2.41% |
+
 ### tt_025C_1v20
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -263,15 +337,39 @@ Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT c
 | example | rise | 3.687 | 3.706 | -0.51% | yes | 3.693 |
 | example | fall | 4.608 | 4.654 | -0.99% | yes | 4.611 |
 | hold_short | rise | 1.988 | 1.991 | -0.14% | yes | 1.981 |
-| hold_short | fall | 1.552 | 1.545 | +0.46% | yes | 1.54 |
+| hold_short | fall | 1.552 | 1.545 | +0.45% | yes | 1.54 |
 | inverter_chain | rise | 2.247 | 2.315 | -2.92% | yes | 2.26 |
 | inverter_chain | fall | 1.848 | 1.904 | -2.92% | yes | 1.866 |
 | mux_select | rise | 4.224 | 4.101 | +2.99% | yes | 4.086 |
 | mux_select | fall | 2.203 | 2.207 | -0.15% | yes | 2.178 |
 
+Setup and hold slack in ns, with the error in percent of the SPICE path delay.
+
+| case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
+|---|---|---|---|---|---|---|---|
+| adder_carry | rise | 3.492 | 3.516 | -0.48% | 5.136 | 5.167 | -0.63% |
+| adder_carry | fall | 1.764 | 1.915 | -2.42% | 6.491 | 6.443 | +0.77% |
+| adder_sum | rise | 1.072 | 1.025 | +1.16% | 4.046 | 4.16 | -2.85% |
+| adder_sum | fall | 2.262 | 2.331 | -2.86% | 2.516 | 2.554 | -1.56% |
+| ci_path | rise | 1.602 | 1.58 | +0.36% | 6.217 | 6.359 | -2.31% |
+| ci_path | fall | 1.959 | 1.998 | -0.74% | 5.489 | 5.638 | -2.77% |
+| example | rise | 2.674 | 2.623 | +1.37% | 3.811 | 3.909 | -2.63% |
+| example | fall | 1.335 | 1.295 | +0.86% | 4.775 | 4.909 | -2.87% |
+| hold_short | rise | 1.01 | 0.9781 | +1.59% | 1.604 | 1.649 | -2.29% |
+| hold_short | fall | 1.083 | 1.1 | -1.09% | 1.139 | 1.18 | -2.67% |
+| inverter_chain | rise | 0.6245 | 0.5544 | +3.03% | 2.313 | 2.441 | -5.55% |
+| inverter_chain | fall | 0.6694 | 0.624 | +2.38% | 1.875 | 1.97 | -5.00% |
+| mux_select | rise | 1.134 | 1.184 | -1.21% | 4.338 | 4.325 | +0.31% |
+| mux_select | fall | 2.805 | 2.808 | -0.10% | 2.273 | 2.37 | -4.40% |
+
+| corner figure | STA (ns) | from | SPICE (ns) | from | error |
+|---|---|---|---|---|---|
+| worst setup slack | 0.6245 | inverter_chain rise | 0.5544 | inverter_chain rise | +3.03% |
+| least hold slack | 1.139 | hold_short fall | 1.18 | hold_short fall | -2.67% |
+
 ### tt_025C_1v10
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -290,9 +388,33 @@ Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT c
 | mux_select | rise | 6.875 | 6.663 | +3.18% | yes | 6.642 |
 | mux_select | fall | 3.364 | 3.406 | -1.23% | yes | 3.336 |
 
+Setup and hold slack in ns, with the error in percent of the SPICE path delay.
+
+| case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
+|---|---|---|---|---|---|---|---|
+| adder_carry | rise | 5.953 | 5.962 | -0.10% | 9.582 | 9.698 | -1.24% |
+| adder_carry | fall | 3.183 | 3.33 | -1.31% | 11.74 | 11.8 | -0.53% |
+| adder_sum | rise | 1.709 | 1.659 | +0.79% | 6.365 | 6.613 | -3.89% |
+| adder_sum | fall | 3.614 | 3.629 | -0.40% | 3.906 | 3.999 | -2.47% |
+| ci_path | rise | 2.957 | 2.893 | +0.57% | 11.45 | 11.76 | -2.75% |
+| ci_path | fall | 3.782 | 3.771 | +0.11% | 10.02 | 10.19 | -1.77% |
+| example | rise | 4.37 | 4.225 | +2.39% | 6.071 | 6.243 | -2.86% |
+| example | fall | 2.164 | 2.07 | +1.26% | 7.654 | 7.877 | -2.99% |
+| hold_short | rise | 1.339 | 1.328 | +0.35% | 2.726 | 2.849 | -3.95% |
+| hold_short | fall | 1.421 | 1.445 | -1.01% | 2.003 | 2.082 | -3.28% |
+| inverter_chain | rise | 0.9846 | 0.8632 | +3.37% | 3.557 | 3.806 | -6.90% |
+| inverter_chain | fall | 1.003 | 0.9476 | +1.88% | 2.897 | 3.063 | -5.60% |
+| mux_select | rise | 1.855 | 1.986 | -1.96% | 7.029 | 7.028 | +0.02% |
+| mux_select | fall | 4.772 | 4.75 | +0.65% | 3.463 | 3.592 | -3.79% |
+
+| corner figure | STA (ns) | from | SPICE (ns) | from | error |
+|---|---|---|---|---|---|
+| worst setup slack | 0.9846 | inverter_chain rise | 0.8632 | inverter_chain rise | +3.37% |
+| least hold slack | 2.003 | hold_short fall | 2.082 | hold_short fall | -3.28% |
+
 ### tt_025C_1v00
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -304,16 +426,40 @@ Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT c
 | ci_path | fall | 23.76 | 23.85 | -0.38% | yes | 23.69 |
 | example | rise | 11.5 | 11.78 | -2.37% | yes | 11.5 |
 | example | fall | 14.19 | 14.35 | -1.13% | yes | 14.18 |
-| hold_short | rise | 5.858 | 5.899 | -0.70% | yes | 5.839 |
-| hold_short | fall | 4.469 | 4.466 | +0.09% | yes | 4.404 |
+| hold_short | rise | 5.858 | 5.9 | -0.71% | yes | 5.839 |
+| hold_short | fall | 4.469 | 4.465 | +0.10% | yes | 4.403 |
 | inverter_chain | rise | 6.536 | 6.755 | -3.24% | yes | 6.572 |
 | inverter_chain | fall | 5.339 | 5.536 | -3.55% | yes | 5.367 |
 | mux_select | rise | 13.43 | 13 | +3.33% | yes | 12.95 |
 | mux_select | fall | 6.118 | 6.226 | -1.74% | yes | 6.067 |
 
+Setup and hold slack in ns, with the error in percent of the SPICE path delay.
+
+| case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
+|---|---|---|---|---|---|---|---|
+| adder_carry | rise | 12.7 | 12.83 | -0.53% | 25.06 | 25.36 | -1.18% |
+| adder_carry | fall | 7.694 | 8.079 | -1.42% | 28.66 | 28.49 | +0.63% |
+| adder_sum | rise | 3.235 | 3.106 | +1.07% | 12.08 | 12.55 | -3.85% |
+| adder_sum | fall | 6.714 | 6.719 | -0.07% | 7.329 | 7.509 | -2.52% |
+| ci_path | rise | 7.404 | 7.476 | -0.25% | 28.91 | 29.66 | -2.61% |
+| ci_path | fall | 9.78 | 9.82 | -0.17% | 25.13 | 25.62 | -2.04% |
+| example | rise | 8.478 | 8.137 | +2.90% | 11.85 | 12.19 | -2.94% |
+| example | fall | 4.204 | 3.979 | +1.57% | 14.7 | 15.13 | -2.99% |
+| hold_short | rise | 2.122 | 2.079 | +0.72% | 5.562 | 5.773 | -3.58% |
+| hold_short | fall | 2.142 | 2.112 | +0.69% | 4.106 | 4.259 | -3.43% |
+| inverter_chain | rise | 2.025 | 1.791 | +3.47% | 6.689 | 6.992 | -4.49% |
+| inverter_chain | fall | 1.878 | 1.692 | +3.36% | 5.401 | 5.73 | -5.94% |
+| mux_select | rise | 3.621 | 3.891 | -2.08% | 13.77 | 13.71 | +0.52% |
+| mux_select | fall | 9.683 | 9.545 | +2.22% | 6.282 | 6.566 | -4.57% |
+
+| corner figure | STA (ns) | from | SPICE (ns) | from | error |
+|---|---|---|---|---|---|
+| worst setup slack | 1.878 | inverter_chain fall | 1.692 | inverter_chain fall | +3.36% |
+| least hold slack | 4.106 | hold_short fall | 4.259 | hold_short fall | -3.43% |
+
 ### tt_025C_0v90
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -325,16 +471,40 @@ Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT c
 | ci_path | fall | 87.51 | 87.36 | +0.16% | yes | 87.05 |
 | example | rise | 30.08 | 31 | -2.97% | yes | 30.12 |
 | example | fall | 36.23 | 36.58 | -0.96% | yes | 36.15 |
-| hold_short | rise | 14.91 | 15.01 | -0.64% | yes | 14.83 |
-| hold_short | fall | 11.11 | 11.19 | -0.67% | yes | 10.94 |
+| hold_short | rise | 14.91 | 15.01 | -0.65% | yes | 14.83 |
+| hold_short | fall | 11.11 | 11.19 | -0.68% | yes | 10.95 |
 | inverter_chain | rise | 16.57 | 17.09 | -3.04% | yes | 16.63 |
 | inverter_chain | fall | 13.44 | 14.07 | -4.42% | yes | 13.53 |
 | mux_select | rise | 34.83 | 33.63 | +3.58% | yes | 33.51 |
 | mux_select | fall | 14.78 | 15.24 | -3.04% | yes | 14.73 |
 
+Setup and hold slack in ns, with the error in percent of the SPICE path delay.
+
+| case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
+|---|---|---|---|---|---|---|---|
+| adder_carry | rise | 38.16 | 39.35 | -1.27% | 96.19 | 97.37 | -1.25% |
+| adder_carry | fall | 27.27 | 28.53 | -1.31% | 102.1 | 103 | -0.85% |
+| adder_sum | rise | 8.099 | 8.21 | -0.37% | 30.04 | 31.45 | -4.65% |
+| adder_sum | fall | 15.62 | 15.44 | +0.99% | 18.7 | 19.22 | -2.87% |
+| ci_path | rise | 27.11 | 26.73 | +0.35% | 106.4 | 107.2 | -0.70% |
+| ci_path | fall | 35.8 | 35.88 | -0.10% | 92.81 | 93.85 | -1.19% |
+| example | rise | 21.85 | 20.66 | +3.82% | 30.78 | 32.09 | -4.22% |
+| example | fall | 10.91 | 11.13 | -0.59% | 37.52 | 38.58 | -2.89% |
+| hold_short | rise | 5.335 | 5.157 | +1.19% | 14.61 | 15.09 | -3.22% |
+| hold_short | fall | 4.816 | 4.797 | +0.17% | 10.88 | 11.35 | -4.17% |
+| inverter_chain | rise | 6.053 | 5.427 | +3.67% | 16.72 | 17.69 | -5.73% |
+| inverter_chain | fall | 4.931 | 4.437 | +3.52% | 13.6 | 14.56 | -6.86% |
+| mux_select | rise | 9.391 | 10.17 | -2.33% | 35.58 | 35.46 | +0.35% |
+| mux_select | fall | 25.64 | 25.28 | +2.41% | 15.13 | 16.08 | -6.22% |
+
+| corner figure | STA (ns) | from | SPICE (ns) | from | error |
+|---|---|---|---|---|---|
+| worst setup slack | 4.816 | hold_short fall | 4.437 | inverter_chain fall | +2.69% |
+| least hold slack | 10.88 | hold_short fall | 11.35 | hold_short fall | -4.17% |
+
 ### tt_025C_0v80
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -346,16 +516,40 @@ Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT c
 | ci_path | fall | 440.5 | 438.2 | +0.53% | yes | 437.6 |
 | example | rise | 109.2 | 113.1 | -3.47% | yes | 109.4 |
 | example | fall | 130.5 | 131.6 | -0.83% | yes | 130.2 |
-| hold_short | rise | 55.46 | 55.75 | -0.51% | yes | 55.09 |
-| hold_short | fall | 39.63 | 40.14 | -1.26% | yes | 38.96 |
+| hold_short | rise | 55.46 | 55.76 | -0.54% | yes | 55.11 |
+| hold_short | fall | 39.63 | 40.12 | -1.21% | yes | 38.94 |
 | inverter_chain | rise | 61.41 | 63.21 | -2.85% | yes | 61.6 |
 | inverter_chain | fall | 48.57 | 51.27 | -5.25% | yes | 48.87 |
 | mux_select | rise | 126.7 | 122 | +3.85% | yes | 121.6 |
 | mux_select | fall | 51.67 | 53.75 | -3.86% | yes | 51.5 |
 
+Setup and hold slack in ns, with the error in percent of the SPICE path delay.
+
+| case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
+|---|---|---|---|---|---|---|---|
+| adder_carry | rise | 168.2 | 174.2 | -1.25% | 489.9 | 493.8 | -0.81% |
+| adder_carry | fall | 133.2 | 138.8 | -1.20% | 501.5 | 503.4 | -0.42% |
+| adder_sum | rise | 28.87 | 28.63 | +0.22% | 106 | 109 | -2.86% |
+| adder_sum | fall | 52.82 | 51.51 | +1.97% | 67.97 | 71.73 | -5.63% |
+| ci_path | rise | 133.4 | 132 | +0.28% | 525.6 | 537 | -2.21% |
+| ci_path | fall | 167.5 | 174 | -1.48% | 468.1 | 470.7 | -0.59% |
+| example | rise | 78.61 | 74.39 | +3.73% | 111.5 | 117.1 | -4.95% |
+| example | fall | 39.63 | 39.78 | -0.11% | 135.1 | 138.8 | -2.85% |
+| hold_short | rise | 16.91 | 16.72 | +0.34% | 54.95 | 57.27 | -4.17% |
+| hold_short | fall | 16.43 | 15.76 | +1.67% | 40.02 | 42.65 | -6.57% |
+| inverter_chain | rise | 21.38 | 19.63 | +2.77% | 61.35 | 65.44 | -6.46% |
+| inverter_chain | fall | 18.15 | 15.45 | +5.27% | 49.16 | 53.07 | -7.62% |
+| mux_select | rise | 34.37 | 36.51 | -1.75% | 129.3 | 128.7 | +0.56% |
+| mux_select | fall | 95.5 | 93.75 | +3.25% | 52.83 | 55.64 | -5.22% |
+
+| corner figure | STA (ns) | from | SPICE (ns) | from | error |
+|---|---|---|---|---|---|
+| worst setup slack | 16.43 | hold_short fall | 15.45 | inverter_chain fall | +1.90% |
+| least hold slack | 40.02 | hold_short fall | 42.65 | hold_short fall | -6.57% |
+
 ### tt_025C_0v70
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit ce7cb2e7816c.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -368,11 +562,35 @@ Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT c
 | example | rise | 483.3 | 502.6 | -3.85% | yes | 483.9 |
 | example | fall | 576.8 | 581.3 | -0.78% | yes | 575.9 |
 | hold_short | rise | 254.9 | 256 | -0.44% | yes | 253.6 |
-| hold_short | fall | 178.9 | 181.2 | -1.26% | yes | 174.7 |
+| hold_short | fall | 178.9 | 181.2 | -1.24% | yes | 174.7 |
 | inverter_chain | rise | 281.5 | 290 | -2.92% | yes | 282.9 |
 | inverter_chain | fall | 219.6 | 232.3 | -5.45% | yes | 220 |
 | mux_select | rise | 559.2 | 537.4 | +4.06% | yes | 536.5 |
 | mux_select | fall | 234.7 | 244.1 | -3.86% | yes | 233.2 |
+
+Setup and hold slack in ns, with the error in percent of the SPICE path delay.
+
+| case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
+|---|---|---|---|---|---|---|---|
+| adder_carry | rise | 1014 | 1103 | -2.83% | 3244 | 3252 | -0.23% |
+| adder_carry | fall | 858.7 | 901.7 | -1.43% | 3265 | 3239 | +0.88% |
+| adder_sum | rise | 126.7 | 128.3 | -0.36% | 466.6 | 484.8 | -3.89% |
+| adder_sum | fall | 218.2 | 210 | +2.70% | 310.3 | 327 | -5.47% |
+| ci_path | rise | 849 | 895.2 | -1.40% | 3361 | 3414 | -1.61% |
+| ci_path | fall | 950.7 | 996.8 | -1.60% | 3125 | 3101 | +0.80% |
+| example | rise | 346.7 | 327.8 | +3.77% | 496.7 | 520.3 | -4.68% |
+| example | fall | 175.5 | 178.2 | -0.46% | 597 | 601.7 | -0.81% |
+| hold_short | rise | 73.4 | 73.13 | +0.10% | 257.3 | 264.6 | -2.86% |
+| hold_short | fall | 77.25 | 73.58 | +2.03% | 183.8 | 194.2 | -5.71% |
+| inverter_chain | rise | 91.27 | 83.45 | +2.70% | 284.3 | 300.2 | -5.46% |
+| inverter_chain | fall | 81.93 | 68.55 | +5.76% | 224.2 | 240.4 | -7.00% |
+| mux_select | rise | 152.3 | 165.2 | -2.41% | 574.5 | 566.7 | +1.45% |
+| mux_select | fall | 415.4 | 406.6 | +3.58% | 241.8 | 252.7 | -4.48% |
+
+| corner figure | STA (ns) | from | SPICE (ns) | from | error |
+|---|---|---|---|---|---|
+| worst setup slack | 73.4 | hold_short rise | 68.55 | inverter_chain fall | +2.09% |
+| least hold slack | 183.8 | hold_short fall | 194.2 | hold_short fall | -5.71% |
 
 
 ## Signoff gate
