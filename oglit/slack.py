@@ -4,9 +4,8 @@ import math
 from dataclasses import dataclass, field
 
 from oglit import measure
-from oglit.arcdeck import SETTLE, STEPS, judge, ramp_time
-from oglit.flop import STEP_SHARE as TRIAL_SHARE
-from oglit.flop import Bisection, BisectionError
+from oglit.arcdeck import SETTLE, judge, ramp_time
+from oglit.flop import STEP_SHARE, TRIAL_STEPS, Bisection, BisectionError
 from oglit.pathsim import circuit_text, nodes_of, pin_node, ramps
 from oglit.pool import Deck, Job, run_jobs
 
@@ -79,7 +78,7 @@ def trial_times(params):
     watch = event - thresholds["in_rise"] * rise
     launch_start = launch - thresholds["in_rise"] * rise
     stop = event + response
-    step = min(stop / STEPS, TRIAL_SHARE * min(rise, fall))
+    step = min(stop / TRIAL_STEPS, STEP_SHARE * min(rise, fall, params["data_ramp"], params["clock_to_q"]))
     return TrialTimes(launch, event, watch, min(watch, launch_start), stop, step, clock,
                       [second, second + 0.5 * response, event], data, data_level)
 
@@ -187,15 +186,24 @@ def search_params(setup, case, nominal, spice, kind, edge):
     figures = spice["edges"][edge]
     arrivals = [spice["edges"][other]["arrival_ns"] for other in EDGES]
     clock_to_q = max(spice["edges"][other]["stages"][0]["delay_ns"] for other in EDGES)
-    for name, value in [("arrival", figures["arrival_ns"]), ("clock-to-Q", clock_to_q)]:
+    slews = [reading_slew(spice["edges"][other]) for other in EDGES]
+    for name, value in [("arrival", figures["arrival_ns"]), ("clock-to-Q", clock_to_q), ("slew at FF1/D", min(slews))]:
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise SlackError(f"{case.name} at {setup.corner.name}: SPICE {edge} {name} {value!r} ns is not a "
                              f"positive time")
     slew = nominal["clock_slew"]
     ramp = max(ramp_time(slew, setup.thresholds, other) for other in EDGES)
+    data_ramp = min(ramp_time(reading_slew(spice["edges"][other]) * 1e-9, setup.thresholds, other) for other in EDGES)
     return dict(nominal, kind=kind, edge=edge, launch_edge=figures["launch_edge"],
                 window=PREP_SPACING * max(arrivals) * 1e-9 + 2 * ramp,
-                response=RESPONSE_MARGIN * clock_to_q * 1e-9 + 2 * ramp)
+                response=RESPONSE_MARGIN * clock_to_q * 1e-9 + 2 * ramp, clock_to_q=clock_to_q * 1e-9,
+                data_ramp=data_ramp)
+
+
+def reading_slew(figures):
+    """Slew in ns at FF1/D of one edge: the last stage's, or its wire's at the reading end."""
+    last = figures["stages"][-1]
+    return last["wire"]["slew_ns"] if last.get("wire") else last["slew_ns"]
 
 
 def searches_of(setup, case, nominal, spice, period_ns, limit=BISECTION_LIMIT):

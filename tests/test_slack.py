@@ -20,11 +20,12 @@ def setup(corner_setup):
     return corner_setup(CORNER)
 
 
-def spice_figures(rise=1.4, fall=1.3, clock_to_q=0.5):
+def spice_figures(rise=1.4, fall=1.3, clock_to_q=0.5, data_slew=0.06, wire=None):
     """SPICE figures of a nominal path deck, as pathsim.figures gives them, in ns."""
     def edge(arrival, launch):
         return {"launch_edge": launch, "arrival_ns": arrival,
-                "stages": [{"instance": "FF0", "delay_ns": clock_to_q}]}
+                "stages": [{"instance": "FF0", "delay_ns": clock_to_q, "slew_ns": 0.05, "wire": None},
+                           {"instance": "U1", "delay_ns": 0.1, "slew_ns": data_slew, "wire": wire}]}
     return {"edges": {"rise": edge(rise, "rise"), "fall": edge(fall, "fall")}}
 
 
@@ -146,7 +147,23 @@ def test_setup_timeline(setup):
     assert times.capture_clock[-1] == times.event
     assert times.data_level == 0 and len(times.data) == 1
     assert times.clock[0] < times.data[0] < times.capture_clock[0] < times.launch
-    assert times.step <= 0.2 * pathsim.ramp_time(CLOCK_SLEW_NS * 1e-9, setup.thresholds, "rise")
+    clock_ramp = pathsim.ramp_time(CLOCK_SLEW_NS * 1e-9, setup.thresholds, "rise")
+    assert times.step == pytest.approx(min(times.stop / 600, 0.2 * clock_ramp))
+
+
+@pytest.mark.parametrize("slew, wire, share", [(0.01, None, "data"), (0.06, {"slew_ns": 0.012}, "data"),
+                                               (0.06, None, "clock")])
+def test_step_is_a_fifth_of_the_fastest_edge(setup, slew, wire, share):
+    # The flop flow's trial step: the transient over 600, at most a fifth of the clock ramp, the data ramp at
+    # FF1/D (at a wire's reading end) and the clock-to-Q
+    search = one(searches(setup, spice=spice_figures(data_slew=slew, wire=wire)), "setup", "rise")
+    params = dict(search.params, capture=1.5e-9)
+    times = slack.trial_times(params)
+    reading = wire["slew_ns"] if wire else slew
+    data_ramp = min(pathsim.ramp_time(reading * 1e-9, setup.thresholds, edge) for edge in ("rise", "fall"))
+    clock_ramp = min(pathsim.ramp_time(CLOCK_SLEW_NS * 1e-9, setup.thresholds, edge) for edge in ("rise", "fall"))
+    print(f"data ramp {data_ramp:.4g} s, clock ramp {clock_ramp:.4g} s, step {times.step:.4g} s")
+    assert times.step == pytest.approx(0.2 * (data_ramp if share == "data" else clock_ramp))
 
 
 def test_hold_timeline_loads_the_new_value_first(setup):
@@ -192,6 +209,8 @@ def test_four_searches_with_their_brackets(setup):
 def test_bad_spice_figure_is_refused(setup):
     with pytest.raises(slack.SlackError, match="SPICE rise arrival nan ns is not a positive time"):
         searches(setup, spice=spice_figures(rise=math.nan))
+    with pytest.raises(slack.SlackError, match="SPICE rise slew at FF1/D 0.0 ns is not a positive time"):
+        searches(setup, spice=spice_figures(data_slew=0.0))
 
 
 def test_search_finds_each_boundary_and_reports_the_failing_end(setup, monkeypatch):

@@ -147,7 +147,7 @@ A trial deck first clocks both flops into a known state, because an uncleared df
 | setup | holds the old value | Q switches to the new value | period plus latency less the trial time at the boundary |
 | hold | holds the new value, and the path holds the old one | Q switches back to the old value before the new data disturbs it | trial time at the boundary less the latency |
 
-A trial passes by the flop flow's own criterion: FF1's Q ends within 10% of its rail, crosses mid-rail once, and its clock-to-Q stays under 1.1 times the reference, which is the clock-to-Q of the bracket's passing end. Before the trial edge, FF1/D must hold the old value and FF1/Q its prior value within 10% of the rail, or the spacing is doubled, at most three times. The time step is the transient over 2,000 but no more than a fifth of the clock ramp, the flop flow's rule for its constraint trials.
+A trial passes by the flop flow's own criterion: FF1's Q ends within 10% of its rail, crosses mid-rail once, and its clock-to-Q stays under 1.1 times the reference, which is the clock-to-Q of the bracket's passing end. Before the trial edge, FF1/D must hold the old value and FF1/Q its prior value within 10% of the rail, or the spacing is doubled, at most three times. The time step follows the flop flow's rule for its constraint trials: the transient over 600, but no more than a fifth of the fastest of the clock ramp, the data ramp at FF1/D and the clock-to-Q.
 
 | kind | failing end | passing end |
 |---|---|---|
