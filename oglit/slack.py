@@ -116,7 +116,7 @@ def trial_deck(params):
 def check_trial(params, values):
     """FF1/D must hold the old value at the launch and FF1/Q its prior value at the trial edge."""
     vdd = params["vdd"]
-    old_launch, prior, _ = levels(params["kind"], params["edge"], params["launch_edge"])
+    _, prior, _ = levels(params["kind"], params["edge"], params["launch_edge"])
     old_data = 0 if params["edge"] == "rise" else 1
     for name, what, level in (("dlaunch", "FF1/D", old_data), ("qwatch", "FF1/Q", prior)):
         if abs(values[name] - level * vdd) > SETTLE * vdd:

@@ -1,7 +1,7 @@
 <!-- Written by `oglit results runs/default.toml`; edit its generator, oglit/results.py, rather than this file. -->
 # Results of the default run
 
-These are the results of run file `runs/default.toml` at OGLIT commit c643b4b99939, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
+These are the results of run file `runs/default.toml` at OGLIT commit 8febfd5d841b, simulated with ngspice-45. The file was written by `oglit results runs/default.toml` from the run's results, its publication and the signoff reports of the twin (oglit-library-internal) and the gate (oglit-library).
 
 ## Supplies
 
@@ -175,11 +175,11 @@ These corners were not compared with the kit:
 
 ![tt_025C_0v70: table against ngspice](arc_error.png)
 
-Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit c643b4b99939.
+Signed error at tt_025C_0v70, table against ngspice, from run file `runs/default.toml` at commit 8febfd5d841b.
 
 ![tt_025C_1v80: tables against the kit](kit_error.png)
 
-Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit c643b4b99939.
+Signed error at tt_025C_1v80, tables against the kit, from run file `runs/default.toml` at commit 8febfd5d841b.
 
 ## Path timing
 
@@ -189,7 +189,7 @@ Each path case is timed by OpenSTA on the corner's internal library and simulate
 
 ### tt_025C_1v80
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 8febfd5d841b.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -234,7 +234,7 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 
 ### tt_025C_1v60
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 8febfd5d841b.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -266,20 +266,20 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 | example | rise | 0.7936 | 0.7968 | -0.24% | 1.397 | 1.424 | -1.95% |
 | example | fall | 0.4505 | 0.444 | +0.40% | 1.677 | 1.695 | -1.15% |
 | hold_short | rise | 0.6627 | 0.6707 | -1.09% | 0.3416 | 0.3436 | -0.26% |
-| hold_short | fall | 0.7598 | 0.7624 | -0.44% | 0.1825 | 0.1836 | -0.18% |
+| hold_short | fall | 0.7598 | 0.7624 | -0.44% | 0.1825 | 0.1954 | -2.14% |
 | inverter_chain | rise | 0.2425 | 0.2347 | +0.88% | 0.9111 | 0.9466 | -4.03% |
 | inverter_chain | fall | 0.3395 | 0.3156 | +3.20% | 0.7524 | 0.7861 | -4.53% |
-| mux_select | rise | 0.3842 | 0.428 | -3.21% | 1.468 | 1.44 | +2.10% |
-| mux_select | fall | 0.872 | 0.8628 | +1.04% | 0.9152 | 0.9447 | -3.36% |
+| mux_select | rise | 0.3842 | 0.428 | -3.21% | 1.468 | 1.466 | +0.15% |
+| mux_select | fall | 0.872 | 0.8491 | +2.61% | 0.9152 | 0.9447 | -3.36% |
 
 | corner figure | STA (ns) | from | SPICE (ns) | from | error |
 |---|---|---|---|---|---|
 | worst setup slack | 0.2425 | inverter_chain rise | 0.2347 | inverter_chain rise | +0.88% |
-| least hold slack | 0.1825 | hold_short fall | 0.1836 | hold_short fall | -0.18% |
+| least hold slack | 0.1825 | hold_short fall | 0.1954 | hold_short fall | -2.14% |
 
 ### tt_025C_1v40
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 8febfd5d841b.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -309,11 +309,11 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 | ci_path | rise | 0.768 | 0.7377 | +1.04% | 2.967 | 3.023 | -1.89% |
 | ci_path | fall | 0.9183 | 0.9278 | -0.36% | 2.674 | 2.717 | -1.65% |
 | example | rise | 1.305 | 1.29 | +0.71% | 2.05 | 2.091 | -2.08% |
-| example | fall | 0.6918 | 0.7028 | -0.45% | 2.52 | 2.584 | -2.59% |
+| example | fall | 0.6918 | 0.6646 | +1.11% | 2.52 | 2.584 | -2.59% |
 | hold_short | rise | 0.7593 | 0.7562 | +0.28% | 0.6824 | 0.7179 | -3.26% |
 | hold_short | fall | 0.8521 | 0.8603 | -0.95% | 0.442 | 0.4629 | -2.41% |
 | inverter_chain | rise | 0.3492 | 0.3231 | +2.04% | 1.292 | 1.353 | -4.72% |
-| inverter_chain | fall | 0.4355 | 0.4257 | +0.92% | 1.058 | 1.128 | -6.58% |
+| inverter_chain | fall | 0.4355 | 0.4089 | +2.48% | 1.058 | 1.128 | -6.58% |
 | mux_select | rise | 0.5873 | 0.6231 | -1.69% | 2.239 | 2.231 | +0.38% |
 | mux_select | fall | 1.379 | 1.372 | +0.55% | 1.295 | 1.345 | -3.99% |
 
@@ -324,7 +324,7 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 
 ### tt_025C_1v20
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 8febfd5d841b.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -347,10 +347,10 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 
 | case | edge at D | setup STA | setup SPICE | error | hold STA | hold SPICE | error |
 |---|---|---|---|---|---|---|---|
-| adder_carry | rise | 3.492 | 3.516 | -0.48% | 5.136 | 5.167 | -0.63% |
+| adder_carry | rise | 3.492 | 3.516 | -0.48% | 5.136 | 5.265 | -2.59% |
 | adder_carry | fall | 1.764 | 1.915 | -2.42% | 6.491 | 6.443 | +0.77% |
 | adder_sum | rise | 1.072 | 1.025 | +1.16% | 4.046 | 4.16 | -2.85% |
-| adder_sum | fall | 2.262 | 2.331 | -2.86% | 2.516 | 2.554 | -1.56% |
+| adder_sum | fall | 2.262 | 2.293 | -1.30% | 2.516 | 2.554 | -1.56% |
 | ci_path | rise | 1.602 | 1.58 | +0.36% | 6.217 | 6.359 | -2.31% |
 | ci_path | fall | 1.959 | 1.998 | -0.74% | 5.489 | 5.638 | -2.77% |
 | example | rise | 2.674 | 2.623 | +1.37% | 3.811 | 3.909 | -2.63% |
@@ -369,7 +369,7 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 
 ### tt_025C_1v10
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 8febfd5d841b.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -405,7 +405,7 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 | inverter_chain | rise | 0.9846 | 0.8632 | +3.37% | 3.557 | 3.806 | -6.90% |
 | inverter_chain | fall | 1.003 | 0.9476 | +1.88% | 2.897 | 3.063 | -5.60% |
 | mux_select | rise | 1.855 | 1.986 | -1.96% | 7.029 | 7.028 | +0.02% |
-| mux_select | fall | 4.772 | 4.75 | +0.65% | 3.463 | 3.592 | -3.79% |
+| mux_select | fall | 4.772 | 4.697 | +2.21% | 3.463 | 3.592 | -3.79% |
 
 | corner figure | STA (ns) | from | SPICE (ns) | from | error |
 |---|---|---|---|---|---|
@@ -414,7 +414,7 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 
 ### tt_025C_1v00
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 8febfd5d841b.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -459,7 +459,7 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 
 ### tt_025C_0v90
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 8febfd5d841b.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -485,13 +485,13 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 | adder_carry | rise | 38.16 | 39.35 | -1.27% | 96.19 | 97.37 | -1.25% |
 | adder_carry | fall | 27.27 | 28.53 | -1.31% | 102.1 | 103 | -0.85% |
 | adder_sum | rise | 8.099 | 8.21 | -0.37% | 30.04 | 31.45 | -4.65% |
-| adder_sum | fall | 15.62 | 15.44 | +0.99% | 18.7 | 19.22 | -2.87% |
+| adder_sum | fall | 15.62 | 15.44 | +0.99% | 18.7 | 19.57 | -4.82% |
 | ci_path | rise | 27.11 | 26.73 | +0.35% | 106.4 | 107.2 | -0.70% |
 | ci_path | fall | 35.8 | 35.88 | -0.10% | 92.81 | 93.85 | -1.19% |
 | example | rise | 21.85 | 20.66 | +3.82% | 30.78 | 32.09 | -4.22% |
 | example | fall | 10.91 | 11.13 | -0.59% | 37.52 | 38.58 | -2.89% |
-| hold_short | rise | 5.335 | 5.157 | +1.19% | 14.61 | 15.09 | -3.22% |
-| hold_short | fall | 4.816 | 4.797 | +0.17% | 10.88 | 11.35 | -4.17% |
+| hold_short | rise | 5.335 | 5.157 | +1.19% | 14.61 | 15.38 | -5.17% |
+| hold_short | fall | 4.816 | 4.797 | +0.17% | 10.88 | 11.57 | -6.13% |
 | inverter_chain | rise | 6.053 | 5.427 | +3.67% | 16.72 | 17.69 | -5.73% |
 | inverter_chain | fall | 4.931 | 4.437 | +3.52% | 13.6 | 14.56 | -6.86% |
 | mux_select | rise | 9.391 | 10.17 | -2.33% | 35.58 | 35.46 | +0.35% |
@@ -500,11 +500,11 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 | corner figure | STA (ns) | from | SPICE (ns) | from | error |
 |---|---|---|---|---|---|
 | worst setup slack | 4.816 | hold_short fall | 4.437 | inverter_chain fall | +2.69% |
-| least hold slack | 10.88 | hold_short fall | 11.35 | hold_short fall | -4.17% |
+| least hold slack | 10.88 | hold_short fall | 11.57 | hold_short fall | -6.13% |
 
 ### tt_025C_0v80
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 8febfd5d841b.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -529,7 +529,7 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 |---|---|---|---|---|---|---|---|
 | adder_carry | rise | 168.2 | 174.2 | -1.25% | 489.9 | 493.8 | -0.81% |
 | adder_carry | fall | 133.2 | 138.8 | -1.20% | 501.5 | 503.4 | -0.42% |
-| adder_sum | rise | 28.87 | 28.63 | +0.22% | 106 | 109 | -2.86% |
+| adder_sum | rise | 28.87 | 28.63 | +0.22% | 106 | 111.1 | -4.81% |
 | adder_sum | fall | 52.82 | 51.51 | +1.97% | 67.97 | 71.73 | -5.63% |
 | ci_path | rise | 133.4 | 132 | +0.28% | 525.6 | 537 | -2.21% |
 | ci_path | fall | 167.5 | 174 | -1.48% | 468.1 | 470.7 | -0.59% |
@@ -540,7 +540,7 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 | inverter_chain | rise | 21.38 | 19.63 | +2.77% | 61.35 | 65.44 | -6.46% |
 | inverter_chain | fall | 18.15 | 15.45 | +5.27% | 49.16 | 53.07 | -7.62% |
 | mux_select | rise | 34.37 | 36.51 | -1.75% | 129.3 | 128.7 | +0.56% |
-| mux_select | fall | 95.5 | 93.75 | +3.25% | 52.83 | 55.64 | -5.22% |
+| mux_select | fall | 95.5 | 93.75 | +3.25% | 52.83 | 56.69 | -7.17% |
 
 | corner figure | STA (ns) | from | SPICE (ns) | from | error |
 |---|---|---|---|---|---|
@@ -549,7 +549,7 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 
 ### tt_025C_0v70
 
-Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit c643b4b99939.
+Arrivals at the capture flop's D from `oglit paths runs/default.toml` at OGLIT commit 8febfd5d841b.
 
 | case | edge at D | STA (ns) | SPICE (ns) | error | within 10% | ramp chain (ns) |
 |---|---|---|---|---|---|---|
@@ -579,17 +579,17 @@ Setup and hold slack in ns, with the error in percent of the SPICE path delay.
 | ci_path | rise | 849 | 895.2 | -1.40% | 3361 | 3414 | -1.61% |
 | ci_path | fall | 950.7 | 996.8 | -1.60% | 3125 | 3101 | +0.80% |
 | example | rise | 346.7 | 327.8 | +3.77% | 496.7 | 520.3 | -4.68% |
-| example | fall | 175.5 | 178.2 | -0.46% | 597 | 601.7 | -0.81% |
+| example | fall | 175.5 | 178.2 | -0.46% | 597 | 613.1 | -2.76% |
 | hold_short | rise | 73.4 | 73.13 | +0.10% | 257.3 | 264.6 | -2.86% |
 | hold_short | fall | 77.25 | 73.58 | +2.03% | 183.8 | 194.2 | -5.71% |
 | inverter_chain | rise | 91.27 | 83.45 | +2.70% | 284.3 | 300.2 | -5.46% |
-| inverter_chain | fall | 81.93 | 68.55 | +5.76% | 224.2 | 240.4 | -7.00% |
+| inverter_chain | fall | 81.93 | 72.18 | +4.20% | 224.2 | 240.4 | -7.00% |
 | mux_select | rise | 152.3 | 165.2 | -2.41% | 574.5 | 566.7 | +1.45% |
 | mux_select | fall | 415.4 | 406.6 | +3.58% | 241.8 | 252.7 | -4.48% |
 
 | corner figure | STA (ns) | from | SPICE (ns) | from | error |
 |---|---|---|---|---|---|
-| worst setup slack | 73.4 | hold_short rise | 68.55 | inverter_chain fall | +2.09% |
+| worst setup slack | 73.4 | hold_short rise | 72.18 | inverter_chain fall | +0.52% |
 | least hold slack | 183.8 | hold_short fall | 194.2 | hold_short fall | -5.71% |
 
 
