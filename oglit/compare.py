@@ -104,7 +104,10 @@ def judge_slack(sta_ns, spice_ns, delay_ns, bound=BOUND):
 
 
 def compare_slack(record):
-    """Fill a timed record's setup and hold slack of each edge from STA and the SPICE searches."""
+    """Fill a timed record's setup and hold slack of each edge from STA and the SPICE searches.
+
+    A slack that cannot be compared keeps its reason, so it stands as a miss and never stops the run.
+    """
     where = f"{record['case']} at {record['corner']}"
     spice = record.get("spice_slack")
     if not isinstance(spice, dict):
@@ -120,13 +123,12 @@ def compare_slack(record):
             else:
                 try:
                     sta = record["sta"]["edges"][edge][STA_DELAY[kind]]["slack_ns"]
-                except KeyError:
-                    raise CompareError(f"{where}: no STA {kind} slack of the {edge} edge") from None
-                try:
                     entry = judge_slack(sta, found["slack_ns"], found["path_delay_ns"])
+                    entry.update(width_ns=found["width_ns"], trials=found["trials"])
+                except KeyError as error:
+                    entry = {"reason": f"{where}, {kind} {edge}: no {error.args[0]} to compare"}
                 except CompareError as error:
-                    raise CompareError(f"{where}, {kind} {edge}: {error}") from None
-                entry.update(width_ns=found["width_ns"], trials=found["trials"])
+                    entry = {"reason": f"{where}, {kind} {edge}: {error}"}
             slacks.setdefault(edge, {})[kind] = entry
     record["slack"] = slacks
     return record

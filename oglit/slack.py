@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 from oglit import measure
 from oglit.arcdeck import SETTLE, judge, ramp_time
 from oglit.flop import STEP_SHARE, TRIAL_STEPS, Bisection, BisectionError
-from oglit.pathsim import circuit_text, nodes_of, pin_node, ramps
-from oglit.pool import Deck, Job, run_jobs
+from oglit.pathsim import PathError, circuit_text, nodes_of, pin_node, ramps
+from oglit.pool import Deck, DeckError, Job, run_jobs
 
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
@@ -157,10 +157,13 @@ class Search:
         return point if self.kind == "setup" else -point
 
     def job(self, point):
+        """The trial's job; its deck is built once here so that a timeline it cannot take fails now."""
         capture = self.capture(point)
         title = (f"{self.params['case'].name} {self.kind} slack {self.edge} at {self.params['corner']} "
                  f"capture {capture * 1e9:.6g} ns")
-        return Job(trial_deck, dict(self.params, title=title, capture=capture), title)
+        params = dict(self.params, title=title, capture=capture)
+        trial_deck(params)
+        return Job(trial_deck, params, title)
 
     def slack(self, capture):
         if self.kind == "setup":
@@ -251,13 +254,16 @@ def run_searches(searches, build, stage="slack"):
             except BisectionError as error:
                 search.error = str(error)
                 continue
-            planned += [(search, point) for point in points]
+            try:
+                planned += [(search, point, search.job(point)) for point in points]
+            except (PathError, DeckError) as error:
+                search.error = f"no trial deck: {error}"
+        planned = [entry for entry in planned if entry[0].error is None]
         if not planned:
             return searches
         number += 1
-        results = run_jobs([search.job(point) for search, point in planned], build,
-                           stage=f"{stage} round {number}")
-        for (search, point), values in zip(planned, results):
+        results = run_jobs([job for _, _, job in planned], build, stage=f"{stage} round {number}")
+        for (search, point, _), values in zip(planned, results):
             if search.error is not None:
                 continue
             if isinstance(values, Exception):

@@ -549,6 +549,27 @@ def check_models(record, model_file, root, path):
         raise CheckError(f"{path}: the record's model file {theirs} differs from {model_file}")
 
 
+def product_record(report, case_path, corner, models, root):
+    """The product's record of a case at a corner, held to the case file, the corner and the models.
+
+    Returns the record, the supply, the temperature, the clock slew in seconds and the model file.
+    """
+    data = read_report(report)
+    record = find_record(data, Path(case_path).stem, corner, report)
+    process, temperature, vdd = corner_values(corner)
+    where = f"{report}: the record of {record.get('case')} at {corner}"
+    expected = str(Path(case_path).relative_to(root))
+    if record.get("case_file") != expected:
+        raise CheckError(f"{where} names case_file {record.get('case_file')!r}, not {expected}")
+    for key, value in (("vdd", vdd), ("temperature", temperature)):
+        if not math.isclose(record_number(record, key, report), value, rel_tol=1e-9, abs_tol=1e-12):
+            raise CheckError(f"{where} has {key} {record[key]}, the corner's name says {value}")
+    slew = record_number(record, "clock_slew_ns", report)
+    model_file = Path(models) / f"{process}.spice"
+    check_models(record, model_file, root, report)
+    return record, vdd, temperature, slew * 1e-9, model_file
+
+
 # Comparison
 
 def compare(ours, product, bound=BOUND):

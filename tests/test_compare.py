@@ -233,6 +233,17 @@ def test_search_that_failed_is_a_miss_not_a_figure():
     assert rows["path:tt_025C_1v80/least-hold-slack"]["error"].startswith("not found: hold_short hold rise")
 
 
+@pytest.mark.parametrize("spice, words", [({"slack_ns": float("nan"), "path_delay_ns": 1.0, "width_ns": 0.01,
+                                             "trials": 8}, "SPICE slack nan is not a finite time"),
+                                           ({"path_delay_ns": 1.0, "width_ns": 0.01, "trials": 8},
+                                            "no slack_ns to compare")])
+def test_garbled_search_result_is_a_miss_not_a_crash(spice, words):
+    done = timed(spice={("setup", "fall"): spice})
+    assert done["slack"]["fall"]["setup"]["reason"] == f"hold_short at tt_025C_1v80, setup fall: {words}"
+    assert ("setup", "fall") in [miss[1] for miss in compare.misses([done])]
+    assert done["slack"]["rise"]["setup"]["met"]
+
+
 def test_no_search_at_all_is_a_miss():
     case = compare.compare(record())
     case["spice_slack"] = {"error": "SPICE rise arrival nan ns is not a positive time"}

@@ -1,5 +1,6 @@
 """Path arrivals against an independent simulation."""
 
+import json
 import re
 import shutil
 from pathlib import Path
@@ -40,19 +41,11 @@ OURS = {"rise": 1.53e-9, "fall": 1.372e-9}
 @pytest.mark.after_run
 @pytest.mark.parametrize("corner", CHECKED_CORNERS)
 def test_ci_case_matches_product(corner, netlists, tmp_path):
-    data = path_check.read_report(REPORT)
-    record = path_check.find_record(data, CI_CASE.stem, corner, REPORT)
+    record, vdd, temperature, slew, model_file = path_check.product_record(REPORT, CI_CASE, corner, MODELS, ROOT)
     product = path_check.product_arrivals(record, REPORT)
-    process, temperature, vdd = path_check.corner_values(corner)
-    assert record.get("case_file") == str(CI_CASE.relative_to(ROOT)), f"{REPORT}: case_file {record.get('case_file')}"
-    assert path_check.record_number(record, "vdd", REPORT) == pytest.approx(vdd)
-    assert path_check.record_number(record, "temperature", REPORT) == pytest.approx(temperature)
-    slew = path_check.record_number(record, "clock_slew_ns", REPORT)
-    model_file = MODELS / f"{process}.spice"
-    path_check.check_models(record, model_file, ROOT, REPORT)
-    print(f"{CI_CASE.stem} at {corner}: clock slew {slew} ns, models {model_file}", flush=True)
+    print(f"{CI_CASE.stem} at {corner}: clock slew {slew * 1e9:.6g} ns, models {model_file}", flush=True)
 
-    result = path_check.simulate(CI_CASE, vdd, temperature, slew * 1e-9, netlists, model_file, tmp_path)
+    result = path_check.simulate(CI_CASE, vdd, temperature, slew, netlists, model_file, tmp_path)
     ours = result.arrivals
     print(f"{CI_CASE.stem} at {corner}: rise {ours['rise'] * 1e9:.5g} ns, fall {ours['fall'] * 1e9:.5g} ns, "
           f"{path_check.spread(ours):.2%} apart, {result.runs} runs in {result.seconds:.1f} s", flush=True)
@@ -453,3 +446,21 @@ def test_corner_names(name, values):
 def test_bad_corner_name_refused():
     with pytest.raises(CheckError, match="tt_25C is not a corner name"):
         path_check.corner_values("tt_25C")
+
+
+def test_product_record_must_match_the_corner(tmp_path):
+    record = {"case": "ci_path", "corner": "tt_025C_0v90", "case_file": "tests/cases/paths/ci_path.path",
+              "vdd": 0.9, "temperature": 25, "clock_slew_ns": 0.55, "model_file": "models/tt.spice"}
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / "tt.spice").write_text("* models\n")
+    case = tmp_path / "tests" / "cases" / "paths" / "ci_path.path"
+    report = tmp_path / "paths.json"
+    report.write_text(json.dumps({"records": [record]}))
+    found = path_check.product_record(report, case, "tt_025C_0v90", tmp_path / "models", tmp_path)
+    assert found[1:4] == (0.9, 25, pytest.approx(0.55e-9))
+    report.write_text(json.dumps({"records": [dict(record, vdd=0.8)]}))
+    with pytest.raises(CheckError, match="has vdd 0.8, the corner's name says 0.9"):
+        path_check.product_record(report, case, "tt_025C_0v90", tmp_path / "models", tmp_path)
+    report.write_text(json.dumps({"records": [dict(record, case_file="elsewhere.path")]}))
+    with pytest.raises(CheckError, match="names case_file 'elsewhere.path'"):
+        path_check.product_record(report, case, "tt_025C_0v90", tmp_path / "models", tmp_path)

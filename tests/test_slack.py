@@ -294,3 +294,22 @@ def test_reference_comes_from_the_passing_end(setup, monkeypatch):
     assert first == [("hold", "rise", pytest.approx(0.0)), ("hold", "rise", pytest.approx(1.25 * 1.4e-9))]
     first = [run for run in runs if run[:2] == ("setup", "rise")][:2]
     assert first == [("setup", "rise", pytest.approx(1.75 * 1.4e-9)), ("setup", "rise", pytest.approx(0.75 * 1.4e-9))]
+
+
+def test_trial_deck_that_cannot_be_built_fails_only_its_search(setup, monkeypatch):
+    boundaries = {("setup", "rise"): 1.61e-9, ("hold", "rise"): 1.21e-9, ("setup", "fall"): 1.52e-9,
+                  ("hold", "fall"): 1.33e-9}
+    runs = fake_pool(monkeypatch, boundaries)
+    build = slack.trial_deck
+
+    def refuse(params):
+        if (params["kind"], params["edge"]) == ("hold", "fall"):
+            raise pathsim.PathError("an edge starts before the previous one has ended")
+        return build(params)
+
+    monkeypatch.setattr(slack, "trial_deck", refuse)
+    found = slack.run_searches(searches(setup), "build")
+    broken = one(found, "hold", "fall")
+    assert broken.error == "no trial deck: an edge starts before the previous one has ended"
+    assert not [run for run in runs if run[:2] == ("hold", "fall")]
+    assert all(search.error is None for search in found if search is not broken)

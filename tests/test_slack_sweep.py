@@ -24,19 +24,10 @@ SAMPLE = CASES / "paths_slack.json"
 
 def corner_bench(netlists):
     """The CI case's record at CORNER and a bench on the models that the record names."""
-    data = path_check.read_report(REPORT)
-    record = path_check.find_record(data, CI_CASE.stem, CORNER, REPORT)
-    process, temperature, vdd = path_check.corner_values(CORNER)
-    assert record.get("case_file") == str(CI_CASE.relative_to(ROOT)), f"{REPORT}: case_file {record.get('case_file')}"
-    assert path_check.record_number(record, "vdd", REPORT) == pytest.approx(vdd)
-    assert path_check.record_number(record, "temperature", REPORT) == pytest.approx(temperature)
-    slew = path_check.record_number(record, "clock_slew_ns", REPORT)
-    model_file = MODELS / f"{process}.spice"
-    path_check.check_models(record, model_file, ROOT, REPORT)
+    record, vdd, temperature, slew, model_file = path_check.product_record(REPORT, CI_CASE, CORNER, MODELS, ROOT)
     arrivals = path_check.product_arrivals(record, REPORT)
-    bench = slack_sweep.Bench(path_check.read_case(CI_CASE), vdd, temperature, slew * 1e-9, netlists, model_file,
-                              arrivals)
-    print(f"{CI_CASE.stem} at {CORNER}: clock slew {slew:.4g} ns, arrivals rise {arrivals['rise'] * 1e9:.5g} ns, "
+    bench = slack_sweep.Bench(path_check.read_case(CI_CASE), vdd, temperature, slew, netlists, model_file, arrivals)
+    print(f"{CI_CASE.stem} at {CORNER}: clock slew {slew * 1e9:.4g} ns, arrivals rise {arrivals['rise'] * 1e9:.5g} ns, "
           f"fall {arrivals['fall'] * 1e9:.5g} ns, models {model_file}", flush=True)
     return record, bench
 
