@@ -243,7 +243,7 @@ The third reading followed the move that leaves the diffusion resistance of each
      - Path arrival is compared with an independent deck written by test code (its own parser, deck and
        crossings of the same netlists) within 2% of the path delay at tt_025C_0v90 for both edges, on the
        CI case ``tests/cases/paths/ci_path.path``, whose rise and fall arrivals differ by more than 4%.
-       The ramp chain is reported beside it as a figure. One setup and one hold slack of the CI case at
+       The ramp chain is reported beside it as a figure. The setup and hold slack of each edge of the CI case at
        tt_025C_0v90 are found again by a direct time sweep of the capture flop's clock in a deck of the
        test code, within one bisection step or 2% of the path delay.
      - ``test_path_check.py`` and ``test_slack_sweep.py`` (marked ``after_run``, run in the ``sweep``

@@ -54,13 +54,15 @@ def sweep_against_product(check, edge, netlists, workdir):
 
 
 @pytest.mark.after_run
-def test_setup_slack_matches_sweep(netlists, tmp_path):
-    sweep_against_product("setup", "fall", netlists, tmp_path)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_setup_slack_matches_sweep(netlists, tmp_path, edge):
+    sweep_against_product("setup", edge, netlists, tmp_path)
 
 
 @pytest.mark.after_run
-def test_hold_slack_matches_sweep(netlists, tmp_path):
-    sweep_against_product("hold", "rise", netlists, tmp_path)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hold_slack_matches_sweep(netlists, tmp_path, edge):
+    sweep_against_product("hold", edge, netlists, tmp_path)
 
 
 @pytest.mark.after_run

@@ -13,7 +13,7 @@ On a fresh machine of the `chip` kind, two commands do everything. Each creates 
 
 `make run` characterises every cell at every supply and writes an internal library per supply in `build/lib/internal/oglit_CORNER.lib`. It times every path case at every supply on those libraries (`oglit paths`, results in `build/report/paths.csv`), then runs signoff on the internal libraries (`signoff/library-internal.toml`) as a measurement and publishes, in `build/lib/oglit_CORNER.lib`, what passed. The report in `build/report/report.md` names the run file, the git commit and the ngspice version, and `build/report/unmet.csv` lists every miss with its measured figure. Another run file is chosen with `make run RUN=runs/ci.toml`. `make library` runs the main job, reads every library back with `oglit check` and judges the published ones with `signoff run signoff/library.toml`, and `make results` then writes `doc/results.md` from that run.
 
-`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8, o311ai_2 and dfrtp_4 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`, and dlygate4sd3_1 at the first and the last), times the CI path case (`tests/cases/paths/ci_path.path`) at `tt_025C_1v80` and `tt_025C_0v90`, failing on any arrival more than 10% from ngspice, any setup or hold slack (per edge, and the worst and least per corner) more than 10% of the SPICE path delay from ngspice's, any slack search that does not finish, or any case not timed, publishes the sample through `signoff/internal.toml`, runs `signoff run signoff/oglit.toml` on the published libraries, and checks that every unmet figure of the run stands in `signoff/pending`. Right after the CI sample, the `sweep` stage runs the tests marked `after_run` on what the sample wrote, while the `pytest` stage leaves those tests out. They check each flop constraint of dfrtp_4 in the sample's results against a direct time sweep of their own, the CI path case's arrivals at `tt_025C_0v90` against an independent path deck of their own, one setup and one hold slack of that case at `tt_025C_0v90` against a direct time sweep of the capture flop's clock in a deck of their own, clkinv_8 A's written capacitance against the lumped load that a clkinv_8 driver sees in a deck of their own, the slew points added above the axis at `tt_025C_0v90`, and the step halving at the ranked worst table points of every CI corner, which takes its FO4, sizing and screening decks from the sample's cache. Mapping with Yosys refuses a design that infers a latch, which no OGLIT library holds, naming the latch, and `oglit check` maps `tests/designs/and_or.v` and the two-module `tests/designs/nested.v` with every written library.
+`make test` runs pytest, characterises the CI sample afresh (`runs/ci.toml`: clkinv_8, o311ai_2 and dfrtp_4 at `tt_025C_1v80`, `ss_n40C_1v28` and `tt_025C_0v90`, and dlygate4sd3_1 at the first and the last), times the CI path case (`tests/cases/paths/ci_path.path`) at `tt_025C_1v80` and `tt_025C_0v90`, failing on any arrival more than 10% from ngspice, any setup or hold slack (per edge, and the worst and least per corner) more than 10% of the SPICE path delay from ngspice's, any slack search that does not finish, or any case not timed, publishes the sample through `signoff/internal.toml`, runs `signoff run signoff/oglit.toml` on the published libraries, and checks that every unmet figure of the run stands in `signoff/pending`. Right after the CI sample, the `sweep` stage runs the tests marked `after_run` on what the sample wrote, while the `pytest` stage leaves those tests out. They check each flop constraint of dfrtp_4 in the sample's results against a direct time sweep of their own, the CI path case's arrivals at `tt_025C_0v90` against an independent path deck of their own, the setup and hold slack of each edge of that case at `tt_025C_0v90` against a direct time sweep of the capture flop's clock in a deck of their own, clkinv_8 A's written capacitance against the lumped load that a clkinv_8 driver sees in a deck of their own, the slew points added above the axis at `tt_025C_0v90`, and the step halving at the ranked worst table points of every CI corner, which takes its FO4, sizing and screening decks from the sample's cache. Mapping with Yosys refuses a design that infers a latch, which no OGLIT library holds, naming the latch, and `oglit check` maps `tests/designs/and_or.v` and the two-module `tests/designs/nested.v` with every written library.
 
 ## Tools
 
