@@ -91,6 +91,43 @@ class Library:
             raise CheckError(f"{self.path}: line {self.line_of(start)}: cell {cell} has no cell_rise index")
         return float(hit.group(1)) * 1e-9
 
+    def table(self, cell, output, related, name):
+        """index_1, index_2 and values of a table of the arc without when from related to output."""
+        start, text = self.cell(cell)
+        pin = re.search(rf'pin \("{output}"\) \{{', text)
+        if pin is None:
+            raise CheckError(f"{self.path}: line {self.line_of(start)}: cell {cell} has no pin {output}")
+        for arc in re.finditer(r"timing \(\) \{(.*?)\n {6}\}", text[pin.end():], re.DOTALL):
+            body = arc.group(1)
+            if re.search(rf'related_pin : "{related}";', body) is None or "when :" in body:
+                continue
+            offset = start + pin.end() + arc.start(1)
+            found = re.search(rf"{name} \(\"[^\"]*\"\) \{{(.*?)\}}", body, re.DOTALL)
+            if found is None:
+                raise CheckError(f"{self.path}: line {self.line_of(offset)}: arc {related}->{output} of {cell} "
+                                 f"has no {name}")
+            return self.table_body(found.group(1), offset + found.start(1), name)
+        raise CheckError(f"{self.path}: line {self.line_of(start)}: cell {cell} has no arc {related}->{output} "
+                         f"without when")
+
+    def table_body(self, body, offset, name):
+        parts = {}
+        for key in ("index_1", "index_2", "values"):
+            hit = re.search(rf'{key} \((.*?)\);', body, re.DOTALL)
+            if hit is None:
+                raise CheckError(f"{self.path}: line {self.line_of(offset)}: {name} has no {key}")
+            rows = re.findall(r'"([^"]*)"', hit.group(1))
+            try:
+                parts[key] = [[float(item) for item in row.split(",")] for row in rows]
+            except ValueError:
+                raise CheckError(f"{self.path}: line {self.line_of(offset + hit.start())}: {name} {key} "
+                                 f"is not a list of numbers") from None
+        index_1, index_2, values = parts["index_1"][0], parts["index_2"][0], parts["values"]
+        if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+            raise CheckError(f"{self.path}: line {self.line_of(offset)}: {name} values are not "
+                             f"{len(index_1)} by {len(index_2)}")
+        return index_1, index_2, values
+
     def slew_thresholds(self):
         values = []
         for name in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"):
@@ -145,6 +182,7 @@ class Bench:
     thresholds: tuple
     folder: Path
     half_window: float = HALF_WINDOW
+    steps_a_ramp: int = STEPS_A_RAMP
 
     def ramp(self):
         low, high = self.thresholds
@@ -155,7 +193,7 @@ class Bench:
         t1 = START
         t2 = t1 + self.half_window
         return {"t1": t1, "t1r": t1 + ramp, "t2": t2, "t2r": t2 + ramp, "stop": t2 + self.half_window,
-                "step": ramp / STEPS_A_RAMP}
+                "step": ramp / self.steps_a_ramp}
 
     def common(self, title):
         return {"title": title, "models": self.models, "netlist": self.netlist,
@@ -190,6 +228,24 @@ class Bench:
         # The source's current flows out of its positive node, so a rising pin's charge is negative
         return {"ramp": {"rise": -values["qramprise"] / self.vdd, "fall": values["qrampfall"] / self.vdd},
                 "whole": {"rise": -values["qwholerise"] / self.vdd, "fall": values["qwholefall"] / self.vdd}}
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """A table's value at (x, y), on the end intervals' lines outside the axes, as OpenSTA reads it."""
+    def interval(axis, value):
+        if len(axis) < 2:
+            raise CheckError(f"an axis of {len(axis)} point(s) cannot be interpolated")
+        for number in range(len(axis) - 2, -1, -1):
+            if value >= axis[number]:
+                return number
+        return 0
+
+    i, j = interval(index_1, x), interval(index_2, y)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    low = values[i][j] + v * (values[i][j + 1] - values[i][j])
+    high = values[i + 1][j] + v * (values[i + 1][j + 1] - values[i + 1][j])
+    return low + u * (high - low)
 
 
 def lumped_match(measure, target, first, second):
