@@ -420,12 +420,27 @@ def midpoints(axis):
 
 
 def probe_points(slews, loads):
-    """Each interval's midpoint at the grid's extreme rows and columns, as (axis, interval, slew, load)."""
-    points = [("slew", index, slew, load) for index, slew in enumerate(midpoints(slews))
+    """Midpoints between grid points, as (probe, interval, slew, load).
+
+    Each interval's midpoint is probed on the grid's extreme rows and columns ("slew" and
+    "load", interval an index), and each grid cell at its centre ("centre", interval the
+    pair of slew and load indices), where both axes lie between points.
+    """
+    slew_midpoints, load_midpoints = midpoints(slews), midpoints(loads)
+    points = [("slew", index, slew, load) for index, slew in enumerate(slew_midpoints)
               for load in (loads[0], loads[-1])]
-    points += [("load", index, slew, load) for index, load in enumerate(midpoints(loads))
+    points += [("load", index, slew, load) for index, load in enumerate(load_midpoints)
                for slew in (slews[0], slews[-1])]
+    points += [("centre", (i, j), slew, load) for i, slew in enumerate(slew_midpoints)
+               for j, load in enumerate(load_midpoints)]
     return points
+
+
+def probe_intervals(probe, interval):
+    """The axis intervals whose midpoints a missed probe asks for: both of a cell's at its centre."""
+    if probe == "centre":
+        return [("slew", interval[0]), ("load", interval[1])]
+    return [(probe, interval)]
 
 
 def interpolation_limit(value):
@@ -457,11 +472,12 @@ def probe_plans(plans):
 def bent_intervals(slews, loads, tables, measured):
     """Intervals whose midpoint the bilinear table misses by more than half the arc bound.
 
-    measured maps (axis, interval, slew, load) to {table name: simulated ns}. Returns
-    {(axis, interval): finding}, each the worst such miss in that interval by relative error.
+    measured maps (probe, interval, slew, load) of probe_points to {table name: simulated ns}.
+    Returns {(axis, interval): finding}, each the worst such miss by relative error among the
+    probes that ask for that interval's midpoint.
     """
     found = {}
-    for (axis, interval, slew, load), values in measured.items():
+    for (probe, interval, slew, load), values in measured.items():
         for name, simulated in values.items():
             if name not in tables:
                 raise CharacteriseError(f"interior point at slew {slew:.4g} ns, load {load:.4g} fF: "
@@ -470,16 +486,20 @@ def bent_intervals(slews, loads, tables, measured):
             if abs(table_value - simulated) <= interpolation_limit(simulated):
                 continue
             error = 100 * (table_value / simulated - 1) if simulated else math.inf
-            finding = {"axis": axis, "interval": interval, "table": name, "slew_ns": slew, "load_ff": load,
-                       "table_ns": table_value, "ngspice_ns": simulated, "error_pct": error}
-            held = found.get((axis, interval))
-            if held is None or abs(error) > abs(held["error_pct"]):
-                found[(axis, interval)] = finding
+            for axis, index in probe_intervals(probe, interval):
+                finding = {"axis": axis, "interval": index, "table": name, "slew_ns": slew, "load_ff": load,
+                           "table_ns": table_value, "ngspice_ns": simulated, "error_pct": error}
+                held = found.get((axis, index))
+                if held is None or abs(error) > abs(held["error_pct"]):
+                    found[(axis, index)] = finding
     return found
 
 
 def interior_points(setup, plans, slews, loads, misses):
     """Probe each output's most bent arc between points and add the midpoints its tables need.
+
+    A probe on an extreme row or column asks for its own interval's midpoint, and a probe at a
+    cell's centre for the midpoints of both of the cell's intervals.
 
     Returns the plans kept, the slew axis of each cell, the load axes and the added points.
     """

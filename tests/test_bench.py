@@ -81,8 +81,8 @@ def test_dry_run_counts_the_flop_in_every_column(flop_beside_inverter):
     # The inverter's decks are those of test_dry_run_counts_shared_decks_once. The flop adds 3 drive decks,
     # clock-to-Q and both clear data levels at sizing and at 3 screened corners, clock-to-Q and clear at
     # 35 table points and one capacitance deck for each of its 3 inputs. The inverter's 35 table points
-    # run as 7 rows. The 20 interior probes are the inverter's, 2 for each interval of its 7 slews and
-    # 5 loads, in 8 rows.
+    # run as 7 rows. The 44 interior probes are the inverter's, 2 for each interval of its 7 slews and
+    # 5 loads and one at the centre of each of its 24 grid cells, in 8 rows.
     _, _, counts, searches = flop_beside_inverter
     counts = dict(counts)
     constraints = counts.pop("constraints")

@@ -121,12 +121,62 @@ def bent_case(slew_bend=0.0, load_bend=0.0, slew_interval=1, load_interval=0):
     return tables, measured
 
 
-def test_probe_points_cover_each_interval_at_the_extreme_rows_and_columns():
+def test_probe_points_cover_each_interval_at_the_extreme_rows_and_columns_and_each_cell_centre():
     points = characterise.probe_points(SLEWS, LOADS)
     print(f"{len(points)} probes")
-    assert len(points) == 2 * (len(SLEWS) - 1) + 2 * (len(LOADS) - 1)
+    assert len(points) == 2 * (len(SLEWS) - 1) + 2 * (len(LOADS) - 1) + (len(SLEWS) - 1) * (len(LOADS) - 1)
     assert ("slew", 2, 0.12, 1.0) in points and ("slew", 2, 0.12, 9.0) in points
     assert ("load", 1, 0.02, 6.0) in points and ("load", 1, 0.16, 6.0) in points
+    centres = [(interval, slew, load) for probe, interval, slew, load in points if probe == "centre"]
+    assert ((0, 0), 0.03, 2.0) in centres and ((1, 1), 0.06, 6.0) in centres and ((2, 1), 0.12, 6.0) in centres
+    assert len(set(centres)) == 6
+
+
+def centre_case(bend_share, cell, name="cell_rise"):
+    """Plane tables whose probe at the centre of one grid cell is off by bend_share in one table."""
+    tables, measured = bent_case()
+    for key, values in measured.items():
+        if key[:2] == ("centre", cell):
+            values[name] *= 1 + bend_share
+    return tables, measured
+
+
+@pytest.mark.parametrize("cell", [(0, 0), (1, 1), (2, 0)], ids=["first", "middle", "last slew"])
+def test_a_missed_cell_centre_adds_the_midpoints_of_both_its_intervals(cell):
+    tables, measured = centre_case(-0.06, cell)
+    found = characterise.bent_intervals(SLEWS, LOADS, tables, measured)
+    print(f"centre of cell {cell}: {sorted(found)}")
+    assert sorted(found) == [("load", cell[1]), ("slew", cell[0])]
+    for finding in found.values():
+        assert (finding["slew_ns"], finding["load_ff"]) == (characterise.midpoints(SLEWS)[cell[0]],
+                                                            characterise.midpoints(LOADS)[cell[1]])
+        assert finding["table"] == "cell_rise"
+        assert finding["error_pct"] == pytest.approx(100 * (1 / 0.94 - 1))
+
+
+def test_the_centre_limit_is_half_the_arc_bound():
+    # 2.4% at a centre passes and 2.6% adds both midpoints
+    for bend_share, expected in ((0.024, []), (0.026, [("load", 1), ("slew", 2)])):
+        tables, measured = centre_case(bend_share, (2, 1))
+        found = characterise.bent_intervals(SLEWS, LOADS, tables, measured)
+        print(f"bend {bend_share:.1%}: {sorted(found)}")
+        assert sorted(found) == expected
+
+
+def test_the_worst_of_an_edge_and_a_centre_miss_is_kept_both_ways():
+    for edge_share, centre_share, worst in ((0.05, 0.10, "centre"), (0.10, 0.05, "slew")):
+        tables, measured = centre_case(centre_share, (1, 1))
+        for key, values in measured.items():
+            if key[:2] == ("slew", 1) and key[3] == LOADS[0]:
+                values["cell_rise"] *= 1 + edge_share
+        found = characterise.bent_intervals(SLEWS, LOADS, tables, measured)
+        print(f"edge {edge_share:.0%}, centre {centre_share:.0%}: slew finding at "
+              f"{found[('slew', 1)]['load_ff']} fF")
+        assert sorted(found) == [("load", 1), ("slew", 1)]
+        expected_load = characterise.midpoints(LOADS)[1] if worst == "centre" else LOADS[0]
+        assert found[("slew", 1)]["load_ff"] == expected_load
+        assert found[("slew", 1)]["error_pct"] == pytest.approx(100 * (1 / (1 + max(edge_share, centre_share)) - 1))
+        assert found[("load", 1)]["load_ff"] == characterise.midpoints(LOADS)[1]
 
 
 def test_a_bilinear_table_needs_no_point():
@@ -215,8 +265,8 @@ def test_dry_run_counts_o311ai_by_hand(corner_setup, spread, tables):
     # Three single-state A cubes and six B1 or C1 cubes of four states: 27 states in 9 cubes.
     # Each cube takes 2 drive loads and one secant step, each state one sizing run and three
     # screened corners, and each kept state 7 rows of 5 table points; spread keeps all four states.
-    # The made-up tables do not bend, so the first plan (A1, one state) is probed at its 20 midpoints
-    # in 8 rows (6 slew midpoints of 2 loads, 2 slews of 4 load midpoints).
+    # The made-up tables do not bend, so the first plan (A1, one state) is probed at its 44 midpoints
+    # in 8 rows (6 slew midpoints of 2 extreme loads and 4 load midpoints, 2 slews of 4 load midpoints).
     counts = bench.DryRun(spread).corner(corner_setup("tt_025C_1v80"), [O311AI])
     print(f"o311ai_2: {counts}")
     assert counts == {"FO4": 1, "drive": 27, "sizing": 27, "screening": 81, "constraints": 0, "tables": tables,
@@ -584,11 +634,11 @@ def test_a_select_that_follows_in_one_state_and_inverts_in_another_splits(corner
 
 # Interior points of one cell
 
-def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None):
+def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None, bump_load=LOADS[0]):
     """The inverter's plan with plane tables, probed through a stand-in for ngspice.
 
-    Each probe deck answers the plane at its slew and load, raised by bump in the
-    second slew interval on the smallest load. A probe at fail_at (slew, load) fails.
+    Each probe deck answers the plane at its slew and load, raised by bump at the
+    second slew interval's midpoint and bump_load. A probe at fail_at (slew, load) fails.
     """
     setup = corner_setup("tt_025C_1v80")
     plan = characterise.plans_for(setup, INVERTER)[0]
@@ -608,7 +658,7 @@ def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None):
             if fail_at and math.isclose(slew, fail_at[0]) and math.isclose(load, fail_at[1]):
                 failed[job_key] = pool.DeckError("stand-in failure")
                 continue
-            bent = math.isclose(slew, middle) and math.isclose(load, LOADS[0])
+            bent = math.isclose(slew, middle) and math.isclose(load, bump_load)
             value = plane(slew, load) * (1 + (bump if bent else 0.0)) * 1e-9
             done[job_key] = {"d1": value, "d2": value, "s1": value, "s2": value}
         return done, failed
@@ -626,6 +676,20 @@ def test_a_bent_probe_adds_its_midpoint_to_the_cell_only(corner_setup, monkeypat
     assert cell_slews == {INVERTER: sorted(SLEWS + [characterise.midpoints(SLEWS)[1]])}
     assert loads == {(INVERTER, "Y"): LOADS}
     assert [(point["axis"], point["between"]) for point in added] == [("slew", [SLEWS[1], SLEWS[2]])]
+
+
+def test_a_bent_cell_centre_adds_both_midpoints_to_the_cell_only(corner_setup, monkeypatch):
+    centre_load = characterise.midpoints(LOADS)[1]
+    plan, (kept, cell_slews, loads, added), misses = probed_inverter(corner_setup, monkeypatch, bump=-0.06,
+                                                                     bump_load=centre_load)
+    print(f"added {[(point['axis'], point['point']) for point in added]}")
+    assert misses == [] and kept == [plan]
+    assert cell_slews == {INVERTER: sorted(SLEWS + [characterise.midpoints(SLEWS)[1]])}
+    assert loads == {(INVERTER, "Y"): sorted(LOADS + [centre_load])}
+    assert sorted((point["axis"], point["between"]) for point in added) == [("load", [LOADS[1], LOADS[2]]),
+                                                                           ("slew", [SLEWS[1], SLEWS[2]])]
+    assert all((point["slew_ns"], point["load_ff"]) == (characterise.midpoints(SLEWS)[1], centre_load)
+               for point in added)
 
 
 def test_a_straight_probe_adds_nothing(corner_setup, monkeypatch):
