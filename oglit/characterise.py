@@ -152,6 +152,7 @@ class Plan:
     sizing: dict = field(default_factory=dict)
     chosen: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
 
     @property
     def label(self):
@@ -378,13 +379,19 @@ def point_values(plan, results):
 
 
 def characterise_tables(setup, plans, slews, loads, misses):
-    """Full grid of every chosen side state; each table point is the slowest of them."""
+    """Full grid of every chosen side state; each table point is the slowest of them.
+
+    A point that the plan has run before (plan.points, keyed by state, slew and load) is not
+    run again: a point's deck follows from the grid's corners alone, and interior points
+    never move them.
+    """
     jobs = {}
     for plan in plans:
         cell_slews = axis_of(slews, plan.cell)
         cell_loads = loads[(plan.cell, plan.output)]
         points = [(slew, load) for slew in cell_slews for load in cell_loads]
-        jobs.update(point_jobs(setup, plan, points, cell_slews, cell_loads))
+        jobs.update({key: job for key, job in point_jobs(setup, plan, points, cell_slews, cell_loads).items()
+                     if key[1:] not in plan.points})
     done, failed = run_points(setup, jobs, "tables")
     kept = []
     for plan in plans:
@@ -394,10 +401,11 @@ def characterise_tables(setup, plans, slews, loads, misses):
             continue
         cell_slews = axis_of(slews, plan.cell)
         cell_loads = loads[(plan.cell, plan.output)]
+        plan.points.update({key[1:]: values for key, values in done.items() if key[0] == plan.label})
         tables = {name: [[0.0] * len(cell_loads) for _ in cell_slews] for name in TABLE_NAMES}
         for i, slew in enumerate(cell_slews):
             for j, load in enumerate(cell_loads):
-                values = point_values(plan, [done[(plan.label, key, slew, load)] for key in plan.chosen])
+                values = point_values(plan, [plan.points[(key, slew, load)] for key in plan.chosen])
                 for name in TABLE_NAMES:
                     tables[name][i][j] = values[name]
         plan.tables = tables
@@ -523,10 +531,11 @@ def interior_points(setup, plans, slews, loads, misses):
             broken_cells.add(plan.cell)
             continue
         cell_loads = loads[(plan.cell, plan.output)]
+        plan.points.update({key[1:]: values for key, values in done.items() if key[0] == plan.label})
         measured = {}
         for point in wanted[plan.label]:
             _, _, slew, load = point
-            measured[point] = point_values(plan, [done[(plan.label, key, slew, load)] for key in plan.chosen])
+            measured[point] = point_values(plan, [plan.points[(key, slew, load)] for key in plan.chosen])
         for (axis, interval), finding in sorted(bent_intervals(slews, cell_loads, plan.tables, measured).items()):
             source = slews if axis == "slew" else cell_loads
             value = midpoints(source)[interval]

@@ -634,6 +634,17 @@ def test_a_select_that_follows_in_one_state_and_inverts_in_another_splits(corner
 
 # Interior points of one cell
 
+def sized_inverter(setup):
+    """The inverter's plan, sized at the corners of SLEWS and LOADS, with its one state chosen."""
+    plan = characterise.plans_for(setup, INVERTER)[0]
+    key = characterise.state_key({})
+    corners = arcdeck.corner_points(SLEWS, LOADS)
+    plan.sizing = {key: {"responses": {point: 1e-10 for point in corners},
+                         "edges": {point: 5e-11 for point in corners}, "window": 1e-9}}
+    plan.chosen = {key: {}}
+    return plan
+
+
 def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None, bump_load=LOADS[0]):
     """The inverter's plan with plane tables, probed through a stand-in for ngspice.
 
@@ -641,12 +652,7 @@ def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None, bump_load
     second slew interval's midpoint and bump_load. A probe at fail_at (slew, load) fails.
     """
     setup = corner_setup("tt_025C_1v80")
-    plan = characterise.plans_for(setup, INVERTER)[0]
-    key, sides = characterise.state_key({}), {}
-    corners = arcdeck.corner_points(SLEWS, LOADS)
-    plan.sizing = {key: {"responses": {point: 1e-10 for point in corners},
-                         "edges": {point: 5e-11 for point in corners}, "window": 1e-9}}
-    plan.chosen = {key: sides}
+    plan = sized_inverter(setup)
     plan.tables = {name: [[plane(slew, load) for load in LOADS] for slew in SLEWS]
                    for name in characterise.TABLE_NAMES}
     middle = characterise.midpoints(SLEWS)[1]
@@ -677,6 +683,10 @@ def test_a_bent_probe_adds_its_midpoint_to_the_cell_only(corner_setup, monkeypat
     assert loads == {(INVERTER, "Y"): LOADS}
     assert [(point["axis"], point["between"]) for point in added] == [("slew", [SLEWS[1], SLEWS[2]])]
 
+    # The probes on the added row are kept, so the regrown table does not run them again
+    middle, state = characterise.midpoints(SLEWS)[1], characterise.state_key({})
+    assert {(state, middle, LOADS[0]), (state, middle, LOADS[-1])} <= set(plan.points)
+
 
 def test_a_bent_cell_centre_adds_both_midpoints_to_the_cell_only(corner_setup, monkeypatch):
     centre_load = characterise.midpoints(LOADS)[1]
@@ -690,6 +700,37 @@ def test_a_bent_cell_centre_adds_both_midpoints_to_the_cell_only(corner_setup, m
                                                                            ("slew", [SLEWS[1], SLEWS[2]])]
     assert all((point["slew_ns"], point["load_ff"]) == (characterise.midpoints(SLEWS)[1], centre_load)
                for point in added)
+
+
+def test_a_regrown_grid_runs_only_its_new_points(corner_setup, monkeypatch):
+    setup = corner_setup("tt_025C_1v80")
+    plan = sized_inverter(setup)
+    ran = []
+
+    # Each pass answers the plane raised by its own share, so a point run twice would show it
+    def run_grid(setup, jobs, stage):
+        share = 0.01 * len({job_key for job_key in ran})
+        ran.extend(jobs)
+        done = {}
+        for job_key, job in jobs.items():
+            value = plane(job.params["slew"] * 1e9, job.params["load"] * 1e15) * (1 + share) * 1e-9
+            done[job_key] = {"d1": value, "d2": value, "s1": value, "s2": value}
+        return done, {}
+
+    monkeypatch.setattr(characterise, "run_points", run_grid)
+    characterise.characterise_tables(setup, [plan], SLEWS, {(INVERTER, "Y"): LOADS}, [])
+    first = len(ran)
+    slews = sorted(SLEWS + [characterise.midpoints(SLEWS)[2]])
+    loads = sorted(LOADS + [characterise.midpoints(LOADS)[0]])
+    kept = characterise.characterise_tables(setup, [plan], {INVERTER: slews}, {(INVERTER, "Y"): loads}, [])
+    new = {(slew, load) for slew in slews for load in loads} - {(slew, load) for slew in SLEWS for load in LOADS}
+    print(f"first pass {first} points, regrown {len(ran) - first}")
+    assert first == len(SLEWS) * len(LOADS) and kept == [plan]
+    assert sorted(key[2:] for key in ran[first:]) == sorted(new)
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            share = 0.01 * first if (slew, load) in new else 0.0
+            assert plan.tables["cell_fall"][i][j] == pytest.approx(plane(slew, load) * (1 + share), rel=1e-12)
 
 
 def test_a_straight_probe_adds_nothing(corner_setup, monkeypatch):
