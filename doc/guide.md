@@ -17,10 +17,10 @@ Each deck runs in a run folder of its own with one ngspice thread. Results are c
 | loads | five loads of the thesis shape, scaled per output so that the slowest arc's output slew reaches 1.02 ns at 1.80 V and the top input slew |
 | sizing | every side state of every cube at the largest slew and load; points are added above the slew axis at its top ratio until it covers every output slew there (within 1%) |
 | screening | every side state at the grid's other three corners; the fewest states are kept such that at each corner and output edge one of them is within 0.5% of the slowest, and they are characterised on the full grid |
-| tables | one transient per point with a rising and a falling input edge; each point takes the slowest of its cube's characterised states |
+| tables | one transient per point with a rising and a falling input edge; each point takes the delay of the slowest of its cube's characterised states, and that state's slew |
 | interior points | for each output, the arc whose grid bends most is run at the midpoint of every interval of both axes on the grid's first and last row and column, and at the centre of every grid cell; where the bilinear value at an interval's midpoint is off by more than half the arc bound (2.5% or 1 ps), that midpoint is added to its axis, and where it is off at a cell's centre, the midpoints of both of the cell's intervals are added, for the cell's tables at that corner |
 | arcs with when | one arc per smallest sensitising cube of a pin with `when` and `sdf_cond`, written whenever the cube fixes a side input (mux4_1 A0: `!S0&!S1`), and a default arc without `when` |
-| default arc | at each point and output edge, the slowest of the pin's cubes |
+| default arc | at each point and output edge, the delay of the slowest of the pin's cubes, and that cube's slew |
 | pin capacitance | charge into the pin while its input ramp moves (from the ramp's start to its rail), over the swing, rise and fall each on its own edge; every pin is driven by a ramp of the corner's smallest index slew with 5 fF on its output; each edge takes the largest over the pin's cubes, and `capacitance` is the mean of rise and fall |
 
 Delay is taken at 50% of the swing and slew between 20% and 80% with a derate of 1.0. These thresholds and the units are read from the kit's Liberty header of the nearest shipped corner at run time.
@@ -35,7 +35,7 @@ The written value is a property of that ramp. At 1.80 V, clkinv_8 A driven by a 
 
 Signoff's own capacitance check takes the charge over the whole swing and allows a factor of 1.35. dlygate4sd3_1's slow inner stage keeps charge flowing into A through its input stage after the ramp has reached its rail, so its falling-edge capacitance lies 1.339 times below the whole-swing charge at 1.80 V and 1.357 to 1.399 times below at 1.40 V and below. Signoff therefore fails that item, and the publish step leaves dlygate4sd3_1 out of the published libraries there (the CI sample's 0.90 V and the default run's 1.40 V to 0.70 V). Each stands in `signoff/pending` with a reason that starts with 'tool:', and `tests/test_pin_load.py` checks the written value against the charge while the ramp moves in its own deck (within 0.1%) at 1.80 V and 0.90 V.
 
-An interior point is simulated for every arc of the cell, so the added row or column is as exact as the rest of the table. A point's deck follows from the grid's corners alone, so the points of the first grid and the probes that fall on the new one are not run again. Every added point is listed with the probe that asked for it, its table value and its ngspice value in `build/report/report.md` and in the corner's results file. The flop's clock-to-Q and clear tables are not probed.
+An interior point is simulated for every arc of the cell, so the added row or column is as exact as the rest of the table. A point's deck follows from the grid's corners alone, so the points of the first grid and the probes that fall on the new one are not run again. Every added point is listed with the probe that asked for it, its table value and its ngspice value in `build/report/report.md` and in the corner's results file. The flop's clock-to-Q and clear tables are not probed, and the clear table already misses the arc bound between points. In the CI sample's published 0.90 V library, dfrtp_4 RESET_B->Q fall_transition at the smallest Q load (13.55 fF) is written too large between the RESET_B slews 39.30 and 77.69 ns, although its grid points agree with ngspice. The flop's published tables are therefore not checked between points, and the row `interior:flop` of `signoff/pending` says so.
 
 Each point's window is three times its expected response, for each of the two edges, where a response is the time from the start of an input edge to the output passing 90% of its swing. The expected response is interpolated on straight lines in slew and load between the responses measured at the grid's four corners, because a response is close to a sum of a ramp term and a load term. After a point has run, its window must be between 2 and 10 times its measured response. A shorter window is doubled, at most three times, and then the point fails. A longer one is run once more on six times its measured response, and the point fails with its deck named if that window is still too long. A point of a row deck whose window comes out too long is run alone and resized in the same way. `make bench` reports the largest ratio of window to measured response over the table points of its fresh CI sample run.
 
