@@ -444,11 +444,12 @@ def probe_points(slews, loads):
     return points
 
 
-def probe_intervals(probe, interval):
-    """The axis intervals whose midpoints a missed probe asks for: both of a cell's at its centre."""
-    if probe == "centre":
-        return [("slew", interval[0]), ("load", interval[1])]
-    return [(probe, interval)]
+def cell_sides(slews, loads, cell):
+    """The midpoints of a grid cell's four sides, as probe points (slew sides first)."""
+    i, j = cell
+    slew, load = midpoints(slews)[i], midpoints(loads)[j]
+    return [("slew", i, slew, loads[j]), ("slew", i, slew, loads[j + 1]),
+            ("load", j, slews[i], load), ("load", j, slews[i + 1], load)]
 
 
 def interpolation_limit(value):
@@ -477,15 +478,11 @@ def probe_plans(plans):
     return list(chosen.values())
 
 
-def bent_intervals(slews, loads, tables, measured):
-    """Intervals whose midpoint the bilinear table misses by more than half the arc bound.
-
-    measured maps (probe, interval, slew, load) of probe_points to {table name: simulated ns}.
-    Returns {(axis, interval): finding}, each the worst such miss by relative error among the
-    probes that ask for that interval's midpoint.
-    """
-    found = {}
-    for (probe, interval, slew, load), values in measured.items():
+def missed_probes(slews, loads, tables, measured):
+    """Each probe that the bilinear table misses by more than half the arc bound, with its worst table."""
+    missed = {}
+    for key, values in measured.items():
+        _, _, slew, load = key
         for name, simulated in values.items():
             if name not in tables:
                 raise CharacteriseError(f"interior point at slew {slew:.4g} ns, load {load:.4g} fF: "
@@ -494,49 +491,94 @@ def bent_intervals(slews, loads, tables, measured):
             if abs(table_value - simulated) <= interpolation_limit(simulated):
                 continue
             error = 100 * (table_value / simulated - 1) if simulated else math.inf
-            for axis, index in probe_intervals(probe, interval):
-                finding = {"axis": axis, "interval": index, "table": name, "slew_ns": slew, "load_ff": load,
-                           "table_ns": table_value, "ngspice_ns": simulated, "error_pct": error}
-                held = found.get((axis, index))
-                if held is None or abs(error) > abs(held["error_pct"]):
-                    found[(axis, index)] = finding
+            if key not in missed or abs(error) > abs(missed[key]["error_pct"]):
+                missed[key] = {"table": name, "slew_ns": slew, "load_ff": load, "table_ns": table_value,
+                               "ngspice_ns": simulated, "error_pct": error}
+    return missed
+
+
+def bent_intervals(slews, loads, tables, measured):
+    """Intervals whose midpoint the bilinear table misses by more than half the arc bound.
+
+    measured maps probe points (probe, interval, slew, load) to {table name: simulated ns}. A
+    missed side midpoint asks for its own interval. A missed cell centre asks for nothing when
+    a side of its cell missed too, because that side's axis holds the bend, and for both of its
+    intervals when no side did. Returns {(axis, interval): finding}, each the worst miss by
+    relative error among the probes that ask for that interval.
+    """
+    missed = missed_probes(slews, loads, tables, measured)
+    found = {}
+    for (probe, interval, _, _), miss in missed.items():
+        if probe == "centre":
+            if any(side in missed for side in cell_sides(slews, loads, interval)):
+                continue
+            wanted = [("slew", interval[0]), ("load", interval[1])]
+        else:
+            wanted = [(probe, interval)]
+        for axis, index in wanted:
+            held = found.get((axis, index))
+            if held is None or abs(miss["error_pct"]) > abs(held["error_pct"]):
+                found[(axis, index)] = dict(miss, axis=axis, interval=index)
     return found
+
+
+def side_points(slews, loads, tables, measured):
+    """The side midpoints of every cell whose centre missed that no probe has run yet."""
+    missed = missed_probes(slews, loads, tables, measured)
+    wanted = []
+    for probe, interval, _, _ in missed:
+        if probe == "centre":
+            wanted += [side for side in cell_sides(slews, loads, interval)
+                       if side not in measured and side not in wanted]
+    return wanted
 
 
 def interior_points(setup, plans, slews, loads, misses):
     """Probe each output's most bent arc between points and add the midpoints its tables need.
 
-    A probe on an extreme row or column asks for its own interval's midpoint, and a probe at a
-    cell's centre for the midpoints of both of the cell's intervals.
+    The midpoints of every interval on the extreme rows and columns and the centre of every
+    grid cell are run first, and the midpoints of the sides of each cell whose centre missed
+    after them, so that only the axis that bends there gains a point (bent_intervals).
 
     Returns the plans kept, the slew axis of each cell, the load axes and the added points.
     """
     probes = probe_plans(plans)
-    jobs, wanted = {}, {}
-    for plan in probes:
-        cell_loads = loads[(plan.cell, plan.output)]
-        wanted[plan.label] = probe_points(slews, cell_loads)
-        points = [(slew, load) for _, _, slew, load in wanted[plan.label]]
-        jobs.update(point_jobs(setup, plan, points, slews, cell_loads))
-    done, failed = run_points(setup, jobs, "interior points")
-
+    wanted = {plan.label: probe_points(slews, loads[(plan.cell, plan.output)]) for plan in probes}
+    measured = {plan.label: {} for plan in probes}
     broken_cells = set()
+
+    # Probe the centres and the extreme rows and columns, then the sides of each missed centre
+    for stage in ("interior points", "interior sides"):
+        jobs = {}
+        for plan in probes:
+            if plan.cell not in broken_cells and wanted[plan.label]:
+                points = [(slew, load) for _, _, slew, load in wanted[plan.label]]
+                jobs.update(point_jobs(setup, plan, points, slews, loads[(plan.cell, plan.output)]))
+        done, failed = run_points(setup, jobs, stage) if jobs else ({}, {})
+        for plan in probes:
+            broken = [key for key in failed if key[0] == plan.label]
+            if broken:
+                misses.append(arc_miss(plan, f"interior probe failed: {failed[broken[0]]}"))
+                broken_cells.add(plan.cell)
+            if plan.cell in broken_cells:
+                continue
+            plan.points.update({key[1:]: values for key, values in done.items() if key[0] == plan.label})
+            for point in wanted[plan.label]:
+                _, _, slew, load = point
+                measured[plan.label][point] = point_values(plan, [plan.points[(key, slew, load)]
+                                                                  for key in plan.chosen])
+            wanted[plan.label] = side_points(slews, loads[(plan.cell, plan.output)], plan.tables,
+                                             measured[plan.label])
+
     cell_slews = {plan.cell: list(slews) for plan in plans}
     new_loads = dict(loads)
     added = []
     for plan in probes:
-        broken = [key for key in failed if key[0] == plan.label]
-        if broken:
-            misses.append(arc_miss(plan, f"interior probe failed: {failed[broken[0]]}"))
-            broken_cells.add(plan.cell)
+        if plan.cell in broken_cells:
             continue
         cell_loads = loads[(plan.cell, plan.output)]
-        plan.points.update({key[1:]: values for key, values in done.items() if key[0] == plan.label})
-        measured = {}
-        for point in wanted[plan.label]:
-            _, _, slew, load = point
-            measured[point] = point_values(plan, [plan.points[(key, slew, load)] for key in plan.chosen])
-        for (axis, interval), finding in sorted(bent_intervals(slews, cell_loads, plan.tables, measured).items()):
+        found = bent_intervals(slews, cell_loads, plan.tables, measured[plan.label])
+        for (axis, interval), finding in sorted(found.items()):
             source = slews if axis == "slew" else cell_loads
             value = midpoints(source)[interval]
             added.append(dict(finding, cell=plan.cell, output=plan.output, arc=plan.label.split(" ", 1)[1],

@@ -154,6 +154,50 @@ def test_a_missed_cell_centre_adds_the_midpoints_of_both_its_intervals(cell):
         assert finding["error_pct"] == pytest.approx(100 * (1 / 0.94 - 1))
 
 
+def measured_sides(measured, cell, bent=()):
+    """measured with the plane at the four side midpoints of cell, raised by 10% at the sides in bent."""
+    sides = characterise.cell_sides(SLEWS, LOADS, cell)
+    for number, side in enumerate(sides):
+        value = plane(side[2], side[3]) * (1.10 if number in bent else 1.0)
+        measured[side] = {name: value for name in characterise.TABLE_NAMES}
+    return sides
+
+
+@pytest.mark.parametrize("bent, expected", [((), [("load", 1), ("slew", 1)]), ((0,), [("slew", 1)]),
+                                            ((1,), [("slew", 1)]), ((2,), [("load", 1)]), ((3,), [("load", 1)]),
+                                            ((1, 3), [("load", 1), ("slew", 1)])],
+                         ids=["no side", "slew side low", "slew side high", "load side low", "load side high",
+                              "both"])
+def test_a_missed_centre_adds_the_axis_whose_side_misses(bent, expected):
+    tables, measured = centre_case(-0.06, (1, 1))
+    sides = measured_sides(measured, (1, 1), bent)
+    found = characterise.bent_intervals(SLEWS, LOADS, tables, measured)
+    print(f"sides {bent} bent: {sorted(found)}")
+    assert sorted(found) == expected
+    for number in bent:
+        axis = sides[number][0]
+        assert (found[(axis, 1)]["slew_ns"], found[(axis, 1)]["load_ff"]) == sides[number][2:]
+        assert found[(axis, 1)]["error_pct"] == pytest.approx(100 * (1 / 1.10 - 1))
+    if not bent:
+        assert found[("slew", 1)]["load_ff"] == characterise.midpoints(LOADS)[1]
+
+
+def test_the_sides_of_missed_centres_are_asked_for_once():
+    tables, measured = centre_case(-0.06, (0, 0))
+    for key, values in measured.items():
+        if key[:2] == ("centre", (1, 0)):
+            values["cell_fall"] *= 1.06
+    wanted = characterise.side_points(SLEWS, LOADS, tables, measured)
+    print(wanted)
+    # Cells (0, 0) and (1, 0) share the side at SLEWS[1]; those on the smallest load and the smallest
+    # slew were probed already
+    middles, load = characterise.midpoints(SLEWS), characterise.midpoints(LOADS)[0]
+    assert sorted(wanted) == sorted([("slew", 0, middles[0], LOADS[1]), ("slew", 1, middles[1], LOADS[1]),
+                                     ("load", 0, SLEWS[1], load), ("load", 0, SLEWS[2], load)])
+    assert ("load", 0, SLEWS[0], load) in measured
+    assert characterise.side_points(SLEWS, LOADS, *bent_case()) == []
+
+
 def test_the_centre_limit_is_half_the_arc_bound():
     # 2.4% at a centre passes and 2.6% adds both midpoints
     for bend_share, expected in ((0.024, []), (0.026, [("load", 1), ("slew", 2)])):
@@ -645,12 +689,14 @@ def sized_inverter(setup):
     return plan
 
 
-def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None, bump_load=LOADS[0]):
+def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None, bump_load=LOADS[0], stages=None):
     """The inverter's plan with plane tables, probed through a stand-in for ngspice.
 
-    Each probe deck answers the plane at its slew and load, raised by bump at the
-    second slew interval's midpoint and bump_load. A probe at fail_at (slew, load) fails.
+    Each probe deck answers the plane at its slew and load, raised by bump at the second
+    slew interval's midpoint and each load of bump_load (one or a tuple). A probe at fail_at
+    (slew, load) fails. stages, a list, gets the stage and the points of every run.
     """
+    bump_loads = bump_load if isinstance(bump_load, tuple) else (bump_load,)
     setup = corner_setup("tt_025C_1v80")
     plan = sized_inverter(setup)
     plan.tables = {name: [[plane(slew, load) for load in LOADS] for slew in SLEWS]
@@ -659,12 +705,14 @@ def probed_inverter(corner_setup, monkeypatch, bump=0.0, fail_at=None, bump_load
 
     def run_grid(setup, jobs, stage):
         done, failed = {}, {}
+        if stages is not None:
+            stages.append((stage, sorted(key[2:] for key in jobs)))
         for job_key, job in jobs.items():
             slew, load = job.params["slew"] * 1e9, job.params["load"] * 1e15
             if fail_at and math.isclose(slew, fail_at[0]) and math.isclose(load, fail_at[1]):
                 failed[job_key] = pool.DeckError("stand-in failure")
                 continue
-            bent = math.isclose(slew, middle) and math.isclose(load, bump_load)
+            bent = math.isclose(slew, middle) and any(math.isclose(load, bumped) for bumped in bump_loads)
             value = plane(slew, load) * (1 + (bump if bent else 0.0)) * 1e-9
             done[job_key] = {"d1": value, "d2": value, "s1": value, "s2": value}
         return done, failed
@@ -702,6 +750,31 @@ def test_a_bent_cell_centre_adds_both_midpoints_to_the_cell_only(corner_setup, m
                for point in added)
 
 
+def test_a_bent_centre_and_side_add_the_side_s_axis_after_a_second_round(corner_setup, monkeypatch):
+    centre_load, middle = characterise.midpoints(LOADS)[1], characterise.midpoints(SLEWS)[1]
+    stages = []
+    plan, (kept, cell_slews, loads, added), misses = probed_inverter(
+        corner_setup, monkeypatch, bump=-0.06, bump_load=(centre_load, LOADS[1]), stages=stages)
+    print(f"runs {stages}; added {[(point['axis'], point['point']) for point in added]}")
+    assert misses == [] and kept == [plan]
+    assert [stage for stage, _ in stages] == ["interior points", "interior sides"]
+    assert stages[1][1] == sorted([(middle, LOADS[1]), (SLEWS[1], centre_load), (SLEWS[2], centre_load)])
+    assert cell_slews == {INVERTER: sorted(SLEWS + [middle])}
+    assert loads == {(INVERTER, "Y"): LOADS}
+    assert [(point["axis"], point["slew_ns"], point["load_ff"]) for point in added] == [("slew", middle, LOADS[1])]
+
+
+def test_a_failed_side_probe_leaves_the_cell_out_and_names_it(corner_setup, monkeypatch):
+    centre_load = characterise.midpoints(LOADS)[1]
+    stages = []
+    _, (kept, _, _, added), misses = probed_inverter(corner_setup, monkeypatch, bump=-0.06, bump_load=centre_load,
+                                                     fail_at=(SLEWS[1], centre_load), stages=stages)
+    print(misses)
+    assert [stage for stage, _ in stages] == ["interior points", "interior sides"]
+    assert kept == [] and added == []
+    assert len(misses) == 1 and misses[0]["reason"].startswith("interior probe failed: stand-in failure")
+
+
 def test_a_regrown_grid_runs_only_its_new_points(corner_setup, monkeypatch):
     setup = corner_setup("tt_025C_1v80")
     plan = sized_inverter(setup)
@@ -734,8 +807,10 @@ def test_a_regrown_grid_runs_only_its_new_points(corner_setup, monkeypatch):
 
 
 def test_a_straight_probe_adds_nothing(corner_setup, monkeypatch):
-    _, (_, cell_slews, loads, added), misses = probed_inverter(corner_setup, monkeypatch)
+    stages = []
+    _, (_, cell_slews, loads, added), misses = probed_inverter(corner_setup, monkeypatch, stages=stages)
     assert (misses, added) == ([], []) and cell_slews == {INVERTER: SLEWS}
+    assert [stage for stage, _ in stages] == ["interior points"]
 
 
 def test_a_failed_probe_leaves_the_cell_out_and_names_it(corner_setup, monkeypatch):
