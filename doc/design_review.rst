@@ -317,8 +317,8 @@ the plans for CI's room, the sigma tables and the sigma gate.
        ``test_characterise.py::test_capacitance_deck_matches_series_charging`` at the written ramp, and
        at 138 ps as a strict xfail; ``capacitance:series-charging`` in the pending list.
    * - R29
-     - Interior probes covered only the grid's edges; clkinv_8's slew tables missed direct runs by 6.2%
-       inside grid cells.
+     - Interior probes covered only grid edges; clkinv_8 slew tables missed direct runs by 6.2% inside
+       cells.
      - high
-     - Each grid cell's centre is probed; a miss adds both midpoints.
+     - Every cell centre is probed, then a missed centre's sides; the bending axis gains the midpoint.
      - ``test_between_points.py``; centre cases in ``test_characterise.py``.
