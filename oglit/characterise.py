@@ -478,9 +478,9 @@ def probe_plans(plans):
     return list(chosen.values())
 
 
-def missed_probes(slews, loads, tables, measured):
-    """Each probe that the bilinear table misses by more than half the arc bound, with its worst table."""
-    missed = {}
+def probe_errors(slews, loads, tables, measured):
+    """Each probe's worst table: its finding and its miss as a share of the limit (past 1 misses)."""
+    worst = {}
     for key, values in measured.items():
         _, _, slew, load = key
         for name, simulated in values.items():
@@ -488,31 +488,46 @@ def missed_probes(slews, loads, tables, measured):
                 raise CharacteriseError(f"interior point at slew {slew:.4g} ns, load {load:.4g} fF: "
                                         f"no table {name}")
             table_value = grid.bilinear(slews, loads, tables[name], slew, load)
-            if abs(table_value - simulated) <= interpolation_limit(simulated):
-                continue
-            error = 100 * (table_value / simulated - 1) if simulated else math.inf
-            if key not in missed or abs(error) > abs(missed[key]["error_pct"]):
-                missed[key] = {"table": name, "slew_ns": slew, "load_ff": load, "table_ns": table_value,
-                               "ngspice_ns": simulated, "error_pct": error}
-    return missed
+            share = abs(table_value - simulated) / interpolation_limit(simulated)
+            if key not in worst or share > worst[key][1]:
+                error = 100 * (table_value / simulated - 1) if simulated else math.inf
+                worst[key] = ({"table": name, "slew_ns": slew, "load_ff": load, "table_ns": table_value,
+                               "ngspice_ns": simulated, "error_pct": error}, share)
+    return worst
+
+
+def missed_probes(slews, loads, tables, measured):
+    """Each probe that the bilinear table misses by more than half the arc bound, with its worst table."""
+    return {key: finding for key, (finding, share) in probe_errors(slews, loads, tables, measured).items()
+            if share > 1}
 
 
 def bent_intervals(slews, loads, tables, measured):
     """Intervals whose midpoint the bilinear table misses by more than half the arc bound.
 
     measured maps probe points (probe, interval, slew, load) to {table name: simulated ns}. A
-    missed side midpoint asks for its own interval. A missed cell centre asks for nothing when
-    a side of its cell missed too, because that side's axis holds the bend, and for both of its
-    intervals when no side did. Returns {(axis, interval): finding}, each the worst miss by
-    relative error among the probes that ask for that interval.
+    missed side midpoint asks for its own interval. A missed cell centre asks for nothing more
+    when a side of its cell missed too. When no side missed, it asks for the interval of the
+    axis whose sides are further off, ties to slew, because on the new line through the centre
+    only the other axis's smaller error is left; and for both intervals when its sides were
+    not run. Returns {(axis, interval): finding}, each the worst miss by relative error among
+    the probes that ask for that interval.
     """
-    missed = missed_probes(slews, loads, tables, measured)
+    errors = probe_errors(slews, loads, tables, measured)
     found = {}
-    for (probe, interval, _, _), miss in missed.items():
+    for (probe, interval, _, _), (miss, share) in errors.items():
+        if share <= 1:
+            continue
         if probe == "centre":
-            if any(side in missed for side in cell_sides(slews, loads, interval)):
+            sides = cell_sides(slews, loads, interval)
+            if not all(side in errors for side in sides):
+                wanted = [("slew", interval[0]), ("load", interval[1])]
+            elif any(errors[side][1] > 1 for side in sides):
                 continue
-            wanted = [("slew", interval[0]), ("load", interval[1])]
+            elif max(errors[side][1] for side in sides[:2]) >= max(errors[side][1] for side in sides[2:]):
+                wanted = [("slew", interval[0])]
+            else:
+                wanted = [("load", interval[1])]
         else:
             wanted = [(probe, interval)]
         for axis, index in wanted:

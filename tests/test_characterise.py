@@ -154,16 +154,31 @@ def test_a_missed_cell_centre_adds_the_midpoints_of_both_its_intervals(cell):
         assert finding["error_pct"] == pytest.approx(100 * (1 / 0.94 - 1))
 
 
-def measured_sides(measured, cell, bent=()):
-    """measured with the plane at the four side midpoints of cell, raised by 10% at the sides in bent."""
+def measured_sides(measured, cell, bent=(), shares=(0.0, 0.0, 0.0, 0.0)):
+    """measured with the plane at the four side midpoints of cell, raised by 10% at the sides in bent
+    and by each side's share elsewhere (slew sides first)."""
     sides = characterise.cell_sides(SLEWS, LOADS, cell)
     for number, side in enumerate(sides):
-        value = plane(side[2], side[3]) * (1.10 if number in bent else 1.0)
+        value = plane(side[2], side[3]) * (1.10 if number in bent else 1.0 + shares[number])
         measured[side] = {name: value for name in characterise.TABLE_NAMES}
     return sides
 
 
-@pytest.mark.parametrize("bent, expected", [((), [("load", 1), ("slew", 1)]), ((0,), [("slew", 1)]),
+@pytest.mark.parametrize("shares, expected", [((0.02, 0.0, 0.01, 0.0), "slew"), ((0.0, 0.01, 0.0, 0.02), "load"),
+                                              ((0.0, -0.02, 0.01, 0.0), "slew"), ((0.01, 0.0, -0.02, 0.0), "load"),
+                                              ((0.0, 0.0, 0.0, 0.0), "slew")],
+                         ids=["slew further", "load further", "slew further below", "load further below", "tie"])
+def test_a_missed_centre_with_sides_inside_the_limit_adds_the_axis_further_off(shares, expected):
+    tables, measured = centre_case(-0.06, (1, 1))
+    measured_sides(measured, (1, 1), shares=shares)
+    found = characterise.bent_intervals(SLEWS, LOADS, tables, measured)
+    print(f"side shares {shares}: {sorted(found)}")
+    assert sorted(found) == [(expected, 1)]
+    assert (found[(expected, 1)]["slew_ns"], found[(expected, 1)]["load_ff"]) == (characterise.midpoints(SLEWS)[1],
+                                                                                 characterise.midpoints(LOADS)[1])
+
+
+@pytest.mark.parametrize("bent, expected", [((), [("slew", 1)]), ((0,), [("slew", 1)]),
                                             ((1,), [("slew", 1)]), ((2,), [("load", 1)]), ((3,), [("load", 1)]),
                                             ((1, 3), [("load", 1), ("slew", 1)])],
                          ids=["no side", "slew side low", "slew side high", "load side low", "load side high",
@@ -736,18 +751,17 @@ def test_a_bent_probe_adds_its_midpoint_to_the_cell_only(corner_setup, monkeypat
     assert {(state, middle, LOADS[0]), (state, middle, LOADS[-1])} <= set(plan.points)
 
 
-def test_a_bent_cell_centre_adds_both_midpoints_to_the_cell_only(corner_setup, monkeypatch):
+def test_a_bent_cell_centre_with_straight_sides_adds_its_slew_midpoint_to_the_cell_only(corner_setup,
+                                                                                      monkeypatch):
     centre_load = characterise.midpoints(LOADS)[1]
     plan, (kept, cell_slews, loads, added), misses = probed_inverter(corner_setup, monkeypatch, bump=-0.06,
                                                                      bump_load=centre_load)
     print(f"added {[(point['axis'], point['point']) for point in added]}")
     assert misses == [] and kept == [plan]
     assert cell_slews == {INVERTER: sorted(SLEWS + [characterise.midpoints(SLEWS)[1]])}
-    assert loads == {(INVERTER, "Y"): sorted(LOADS + [centre_load])}
-    assert sorted((point["axis"], point["between"]) for point in added) == [("load", [LOADS[1], LOADS[2]]),
-                                                                           ("slew", [SLEWS[1], SLEWS[2]])]
-    assert all((point["slew_ns"], point["load_ff"]) == (characterise.midpoints(SLEWS)[1], centre_load)
-               for point in added)
+    assert loads == {(INVERTER, "Y"): LOADS}
+    assert [(point["axis"], point["between"]) for point in added] == [("slew", [SLEWS[1], SLEWS[2]])]
+    assert (added[0]["slew_ns"], added[0]["load_ff"]) == (characterise.midpoints(SLEWS)[1], centre_load)
 
 
 def test_a_bent_centre_and_side_add_the_side_s_axis_after_a_second_round(corner_setup, monkeypatch):
