@@ -18,7 +18,7 @@ Each deck runs in a run folder of its own with one ngspice thread. Results are c
 | sizing | every side state of every cube at the largest slew and load; points are added above the slew axis at its top ratio until it covers every output slew there (within 1%) |
 | screening | every side state at the grid's other three corners; the fewest states are kept such that at each corner and output edge one of them is within 0.5% of the slowest, and they are characterised on the full grid |
 | tables | one transient per point with a rising and a falling input edge; each point takes the delay of the slowest of its cube's characterised states, and that state's slew |
-| interior points | for each output, the arc whose grid bends most is run at the midpoint of every interval of both axes on the grid's first and last row and column, and at the centre of every grid cell; where the bilinear value at an interval's midpoint is off by more than half the arc bound (2.5% or 1 ps), that midpoint is added to its axis for the cell's tables at that corner; a cell whose centre is off has the midpoints of its four sides run too, which add their midpoints by the same rule, and when none of them is off, the midpoints of both of the cell's intervals are added |
+| interior points | for each output, the arc whose grid bends most is run at the midpoint of every interval of both axes on the grid's first and last row and column, and at the centre of every grid cell; where the bilinear value at an interval's midpoint is off by more than half the arc bound (2.5% or 1 ps), that midpoint is added to its axis for the cell's tables at that corner; a cell whose centre is off has the midpoints of its four sides run too, which add their midpoints by the same rule, and when none of them is off, the cell's interval on the axis whose sides are further off gains its midpoint, because on the new line through the centre only the other axis's smaller error is left |
 | arcs with when | one arc per smallest sensitising cube of a pin with `when` and `sdf_cond`, written whenever the cube fixes a side input (mux4_1 A0: `!S0&!S1`), and a default arc without `when` |
 | default arc | at each point and output edge, the delay of the slowest of the pin's cubes, and that cube's slew |
 | pin capacitance | charge into the pin while its input ramp moves (from the ramp's start to its rail), over the swing, rise and fall each on its own edge; every pin is driven by a ramp of the corner's smallest index slew with 5 fF on its output; each edge takes the largest over the pin's cubes, and `capacitance` is the mean of rise and fall |
