@@ -4,4 +4,4 @@ The published libraries of the CI sample (`runs/ci.toml`), written by `make samp
 
 `default/oglit_tt_025C_0v70.lib` is the published 0.70 V library of the default run (`runs/default.toml`, six cells), copied from `build/lib/` after `make run` at commit ce7cb2e, the run that `doc/results.md` reports. It holds four cells: dfrtp_4 and dlygate4sd3_1 were left out by signoff's verdict on the internal library (see their rows in `signoff/pending`). CI does not rebuild it.
 
-The CI samples were copied from `build/lib/` of the CI sample of `.ci/run` on a clean clone at commit ce7cb2e, which runs `oglit run runs/ci.toml` as `make samples` does. dlygate4sd3_1 is not in the 0.90 V sample (its row in `signoff/pending`).
+The CI samples were copied from `build/lib/` after `make ci-sample` on a clean clone at commit fc7e10e, as `make samples` does. dlygate4sd3_1 is not in the 0.90 V sample (its row in `signoff/pending`).
