@@ -2,7 +2,7 @@
 
 OGLIT (Operating-voltage Gate-Level Inspection of Timing) tells you how far OpenSTA can be trusted on sky130_fd_sc_hd paths as the supply drops from the kit's nominal 1.80 V toward and below the device threshold. It extracts kit cells from their layout with Magic, characterises them in ngspice at each supply, and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from OGLIT's own ngspice runs on this machine's sky130A kit.
 
-This release characterises the six cells from RC-extracted netlists in which each resistance and each capacitance is counted once, including the flop sky130_fd_sc_hd__dfrtp_4 with its clock-to-Q, clear and constraints, and mux4_1's select pins as separate positive- and negative-unate arcs per cube. Each input pin's rise and fall capacitance is the charge that flows while its input ramp moves (user guide, section Pin capacitance). CI signs off sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlygate4sd3_1, and `make library` judges all six over the whole supply sweep (`doc/results.md`). It also times short flop-to-flop path cases (`tests/cases/paths/`) in OpenSTA on the internal libraries and simulates the same paths whole in ngspice, and reports the arrival error at the capture flop and the setup and hold slack error for every case, edge and supply, the slack found in ngspice by bisection on the capture flop's clock (user guide, section Path timing). In the default run at commit 8febfd5 all 252 setup and hold slacks of the seven cases at the nine supplies lie within 10% of the SPICE path delay of STA's, the largest error 7.6% and the median 1.8% (`doc/results.md`). The verdict is SIGNOFF OPEN, not a sign-off, while `signoff/pending` holds rows: Monte Carlo and the sigma tables are not built yet, mux4_1 and fa_2 do not fit in CI's time, ss_n40C_1v28 misses the kit median, dfrtp_4 is left out of the default run's 0.70 V library on one clear arc, and dlygate4sd3_1 is left out of the published libraries at 1.40 V and below (the CI sample's 0.90 V among them) because signoff compares its pin capacitance with the charge over the whole swing, which the design no longer uses (rows whose reason starts with 'tool:'). Each stands as a row there. Since the netlists count each element once, the default run's 1.80 V meets the kit median and is published again.
+This release characterises the six cells from RC-extracted netlists in which each resistance and each capacitance is counted once, including the flop sky130_fd_sc_hd__dfrtp_4 with its clock-to-Q, clear and constraints, and mux4_1's select pins as separate positive- and negative-unate arcs per cube. Each input pin's rise and fall capacitance is the charge that flows while its input ramp moves (user guide, section Pin capacitance). CI signs off sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlygate4sd3_1, and `make library` judges all six over the whole supply sweep (`doc/results.md`). It also times short flop-to-flop path cases (`tests/cases/paths/`) in OpenSTA on the internal libraries and simulates the same paths whole in ngspice, and reports the arrival error at the capture flop and the setup and hold slack error for every case, edge and supply, the slack found in ngspice by bisection on the capture flop's clock (user guide, section Path timing). In the default run at commit fc7e10e all 252 setup and hold slacks of the seven cases at the nine supplies lie within 10% of the SPICE path delay of STA's, the largest error 7.6% and the median 1.8% (`doc/results.md`). The verdict is SIGNOFF OPEN, not a sign-off, while `signoff/pending` holds rows: Monte Carlo and the sigma tables are not built yet, mux4_1 and fa_2 do not fit in CI's time, ss_n40C_1v28 misses the kit median, dfrtp_4 is left out of the default run's 0.70 V library on one clear arc, and dlygate4sd3_1 is left out of the published libraries at 1.40 V and below (the CI sample's 0.90 V among them) because signoff compares its pin capacitance with the charge over the whole swing, which the design no longer uses (rows whose reason starts with 'tool:'). Each stands as a row there. Since the netlists count each element once, the default run's 1.80 V meets the kit median and is published again.
 
 ## Getting started
 
