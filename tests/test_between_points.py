@@ -16,7 +16,8 @@ BOUND_NS = 0.002
 # A step of a thousandth of the input ramp moves no figure here by more than 0.01%
 STEPS_A_RAMP = 1000
 
-# Points in the middle of a grid cell, both the input slew and the load between grid points
+# Fixed points, each at the centre of a cell of the grid before interior points; the interior step has
+# since made both 0.90 V figures and the 0.70 V loads grid points, so the 0.70 V rows lie between two slews
 ROWS = [
     ("tt_025C_0v90", ROOT / "lib" / "oglit_tt_025C_0v90.lib", 0.90, "rise_transition", 29.59, 162.48),
     ("tt_025C_0v70", ROOT / "lib" / "default" / "oglit_tt_025C_0v70.lib", 0.70, "rise_transition", 251.3, 68.02),

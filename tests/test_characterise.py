@@ -213,6 +213,18 @@ def test_the_sides_of_missed_centres_are_asked_for_once():
     assert characterise.side_points(SLEWS, LOADS, *bent_case()) == []
 
 
+@pytest.mark.parametrize("first, second", [(0.03, 0.04), (0.04, 0.03)], ids=["rise less", "rise more"])
+def test_a_probe_s_finding_is_its_worst_table_both_ways(first, second):
+    tables, measured = bent_case()
+    key = next(key for key in measured if key[:2] == ("centre", (1, 1)))
+    measured[key]["cell_rise"] *= 1 + first
+    measured[key]["cell_fall"] *= 1 + second
+    finding = characterise.missed_probes(SLEWS, LOADS, tables, measured)[key]
+    print(f"cell_rise +{first:.0%}, cell_fall +{second:.0%}: {finding['table']}")
+    assert finding["table"] == ("cell_fall" if second > first else "cell_rise")
+    assert finding["error_pct"] == pytest.approx(100 * (1 / (1 + max(first, second)) - 1))
+
+
 def test_the_centre_limit_is_half_the_arc_bound():
     # 2.4% at a centre passes and 2.6% adds both midpoints
     for bend_share, expected in ((0.024, []), (0.026, [("load", 1), ("slew", 2)])):

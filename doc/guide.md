@@ -35,7 +35,7 @@ The written value is a property of that ramp. At 1.80 V, clkinv_8 A driven by a 
 
 Signoff's own capacitance check takes the charge over the whole swing and allows a factor of 1.35. dlygate4sd3_1's slow inner stage keeps charge flowing into A through its input stage after the ramp has reached its rail, so its falling-edge capacitance lies 1.339 times below the whole-swing charge at 1.80 V and 1.357 to 1.399 times below at 1.40 V and below. Signoff therefore fails that item, and the publish step leaves dlygate4sd3_1 out of the published libraries there (the CI sample's 0.90 V and the default run's 1.40 V to 0.70 V). Each stands in `signoff/pending` with a reason that starts with 'tool:', and `tests/test_pin_load.py` checks the written value against the charge while the ramp moves in its own deck (within 0.1%) at 1.80 V and 0.90 V.
 
-An interior point is simulated for every arc of the cell, so the added row or column is as exact as the rest of the table. A point's deck follows from the grid's corners alone, so the points of the first grid and the probes that fall on the new one are not run again. `tests/test_between_points.py` runs clkinv_8 at three points between grid points, one in the CI sample's 0.90 V library and two in the default run's 0.70 V library, in a deck of the test code (a straight ramp into a lumped load) and holds the published tables there to the arc bound. In a probe with that deck at the centre of each of the 96 grid cells of clkinv_8's four tables at tt_025C_0v90, on the library of `make ci-sample` at commit fc7e10e, the worst error was +2.95% (fall_transition at 3.918 ns and 83.13 fF), and over the 80 grid cells at tt_025C_0v70, on the internal library of `make library` on `runs/default.toml` at the same commit, +3.16% (fall_transition at 251.3 ns and 419.4 fF). Every added point is listed with the probe that asked for it, its table value and its ngspice value in `build/report/report.md` and in the corner's results file. The flop's clock-to-Q and clear tables are not probed, and the clear table already misses the arc bound between points. In the CI sample's published 0.90 V library, dfrtp_4 RESET_B->Q fall_transition at the smallest Q load (13.55 fF) is written too large between the RESET_B slews 39.30 and 77.69 ns, although its grid points agree with ngspice. The flop's published tables are therefore not checked between points, and the row `interior:flop` of `signoff/pending` says so.
+An interior point is simulated for every arc of the cell, so the added row or column is as exact as the rest of the table. A point's deck follows from the grid's corners alone, so the points of the first grid and the probes that fall on the new one are not run again. `tests/test_between_points.py` runs clkinv_8 at three fixed points in a deck of the test code (a straight ramp into a lumped load) and holds the published tables there to the arc bound: 29.59 ns and 162.48 fF in the CI sample's 0.90 V library, both of which are now grid points, and 251.3 ns at 68.02 fF and at 355.2 fF in the default run's 0.70 V library, which lie between two slews on added loads. In a probe with that deck at the centre of each of the 96 grid cells of clkinv_8's four tables at tt_025C_0v90, on the library of `make ci-sample` at commit fc7e10e, the worst error was +2.95% (fall_transition at 3.918 ns and 83.13 fF), and over the 80 grid cells at tt_025C_0v70, on the internal library of `make library` on `runs/default.toml` at the same commit, +3.16% (fall_transition at 251.3 ns and 419.4 fF). Every added point is listed with the probe that asked for it, its table value and its ngspice value in `build/report/report.md` and in the corner's results file. The flop's clock-to-Q and clear tables are not probed, and the clear table already misses the arc bound between points. In the CI sample's published 0.90 V library, dfrtp_4 RESET_B->Q fall_transition at the smallest Q load (13.55 fF) is written too large between the RESET_B slews 39.30 and 77.69 ns, although its grid points agree with ngspice. The flop's published tables are therefore not checked between points, and the row `interior:flop` of `signoff/pending` says so.
 
 Each point's window is three times its expected response, for each of the two edges, where a response is the time from the start of an input edge to the output passing 90% of its swing. The expected response is interpolated on straight lines in slew and load between the responses measured at the grid's four corners, because a response is close to a sum of a ramp term and a load term. After a point has run, its window must be between 2 and 10 times its measured response. A shorter window is doubled, at most three times, and then the point fails. A longer one is run once more on six times its measured response, and the point fails with its deck named if that window is still too long. A point of a row deck whose window comes out too long is run alone and resized in the same way. `make bench` reports the largest ratio of window to measured response over the table points of its fresh CI sample run.
 
